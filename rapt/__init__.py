@@ -1,0 +1,1 @@
+# RAPT, the Rail Amplifier Primitive Toolkit

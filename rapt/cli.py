@@ -1,0 +1,59 @@
+# The rapt command
+
+import argparse
+import sys
+from pathlib import Path
+
+from rapt.build import build_views
+from rapt.primitives.base import PrimitiveError
+from rapt.rules.guard_ring import RingCheckError
+
+
+def build(args) -> int:
+    from rapt.sweep import SWEEP, by_name
+
+    chosen = [by_name(name) for name in args.cells] if args.cells else list(SWEEP)
+    out = Path(args.out)
+    for primitive in chosen:
+        build_views(primitive, out)
+        print(f"built {primitive.name}")
+    return 0
+
+
+def check_rings(args) -> int:
+    from rapt.rules.guard_ring import check_folder
+
+    failed = 0
+    for name, problems in check_folder(Path(args.folder)).items():
+        if problems:
+            failed += 1
+            for problem in problems:
+                print(f"{name}: {problem}")
+        else:
+            print(f"{name}: rings whole")
+    if failed:
+        print(f"guard-ring check failed on {failed} cells")
+        return 1
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="rapt", description="Rail Amplifier Primitive Toolkit")
+    commands = parser.add_subparsers(dest="command", required=True)
+    step = commands.add_parser("build", help="write SPICE, GDS and LEF of the primitive sweep")
+    step.add_argument("cells", nargs="*", help="cells of the sweep to build (default: all)")
+    step.add_argument("--out", default="build", help="build folder")
+    step.set_defaults(run=build)
+    step = commands.add_parser("check-rings", help="check every guard ring in a folder of GDS files")
+    step.add_argument("folder", help="folder of GDS files")
+    step.set_defaults(run=check_rings)
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (PrimitiveError, KeyError, RingCheckError) as error:
+        print(f"rapt: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

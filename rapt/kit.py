@@ -1,0 +1,48 @@
+# IHP SG13G2 kit facts
+
+import os
+import sys
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+CMIM = "cap_cmim"
+
+# Device limits of the SG13_dev PCells (their Wmin and Lmin), in nm
+MIN_WIDTH_NM = 150
+MIN_LENGTH_NM = 130
+GRID_NM = 10
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"kit {KIT} not found under PDK_ROOT={root}")
+    return path
+
+
+def load_pcells():
+    """Register the kit's SG13_dev library with klayout.db and return it."""
+    import klayout.db as db
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is not None:
+        return library
+    base = pdk_root() / "libs.tech" / "klayout" / "python"
+    for folder in (base / "pycell4klayout-api" / "source" / "python", base):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise KitError("the kit's SG13_dev PCell library did not load")
+    return library

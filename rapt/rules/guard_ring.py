@@ -1,0 +1,92 @@
+# Guard-ring integrity check
+
+from pathlib import Path
+
+import klayout.db as db
+
+from rapt.layout.canvas import LAYERS
+
+# Longest stretch of a ring, contact edge to contact edge, that may go without a contact
+MAX_CONTACT_GAP_NM = 1000
+
+
+class RingCheckError(RuntimeError):
+    """The check could not run on its input."""
+
+
+def _region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _top_cell(layout: db.Layout, path: Path) -> db.Cell:
+    tops = [c for c in layout.top_cells()]
+    if len(tops) != 1:
+        raise RingCheckError(f"{path}: expected one top cell, found {len(tops)}")
+    return tops[0]
+
+
+def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
+    """Problems with the rings of one cell; an empty list means every ring is whole."""
+    activ = _region(layout, cell, "Activ")
+    psd = _region(layout, cell, "pSD")
+    nwell = _region(layout, cell, "NWell")
+    cont = _region(layout, cell, "Cont")
+    metal1 = _region(layout, cell, "Metal1")
+    gates = (activ & _region(layout, cell, "GatPoly")).merged()
+
+    problems = []
+    holes = {"substrate": db.Region(), "nwell": db.Region()}
+    for polygon in activ.each():
+        if polygon.holes() != 1:
+            continue
+        ring = db.Region(polygon)
+        where = f"ring at ({polygon.bbox().left / 1000:.3f}, {polygon.bbox().bottom / 1000:.3f}) um"
+        if (ring - psd).is_empty() and (ring & nwell).is_empty():
+            kind = "substrate"
+        elif (ring - nwell).is_empty() and (ring & psd).is_empty():
+            kind = "nwell"
+        else:
+            problems.append(f"{where}: neither a substrate ring in pSD nor an N-well ring in NWell")
+            continue
+        if not (ring - metal1).is_empty():
+            problems.append(f"{where}: Metal1 does not cover the whole ring")
+        taps = cont & ring
+        uncovered = ring - taps.sized(MAX_CONTACT_GAP_NM // 2)
+        if not uncovered.is_empty():
+            spot = uncovered.bbox()
+            problems.append(f"{where}: no contact for more than {MAX_CONTACT_GAP_NM} nm near "
+                            f"({spot.left / 1000:.3f}, {spot.bottom / 1000:.3f}) um")
+        holes[kind].insert(db.Polygon(list(polygon.each_point_hole(0))))
+
+    if holes["substrate"].is_empty() and holes["nwell"].is_empty():
+        problems.append("no closed guard ring")
+    # Tell the device kinds apart by their implant, so a device in the wrong well still counts
+    nmos = gates - psd
+    pmos = gates & psd
+    if not (nmos - holes["substrate"]).is_empty():
+        problems.append("an NMOS gate lies outside every substrate ring")
+    if not (pmos - holes["nwell"]).is_empty():
+        problems.append("a PMOS gate lies outside every N-well ring")
+    return problems
+
+
+def check_gds(path: Path) -> list[str]:
+    if not path.is_file():
+        raise RingCheckError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingCheckError(f"{path}: unreadable GDS ({error})") from error
+    return check_cell(layout, _top_cell(layout, path))
+
+
+def check_folder(folder: Path) -> dict[str, list[str]]:
+    """Problems for each GDS file in a folder; a folder with no GDS can't be checked."""
+    files = sorted(folder.glob("*.gds")) if folder.is_dir() else []
+    if not files:
+        raise RingCheckError(f"{folder}: no GDS files to check")
+    return {path.name: check_gds(path) for path in files}

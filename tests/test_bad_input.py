@@ -1,0 +1,61 @@
+# Primitives refuse parameters they can't be built with
+
+from pathlib import Path
+
+import pytest
+
+from rapt.build import build_views
+from rapt.primitives.base import PrimitiveError
+from rapt.primitives.current_mirror import CurrentMirror
+from rapt.primitives.diff_pair import DiffPair
+from rapt.primitives.guard_ring import GuardRing
+
+CASES = [
+    ("mirror width below minimum", lambda: CurrentMirror("n", 0.14, 1.0, (1, 2)), "w", 0.14),
+    ("mirror length below minimum", lambda: CurrentMirror("p", 1.0, 0.12, (1, 2)), "l", 0.12),
+    ("mirror width off the 10 nm grid", lambda: CurrentMirror("n", 1.005, 1.0, (1, 2)), "w", 1.005),
+    ("mirror unknown device", lambda: CurrentMirror("x", 1.0, 1.0, (1, 2)), "device", "x"),
+    ("mirror zero ratio", lambda: CurrentMirror("n", 1.0, 1.0, (1, 0)), "ratios", (1, 0)),
+    ("mirror zero diode", lambda: CurrentMirror("n", 1.0, 1.0, (0, 2)), "ratios", (0, 2)),
+    ("pair odd fingers", lambda: DiffPair("n", 4.0, 1.0, 3), "fingers", 3),
+    ("pair finger width off the grid", lambda: DiffPair("n", 1.01, 1.0, 2), "w / fingers", 0.505),
+    ("pair finger width below minimum", lambda: DiffPair("p", 0.28, 1.0, 2), "w / fingers", 0.14),
+    ("pair length below minimum", lambda: DiffPair("p", 4.0, 0.1, 2), "l", 0.1),
+    ("pair unknown device", lambda: DiffPair("q", 4.0, 1.0, 2), "device", "q"),
+    ("ring unknown kind", lambda: GuardRing("deep", 2.0, 2.0), "kind", "deep"),
+    ("ring pitch below contact pitch", lambda: GuardRing("nwell", 2.0, 2.0, pitch=0.33), "pitch", 0.33),
+]
+
+
+@pytest.mark.parametrize("title, make, field, value", CASES, ids=[c[0] for c in CASES])
+def test_error_names_field_and_value(title, make, field, value):
+    print(f"bad input: {title}")
+    with pytest.raises(PrimitiveError) as caught:
+        make()
+    assert caught.value.field == field
+    assert caught.value.value == pytest.approx(value) if isinstance(value, float) else caught.value.value == value
+    assert field in str(caught.value)
+
+
+def test_smallest_legal_sizes_build():
+    CurrentMirror("n", 0.15, 0.13, (1, 1))
+    DiffPair("p", 0.3, 0.13, 2)
+
+
+def test_failed_writer_leaves_no_file(tmp_path: Path, monkeypatch):
+    mirror = CurrentMirror("n", 1.0, 1.0, (1, 2))
+
+    def broken(self):
+        raise RuntimeError("LEF writer stopped")
+
+    monkeypatch.setattr(CurrentMirror, "lef", broken)
+    with pytest.raises(RuntimeError):
+        build_views(mirror, tmp_path)
+    assert [p for p in tmp_path.rglob("*") if p.is_file()] == []
+
+
+def test_writer_writes_three_views(tmp_path: Path):
+    paths = build_views(CurrentMirror("n", 1.0, 1.0, (1, 2)), tmp_path)
+    assert sorted(paths) == ["gds", "lef", "spice"]
+    assert all(p.is_file() for p in paths.values())
+    assert not list(tmp_path.rglob(".*part*"))

@@ -1,0 +1,128 @@
+# The project's guard-ring check
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from conftest import fresh_layout
+from rapt.layout.array import Unit, draw_rows
+from rapt.layout.canvas import Box, Canvas
+from rapt.primitives.current_mirror import CurrentMirror
+from rapt.primitives.diff_pair import DiffPair
+from rapt.primitives.guard_ring import GuardRing, draw_ring
+from rapt.rules.guard_ring import MAX_CONTACT_GAP_NM, RingCheckError, check_cell, check_folder, check_gds
+
+
+def erase(layout: db.Layout, cell: db.Cell, number: int, datatype: int, inside=None) -> None:
+    """Delete the shapes of one layer in the top cell, or only those touching a box."""
+    index = layout.find_layer(number, datatype)
+    doomed = [s for s in cell.shapes(index).each() if inside is None or s.bbox().touches(inside)]
+    for shape in doomed:
+        cell.shapes(index).erase(shape)
+
+
+def test_contact_gap_just_inside_limit_passes():
+    # Pitch 1150 leaves 990 nm between contacts; the sizes put no remainder at the side ends
+    layout = fresh_layout()
+    ring = GuardRing("substrate", 8.78, 3.97, pitch=1.15)
+    assert check_cell(layout, ring.draw(layout)) == []
+
+
+def test_contact_gap_just_past_limit_fails():
+    layout = fresh_layout()
+    ring = GuardRing("substrate", 8.94, 4.03, pitch=1.17)
+    problems = check_cell(layout, ring.draw(layout))
+    assert problems and all(f"more than {MAX_CONTACT_GAP_NM} nm" in p for p in problems)
+
+
+def test_taps_removed_from_one_side_fail():
+    layout = fresh_layout()
+    cell = CurrentMirror("n", 2.0, 1.0, (1, 4)).draw(layout)
+    box = cell.bbox()
+    erase(layout, cell, 6, 0, inside=db.Box(box.left, box.bottom, box.right, box.bottom + 500))
+    assert any("no contact" in p for p in check_cell(layout, cell))
+
+
+def test_ring_removed_fails():
+    layout = fresh_layout()
+    cell = DiffPair("n", 4.0, 1.0, 4).draw(layout)
+    erase(layout, cell, 1, 0)
+    problems = check_cell(layout, cell)
+    assert "no closed guard ring" in problems
+    assert "an NMOS gate lies outside every substrate ring" in problems
+
+
+def test_opened_ring_fails():
+    layout = fresh_layout()
+    cell = GuardRing("nwell", 5.0, 3.0).draw(layout)
+    box = cell.bbox()
+    cut = db.Region(db.Box(box.center().x - 300, box.bottom, box.center().x + 300, box.top))
+    index = layout.find_layer(1, 0)
+    kept = db.Region(cell.shapes(index)) - cut
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+    assert "no closed guard ring" in check_cell(layout, cell)
+
+
+def test_metal_gap_fails():
+    layout = fresh_layout()
+    cell = GuardRing("substrate", 5.0, 3.0).draw(layout)
+    index = layout.find_layer(8, 0)
+    box = cell.bbox()
+    kept = db.Region(cell.shapes(index)) - db.Region(db.Box(box.left, box.center().y, box.right, box.center().y + 200))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+    assert any("Metal1 does not cover" in p for p in check_cell(layout, cell))
+
+
+def test_nmos_in_nwell_ring_fails():
+    layout = fresh_layout()
+    canvas = Canvas(layout, "wrong_kind")
+    drawing = draw_rows(canvas, "nmos", 1000, 1000, [[Unit("G", "S", "D")]], ["G", "S", "D"])
+    draw_ring(canvas, "nwell", drawing.extent.grow(700), 360, 360)
+    problems = check_cell(layout, canvas.cell)
+    assert problems == ["an NMOS gate lies outside every substrate ring"]
+
+
+def test_pmos_in_substrate_ring_fails():
+    layout = fresh_layout()
+    canvas = Canvas(layout, "wrong_kind")
+    drawing = draw_rows(canvas, "pmos", 1000, 1000, [[Unit("G", "S", "D")]], ["G", "S", "D"])
+    draw_ring(canvas, "substrate", drawing.extent.grow(700), 360, 360)
+    assert "a PMOS gate lies outside every N-well ring" in check_cell(layout, canvas.cell)
+
+
+def test_ring_of_mixed_kind_fails():
+    layout = fresh_layout()
+    canvas = Canvas(layout, "mixed")
+    outer = draw_ring(canvas, "substrate", Box(0, 0, 4000, 3000), 360, 360)
+    canvas.box("NWell", Box(outer.x0, outer.y0, outer.cx, outer.y1))
+    assert any("neither" in p for p in check_cell(layout, canvas.cell))
+
+
+def test_missing_file_cannot_be_checked(tmp_path: Path):
+    with pytest.raises(RingCheckError, match="no such file"):
+        check_gds(tmp_path / "absent.gds")
+
+
+def test_garbled_file_cannot_be_checked(tmp_path: Path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"this is not a GDS stream")
+    with pytest.raises(RingCheckError):
+        check_gds(path)
+
+
+def test_empty_folder_cannot_be_checked(tmp_path: Path):
+    with pytest.raises(RingCheckError, match="no GDS files"):
+        check_folder(tmp_path)
+
+
+def test_folder_reports_each_file(tmp_path: Path):
+    for primitive in (CurrentMirror("p", 1.0, 1.0, (1, 1)), GuardRing("substrate", 2.0, 2.0)):
+        layout = fresh_layout()
+        primitive.draw(layout)
+        layout.write(str(tmp_path / f"{primitive.name}.gds"))
+    results = check_folder(tmp_path)
+    assert sorted(results) == ["mirror_p_l1p0_w1p0_r1x1.gds", "ring_sub_w2p0_h2p0.gds"]
+    assert all(problems == [] for problems in results.values())

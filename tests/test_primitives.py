@@ -1,0 +1,107 @@
+# Netlists, drawings and LEF of the transistor primitives
+
+import re
+
+import pytest
+
+from conftest import gate_count
+from rapt.layout.lef import pins
+from rapt.primitives.current_mirror import CurrentMirror, interleave
+from rapt.primitives.diff_pair import DiffPair
+from rapt.primitives.guard_ring import GuardRing
+from rapt.rules.guard_ring import check_cell
+from rapt.sweep import MIRRORS, PAIRS, RINGS
+
+TRANSISTORS = MIRRORS + PAIRS
+
+
+def devices(netlist: str) -> list[list[str]]:
+    return [line.split() for line in netlist.splitlines() if line.startswith("X")]
+
+
+def expected_count(primitive) -> int:
+    if isinstance(primitive, CurrentMirror):
+        return sum(primitive.ratios) + 2 * primitive.dummies
+    return 2 * primitive.fingers + 4 * primitive.dummies
+
+
+@pytest.mark.parametrize("primitive", TRANSISTORS, ids=lambda p: p.name)
+def test_netlist_ports_devices_and_sizes(primitive):
+    print(f"netlist of {primitive.name}")
+    text = primitive.subckt()
+    head = text.splitlines()[0].split()
+    assert head[:2] == [".subckt", primitive.name]
+    assert head[2:] == list(primitive.ports)
+    lines = devices(text)
+    assert len(lines) == expected_count(primitive)
+    width = primitive.w if isinstance(primitive, CurrentMirror) else primitive.finger_width
+    model = "sg13_lv_nmos" if primitive.device == "n" else "sg13_lv_pmos"
+    for line in lines:
+        assert line[5] == model
+        assert f"w={width:.3f}u" in line and f"l={primitive.l:.3f}u" in line
+        assert not any(word.startswith("m=") for word in line)
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_mirror_netlist_ratio_and_dummies():
+    mirror = CurrentMirror("n", 2.0, 1.0, (1, 4), dummies=2)
+    lines = devices(mirror.subckt())
+    drains = [line[1] for line in lines]
+    assert drains.count("IN") == 1 and drains.count("OUT1") == 4
+    dummies = [line for line in lines if line[1:4] == ["S", "S", "S"]]
+    assert len(dummies) == 4
+    assert lines[0][1:4] == ["S", "S", "S"] and lines[-1][1:4] == ["S", "S", "S"]
+
+
+def test_interleave_spreads_each_group():
+    print("interleaving of 1:4 and 2:2")
+    assert interleave([1, 4]) == [1, 1, 0, 1, 1]
+    assert interleave([2, 2]) == [0, 1, 0, 1]
+
+
+def test_pair_rows_are_common_centroid():
+    pair = DiffPair("p", 8.0, 1.0, 4)
+    rows = pair.rows()
+    sides = [[u.drain for u in row[1:-1]] for row in rows]
+    assert sides[0] == ["D1", "D2", "D2", "D1"]
+    assert sides[1] == ["D2", "D1", "D1", "D2"]
+    for net in ("D1", "D2"):
+        positions = [i for row in sides for i, d in enumerate(row) if d == net]
+        assert sum(positions) / len(positions) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("primitive", TRANSISTORS, ids=lambda p: p.name)
+def test_drawing_ring_ports_and_dummies(primitive, layout):
+    print(f"drawing of {primitive.name}")
+    cell = primitive.draw(layout)
+    assert cell.name == primitive.name
+    assert check_cell(layout, cell) == []
+    assert sorted(pins(layout, cell)) == sorted(primitive.ports)
+    assert gate_count(layout, cell) == expected_count(primitive)
+    box = cell.bbox()
+    assert (box.left, box.bottom) == (0, 0)
+
+
+@pytest.mark.parametrize("ring", RINGS, ids=lambda p: p.name)
+def test_ring_drawing_is_closed(ring, layout):
+    cell = ring.draw(layout)
+    assert check_cell(layout, cell) == []
+    assert list(pins(layout, cell)) == ["B"]
+    assert ring.subckt() == f".subckt {ring.name} B\n.ends {ring.name}\n"
+
+
+@pytest.mark.parametrize("primitive", TRANSISTORS + RINGS, ids=lambda p: p.name)
+def test_lef_size_pins_and_obstructions(primitive, layout):
+    print(f"LEF of {primitive.name}")
+    text = primitive.lef()
+    box = primitive.draw(layout).bbox()
+    assert f"MACRO {primitive.name}" in text
+    assert f"SIZE {box.width() / 1000:.3f} BY {box.height() / 1000:.3f} ;" in text
+    assert sorted(re.findall(r"^  PIN (\S+)$", text, re.M)) == sorted(primitive.ports)
+    assert "  OBS" in text and text.rstrip().endswith(f"END {primitive.name}")
+
+
+def test_names_follow_fields():
+    assert CurrentMirror("n", 4.0, 1.0, (1, 4)).name == "mirror_n_l1p0_w4p0_r1x4"
+    assert DiffPair("p", 20.0, 1.0, 4).name == "pair_p_l1p0_w20p0_f4"
+    assert GuardRing("nwell", 5.0, 2.5).name == "ring_nw_w5p0_h2p5"

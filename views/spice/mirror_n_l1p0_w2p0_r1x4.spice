@@ -1,0 +1,9 @@
+.subckt mirror_n_l1p0_w2p0_r1x4 IN OUT1 S B
+XM1 S S S B sg13_lv_nmos w=2.000u l=1.000u ng=1
+XM2 OUT1 IN S B sg13_lv_nmos w=2.000u l=1.000u ng=1
+XM3 OUT1 IN S B sg13_lv_nmos w=2.000u l=1.000u ng=1
+XM4 IN IN S B sg13_lv_nmos w=2.000u l=1.000u ng=1
+XM5 OUT1 IN S B sg13_lv_nmos w=2.000u l=1.000u ng=1
+XM6 OUT1 IN S B sg13_lv_nmos w=2.000u l=1.000u ng=1
+XM7 S S S B sg13_lv_nmos w=2.000u l=1.000u ng=1
+.ends mirror_n_l1p0_w2p0_r1x4

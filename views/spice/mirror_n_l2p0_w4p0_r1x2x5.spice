@@ -1,0 +1,12 @@
+.subckt mirror_n_l2p0_w4p0_r1x2x5 IN OUT1 OUT2 S B
+XM1 S S S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM2 OUT2 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM3 OUT1 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM4 OUT2 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM5 IN IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM6 OUT2 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM7 OUT2 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM8 OUT1 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM9 OUT2 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+XM10 S S S B sg13_lv_nmos w=4.000u l=2.000u ng=1
+.ends mirror_n_l2p0_w4p0_r1x2x5

@@ -1,0 +1,10 @@
+.subckt mirror_p_l2p0_w1p5_r2x4 IN OUT1 S B
+XM1 S S S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+XM2 OUT1 IN S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+XM3 IN IN S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+XM4 OUT1 IN S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+XM5 OUT1 IN S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+XM6 IN IN S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+XM7 OUT1 IN S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+XM8 S S S B sg13_lv_pmos w=1.500u l=2.000u ng=1
+.ends mirror_p_l2p0_w1p5_r2x4
