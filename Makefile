@@ -5,18 +5,25 @@ SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/opamp_ab.toml
 SETUP = build/.setup
 
-.PHONY: all setup views check-rings signoff test lock clean
+.PHONY: all setup views update-views check-rings signoff test lock clean
 
-all: signoff
+all: setup signoff
 
+# Install the packages that rapt imports, and pytest
 $(SETUP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p build && touch $@
 
 setup: $(SETUP)
 
-views: $(SETUP)
+views:
 	$(PYTHON) -m rapt.cli build --out build
+
+# Copy the rebuilt SPICE and LEF over the committed views, after a change that moves them
+update-views: views
+	rm -rf views/spice views/lef
+	mkdir -p views
+	cp -r build/spice build/lef views/
 
 check-rings: views
 	$(PYTHON) -m rapt.cli check-rings build/gds

@@ -1,0 +1,109 @@
+Design review table
+===================
+
+This table follows the findings of the design review of the RAPT plan, R1 to R10, and the
+cases of the second review of the plan (S1 onwards). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A row that no
+test or run covers yet says so, and names the issue work that will cover it.
+
+Severity is high where the block would miss a row of the specification or the flow could not
+work, and medium where a margin or a test was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A 10 uA NMOS cascode (gmc = 0.14 mS) against gm1 = 0.2 mS leaves the complex
+       non-dominant pair of the cascoded Miller loop with a loop gain of 1.01 at tt and 1.11
+       at ff/-40 C, so there is no gain margin.
+     - The cascode current is sized so that gmc >= 2 gm1 CL / (CL + Cc) at every corner;
+       ``two_stage`` reports f0, damping and gain margin; the ``loop`` bench reports the phase
+       at the last unity crossing.
+     - Not yet covered. The hand analysis of ``two_stage`` and the ``loop`` bench come with
+       the op-amp schematic (issue 3).
+   * - R2
+     - high
+     - An uncascoded NMOS mirror under the output NMOS gate runs in triode at ff/125 C, and
+       the gain falls to 58 dB or lower.
+     - PMOS input pair folded into NMOS cascodes; output NMOS at higher overdrive so its
+       gate stays at 0.35 V or more at ff/125 C when sourcing.
+     - Not yet covered. ``rapt opcheck`` and ``loop.dc_gain_db`` at nine points come with the
+       op-amp schematic (issue 3).
+   * - R3
+     - high
+     - With RL = 10 kOhm alone the loop gain at mid-swing is 44 dB at ff/125 C, below the
+       46 dB that a 1 % error needs, so the swing figures would not exist.
+     - The plan dropped the extra resistor. The second review (S1) shows that the locked rows
+       need the 10 kOhm load to 0.6 V, so the bench must carry it and the output stage must be
+       sized for it.
+     - Not yet covered. The ``swing`` bench comes with issue 4; see S1.
+   * - R4
+     - high
+     - Halving the output NMOS raises its gate voltage and gives the node below more
+       headroom, so the planted fault raises the gain instead of failing the gain row.
+     - Every fault runs on the schematic at nine points before its entry is written. The
+       ``spec:gain`` entry is written and listed as a miss while uncaught.
+     - Not yet covered. The schematic fault runs come with issue 4.
+   * - R5
+     - high
+     - Widening one class-AB device 4 times keeps Iq at 134 to 147 uA, because the other
+       translinear loop takes back part of the shared current.
+     - The widening factor is taken from a schematic run at nine points, named in the patch.
+     - Not yet covered. The fault ``class_ab_bias_widened`` comes with issue 4.
+   * - R6
+     - high
+     - Headroom rows were judged at the wrong corner and state; a PMOS source and cascode
+       at the top leave 30 to -10 mV at ff/125 C.
+     - Every headroom row is judged at both extremes in its tightest state with the devices
+       drawn in their real fingers; the top of the summing circuit is a single PMOS device.
+     - Not yet covered. ``rapt opcheck`` with sourcing and sinking states comes with issue 3.
+   * - R7
+     - medium
+     - Two stacked PMOS diodes in one N-well measured 1.057 V at ss/-40 C, leaving 33 mV or
+       nothing for the sink.
+     - The upper diode sits in its own N-well tied to its source; the stack runs in weak
+       inversion. The ``DiffPair`` and ``CurrentMirror`` N-well rings already give each PMOS
+       group a well of its own with its tap on a separate port (B).
+     - Not yet covered. ``rapt opcheck`` at ss/-40 C comes with issue 3.
+   * - R8
+     - high
+     - A compensation array on the diode side of the top mirror cancels the one on the
+       output side; on the output NMOS gate it becomes plain Miller with a right-half-plane
+       zero.
+     - One array, from OUT to the output-side fold node only.
+     - Not yet covered. The ``loop`` bench (issue 3) and the fault ``miller_cap_open`` (issue 4).
+   * - R9
+     - medium
+     - The GBW budget estimated gm1 / (2 pi Cc) while the row measures the loop gain's unity
+       crossing, 0.92 to 0.94 of it.
+     - Budget the crossing and size gm1 / Cc 10 % above the row at ss/125 C with cap wcs.
+     - Not yet covered. The sizing record comes with issue 3.
+   * - R10
+     - medium
+     - Slew from the load step measures only 50 uA / 5 pF; the square law reads 1.9 times
+       high at weakly inverted bias points.
+     - Slew from a large input step; the square law is compared on a strongly inverted
+       device, ``gm_weak`` covers weak inversion.
+     - Not yet covered. ``rapt analyse`` (issue 3) and the ``load_step`` bench (issue 4).
+   * - S1
+     - high
+     - The locked rows ``swing_low`` and ``swing_high`` hold with 5 pF and 10 kOhm to
+       0.6 V, but the planned bench had only the 100 kOhm network around 0.5 V. At 0.15 V
+       the load takes (0.6 - 0.15) / 10k = 45 uA where the plan's bench takes 3.5 uA, and at
+       1.05 V it needs 45 uA more where the plan's bench needs 5.5 uA, so an output stage
+       good only to 20 uA would pass the bench and miss the specification.
+     - The ``swing`` bench loads OUT with 10 kOhm to a 0.6 V source as well as the 5 pF and
+       the feedback network. With that load the output must sink 48.5 uA at 0.15 V
+       (45 uA in the load and 3.5 uA in the feedback network) and source 50.5 uA at 1.05 V,
+       and the sourcing and sinking headroom rows of ``rapt opcheck`` are taken at those
+       currents. The case was checked by reading the locked rows and by the hand figures here;
+       nothing was simulated, because no op-amp exists yet.
+     - Not built yet: listed in ``signoff/pending`` under ``opamp_ab:spec:swing_low`` and
+       ``opamp_ab:spec:swing_high``; the bench comes with issue 4.

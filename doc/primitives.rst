@@ -1,0 +1,122 @@
+Primitives
+==========
+
+Every primitive is a frozen dataclass whose fields are its design parameters. Its ``name``
+follows from the fields, and three writers give its views: ``subckt()`` returns a SPICE
+subcircuit of ``sg13_lv_nmos`` or ``sg13_lv_pmos`` instances, ``draw(layout)`` draws a
+``klayout.db`` cell with the kit's SG13_dev PCells, and ``lef()`` returns a LEF macro. Sizes
+are in um. A primitive that can't be built raises ``PrimitiveError`` naming the field and the
+value when it is constructed, so no file is written for it.
+
+.. code-block:: python
+
+   from rapt.primitives.current_mirror import CurrentMirror
+
+   mirror = CurrentMirror("n", w=2.0, l=1.0, ratios=(1, 4))
+   print(mirror.name)       # mirror_n_l1p0_w2p0_r1x4
+   print(mirror.subckt())
+
+Run ``python3 -m rapt.cli build`` to write the views of the whole sweep (``rapt/sweep.py``)
+into ``build/``, or name cells of the sweep to build only those.
+
+Current mirror
+--------------
+
+``CurrentMirror(device, w, l, ratios, dummies=1)`` places unit devices of width ``w`` and
+length ``l`` in one row. ``ratios[0]`` units form the diode and each further entry is an
+output of that many units. The units of each group are spread evenly along the row, and
+``dummies`` units with gate, source and drain on S stand at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - IN
+     - Diode: gate of every unit and drain of the diode units
+   * - OUT1 ... OUTn
+     - Drains of the output groups, in the order of ``ratios``
+   * - S
+     - Sources, and every terminal of the dummies
+   * - B
+     - Bulk: the substrate ring of an NMOS mirror, or the N-well and its ring of a PMOS mirror
+
+Differential pair
+-----------------
+
+``DiffPair(device, w, l, fingers, dummies=1)`` gives each side ``fingers`` single-finger
+devices of width ``w / fingers``. The fingers are split over two rows in ABBA and BAAB order,
+so both sides share one centroid, and each row has ``dummies`` units at each end. ``fingers``
+must be even.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - G1, G2
+     - Gates of side A and side B
+   * - D1, D2
+     - Drains of side A and side B
+   * - S
+     - Common source, and every terminal of the dummies
+   * - B
+     - Bulk. A PMOS pair sits in its own N-well, which you can tie to S at the block level
+
+Guard ring
+----------
+
+``GuardRing(kind, inner_width, inner_height, width=0.36, pitch=0.36)`` draws a closed Activ
+ring with contacts at ``pitch`` and Metal1 along its whole length. A ``substrate`` ring is
+covered by pSD, and an ``nwell`` ring sits in an N-well that also covers the inner box. Its
+only port is B, on the ring's Metal1.
+
+Layout
+------
+
+Each transistor unit is one PCell finger. Source and drain stubs run on Metal1 from the
+diffusion to horizontal Metal2 tracks on the side away from the gate, and the gate is
+contacted on a poly head and run on Metal1 to a track on the other side. Every net has one
+track in each band that uses it, and a net with tracks in several bands is joined by a Metal1
+column at the left. The second row of a pair is mirrored and shifted by half a unit pitch, so
+the gate stubs of both rows share the gate band without meeting. The first track of every
+port runs out over the guard ring to the left edge, where the port is labelled on Metal2. B is
+labelled on the ring's Metal1 at the lower left corner.
+
+Every transistor primitive sits inside a guard ring of the right kind, and
+``python3 -m rapt.cli check-rings build/gds`` checks each drawn ring. It fails where a ring
+is not closed, is of neither kind, lacks Metal1 along part of its length, or goes more than
+1 um without a contact, and where an NMOS gate lies outside every substrate ring or a PMOS
+gate outside every N-well ring.
+
+Characterisation
+----------------
+
+``signoff/primitives.toml`` signs off the sweep after extraction at tt, ss (cap wcs) and ff
+(cap bcs), each at -40, 27 and 125 C. The figures below are from ``signoff run
+signoff/primitives.toml`` run on 2026-12-25 (``build/signoff/primitives/spec/table.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Limit
+     - Worst over the sweep
+   * - ``mirror_ratio``: output current against the ratio times the unit current, with the
+       output held at the diode's voltage
+     - ``benches/mirror.sp``, 5 uA per diode unit
+     - -1 % to 1 %
+     - -0.003 % (ff, 125 C)
+   * - ``pair_gm``: transconductance of each side over its drain current
+     - ``benches/pair.sp``, 10 uA a side
+     - at least 5 /V
+     - 5.77 /V (ss, 125 C, on ``pair_n_l2p0_w2p0_f2_d2``)
+   * - ``ring_area``: footprint of ``ring_sub_w20p0_h8p0``
+     - bounding box
+     - at most 200 um2
+     - 186.6 um2
+
+The mirror row checks the drawn ratio and not the output conductance, because each output is
+held at its diode's voltage. The lone guard rings have no bench, because they hold no device,
+and the lvs check refuses them (see ``signoff/pending``).

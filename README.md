@@ -1,0 +1,44 @@
+# RAPT
+
+RAPT, the Rail Amplifier Primitive Toolkit, builds analog amplifier blocks for IHP SG13G2 from typed Python primitives. Each primitive writes its own SPICE subcircuit, its GDS (through `klayout.db` and the kit's SG13_dev PCells) and its LEF abstract, so one source gives the schematic, the layout and the abstract. Every device is `sg13_lv_nmos` or `sg13_lv_pmos` at 1.2 V, with `cap_cmim` for compensation.
+
+The first block will be `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. Today the guard ring, the current mirror and the common-centroid differential pair are built and signed off as a sweep of sizes. What is still missing is listed in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make          # install, build every view, check the guard rings, sign off
+make test     # run the tests
+```
+
+`make` installs the Python packages that RAPT imports, writes `build/spice`, `build/gds` and `build/lef` for every primitive of the sweep, runs the project's guard-ring check, and then runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp_ab.toml`.
+
+The project needs these tools on the machine, where they are found on PATH:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction, LEF, the specification over corners, the planted faults and the locked limits |
+| KLayout and its Python module `klayout` | Drawing with the kit's PCells |
+| ngspice, Magic and Netgen | Simulation, extraction and LVS, called by `signoff` |
+| The IHP SG13G2 kit under `$PDK_ROOT` | Models, PCells and rule decks |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, and is not a sign-off.
+
+## Working on a primitive
+
+The sweep of signed-off sizes is in `rapt/sweep.py`, and `signoff/primitives.toml` lists the same cells. After a change that moves a netlist or an abstract, run `make update-views` and commit `views/`, which `signoff` compares with the rebuilt views. While you work on one bench, `signoff sim signoff/primitives.toml mirror --corner tt` prints its figures on the extracted netlists.
+
+The locked specification is copied from the shared lock with `make lock`. CI never runs that step, and `signoff run` compares the copy with the lock.
+
+| Path | Contents |
+|---|---|
+| `rapt/primitives/` | The primitive dataclasses and their writers |
+| `rapt/layout/` | PCell access, drawing, track routing and the LEF writer |
+| `rapt/rules/` | The project's own layout checks |
+| `benches/` | ngspice decks |
+| `views/` | Committed SPICE and LEF views |
+| `signoff/` | Sign-off configurations, the locked limits copy and `signoff/pending` |
+| `tests/` | pytest suites, with inputs in `tests/cases/`, outside files in `tests/fixtures/` and planted faults in `tests/faults/` |
+| `doc/` | User guide and the design review table |
