@@ -10,13 +10,21 @@ from rapt.rules.guard_ring import RingCheckError
 
 
 def build(args) -> int:
+    from rapt.blocks.opamp_ab import OpampAB
+    from rapt.build import write_all
     from rapt.sweep import SWEEP, by_name
 
-    chosen = [by_name(name) for name in args.cells] if args.cells else list(SWEEP)
     out = Path(args.out)
+    chosen = [by_name(name) for name in args.cells if name != "opamp_ab"] if args.cells else list(SWEEP)
     for primitive in chosen:
         build_views(primitive, out)
         print(f"built {primitive.name}")
+
+    # Write the op-amp's schematic; its layout is not drawn yet
+    if not args.cells or "opamp_ab" in args.cells:
+        amplifier = OpampAB()
+        write_all({out / "spice" / f"{amplifier.name}.spice": amplifier.subckt()}, {})
+        print(f"built {amplifier.name} (schematic only)")
     return 0
 
 

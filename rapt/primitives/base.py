@@ -59,3 +59,41 @@ def mos_line(name: str, drain: str, gate: str, source: str, bulk: str, device: s
              width_um: float, length_um: float) -> str:
     return (f"X{name} {drain} {gate} {source} {bulk} {DEVICE_MODELS[device]} "
             f"w={width_um:.3f}u l={length_um:.3f}u ng=1")
+
+
+class Device:
+    """Width, length and finger count of one transistor, checked on creation."""
+
+    __slots__ = ("w", "l", "fingers")
+
+    def __init__(self, w: float, l: float, fingers: int = 1, owner: str = "Device"):
+        check_count(owner, "fingers", fingers)
+        check_length(owner, "l", l)
+        if not isinstance(w, (int, float)):
+            raise PrimitiveError(owner, "w", w, "must be a number")
+        check_width(owner, "w / fingers", w / fingers)
+        self.w, self.l, self.fingers = w, l, fingers
+
+    def __eq__(self, other):
+        return isinstance(other, Device) and (self.w, self.l, self.fingers) == (other.w, other.l, other.fingers)
+
+    def __hash__(self):
+        return hash((self.w, self.l, self.fingers))
+
+    def __repr__(self):
+        return f"Device({self.w}, {self.l}, {self.fingers})"
+
+    @property
+    def tag(self) -> str:
+        extra = "" if self.fingers == 1 else f"f{self.fingers}"
+        return f"w{tag(self.w)}l{tag(self.l)}{extra}"
+
+    def lines(self, name: str, drain: str, gate: str, source: str, bulk: str, device: str) -> list[str]:
+        """One instance for each finger; ngspice can drop m= on a subcircuit."""
+        width = self.w / self.fingers
+        return [mos_line(f"{name}" if self.fingers == 1 else f"{name}_{k}", drain, gate, source, bulk,
+                         device, width, self.l) for k in range(1, self.fingers + 1)]
+
+
+class NotDrawnYet(NotImplementedError):
+    pass

@@ -1,0 +1,46 @@
+* opamp_ab loop gain: unity-gain follower at 0.5 V, 5 pF, Tian probe in the feedback path
+* Run 1 injects a voltage (Vprobe), run 2 a current (Iprobe) at the same node, and the loop
+* gain follows from both, as in Middlebrook's method, without opening the DC loop.
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 5u
+Vinp inp 0 0.5
+Xdut vdd 0 inp inn out ibias opamp_ab
+Cload out 0 5p
+
+* Probe between the output and the inverting input
+Vprobe out inn dc 0 ac 1
+Iprobe 0 inn dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let iq = -i(vdd) * 1e6
+echo "iq_ua = $&iq"
+
+ac dec 40 1 10g
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 40 1 10g
+
+* Combine the voltage and the current loop gains of the two runs
+let tv = -ac1.v(out) / ac1.v(inn)
+let ti = -ac2.i(vprobe) / (ac2.i(vprobe) + 1)
+let tloop = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(tloop)
+let tph = 180 / pi * cph(tloop)
+meas ac gain_low find tdb at=10
+let dc_gain_db = gain_low
+meas ac gbw_hz when tdb=0 cross=LAST
+meas ac phase_at_gbw find tph at=gbw_hz
+let gbw_mhz = gbw_hz / 1e6
+let phase_margin_deg = 180 + phase_at_gbw
+meas ac f180_hz when tph=-180 cross=1
+meas ac gain_at_f180 find tdb at=f180_hz
+let gain_margin_db = -gain_at_f180
+echo "dc_gain_db = $&dc_gain_db"
+echo "gbw_mhz = $&gbw_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "gain_margin_db = $&gain_margin_db"
+.endc
+.end

@@ -1,0 +1,67 @@
+# Two-stage class-AB op-amp
+
+from dataclasses import dataclass, field
+
+from rapt.primitives.base import Device
+from rapt.primitives.cap_array import CapArray
+from rapt.primitives.cascode_stack import CascodeStack
+from rapt.primitives.current_mirror import CurrentMirror
+from rapt.primitives.diff_pair import DiffPair
+from rapt.primitives.push_pull import PushPullPair
+
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
+
+
+@dataclass(frozen=True)
+class OpampAB:
+    """The op-amp as placed primitives; each field is one primitive and its sizes."""
+
+    bias_n: CurrentMirror = CurrentMirror("n", 16.0, 2.0, (1, 1, 1))
+    bias_p: CurrentMirror = CurrentMirror("p", 8.0, 1.0, (1, 4, 1, 1))
+    cascode_bias: CascodeStack = CascodeStack("n", Device(1.2, 0.7), Device(5.3, 0.5))
+    pair: DiffPair = DiffPair("p", 16.0, 1.0, 4)
+    fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 5), Device(24.0, 0.5, 3), count=2)
+    top: CurrentMirror = CurrentMirror("p", 8.0, 1.0, (1, 1))
+    stack_p: CascodeStack = CascodeStack("p", Device(5.9, 0.5), Device(5.9, 0.5), split_well=True)
+    stack_n: CascodeStack = CascodeStack("n", Device(1.7, 0.5), Device(1.7, 0.5))
+    class_ab: PushPullPair = PushPullPair(Device(4.5, 0.5), Device(8.7, 0.5))
+    output: PushPullPair = PushPullPair(Device(4.0, 0.5, 2), Device(48.0, 0.5, 12))
+    miller: CapArray = CapArray(8.0, 8.0, 4, 4)
+    name: str = field(default="opamp_ab")
+
+    def primitives(self) -> list:
+        return [self.bias_n, self.bias_p, self.cascode_bias, self.pair, self.fold, self.top,
+                self.stack_p, self.stack_n, self.class_ab, self.output, self.miller]
+
+    def instances(self) -> list[tuple[str, object, list[str]]]:
+        """Each placed primitive with the block's nets on its ports, in port order."""
+        return [
+            # Bias: 5 uA units from IBIAS, NMOS outputs to the P stack and the PMOS diode
+            ("XNB", self.bias_n, ["IBIAS", "vgp", "pb", "VSS", "VSS"]),
+            ("XPB", self.bias_p, ["pb", "tail", "vgn", "vbc", "VDD", "VDD"]),
+            ("XCB", self.cascode_bias, ["vbc", "cbm", "vbc", "vbc", "VSS", "VSS"]),
+            # Input pair folded into the NMOS cascodes, PMOS mirror on top
+            ("XIN", self.pair, ["INN", "INP", "f1", "f2", "tail", "tail"]),
+            ("XFC", self.fold, ["x", "b", "f1", "f2", "vbc", "IBIAS", "VSS", "VSS"]),
+            ("XTOP", self.top, ["x", "a", "VDD", "VDD"]),
+            # Class-AB control: diode stacks and the floating pair between A and B
+            ("XPS", self.stack_p, ["vgp", "pm", "vgp", "pm", "VDD", "VDD", "pm"]),
+            ("XNS", self.stack_n, ["vgn", "nm", "vgn", "nm", "VSS", "VSS"]),
+            ("XAB", self.class_ab, ["a", "vgn", "b", "VSS", "b", "vgp", "a", "a"]),
+            # Output stage and cascoded Miller compensation into the output-side fold node
+            ("XOUT", self.output, ["OUT", "b", "VSS", "VSS", "OUT", "a", "VDD", "VDD"]),
+            ("XCC", self.miller, ["f2", "OUT"]),
+        ]
+
+    def subckt(self) -> str:
+        """The primitives' subcircuits, each once, then the block."""
+        seen: dict[str, str] = {}
+        for primitive in self.primitives():
+            seen.setdefault(primitive.name, primitive.subckt())
+        lines = [f".subckt {self.name} {' '.join(PORTS)}"]
+        for name, primitive, nets in self.instances():
+            if len(nets) != len(primitive.ports):
+                raise ValueError(f"{name}: {len(nets)} nets for the {len(primitive.ports)} ports of {primitive.name}")
+            lines.append(f"{name} {' '.join(nets)} {primitive.name}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(seen.values()) + "\n".join(lines) + "\n"
