@@ -71,8 +71,8 @@ def test_two_stage_against_hand_values():
     assert result.f0_hz == pytest.approx(1.11385e8, rel=1e-5)
     assert result.damping == pytest.approx(0.900187, rel=1e-5)
     assert result.zero_hz == pytest.approx(1.90986e8, rel=1e-5)
-    assert result.loop_gain_f0 == pytest.approx(0.126984, rel=1e-5)
-    assert result.gain_margin_db == pytest.approx(17.9250, rel=1e-5)
+    assert result.loop_gain_f0 == pytest.approx(0.147002, rel=1e-5)
+    assert result.gain_margin_db == pytest.approx(16.6535, rel=1e-5)
     assert result.phase_margin_deg == pytest.approx(74.1, abs=0.1)
 
 

@@ -114,9 +114,9 @@ class TwoStage:
 #   zeta = (1/2) (1 + cl / Cc) sqrt(gmc c1 / (gm_out cl))
 #
 # and at w0 the loop gain is (gm1 / gmc) cl / (cl + Cc) times |1 + j w0 Cc / gmc|.
-# The zero factor is left out of loop_gain_f0, which holds while f0 is well below the
-# zero. Note that zeta * f0 / zero_hz = (1 + Cc / cl) / 2, so a pair with zeta well
-# under 1 puts the zero near f0 and loop_gain_f0 then reads low.
+# loop_gain_f0 keeps the zero factor. Without it the figure reads low whenever the pair
+# is clearly complex, because zeta * f0 / zero_hz = (1 + Cc / cl) / 2 puts the zero near
+# f0 (46 % low at zeta = 0.4).
 #
 # The phase margin is taken at wu = gm1 / Cc from the dominant pole, the pair and
 # the zero:
@@ -146,7 +146,7 @@ def two_stage(gm1: float, gm_out: float, gmc: float, r1: float, r2: float,
     wz = gmc / cc
 
     # Estimate the margins
-    loop_gain = gm1 / gmc * cl / (cl + cc)
+    loop_gain = gm1 / gmc * cl / (cl + cc) * math.hypot(1, w0 / wz)
     x = wu / w0
     phase = math.atan(wu / w1) + math.atan2(2 * damping * x, 1 - x * x) - math.atan(wu / wz)
 
