@@ -46,12 +46,21 @@ def check_rings(args) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+
+    # Hand the analysis commands their own options
+    if argv and argv[0] == "analyse":
+        from rapt.analysis.analyse import main as analyse
+
+        return analyse(argv[1:])
+
     parser = argparse.ArgumentParser(prog="rapt", description="Rail Amplifier Primitive Toolkit")
     commands = parser.add_subparsers(dest="command", required=True)
     step = commands.add_parser("build", help="write SPICE, GDS and LEF of the primitive sweep")
     step.add_argument("cells", nargs="*", help="cells of the sweep to build (default: all)")
     step.add_argument("--out", default="build", help="build folder")
     step.set_defaults(run=build)
+    commands.add_parser("analyse", help="hand figures of opamp_ab beside ngspice (see rapt analyse -h)")
     step = commands.add_parser("check-rings", help="check every guard ring in a folder of GDS files")
     step.add_argument("folder", help="folder of GDS files")
     step.set_defaults(run=check_rings)
