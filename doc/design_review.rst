@@ -26,16 +26,21 @@ work, and medium where a margin or a test was wrong.
      - The cascode current is sized so that gmc >= 2 gm1 CL / (CL + Cc) at every corner;
        ``two_stage`` reports f0, damping and gain margin; the ``loop`` bench reports the phase
        at the last unity crossing.
-     - Not yet covered. The hand analysis of ``two_stage`` and the ``loop`` bench come with
-       the op-amp schematic (issue 3).
+     - ``two_stage`` against an ngspice AC and pole-zero run of its own linear model
+       (``tests/test_single_stage.py``); the loop bench's reading of the last unity crossing
+       and of the gain margin against a known loop (``tests/test_loop_bench.py``); the
+       ``loop`` bench at nine points on the schematic, where the gain margin is 6.8 to 8.5 dB
+       (``doc/sizing.rst``). The plan's loop-gain estimate leaves out the zero at gmc / Cc,
+       which ``two_stage`` now includes (``doc/decisions.rst``).
    * - R2
      - high
      - An uncascoded NMOS mirror under the output NMOS gate runs in triode at ff/125 C, and
        the gain falls to 58 dB or lower.
      - PMOS input pair folded into NMOS cascodes; output NMOS at higher overdrive so its
        gate stays at 0.35 V or more at ff/125 C when sourcing.
-     - Not yet covered. ``rapt opcheck`` and ``loop.dc_gain_db`` at nine points come with the
-       op-amp schematic (issue 3).
+     - ``loop.dc_gain_db`` at nine points on the schematic: 66.0 dB at ff/125 C and 67.5 dB at
+       ss/125 C (``doc/sizing.rst``); ``rapt opcheck`` margins of the sink and cascode at
+       nine points (``tests/test_opcheck.py``).
    * - R3
      - high
      - With RL = 10 kOhm alone the loop gain at mid-swing is 44 dB at ff/125 C, below the
@@ -63,7 +68,8 @@ work, and medium where a margin or a test was wrong.
        at the top leave 30 to -10 mV at ff/125 C.
      - Every headroom row is judged at both extremes in its tightest state with the devices
        drawn in their real fingers; the top of the summing circuit is a single PMOS device.
-     - Not yet covered. ``rapt opcheck`` with sourcing and sinking states comes with issue 3.
+     - ``rapt opcheck`` at nine points, at rest and sourcing and sinking 50 uA, with the knee
+       measured from each device's own output conductance (``tests/test_opcheck.py``).
    * - R7
      - medium
      - Two stacked PMOS diodes in one N-well measured 1.057 V at ss/-40 C, leaving 33 mV or
@@ -71,27 +77,34 @@ work, and medium where a margin or a test was wrong.
      - The upper diode sits in its own N-well tied to its source; the stack runs in weak
        inversion. The ``DiffPair`` and ``CurrentMirror`` N-well rings already give each PMOS
        group a well of its own with its tap on a separate port (B).
-     - Not yet covered. ``rapt opcheck`` at ss/-40 C comes with issue 3.
+     - ``rapt opcheck`` at ss/-40 C on the netlist as built, whose PMOS class-AB stack is a
+       ``CascodeStack`` with ``split_well`` (``tests/test_opcheck.py``). The check with VDD
+       lowered by the aggressor's 10 mV is not run yet.
    * - R8
      - high
      - A compensation array on the diode side of the top mirror cancels the one on the
        output side; on the output NMOS gate it becomes plain Miller with a right-half-plane
        zero.
      - One array, from OUT to the output-side fold node only.
-     - Not yet covered. The ``loop`` bench (issue 3) and the fault ``miller_cap_open`` (issue 4).
+     - ``tests/test_opamp_netlist.py`` holds one array, from OUT to the fold node that feeds
+       the NMOS output gate; the ``loop`` bench at nine points. The fault ``miller_cap_open``
+       comes with issue 4.
    * - R9
      - medium
      - The GBW budget estimated gm1 / (2 pi Cc) while the row measures the loop gain's unity
        crossing, 0.92 to 0.94 of it.
      - Budget the crossing and size gm1 / Cc 10 % above the row at ss/125 C with cap wcs.
-     - Not yet covered. The sizing record comes with issue 3.
+     - ``doc/sizing.rst``: 12.12 MHz at ss/125 C with cap wcs, 21 % above the row, and
+       ``tests/test_analyse.py`` holds both the hand and the simulated crossing 10 % above it.
    * - R10
      - medium
      - Slew from the load step measures only 50 uA / 5 pF; the square law reads 1.9 times
        high at weakly inverted bias points.
      - Slew from a large input step; the square law is compared on a strongly inverted
        device, ``gm_weak`` covers weak inversion.
-     - Not yet covered. ``rapt analyse`` (issue 3) and the ``load_step`` bench (issue 4).
+     - The analysis half: ``tests/test_single_stage.py`` compares the square law on a strongly
+       inverted NMOS and ``gm_weak`` on a weakly inverted one. The bench half (slew from an
+       input step) comes with the ``load_step`` bench of issue 4.
    * - S1
      - high
      - The locked rows ``swing_low`` and ``swing_high`` hold with 5 pF and 10 kOhm to

@@ -121,3 +121,11 @@ def test_main_fails_when_a_judged_figure_is_off(monkeypatch, capsys):
     monkeypatch.setattr(module, "analyse", skewed)
     assert main(["opamp_ab"]) == 1
     assert "hand analysis off for gbw_hz" in capsys.readouterr().out
+
+
+def test_gbw_budget_holds_ten_percent_at_ss_hot(tmp_path):
+    print("gm1 / Cc sized 10 % above the GBW row at ss, 125 C with cap wcs")
+    figures, comparisons = analyse(OpampAB(), "ss", 125.0, tmp_path)
+    gbw = next(c for c in comparisons if c.name == "gbw_hz")
+    print(f"  hand {gbw.hand / 1e6:.2f} MHz, simulated {gbw.simulated / 1e6:.2f} MHz")
+    assert gbw.hand >= 11e6 and gbw.simulated >= 11e6

@@ -5,10 +5,13 @@ from pathlib import Path
 import pytest
 
 from rapt.build import build_views
-from rapt.primitives.base import PrimitiveError
+from rapt.primitives.base import Device, NotDrawnYet, PrimitiveError
+from rapt.primitives.cap_array import CapArray
+from rapt.primitives.cascode_stack import CascodeStack
 from rapt.primitives.current_mirror import CurrentMirror
 from rapt.primitives.diff_pair import DiffPair
 from rapt.primitives.guard_ring import GuardRing
+from rapt.primitives.push_pull import PushPullPair
 
 CASES = [
     ("mirror width below minimum", lambda: CurrentMirror("n", 0.14, 1.0, (1, 2)), "w", 0.14),
@@ -24,6 +27,16 @@ CASES = [
     ("pair unknown device", lambda: DiffPair("q", 4.0, 1.0, 2), "device", "q"),
     ("ring unknown kind", lambda: GuardRing("deep", 2.0, 2.0), "kind", "deep"),
     ("ring pitch below contact pitch", lambda: GuardRing("nwell", 2.0, 2.0, pitch=0.33), "pitch", 0.33),
+    ("device finger width off the grid", lambda: Device(1.0, 0.5, 3), "w / fingers", 1.0 / 3),
+    ("device zero fingers", lambda: Device(1.0, 0.5, 0), "fingers", 0),
+    ("device length below minimum", lambda: Device(1.0, 0.12), "l", 0.12),
+    ("stack unknown device", lambda: CascodeStack("x", Device(1, 1), Device(1, 1)), "device", "x"),
+    ("stack split NMOS well", lambda: CascodeStack("n", Device(1, 1), Device(1, 1), split_well=True),
+     "split_well", True),
+    ("stack zero count", lambda: CascodeStack("n", Device(1, 1), Device(1, 1), count=0), "count", 0),
+    ("push-pull without a device", lambda: PushPullPair(Device(1, 1), (4.0, 0.5)), "pmos", (4.0, 0.5)),
+    ("cap side below the cmim minimum", lambda: CapArray(1.0, 8.0, 2, 2), "w", 1.0),
+    ("cap zero rows", lambda: CapArray(8.0, 8.0, 0, 2), "rows", 0),
 ]
 
 
@@ -59,3 +72,15 @@ def test_writer_writes_three_views(tmp_path: Path):
     assert sorted(paths) == ["gds", "lef", "spice"]
     assert all(p.is_file() for p in paths.values())
     assert not list(tmp_path.rglob(".*part*"))
+
+
+@pytest.mark.parametrize("primitive", [
+    CascodeStack("n", Device(1, 1), Device(1, 1)),
+    PushPullPair(Device(1, 0.5), Device(2, 0.5)),
+    CapArray(8.0, 8.0, 2, 2),
+], ids=lambda p: p.name)
+def test_schematic_only_primitives_refuse_to_draw(primitive):
+    with pytest.raises(NotDrawnYet, match="not drawn yet"):
+        primitive.draw(None)
+    with pytest.raises(NotDrawnYet, match="not drawn yet"):
+        primitive.lef()

@@ -97,3 +97,13 @@ class Device:
 
 class NotDrawnYet(NotImplementedError):
     pass
+
+
+class SchematicOnly:
+    """A primitive whose layout and LEF are not drawn yet."""
+
+    def draw(self, layout):
+        raise NotDrawnYet(f"{self.name}: the {type(self).__name__} layout is not drawn yet")
+
+    def lef(self) -> str:
+        raise NotDrawnYet(f"{self.name}: the {type(self).__name__} layout is not drawn yet")

@@ -2,16 +2,14 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from rapt.kit import CMIM
-from rapt.primitives.base import NotDrawnYet, PrimitiveError, check_count, check_on_grid, tag
+from rapt.primitives.base import SchematicOnly, PrimitiveError, check_count, check_on_grid, tag
 
 MIN_SIDE_UM = 1.14  # smallest cmim the kit's PCell draws
 
 
 @dataclass(frozen=True)
-class CapArray:
+class CapArray(SchematicOnly):
     """rows by cols equal cmim units between PLUS (top plate) and MINUS, with a ring of
     dummy units whose plates both sit on MINUS."""
 
@@ -52,9 +50,3 @@ class CapArray:
         lines += [f"XD{k} MINUS MINUS {CMIM} {size}" for k in range(1, self.dummies + 1)]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
-
-    def draw(self, layout: db.Layout) -> db.Cell:
-        raise NotDrawnYet(f"{self.name}: the CapArray layout is not drawn yet")
-
-    def lef(self) -> str:
-        raise NotDrawnYet(f"{self.name}: the CapArray layout is not drawn yet")

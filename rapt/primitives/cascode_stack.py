@@ -2,13 +2,11 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
-from rapt.primitives.base import Device, NotDrawnYet, PrimitiveError, check_count, check_device
+from rapt.primitives.base import SchematicOnly, Device, PrimitiveError, check_count, check_device
 
 
 @dataclass(frozen=True)
-class CascodeStack:
+class CascodeStack(SchematicOnly):
     """count stacks of a lower and an upper device; the lower gates, the upper gates and the
     lower sources are common, and each stack has its own middle node Mk and drain Dk."""
 
@@ -46,9 +44,3 @@ class CascodeStack:
             lines += self.upper.lines(f"U{k}", f"D{k}", "GU", f"M{k}", upper_bulk, self.device)
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
-
-    def draw(self, layout: db.Layout) -> db.Cell:
-        raise NotDrawnYet(f"{self.name}: the CascodeStack layout is not drawn yet")
-
-    def lef(self) -> str:
-        raise NotDrawnYet(f"{self.name}: the CascodeStack layout is not drawn yet")

@@ -2,15 +2,13 @@
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
-from rapt.primitives.base import Device, NotDrawnYet, PrimitiveError
+from rapt.primitives.base import SchematicOnly, Device, PrimitiveError
 
 PORTS = ["DN", "GN", "SN", "BN", "DP", "GP", "SP", "BP"]
 
 
 @dataclass(frozen=True)
-class PushPullPair:
+class PushPullPair(SchematicOnly):
     """One NMOS and one PMOS with every terminal a port; an output stage ties DN and DP."""
 
     nmos: Device
@@ -33,9 +31,3 @@ class PushPullPair:
         lines += self.pmos.lines("P", "DP", "GP", "SP", "BP", "p")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
-
-    def draw(self, layout: db.Layout) -> db.Cell:
-        raise NotDrawnYet(f"{self.name}: the PushPullPair layout is not drawn yet")
-
-    def lef(self) -> str:
-        raise NotDrawnYet(f"{self.name}: the PushPullPair layout is not drawn yet")
