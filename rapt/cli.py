@@ -53,6 +53,10 @@ def main(argv: list[str] | None = None) -> int:
         from rapt.analysis.analyse import main as analyse
 
         return analyse(argv[1:])
+    if argv and argv[0] == "opcheck":
+        from rapt.analysis.opcheck import main as opcheck
+
+        return opcheck(argv[1:])
 
     parser = argparse.ArgumentParser(prog="rapt", description="Rail Amplifier Primitive Toolkit")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,6 +65,7 @@ def main(argv: list[str] | None = None) -> int:
     step.add_argument("--out", default="build", help="build folder")
     step.set_defaults(run=build)
     commands.add_parser("analyse", help="hand figures of opamp_ab beside ngspice (see rapt analyse -h)")
+    commands.add_parser("opcheck", help="saturation margins of opamp_ab at nine points (see rapt opcheck -h)")
     step = commands.add_parser("check-rings", help="check every guard ring in a folder of GDS files")
     step.add_argument("folder", help="folder of GDS files")
     step.set_defaults(run=check_rings)

@@ -37,8 +37,10 @@ BENCH_NETS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "out", "out": "out"
 # Knee sweep
 SWEEP_STOP_V = 0.9
 SWEEP_STEP_V = 0.005
-REFERENCE_V = 0.6
+FIT_LOW_V = 0.5
+FIT_HIGH_V = 0.9
 KNEE_RATIO = 2.0
+COPY_TOLERANCE = 0.01
 
 # Roles
 JUDGED = "judged"
@@ -48,8 +50,8 @@ DUMMY = "dummy"
 
 # Devices meant to run in triode, with the reason
 TRIODE_BY_DESIGN = {
-    "xcb.xl1": "lower device of the cascode bias stack; it runs in triode so that its drain "
-               "(cbm) sets the fold sink drain voltage, as in a low-voltage cascode bias",
+    "xcb.xl1": "lower device of the cascode bias stack, run in triode so that its drain voltage "
+               "(cbm) sets the drain voltage of the fold sinks, as in a low-voltage cascode bias",
 }
 
 NODES_BEGIN = "rapt opcheck nodes begin"
@@ -81,8 +83,18 @@ class Transistor:
 
 
 @dataclass(frozen=True)
+class Bias:
+    """Signed gate and bulk voltages of a device against its source, and its drain current."""
+
+    device: Transistor
+    vgs: float
+    vbs: float
+    current: float
+
+
+@dataclass(frozen=True)
 class Headroom:
-    """Saturation margin of one device in one state; knee and margin only for judged devices."""
+    """Saturation margin of one device in one state. Only a judged device has a knee and a margin."""
 
     path: str
     model: str
@@ -143,7 +155,12 @@ def block_devices(netlist: str, block: str = BLOCK) -> list[Transistor]:
 
     def walk(name: str, nets: dict[str, str], prefix: str, depth: int) -> None:
         if depth > 20:
-            raise OpcheckError(f"subcircuit {name} nests too deep; is it recursive?")
+            raise OpcheckError(f"subcircuit {name} nests more than 20 deep")
+
+        # Name a net of a subcircuit after its instance unless it is a port
+        def block_net(net: str) -> str:
+            return nets.get(net, f"{prefix}{net}" if prefix else net)
+
         for tokens in subcircuits[name][1]:
             if not tokens[0].startswith("x"):
                 continue
@@ -152,11 +169,6 @@ def block_devices(netlist: str, block: str = BLOCK) -> list[Transistor]:
             if not positional:
                 raise OpcheckError(f"{path}: instance without a model")
             model, nodes = positional[-1], positional[:-1]
-
-            # Name a net of a subcircuit after its instance unless it is a port
-            def block_net(net: str) -> str:
-                return nets.get(net, f"{prefix}{net}" if prefix else net)
-
             if model in (NMOS, PMOS):
                 if len(nodes) != 4:
                     raise OpcheckError(f"{path}: {len(nodes)} nodes on a MOS device, expected 4")
@@ -216,7 +228,7 @@ def roles(devices: list[Transistor], triode: dict[str, str] = TRIODE_BY_DESIGN) 
 def output_conductance(vds: list[float], current: list[float]) -> list[float]:
     """d|ID|/dVDS by central differences, one-sided at both ends."""
     if len(vds) != len(current) or len(vds) < 3:
-        raise OpcheckError(f"{len(vds)} sweep points and {len(current)} currents; need at least 3 of each")
+        raise OpcheckError(f"{len(vds)} sweep points and {len(current)} currents, expected 3 or more of each")
     magnitude = [abs(value) for value in current]
     gds = []
     for k in range(len(vds)):
@@ -228,26 +240,56 @@ def output_conductance(vds: list[float], current: list[float]) -> list[float]:
     return gds
 
 
-def find_knee(vds: list[float], gds: list[float], reference: float = REFERENCE_V,
+def saturated_conductance(vds: list[float], gds: list[float], low: float = FIT_LOW_V,
+                          high: float = FIT_HIGH_V):
+    """The saturation trend of gds, as a function of VDS fitted over [low, high].
+
+    Channel-length modulation makes 1/gds close to a straight line in VDS, and PSP's PMOS gds
+    keeps falling well past 0.6 V, so the saturated value is taken from that line at each VDS
+    rather than from one reference point.
+    """
+    window = [(v, g) for v, g in zip(vds, gds) if low - 1e-9 <= v <= high + 1e-9]
+    if len(window) < 3:
+        raise OpcheckError(f"the sweep has fewer than 3 points between {low} and {high} V")
+    if any(g <= 0 for _, g in window):
+        raise OpcheckError(f"output conductance between {low} and {high} V is not positive")
+
+    # Fit 1/gds = a + b VDS by least squares
+    count = len(window)
+    mean_v = sum(v for v, _ in window) / count
+    mean_r = sum(1 / g for _, g in window) / count
+    spread = sum((v - mean_v) ** 2 for v, _ in window)
+    slope = sum((v - mean_v) * (1 / g - mean_r) for v, g in window) / spread
+    intercept = mean_r - slope * mean_v
+    floor = min(g for _, g in window)
+
+    # Where the line would turn negative (gds rising fast with VDS), fall back to the least fitted gds
+    def value(voltage: float) -> float:
+        resistance = intercept + slope * voltage
+        return 1 / resistance if resistance > 0 and 1 / resistance >= floor else floor
+
+    return value
+
+
+def find_knee(vds: list[float], gds: list[float], low: float = FIT_LOW_V, high: float = FIT_HIGH_V,
               ratio: float = KNEE_RATIO) -> float:
-    """Largest swept |VDS| below the reference at which gds is at least ratio times gds there."""
+    """Largest swept |VDS| below the fit window at which gds is ratio times its saturated value there."""
     if len(vds) != len(gds) or len(vds) < 3:
-        raise OpcheckError(f"{len(vds)} sweep points and {len(gds)} conductances; need at least 3 of each")
+        raise OpcheckError(f"{len(vds)} sweep points and {len(gds)} conductances, expected 3 or more of each")
     if not all(math.isfinite(value) for value in (*vds, *gds)):
         raise OpcheckError("the conductance curve holds a value that is not a finite number")
     if any(b <= a for a, b in zip(vds, vds[1:])):
         raise OpcheckError("the sweep voltages are not rising")
-
-    # Take the saturated value at the swept point nearest the reference
-    index = min(range(len(vds)), key=lambda k: abs(vds[k] - reference))
-    if abs(vds[index] - reference) > 1e-6:
-        raise OpcheckError(f"the sweep has no point at {reference} V")
-    saturated = gds[index]
-    if saturated <= 0:
-        raise OpcheckError(f"output conductance at {reference} V is {saturated!r}, not positive")
-
-    below = [v for v, g in zip(vds[:index], gds[:index]) if g >= ratio * saturated]
+    saturated = saturated_conductance(vds, gds, low, high)
+    below = [v for v, g in zip(vds, gds) if v < low - 1e-9 and g >= ratio * saturated(v)]
     return max(below) if below else 0.0
+
+
+def current_at(vds: list[float], current: list[float], voltage: float) -> float:
+    """|ID| of a swept copy at one VDS, linear between points and past the ends."""
+    k = next((k for k in range(1, len(vds) - 1) if vds[k] >= voltage), len(vds) - 1)
+    low, high = abs(current[k - 1]), abs(current[k])
+    return low + (high - low) * (voltage - vds[k - 1]) / (vds[k] - vds[k - 1])
 
 
 def passes(margin: float, limit_mv: float = LIMIT_MV) -> bool:
@@ -340,7 +382,7 @@ def parse_nodes(text: str) -> dict[str, float]:
     return voltages
 
 
-def knee_deck(biases: list[tuple[Transistor, float, float]], corner: str, temperature: float) -> str:
+def knee_deck(biases: list[Bias], corner: str, temperature: float) -> str:
     """Copies of the devices at their own VGS and VBS, all drains on one swept source."""
     if corner not in MOS_CORNERS:
         raise OpcheckError(f"unknown corner {corner!r}")
@@ -350,12 +392,12 @@ def knee_deck(biases: list[tuple[Transistor, float, float]], corner: str, temper
         f".temp {temperature}",
         "vsweep sweep 0 0",
     ]
-    for k, (device, vgs, vbs) in enumerate(biases):
+    for k, bias in enumerate(biases):
         lines += [
-            f"vg{k} g{k} 0 {vgs:.6f}",
-            f"vb{k} b{k} 0 {vbs:.6f}",
-            f"ed{k} d{k} 0 sweep 0 {device.polarity}",
-            f"xk{k} d{k} g{k} 0 b{k} {device.model} {device.parameters}",
+            f"vg{k} g{k} 0 {bias.vgs:.6f}",
+            f"vb{k} b{k} 0 {bias.vbs:.6f}",
+            f"ed{k} d{k} 0 sweep 0 {bias.device.polarity}",
+            f"xk{k} d{k} g{k} 0 b{k} {bias.device.model} {bias.device.parameters}",
         ]
     currents = " ".join(f"i(ed{k})" for k in range(len(biases)))
     lines += [
@@ -427,21 +469,33 @@ def run_state(netlist: str, devices: list[Transistor], corner: str, temperature:
                                f"with {point.vgs:.4f} V and {point.vds:.4f} V from the model")
         rows[device.path] = Headroom(device.path, device.model, kinds[device.path], vds)
         if kinds[device.path] == JUDGED:
-            biases.append((device, gate - source, bulk - source))
+            biases.append(Bias(device, gate - source, bulk - source, point.id))
 
     # Sweep copies of the judged devices and find each knee
     if biases:
-        run_ngspice(knee_deck(biases, corner, temperature), folder / "knee")
         sweep_file = folder / "knee" / KNEE_FILE
+        sweep_file.unlink(missing_ok=True)
+        run_ngspice(knee_deck(biases, corner, temperature), folder / "knee")
         if not sweep_file.is_file():
             raise OpcheckError(f"ngspice wrote no {sweep_file}")
         vds, currents = parse_knee_sweep(sweep_file.read_text(), len(biases))
-        for (device, _, _), current in zip(biases, currents):
+        for bias, current in zip(biases, currents):
+            device = bias.device
+            where = f"{device.path} at {corner} {temperature:g} C {state}"
+
+            # Refuse a copy that does not carry the current of the device in the circuit. A device
+            # with its drain below its source is outside the sweep, and its margin fails anyway.
+            operating = rows[device.path].vds
+            copy = current_at(vds, current, operating)
+            if operating >= 0 and abs(copy - abs(bias.current)) > COPY_TOLERANCE * abs(bias.current) + 1e-9:
+                raise OpcheckError(f"{where}: the swept copy carries {copy:.4g} A at the operating VDS, "
+                                   f"the circuit {bias.current:.4g} A")
+
             try:
                 knee = find_knee(vds, output_conductance(vds, current))
             except OpcheckError as error:
-                raise OpcheckError(f"{device.path} at {corner} {temperature:g} C {state}: {error}") from None
-            rows[device.path] = Headroom(device.path, device.model, JUDGED, rows[device.path].vds, knee)
+                raise OpcheckError(f"{where}: {error}") from None
+            rows[device.path] = Headroom(device.path, device.model, JUDGED, operating, knee)
     return StateResult(corner, temperature, state, tuple(rows.values()))
 
 
@@ -466,7 +520,7 @@ def run_point(corner: str, temperature: float, states=tuple(STATES), folder: Pat
 
 def run_all(corners=tuple(CAP_CORNERS), temperatures=TEMPERATURES, states=tuple(STATES),
             folder: Path | None = None, amplifier=None, progress=print, done=None) -> list[StateResult]:
-    """Every chosen point one after another; done is called with each finished state."""
+    """Every chosen point, one after another, handing each finished state to done."""
     results = []
     for corner in corners:
         for temperature in temperatures:
@@ -511,9 +565,9 @@ def main(argv: list[str] | None = None) -> int:
         args = parser.parse_args(argv)
     except SystemExit as stop:
         return 0 if stop.code in (0, None) else 2
-    corners = args.corner or list(CAP_CORNERS)
-    temperatures = args.temp or list(TEMPERATURES)
-    states = args.state or list(STATES)
+    corners = list(dict.fromkeys(args.corner or CAP_CORNERS))
+    temperatures = list(dict.fromkeys(args.temp or TEMPERATURES))
+    states = list(dict.fromkeys(args.state or STATES))
     started = time.monotonic()
 
     def show(result: StateResult) -> None:
@@ -532,7 +586,7 @@ def main(argv: list[str] | None = None) -> int:
         # List what is judged and what is not
         devices = opamp_devices()
         kinds = roles(devices)
-        count = {name: sum(1 for kind in kinds.values() if kind == name) for name in (JUDGED, DIODE, TRIODE, DUMMY)}
+        count = {name: list(kinds.values()).count(name) for name in (JUDGED, DIODE, TRIODE, DUMMY)}
         print(f"opcheck: {len(devices)} devices, {count[JUDGED]} judged, {count[DIODE]} diode, "
               f"{count[TRIODE]} triode by design, {count[DUMMY]} dummies skipped", flush=True)
         for path, kind in kinds.items():

@@ -17,15 +17,15 @@ class OpampAB:
     """The op-amp as placed primitives; each field is one primitive and its sizes."""
 
     bias_n: CurrentMirror = CurrentMirror("n", 16.0, 2.0, (1, 1, 1))
-    bias_p: CurrentMirror = CurrentMirror("p", 8.0, 1.0, (1, 4, 1, 1))
+    bias_p: CurrentMirror = CurrentMirror("p", 40.0, 1.0, (1, 4, 1, 1))
     cascode_bias: CascodeStack = CascodeStack("n", Device(1.2, 0.7), Device(5.3, 0.5))
     pair: DiffPair = DiffPair("p", 16.0, 1.0, 4)
     fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 5), Device(24.0, 0.5, 3), count=2)
-    top: CurrentMirror = CurrentMirror("p", 8.0, 1.0, (1, 1))
+    top: CurrentMirror = CurrentMirror("p", 16.0, 1.0, (1, 1))
     stack_p: CascodeStack = CascodeStack("p", Device(5.9, 0.5), Device(5.9, 0.5), split_well=True)
     stack_n: CascodeStack = CascodeStack("n", Device(1.7, 0.5), Device(1.7, 0.5))
-    class_ab: PushPullPair = PushPullPair(Device(4.5, 0.5), Device(8.7, 0.5))
-    output: PushPullPair = PushPullPair(Device(4.0, 0.5, 2), Device(48.0, 0.5, 12))
+    class_ab: PushPullPair = PushPullPair(Device(4.5, 0.5), Device(5.2, 0.5))
+    output: PushPullPair = PushPullPair(Device(4.0, 0.5, 2), Device(80.0, 0.5, 20))
     miller: CapArray = CapArray(8.0, 8.0, 4, 4)
     name: str = field(default="opamp_ab")
 
