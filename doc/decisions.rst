@@ -31,6 +31,17 @@ with a smaller W/L moves VGS by only a few thermal voltages there. The lower dev
 (1.2 by 0.7 um) sets the split of node B's headroom between sink and cascode. It was chosen by
 a sweep of the lower device at ff, 125 C while sourcing 50 uA, where the headroom is tightest.
 
+Knee of a device
+----------------
+
+``rapt opcheck`` takes the knee as the VDS at which the output conductance has doubled from
+its saturated value, and the saturated value at each VDS is read from a straight line fitted
+to 1/gds between 0.5 and 0.9 V. Channel-length modulation keeps 1/gds close to such a line,
+and PSP's PMOS gds is still falling at 0.9 V. A single reference point at 0.6 V put the knee
+of every PMOS between 0.30 and 0.38 V whatever its overdrive, which is half the reference and
+says nothing about triode. Against the fitted line the knee of an 8 by 1 um PMOS at 5 uA is
+about 0.17 V at tt, 27 C, near its ``vdss`` of 0.16 V.
+
 Current budget
 --------------
 

@@ -29,7 +29,7 @@ work, and medium where a margin or a test was wrong.
      - ``two_stage`` against an ngspice AC and pole-zero run of its own linear model
        (``tests/test_single_stage.py``); the loop bench's reading of the last unity crossing
        and of the gain margin against a known loop (``tests/test_loop_bench.py``); the
-       ``loop`` bench at nine points on the schematic, where the gain margin is 6.8 to 8.5 dB
+       ``loop`` bench at nine points on the schematic, where the gain margin is 7.8 to 8.4 dB
        (``doc/sizing.rst``). The plan's loop-gain estimate leaves out the zero at gmc / Cc,
        which ``two_stage`` now includes (``doc/decisions.rst``).
    * - R2
@@ -38,9 +38,10 @@ work, and medium where a margin or a test was wrong.
        the gain falls to 58 dB or lower.
      - PMOS input pair folded into NMOS cascodes; output NMOS at higher overdrive so its
        gate stays at 0.35 V or more at ff/125 C when sourcing.
-     - ``loop.dc_gain_db`` at nine points on the schematic: 66.0 dB at ff/125 C and 67.5 dB at
-       ss/125 C (``doc/sizing.rst``); ``rapt opcheck`` margins of the sink and cascode at
-       nine points (``tests/test_opcheck.py``).
+     - ``loop.dc_gain_db`` at nine points on the schematic: 66.5 dB at ff/125 C and 68.2 dB at
+       ss/125 C (``doc/sizing.rst``). The ``rapt opcheck`` run at nine points in
+       ``doc/sizing.rst`` keeps the NMOS sinks and cascodes at 59.8 mV or more, and
+       ``tests/test_opcheck.py`` holds tt/27 C and ff/125 C while sourcing.
    * - R3
      - high
      - With RL = 10 kOhm alone the loop gain at mid-swing is 44 dB at ff/125 C, below the
@@ -69,7 +70,10 @@ work, and medium where a margin or a test was wrong.
      - Every headroom row is judged at both extremes in its tightest state with the devices
        drawn in their real fingers; the top of the summing circuit is a single PMOS device.
      - ``rapt opcheck`` at nine points, at rest and sourcing and sinking 50 uA, with the knee
-       measured from each device's own output conductance (``tests/test_opcheck.py``).
+       measured from each device's own output conductance (run recorded in
+       ``doc/sizing.rst``). Two states miss 50 mV: the floating class-AB PMOS keeps 41.2 mV at
+       ss/-40 C and 48.3 mV at ss/27 C while sinking. They are a listed miss in
+       ``tests/test_opcheck.py`` and in ``signoff/pending``, with three recorded attempts.
    * - R7
      - medium
      - Two stacked PMOS diodes in one N-well measured 1.057 V at ss/-40 C, leaving 33 mV or
@@ -78,8 +82,9 @@ work, and medium where a margin or a test was wrong.
        inversion. The ``DiffPair`` and ``CurrentMirror`` N-well rings already give each PMOS
        group a well of its own with its tap on a separate port (B).
      - ``rapt opcheck`` at ss/-40 C on the netlist as built, whose PMOS class-AB stack is a
-       ``CascodeStack`` with ``split_well`` (``tests/test_opcheck.py``). The check with VDD
-       lowered by the aggressor's 10 mV is not run yet.
+       ``CascodeStack`` with ``split_well``: the NMOS that sinks the stack's current is judged
+       there and passes (run recorded in ``doc/sizing.rst``). The check with VDD lowered by the
+       aggressor's 10 mV is not run yet.
    * - R8
      - high
      - A compensation array on the diode side of the top mirror cancels the one on the
@@ -94,7 +99,7 @@ work, and medium where a margin or a test was wrong.
      - The GBW budget estimated gm1 / (2 pi Cc) while the row measures the loop gain's unity
        crossing, 0.92 to 0.94 of it.
      - Budget the crossing and size gm1 / Cc 10 % above the row at ss/125 C with cap wcs.
-     - ``doc/sizing.rst``: 12.12 MHz at ss/125 C with cap wcs, 21 % above the row, and
+     - ``doc/sizing.rst``: 12.13 MHz at ss/125 C with cap wcs, 21 % above the row, and
        ``tests/test_analyse.py`` holds both the hand and the simulated crossing 10 % above it.
    * - R10
      - medium

@@ -24,8 +24,9 @@ Placed primitives
      - 5 uA from IBIAS, 5 uA to the PMOS diode stack, 5 uA to the PMOS bias diode
    * - XPB
      - ``CurrentMirror`` PMOS, ratios 1:4:1:1
-     - 8 / 1 a unit
-     - 20 uA tail, 5 uA to the NMOS diode stack, 5 uA to the cascode bias
+     - 40 / 1 a unit
+     - 20 uA tail, 5 uA to the NMOS diode stack, 5 uA to the cascode bias (all about 25 %
+       high, see below)
    * - XCB
      - ``CascodeStack`` NMOS, both gates on the top drain
      - lower 1.2 / 0.7, upper 5.3 / 0.5
@@ -40,7 +41,7 @@ Placed primitives
      - 25 uA a sink, 15 uA a cascode
    * - XTOP
      - ``CurrentMirror`` PMOS, ratio 1:1
-     - 8 / 1
+     - 16 / 1
      - 15 uA a side
    * - XPS
      - ``CascodeStack`` PMOS, both devices diode-connected, upper device in its own N-well
@@ -52,12 +53,12 @@ Placed primitives
      - 5 uA
    * - XAB
      - ``PushPullPair`` wired as the floating pair between A and B
-     - NMOS 4.5 / 0.5, PMOS 8.7 / 0.5 in its own N-well on A
+     - NMOS 4.5 / 0.5, PMOS 5.2 / 0.5 in its own N-well on A
      - 15 uA shared
    * - XOUT
      - ``PushPullPair`` output stage
-     - NMOS 4 / 0.5 (2 fingers), PMOS 48 / 0.5 (12 fingers)
-     - 40 to 50 uA quiescent
+     - NMOS 4 / 0.5 (2 fingers), PMOS 80 / 0.5 (20 fingers)
+     - 42 to 52 uA quiescent
    * - XCC
      - ``CapArray``, 4 by 4 units with a dummy ring
      - 8 by 8 a unit
@@ -87,67 +88,67 @@ the bench and is not a row of the specification.
      - Iq (uA)
    * - tt
      - -40
-     - 73.2
-     - 19.27
-     - 87.5
-     - 7.19
-     - 117.8
+     - 73.1
+     - 18.70
+     - 83.8
+     - 7.94
+     - 114.5
    * - tt
      - 27
-     - 70.9
-     - 16.68
-     - 87.8
-     - 7.56
-     - 122.2
+     - 71.1
+     - 16.40
+     - 84.3
+     - 8.02
+     - 119.6
    * - tt
      - 125
-     - 67.0
-     - 14.06
-     - 87.9
+     - 67.6
+     - 14.00
+     - 84.9
      - 8.05
-     - 130.2
+     - 128.1
    * - ss, cap wcs
      - -40
      - 73.5
-     - 16.60
-     - 89.1
-     - 7.64
-     - 107.5
+     - 16.20
+     - 85.8
+     - 8.18
+     - 104.4
    * - ss, cap wcs
      - 27
-     - 71.2
-     - 14.36
-     - 89.3
-     - 8.03
-     - 112.7
+     - 71.5
+     - 14.20
+     - 86.3
+     - 8.29
+     - 110.3
    * - ss, cap wcs
      - 125
-     - 67.5
-     - 12.12
-     - 89.5
-     - 8.46
-     - 121.1
+     - 68.2
+     - 12.13
+     - 86.9
+     - 8.35
+     - 119.2
    * - ff, cap bcs
      - -40
-     - 72.9
-     - 22.57
-     - 85.3
-     - 6.84
-     - 128.5
+     - 72.8
+     - 21.79
+     - 81.0
+     - 7.76
+     - 125.4
    * - ff, cap bcs
      - 27
-     - 70.6
-     - 19.52
-     - 85.6
-     - 7.17
-     - 131.7
+     - 70.7
+     - 19.08
+     - 81.5
+     - 7.78
+     - 129.2
    * - ff, cap bcs
      - 125
-     - 66.0
-     - 16.58
-     - 85.5
-     - 7.77
-     - 141.6
+     - 66.5
+     - 16.45
+     - 81.9
+     - 7.88
+     - 139.5
 
 Budget against simulation
 -------------------------
@@ -163,49 +164,103 @@ Budget against simulation
    * - DC gain
      - at least 60 dB
      - 69 dB at ff, 125 C
-     - 66.0 dB at ff, 125 C
-     - 6.0 dB
+     - 66.5 dB at ff, 125 C
+     - 6.5 dB
    * - GBW
      - at least 10 MHz
      - 11.6 MHz at ss, 125 C, cap wcs
-     - 12.12 MHz at ss, 125 C, cap wcs
+     - 12.13 MHz at ss, 125 C, cap wcs
      - 21 %
    * - Phase margin
      - at least 55 deg
      - 56 deg at ff, -40 C, cap bcs
-     - 85.3 deg at ff, -40 C, cap bcs
-     - 30 deg
+     - 81.0 deg at ff, -40 C, cap bcs
+     - 26 deg
    * - Iq
      - at most 150 uA
      - 135 uA at ff, -40 C
-     - 141.6 uA at ff, 125 C
-     - 8.4 uA
+     - 139.5 uA at ff, 125 C
+     - 10.5 uA
 
 GBW is budgeted at the loop gain's unity crossing, which the row measures. At ss, 125 C with
 cap wcs the crossing lies 21 % above the row, more than the 10 % that the plan asks for, and
-the spread from there to ff, -40 C is 1.86.
+the spread from there to ff, -40 C is 1.80.
 
-The phase margin is far above the plan's estimate, but the gain margin is only 6.8 to 8.5 dB.
+The phase margin is far above the plan's estimate, but the gain margin is only 7.8 to 8.4 dB.
 The non-dominant pair of the cascoded Miller loop peaks near 70 to 90 MHz and the phase falls
 steeply there, so the loop is better described by its gain margin than by its phase margin.
 The plan's rule gmc >= 2 gm1 CL / (CL + Cc) asks for a loop gain under 0.5 at f0, which is
 6 dB of gain margin. The simulated margin keeps that rule at every point, with the least room
-(0.8 dB) at ff, -40 C. The rule's estimate leaves out the left-half-plane zero at gmc / Cc,
+(1.7 dB) at ff, -40 C. The rule's estimate leaves out the left-half-plane zero at gmc / Cc,
 which lies near f0 when the pair is clearly complex, so ``two_stage`` multiplies the estimate
 by |1 + j f0 / fz|.
 
 Iq is highest at ff, 125 C and not at ff, -40 C as the plan expected. An operating-point run
-of the follower at ff put the two top mirror devices at 21.0 uA together at -40 C and 27.1 uA
-at 125 C, the output stage at 50.5 and 53.5 uA, and the PMOS bias mirror at 40.0 and 42.7 uA,
-so most of the rise is in the folded branch.
+of the follower at ff put the two top mirror devices at 21.7 uA together at -40 C and 27.3 uA
+at 125 C, the output stage at 48.0 and 51.6 uA, and the PMOS bias mirror at 45.2 and 49.3 uA,
+so most of the rise is in the folded branch. The PMOS bias mirror carries 43.9 uA at tt, 27 C
+where 35 uA is meant, because the NMOS output that feeds its diode sits at 0.75 V while the
+IBIAS diode sits at 0.25 V, and every PMOS bias current is about 25 % high as a result.
 
 Hand analysis
 -------------
 
 ``rapt analyse opamp_ab`` takes gm, gds and the gate capacitances from an ngspice ``.op`` of the
 follower, applies ``two_stage`` and compares the result with an ``.ac`` run of the same
-follower. At tt, 27 C the hand DC gain is 3416 against 3491 simulated (2.2 % low) and the hand
-unity-gain frequency is 16.2 MHz against 16.7 MHz (3.2 % low). The model lumps nodes A and B
+follower. At tt, 27 C the hand DC gain is 3523 against 3608 simulated (2.3 % low) and the hand
+unity-gain frequency is 15.96 MHz against 16.40 MHz (2.6 % low). The model lumps nodes A and B
 into one node, but the floating class-AB pair keeps them apart near f0, so its phase margin
-(48 deg against 88 deg) and its gain at f0 read far off. These two figures are printed and not
+(57 deg against 84 deg) and its gain at f0 read far off. These two figures are printed and not
 judged on the op-amp, and the test that would hold them is kept as a listed miss.
+
+Headroom
+--------
+
+``rapt opcheck`` runs the follower at the nine points at rest, sourcing 50 uA and sinking
+50 uA, and takes each device's margin as its VDS less its knee. The knee is the VDS at which
+the output conductance has doubled from its saturated value, where the saturated value at
+each VDS comes from a straight line fitted to 1/gds between 0.5 and 0.9 V (see
+``doc/decisions.rst``). Diode-connected devices, dummies and the triode device of the cascode
+bias are not judged. The run below is ``python3 -m rapt.cli opcheck`` on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Worst at rest
+     - Worst sourcing
+     - Worst sinking
+   * - tt
+     - -40, 27, 125
+     - 64.3, 67.7, 72.4 mV (NMOS sink)
+     - 63.5, 66.4, 70.2 mV (NMOS sink)
+     - 66.2, 70.3, 76.8 mV (NMOS sink)
+   * - ss, cap wcs
+     - -40, 27, 125
+     - 64.1, 55.5, 53.6 mV (tail)
+     - 64.2 (NMOS sink), 55.8, 54.0 mV (tail)
+     - **41.2**, **48.3** mV (floating PMOS), 53.0 mV (tail)
+   * - ff, cap bcs
+     - -40, 27, 125
+     - 63.0, 61.1, 71.9 mV (NMOS sink)
+     - 62.2, 59.8, 69.6 mV (NMOS sink)
+     - 64.7, 63.6 mV (NMOS sink), 66.4 mV (top mirror)
+
+Two states miss the 50 mV limit: the floating class-AB PMOS (``xab.xp``) keeps 41.2 mV at
+ss, -40 C and 48.3 mV at ss, 27 C while the output sinks 50 uA. Its drain-source voltage is
+A - B, which is VDD less the two output gate voltages, and it is least when the NMOS output
+carries the load at the slow corner. These attempts were made and recorded:
+
+1. A wider floating PMOS, with the PMOS diode stack widened to keep the quiescent current. Its
+   knee stayed near 0.12 V at ss, -40 C whatever its width, so the margin did not move.
+2. A larger output NMOS (6 um) for a lower gate voltage when sinking. The floating PMOS reached
+   51 mV, but node B fell so far at ff, 125 C while sourcing that the NMOS cascode kept only
+   35 to 44 mV, and none of the cascode bias sizes tried served both corners.
+3. A larger output PMOS (80 um instead of 48 um), with the floating PMOS narrowed to keep the
+   quiescent current. This raised the floating PMOS from 9 mV to 36 mV and the gain margin by
+   1 dB. Wider units in the top mirror and the PMOS bias mirror then cleared the tail and the
+   top mirror and brought the floating PMOS to 41 mV, which is the sizing above.
+
+Sinks of shorter channel (1 um) passed every state, but the IBIAS mirror then copied up to
+50 % more current into the PMOS bias at 125 C and Iq reached 155 to 174 uA.

@@ -2,7 +2,7 @@
 
 RAPT, the Rail Amplifier Primitive Toolkit, builds analog amplifier blocks for IHP SG13G2 from typed Python primitives. Each primitive writes its own SPICE subcircuit, its GDS (through `klayout.db` and the kit's SG13_dev PCells) and its LEF abstract, so one source gives the schematic, the layout and the abstract. Every device is `sg13_lv_nmos` or `sg13_lv_pmos` at 1.2 V, with `cap_cmim` for compensation.
 
-The first block will be `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. Today the guard ring, the current mirror and the common-centroid differential pair are built and signed off as a sweep of sizes. What is still missing is listed in `signoff/pending`.
+The first block is `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. The guard ring, the current mirror and the common-centroid differential pair are drawn and signed off as a sweep of sizes. The cascode stack, the push-pull pair and the capacitor array write their netlists, and the op-amp is composed of them and sized at schematic level (`doc/sizing.rst`). Its layout is not drawn yet. What is still missing is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -31,6 +31,18 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 The sweep of signed-off sizes is in `rapt/sweep.py`, and `signoff/primitives.toml` lists the same cells. After a change that moves a netlist or an abstract, run `make update-views` and commit `views/`, which `signoff` compares with the rebuilt views. While you work on one bench, `signoff sim signoff/primitives.toml mirror --corner tt` prints its figures on the extracted netlists.
 
 The locked specification is copied from the shared lock with `make lock`. CI never runs that step, and `signoff run` compares the copy with the lock.
+
+## Working on the op-amp
+
+The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. Three commands help while you size it:
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/opamp_ab.toml loop --schematic` | Runs the loop bench at the nine corner points on the schematic |
+| `python3 -m rapt.cli analyse opamp_ab --corner ss --temp 125` | Prints the hand analysis of the two-stage model beside an ngspice run, and fails when the DC gain or GBW is off by more than 20 % |
+| `python3 -m rapt.cli opcheck` | Prints the saturation margin of every device at the nine points, at rest and sourcing or sinking 50 uA, and fails below 50 mV |
+
+`doc/sizing.rst` records the sizes and the figures, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
 
 | Path | Contents |
 |---|---|
