@@ -24,7 +24,7 @@ update-views: views
 	rm -rf views/spice views/lef
 	mkdir -p views
 	cp -r build/spice build/lef views/
-	mv views/spice/opamp_ab.spice views/opamp_ab.spice
+	cp build/blocks/opamp_ab.spice views/opamp_ab.spice
 
 check-rings: views
 	$(PYTHON) -m rapt.cli check-rings build/gds

@@ -23,7 +23,7 @@ def build(args) -> int:
     # Write the op-amp's schematic; its layout is not drawn yet
     if not args.cells or "opamp_ab" in args.cells:
         amplifier = OpampAB()
-        write_all({out / "spice" / f"{amplifier.name}.spice": amplifier.subckt()}, {})
+        write_all({out / "blocks" / f"{amplifier.name}.spice": amplifier.subckt()}, {})
         print(f"built {amplifier.name} (schematic only)")
     return 0
 
