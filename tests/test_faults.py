@@ -1,0 +1,80 @@
+# Planted faults of the op-amp, applied to a copy
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+
+# Runs in the patched copy, so it imports the patched rapt
+MEASURE = """
+import json, sys, tempfile
+from pathlib import Path
+import numpy as np
+from rapt.analysis.analyse import bench, figures_of, simulate_loop
+from rapt.analysis.operating_point import run_ngspice, _kit
+from rapt.blocks.opamp_ab import OpampAB
+corner, temperature = sys.argv[1], float(sys.argv[2])
+amplifier = OpampAB()
+with tempfile.TemporaryDirectory() as folder:
+    frequencies, loop = simulate_loop(amplifier, corner, temperature, Path(folder) / "ac")
+    models = _kit() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    deck = "\\n".join(["* supply current", f".lib {models} mos_{corner}", f".temp {temperature}",
+                      bench(amplifier, corner, probe=False), ".control", "op",
+                      "print -i(vdd)", ".endc", ".end", ""])
+    text = run_ngspice(deck, Path(folder) / "op")
+iq = float(text.split("-i(vdd) = ")[1].split()[0]) * 1e6
+figures = figures_of(frequencies, loop, 1e8)
+print(json.dumps({"iq_ua": iq, "phase_margin_deg": figures["phase_margin_deg"], "dc_gain_db": 20 * np.log10(figures["dc_gain"])}))
+"""
+
+
+def patched_copy(tmp_path: Path, patch: str | None) -> Path:
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rapt", copy / "rapt", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        text = (FAULTS / patch).read_text()
+        assert text.splitlines()[0].startswith("Deliberate test bug")
+        subprocess.run(["patch", "-p1", "--quiet"], input=text, text=True, cwd=copy, check=True)
+    return copy
+
+
+def measure(copy: Path, corner: str, temperature: float) -> dict[str, float]:
+    result = subprocess.run([sys.executable, "-c", MEASURE, corner, str(temperature)], cwd=copy,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout.strip().splitlines()[-1])
+
+
+def test_clean_copy_meets_the_rows(tmp_path):
+    print("clean copy at ss, -40 C")
+    figures = measure(patched_copy(tmp_path, None), "ss", -40.0)
+    print(f"  {figures}")
+    assert figures["iq_ua"] <= 150 and figures["phase_margin_deg"] >= 55
+
+
+def test_class_ab_bias_widened_breaks_iq(tmp_path):
+    print("class-AB devices widened 8 times, at ss, -40 C where Iq is least")
+    figures = measure(patched_copy(tmp_path, "class_ab_bias_widened.patch"), "ss", -40.0)
+    print(f"  {figures}")
+    assert figures["iq_ua"] > 150
+
+
+def test_miller_cap_open_breaks_phase_margin(tmp_path):
+    print("Miller array opened, at tt, 27 C")
+    figures = measure(patched_copy(tmp_path, "miller_cap_open.patch"), "tt", 27.0)
+    print(f"  {figures}")
+    assert figures["phase_margin_deg"] < 55
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: halving the output NMOS raises the DC gain by 0.1 to "
+                                       "1.1 dB at the nine points, so the gain row cannot catch it")
+def test_output_nmos_halved_breaks_gain(tmp_path):
+    figures = measure(patched_copy(tmp_path, "output_nmos_halved.patch"), "ff", 125.0)
+    print(f"  {figures}")
+    assert figures["dc_gain_db"] < 60
