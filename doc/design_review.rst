@@ -56,13 +56,19 @@ work, and medium where a margin or a test was wrong.
        headroom, so the planted fault raises the gain instead of failing the gain row.
      - Every fault runs on the schematic at nine points before its entry is written. The
        ``spec:gain`` entry is written and listed as a miss while uncaught.
-     - Not yet covered. The schematic fault runs come with issue 4.
+     - ``tests/faults/output_nmos_halved.patch`` run on the schematic at nine points: the DC
+       gain rose by 0.1 to 1.1 dB at every point, as the finding expected, so the ``spec:gain``
+       entry will stay uncaught. It is a listed miss in ``tests/test_faults.py`` and in
+       ``signoff/pending``. The ``[[fault]]`` entries wait for the op-amp layout.
    * - R5
      - high
      - Widening one class-AB device 4 times keeps Iq at 134 to 147 uA, because the other
        translinear loop takes back part of the shared current.
      - The widening factor is taken from a schematic run at nine points, named in the patch.
-     - Not yet covered. The fault ``class_ab_bias_widened`` comes with issue 4.
+     - ``tests/faults/class_ab_bias_widened.patch``: both floating devices widened 8 times
+       gave Iq of 156.7 to 233.9 uA at the nine points on the schematic, while 4 times left
+       139.5 uA at ss/-40 C. ``tests/test_faults.py`` holds the 8 times case at ss/-40 C. The
+       ``[[fault]]`` entry waits for the op-amp layout.
    * - R6
      - high
      - Headroom rows were judged at the wrong corner and state; a PMOS source and cascode
@@ -92,8 +98,9 @@ work, and medium where a margin or a test was wrong.
        zero.
      - One array, from OUT to the output-side fold node only.
      - ``tests/test_opamp_netlist.py`` holds one array, from OUT to the fold node that feeds
-       the NMOS output gate; the ``loop`` bench at nine points. The fault ``miller_cap_open``
-       comes with issue 4.
+       the NMOS output gate; the ``loop`` bench at nine points. The opened array
+       (``tests/faults/miller_cap_open.patch``) gave phase margins of -18 to -16 deg at the nine
+       points on the schematic, and ``tests/test_faults.py`` holds it at tt/27 C.
    * - R9
      - medium
      - The GBW budget estimated gm1 / (2 pi Cc) while the row measures the loop gain's unity
