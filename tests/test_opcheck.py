@@ -407,3 +407,10 @@ def test_ss_sinking_meets_limit(tmp_path):
         if below(result):
             failures[temperature] = below(result)
     assert not failures, f"margins below 50 mV: {failures}"
+
+
+def test_supply_reaches_the_bench():
+    print("VDD lowered by the aggressor's 10 mV reaches the bench deck")
+    netlist = OpampAB().subckt()
+    assert "Vdd vdd 0 1.19" in opcheck.bench_netlist(netlist, "ss", "rest", supply=1.19)
+    assert main(["--vdd", "nan", "--corner", "tt", "--temp", "27", "--state", "rest"]) == 2

@@ -323,7 +323,7 @@ def _top_net(net: str) -> str:
     return BENCH_NETS.get(net, f"xdut.{net}")
 
 
-def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK) -> str:
+def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK, supply: float = SUPPLY_V) -> str:
     """The block as a unity-gain follower with its load, as a deck body."""
     if corner not in CAP_CORNERS:
         raise OpcheckError(f"unknown corner {corner!r}, expected one of {', '.join(CAP_CORNERS)}")
@@ -336,7 +336,7 @@ def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK) -> 
     lines = [
         f".lib {_models() / 'cornerCAP.lib'} {CAP_CORNERS[corner]}",
         netlist.strip(),
-        f"Vdd vdd 0 {SUPPLY_V}",
+        f"Vdd vdd 0 {supply}",
         f"Ibias vdd ibias {BIAS_CURRENT}",
         f"Vinp inp 0 {INPUT_V}",
         f"Xdut {' '.join(BENCH_NETS[port] for port in ports)} {block}",
@@ -348,8 +348,8 @@ def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK) -> 
 
 
 def operating_deck(netlist: str, devices: list[Transistor], corner: str, temperature: float, state: str,
-                   block: str = BLOCK) -> str:
-    body = bench_netlist(netlist, corner, state, block)
+                   block: str = BLOCK, supply: float = SUPPLY_V) -> str:
+    body = bench_netlist(netlist, corner, state, block, supply)
     kinds = device_kinds(body, [f"xdut.{device.path}" for device in devices])
     deck = operating_point_deck(body, kinds, corner, temperature)
 
@@ -441,14 +441,15 @@ def parse_knee_sweep(text: str, count: int) -> tuple[list[float], list[list[floa
 # Runs
 
 def run_state(netlist: str, devices: list[Transistor], corner: str, temperature: float, state: str,
-              folder: Path, triode: dict[str, str] = TRIODE_BY_DESIGN, block: str = BLOCK) -> StateResult:
+              folder: Path, triode: dict[str, str] = TRIODE_BY_DESIGN, block: str = BLOCK,
+              supply: float = SUPPLY_V) -> StateResult:
     """Operating point of the bench in one state, then the knee of every judged device."""
     folder = Path(folder)
     kinds = roles(devices, triode)
     live = [device for device in devices if kinds[device.path] != DUMMY]
 
     # Read the operating point and the node voltages
-    deck = operating_deck(netlist, live, corner, temperature, state, block)
+    deck = operating_deck(netlist, live, corner, temperature, state, block, supply)
     text = run_ngspice(deck, folder / "op")
     points = parse_operating_points(text, [f"xdut.{device.path}" for device in live])
     voltages = parse_nodes(text)
@@ -500,7 +501,7 @@ def run_state(netlist: str, devices: list[Transistor], corner: str, temperature:
 
 
 def run_point(corner: str, temperature: float, states=tuple(STATES), folder: Path | None = None,
-              amplifier=None, progress=print) -> list[StateResult]:
+              amplifier=None, progress=print, supply: float = SUPPLY_V) -> list[StateResult]:
     """Every state at one corner and temperature, each in its own run folder."""
     from rapt.blocks.opamp_ab import OpampAB
 
@@ -514,17 +515,19 @@ def run_point(corner: str, temperature: float, states=tuple(STATES), folder: Pat
             if progress:
                 progress(f"running {corner} {temperature:g} C {state}")
             results.append(run_state(netlist, devices, corner, temperature, state,
-                                     base / f"{corner}_{temperature:g}" / state, block=amplifier.name))
+                                     base / f"{corner}_{temperature:g}" / state, block=amplifier.name,
+                                     supply=supply))
     return results
 
 
 def run_all(corners=tuple(CAP_CORNERS), temperatures=TEMPERATURES, states=tuple(STATES),
-            folder: Path | None = None, amplifier=None, progress=print, done=None) -> list[StateResult]:
+            folder: Path | None = None, amplifier=None, progress=print, done=None,
+            supply: float = SUPPLY_V) -> list[StateResult]:
     """Every chosen point, one after another, handing each finished state to done."""
     results = []
     for corner in corners:
         for temperature in temperatures:
-            for result in run_point(corner, temperature, states, folder, amplifier, progress):
+            for result in run_point(corner, temperature, states, folder, amplifier, progress, supply):
                 if done:
                     done(result)
                 results.append(result)
@@ -561,6 +564,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--limit-mv", type=float, default=LIMIT_MV, help="least margin that passes")
     parser.add_argument("--out", help="CSV file for every device of every state")
     parser.add_argument("--runs", help="folder to keep the ngspice run folders in")
+    parser.add_argument("--vdd", type=float, default=SUPPLY_V, help="supply voltage in V")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
@@ -597,8 +601,10 @@ def main(argv: list[str] | None = None) -> int:
 
         # Run every point and state
         runs = Path(args.runs) if args.runs else None
+        if not 0 < args.vdd < 2:
+            raise OpcheckError(f"--vdd {args.vdd!r} is not a supply voltage")
         results = run_all(corners, temperatures, states, runs,
-                          progress=lambda line: print(line, flush=True), done=show)
+                          progress=lambda line: print(line, flush=True), done=show, supply=args.vdd)
         if args.out:
             write_csv(Path(args.out), results, args.limit_mv)
     except (OpcheckError, OperatingPointError, OSError) as error:
