@@ -150,6 +150,10 @@ the bench and is not a row of the specification.
      - 7.88
      - 139.5
 
+The offset bench (``signoff sim signoff/opamp_ab.toml offset --schematic --samples 30``, run on
+2026-12-25) gave a standard deviation of 1.65 mV over 30 fixed-seed mismatch samples at tt,
+against the stretch row's 4 mV, with single samples from -3.82 to 1.74 mV.
+
 Budget against simulation
 -------------------------
 
