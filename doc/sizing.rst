@@ -206,6 +206,53 @@ so most of the rise is in the folded branch. The PMOS bias mirror carries 43.9 u
 where 35 uA is meant, because the NMOS output that feeds its diode sits at 0.75 V while the
 IBIAS diode sits at 0.25 V, and every PMOS bias current is about 25 % high as a result.
 
+Supply rejection
+----------------
+
+The ``psrr`` bench (``signoff sim signoff/opamp_ab.toml psrr --schematic``, run on 2026-12-25)
+gave these figures at the nine points. The Fourier and AC figures at 10 kHz agree within
+0.003 dB everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 kHz at -40, 27, 125 C (dB)
+     - 1 MHz at -40, 27, 125 C (dB)
+   * - tt
+     - 48.9, 47.3, 45.3
+     - 46.1, 44.4, 42.3
+   * - ss, cap wcs
+     - 47.7, 46.1, 44.3
+     - 44.7, 43.0, 41.0
+   * - ff, cap bcs
+     - 50.0, 48.4, 46.0
+     - 47.5, 45.8, 43.4
+
+The binding row (50 dB at 10 kHz) is missed at 8 of the 9 points, and the stretch row (20 dB
+at 1 MHz) is met everywhere. An AC run at tt, 27 C showed the rejection flat from 1 Hz to
+100 kHz, although the loop gain falls by 27 dB over that range, so VDD acts on the input
+offset. A DC run that moved one instance at a time onto a clean supply (a change of VDD of
+10 mV, at tt, 27 C) split the -4.4 mV/V at the output into these shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance on VDD
+     - Output change (mV/V)
+   * - XTOP, the top mirror
+     - -13.5
+   * - XOUT, the output stage
+     - +9.8
+   * - XPB, the PMOS bias mirror
+     - -0.5
+   * - XPS, the PMOS class-AB stack
+     - -0.3
+
+The top mirror's output device sees only VDD - A (about 0.3 V), close to its knee, so its
+output conductance turns a change of VDD into a current that the input must balance. No fix
+has been tried yet.
+
 Hand analysis
 -------------
 
