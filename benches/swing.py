@@ -1,0 +1,105 @@
+# Output swing from the inverting sweep
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RECORD = "swing.dat"
+COLUMNS = ["v-sweep", "v(in)", "v(out)"]
+MID_INPUT = 0.5
+ERROR_LIMIT = 0.01
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(text: str) -> None:
+    print(f"swing: {text}", file=sys.stderr, flush=True)
+
+
+def read_record(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Input and output voltages of the sweep, in the order the deck wrote them."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != COLUMNS:
+        raise BenchError(f"{path}: line 1 must name the columns {' '.join(COLUMNS)}")
+
+    # Parse every data line
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS) or not all(np.isfinite(values)):
+            raise BenchError(f"{path}: line {number} is not {len(COLUMNS)} numbers: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise BenchError(f"{path}: {len(rows)} points, too few for a gain")
+
+    data = np.array(rows)
+    steps = np.diff(data[:, 1])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise BenchError(f"{path}: the input does not move one way through the sweep")
+    return data[:, 1], data[:, 2]
+
+
+def gain_error(vin: np.ndarray, vout: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Input, output and |gain - 1| at the middle of every sweep step, with gain = -dVout/dVin."""
+    gain = -np.diff(vout) / np.diff(vin)
+    return (vin[1:] + vin[:-1]) / 2, (vout[1:] + vout[:-1]) / 2, np.abs(gain - 1)
+
+
+def limit_output(middle: int, step: int, vin: np.ndarray, vout: np.ndarray, error: np.ndarray) -> float:
+    """Output at which the error first reaches the limit, walking from the middle step by step."""
+    k = middle
+    while 0 <= k + step < len(error):
+        k += step
+        if error[k] >= ERROR_LIMIT:
+            before = k - step
+            fraction = (ERROR_LIMIT - error[before]) / (error[k] - error[before])
+            return float(vout[before] + fraction * (vout[k] - vout[before]))
+    raise BenchError(f"the gain error stays under {ERROR_LIMIT * 100:g} % out to the sweep's end at "
+                     f"{vin[k]:.4f} V in, where it is {error[k] * 100:.3f} %, so the sweep must go wider")
+
+
+def swing_ends(vin: np.ndarray, vout: np.ndarray) -> tuple[float, float]:
+    """Lowest and highest outputs at the error limit."""
+    vin_middle, vout_middle, error = gain_error(vin, vout)
+    if not vin_middle.min() <= MID_INPUT <= vin_middle.max():
+        raise BenchError(f"the sweep ({vin.min():.4f} to {vin.max():.4f} V) does not cross {MID_INPUT} V in")
+    middle = int(np.argmin(np.abs(vin_middle - MID_INPUT)))
+    if error[middle] >= ERROR_LIMIT:
+        raise BenchError(f"the gain error is already {error[middle] * 100:.3f} % at mid-swing "
+                         f"({vout_middle[middle]:.4f} V out)")
+    progress(f"mid-swing error {error[middle] * 100:.3f} % at {vout_middle[middle]:.4f} V out")
+
+    # Walk outward both ways
+    ends = [limit_output(middle, step, vin_middle, vout_middle, error) for step in (1, -1)]
+    return min(ends), max(ends)
+
+
+def main() -> int:
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set, so the deck's record cannot be found")
+        path = Path(folder) / RECORD
+        vin, vout = read_record(path)
+        progress(f"{len(vin)} points from {vin[0]:.4f} to {vin[-1]:.4f} V in")
+        low, high = swing_ends(vin, vout)
+    except BenchError as error:
+        print(f"swing: {error}", file=sys.stderr)
+        return 1
+    print(f"out_low_v = {low:.5f}")
+    print(f"out_high_v = {high:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

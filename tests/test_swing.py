@@ -1,0 +1,198 @@
+# The swing bench's reading of a DC sweep
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches/swing.py"
+
+spec = importlib.util.spec_from_file_location("swing_post", SCRIPT)
+swing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(swing)
+
+
+def sweep(falling: bool = False) -> np.ndarray:
+    vin = np.round(np.arange(-300, 1301) * 1e-3, 6)
+    return vin[::-1] if falling else vin
+
+
+def tanh_transfer(vin: np.ndarray, scale_low: float, scale_high: float) -> np.ndarray:
+    """Gain of -1 at 0.5 V with error tanh^2, so the error is 1 % where the output is 0.1 scale from 0.5 V."""
+    scale = np.where(vin > 0.5, scale_low, scale_high)
+    return 0.5 - scale * np.tanh((vin - 0.5) / scale)
+
+
+def transfer_with_error(vin: np.ndarray, error) -> np.ndarray:
+    """Output whose gain error over each sweep step is exactly error(middle of the step)."""
+    middle = (vin[1:] + vin[:-1]) / 2
+    vout = np.concatenate([[0.0], np.cumsum(-(1 - error(middle)) * np.diff(vin))])
+    centre = np.argmin(np.abs(vin - 0.5))
+    return vout - vout[centre] + 0.5
+
+
+def write_record(folder: Path, vin: np.ndarray, vout: np.ndarray, header: str = "v-sweep v(in) v(out)") -> Path:
+    lines = [header] + [f"{x:.10e} {x:.10e} {y:.10e}" for x, y in zip(vin, vout)]
+    path = folder / "swing.dat"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_post(folder: Path | None) -> subprocess.CompletedProcess:
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(result: subprocess.CompletedProcess) -> dict[str, float]:
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+# Known transfers
+
+@pytest.mark.parametrize("falling", [False, True], ids=["sweep up", "sweep down"])
+@pytest.mark.parametrize("scale_low, scale_high", [(3.5, 5.0), (5.0, 3.5)])
+def test_tanh_transfer_gives_both_ends(tmp_path, falling, scale_low, scale_high):
+    print(f"tanh transfer, scales {scale_low} and {scale_high}, sweep {'down' if falling else 'up'}")
+    vin = sweep(falling)
+    write_record(tmp_path, vin, tanh_transfer(vin, scale_low, scale_high))
+    printed = figures(run_post(tmp_path))
+    print(f"  {printed}")
+    assert printed["out_low_v"] == pytest.approx(0.5 - 0.1 * scale_low, abs=1e-4)
+    assert printed["out_high_v"] == pytest.approx(0.5 + 0.1 * scale_high, abs=1e-4)
+
+
+def test_first_crossing_from_the_middle_wins():
+    print("an error that dips back under 1 % further out does not move the end")
+    vin = sweep()
+
+    def error(x):
+        return np.where((x > 0.8) & (x < 0.85), 0.02, 0.002) + np.where(x < 0.1, 0.05, 0.0)
+
+    low, high = swing.swing_ends(vin, transfer_with_error(vin, error))
+    assert low == pytest.approx(0.5 - 0.998 * 0.3, abs=1.5e-3)
+    assert high == pytest.approx(0.5 + 0.998 * 0.4, abs=1.5e-3)
+
+
+@pytest.mark.parametrize("peak, reached", [(0.0101, True), (0.0099, False)])
+def test_error_just_past_and_just_under_one_percent(tmp_path, peak, reached):
+    print(f"error rising to {peak:.2%} at the sweep's low end")
+    vin = sweep()
+
+    reach = 0.7995
+
+    def error(x):
+        return np.where(x > 0.5, 0.002 + (peak - 0.002) * ((x - 0.5) / reach) ** 2, 0.002 + 0.1 * (0.5 - x) ** 2)
+
+    write_record(tmp_path, vin, transfer_with_error(vin, error))
+    result = run_post(tmp_path)
+    if reached:
+        # Integrate the gain from mid-swing to where the error is 1 %
+        u = reach * np.sqrt(0.008 / (peak - 0.002))
+        expected = 0.5 - u + 0.002 * u + (peak - 0.002) * u ** 3 / (3 * reach ** 2)
+        assert figures(result)["out_low_v"] == pytest.approx(expected, abs=1e-4)
+    else:
+        assert result.returncode != 0
+        assert "stays under 1 %" in result.stderr and "wider" in result.stderr
+
+
+@pytest.mark.parametrize("middle, passes", [(0.0099, True), (0.0101, False)])
+def test_mid_swing_error_just_under_and_just_past_one_percent(tmp_path, middle, passes):
+    print(f"mid-swing error {middle:.2%}")
+    vin = sweep()
+    write_record(tmp_path, vin, transfer_with_error(vin, lambda x: middle + 0.2 * (x - 0.5) ** 2))
+    result = run_post(tmp_path)
+    if passes:
+        printed = figures(result)
+        assert printed["out_low_v"] < 0.5 < printed["out_high_v"]
+    else:
+        assert result.returncode != 0
+        assert "already" in result.stderr and "mid-swing" in result.stderr
+
+
+def test_error_never_reaching_one_percent_on_the_high_side_fails(tmp_path):
+    vin = sweep()
+    write_record(tmp_path, vin, transfer_with_error(vin, lambda x: np.where(x > 0.5, 0.05 * (x - 0.5), 0.003)))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "-0.2995 V in" in result.stderr
+
+
+# Missing and garbled input
+
+def test_missing_record_fails(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "swing.dat: no such file" in result.stderr
+
+
+def test_unset_run_folder_fails():
+    result = run_post(None)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+@pytest.mark.parametrize("garble", ["0.1 0.1 abc", "0.1 0.1", "0.1 0.1 0.5 0.2", "0.1 0.1 nan", ""])
+def test_garbled_line_fails(tmp_path, garble):
+    vin = sweep()
+    path = write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0))
+    lines = path.read_text().splitlines()
+    lines[700] = garble
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "line 701" in result.stderr
+
+
+@pytest.mark.parametrize("header", ["v-sweep v(out) v(in)", "v(in) v(out)", ""])
+def test_wrong_columns_fail(tmp_path, header):
+    vin = sweep()
+    write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0), header)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "line 1" in result.stderr
+
+
+def test_empty_record_fails(tmp_path):
+    (tmp_path / "swing.dat").write_text("")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_input_doubling_back_fails(tmp_path):
+    vin = sweep()
+    vin[900] = vin[898]
+    write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "one way" in result.stderr
+
+
+def test_sweep_missing_mid_swing_fails(tmp_path):
+    vin = np.arange(600, 1301) * 1e-3
+    write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "does not cross" in result.stderr
+
+
+# Bench on the op-amp
+
+def test_bench_on_the_schematic_at_tt():
+    print("signoff sim swing at tt, -40, 27 and 125 C")
+    result = subprocess.run(["signoff", "sim", "signoff/opamp_ab.toml", "swing", "--schematic", "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(result.stdout)
+    runs = re.findall(r"^swing tt temp=(\S+): out_low_v=(\S+), out_high_v=(\S+)$", result.stdout, re.M)
+    assert sorted(float(temp) for temp, _, _ in runs) == [-40, 27, 125], result.stdout + result.stderr
+    for temp, low, high in runs:
+        assert 0.02 < float(low) < 0.3, f"out_low_v at {temp} C"
+        assert 0.95 < float(high) < 1.18, f"out_high_v at {temp} C"
