@@ -49,7 +49,9 @@ work, and medium where a margin or a test was wrong.
      - The plan dropped the extra resistor. The second review (S1) shows that the locked rows
        need the 10 kOhm load to 0.6 V, so the bench must carry it and the output stage must be
        sized for it.
-     - Not yet covered. The ``swing`` bench comes with issue 4; see S1.
+     - The ``swing`` bench at nine points with 5 pF, the 100 kOhm network and 10 kOhm to 0.6 V
+       (S1): the 1 % points exist everywhere, and ``swing_low`` misses at 125 C
+       (``doc/sizing.rst``).
    * - R4
      - high
      - Halving the output NMOS raises its gate voltage and gives the node below more
@@ -114,9 +116,10 @@ work, and medium where a margin or a test was wrong.
        high at weakly inverted bias points.
      - Slew from a large input step; the square law is compared on a strongly inverted
        device, ``gm_weak`` covers weak inversion.
-     - The analysis half: ``tests/test_single_stage.py`` compares the square law on a strongly
-       inverted NMOS and ``gm_weak`` on a weakly inverted one. The bench half (slew from an
-       input step) comes with the ``load_step`` bench of issue 4.
+     - ``tests/test_single_stage.py`` compares the square law on a strongly inverted NMOS and
+       ``gm_weak`` on a weakly inverted one. ``benches/load_step.sp`` takes the slew from an
+       input step of 0.55 V (the widest that the input range allows at every corner), 10.0 to
+       15.3 V/us at the nine points, against the 10 V/us that the load step alone would give.
    * - S1
      - high
      - The locked rows ``swing_low`` and ``swing_high`` hold with 5 pF and 10 kOhm to
@@ -130,5 +133,7 @@ work, and medium where a margin or a test was wrong.
        and the sourcing and sinking headroom rows of ``rapt opcheck`` are taken at those
        currents. The case was checked by reading the locked rows and by the hand figures here;
        nothing was simulated, because no op-amp exists yet.
-     - Not built yet: listed in ``signoff/pending`` under ``opamp_ab:spec:swing_low`` and
-       ``opamp_ab:spec:swing_high``; the bench comes with issue 4.
+     - Fixed: ``benches/swing.sp`` carries the load. With it ``swing_high`` holds at the nine
+       points (1.074 V at worst) and ``swing_low`` misses at 125 C (0.217 to 0.228 V), which
+       is listed in ``signoff/pending``. ``rapt opcheck`` sources and sinks 50 uA, the current
+       that the load takes at the swing ends.

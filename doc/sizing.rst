@@ -253,6 +253,49 @@ The top mirror's output device sees only VDD - A (about 0.3 V), close to its kne
 output conductance turns a change of VDD into a current that the input must balance. No fix
 has been tried yet.
 
+Swing and load step
+-------------------
+
+The ``swing`` and ``load_step`` benches (``signoff sim signoff/opamp_ab.toml swing --schematic``
+and ``signoff sim signoff/opamp_ab.toml load_step --schematic --at temp=-40,27,125``, run on
+2026-12-25) gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - out_low_v (V)
+     - out_high_v (V)
+     - droop_mv
+     - settle_ns
+     - slew_v_per_us
+   * - tt
+     - -40, 27, 125
+     - 0.101, 0.138, **0.220**
+     - 1.126, 1.111, 1.081
+     - 9.3, 12.0, 16.6
+     - 87, 98, 122
+     - 11.4, 11.5, 13.0
+   * - ss, cap wcs
+     - -40, 27, 125
+     - 0.102, 0.137, **0.217**
+     - 1.129, 1.114, 1.085
+     - 10.3, 13.1, 17.7
+     - 100, 113, 133
+     - 10.0, 10.0, 10.0
+   * - ff, cap bcs
+     - -40, 27, 125
+     - 0.103, 0.139, **0.228**
+     - 1.124, 1.109, 1.074
+     - 8.6, 11.3, 15.4
+     - 74, 90, 103
+     - 13.4, 14.2, 15.3
+
+``swing_low`` misses its 0.15 V limit at 125 C on every process. There the 10 kOhm load already
+leaves 0.6 % gain error at mid-swing, so the output stage must sink more near 0.15 V. The
+slew rate is the slower, rising edge. No fix of the swing has been tried yet.
+
 Hand analysis
 -------------
 
