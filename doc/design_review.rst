@@ -118,8 +118,8 @@ work, and medium where a margin or a test was wrong.
        device, ``gm_weak`` covers weak inversion.
      - ``tests/test_single_stage.py`` compares the square law on a strongly inverted NMOS and
        ``gm_weak`` on a weakly inverted one. ``benches/load_step.sp`` takes the slew from an
-       input step of 0.55 V (the widest that the input range allows at every corner), 10.0 to
-       15.3 V/us at the nine points, against the 10 V/us that the load step alone would give.
+       input step of 0.55 V (the widest that the input range allows at every corner), and
+       gives 10.0 to 15.3 V/us at the nine points.
    * - S1
      - high
      - The locked rows ``swing_low`` and ``swing_high`` hold with 5 pF and 10 kOhm to

@@ -42,7 +42,7 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. Thr
 | `python3 -m rapt.cli analyse opamp_ab --corner ss --temp 125` | Prints the hand analysis of the two-stage model beside an ngspice run, and fails when the DC gain or GBW is off by more than 20 % |
 | `python3 -m rapt.cli opcheck` | Prints the saturation margin of every device at the nine points, at rest and sourcing or sinking 50 uA, and fails below 50 mV |
 
-`doc/sizing.rst` records the sizes and the figures, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
+`doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
 
 | Path | Contents |
 |---|---|
