@@ -1,11 +1,13 @@
 # Droop, settling and slew from the follower's transient
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from records import BenchError, read_table, report  # noqa: E402
 
 RECORD = "load_step.dat"
 COLUMNS = ["time", "v(inp)", "v(out)", "i(vsense)"]
@@ -26,10 +28,6 @@ SLEW_HIGH = 0.8
 FOLLOW_LIMIT = 0.9
 
 
-class BenchError(Exception):
-    pass
-
-
 @dataclass
 class Edge:
     start: int
@@ -43,26 +41,7 @@ def progress(text: str) -> None:
 
 def read_record(path: Path) -> dict[str, np.ndarray]:
     """Columns of the transient record by name."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise BenchError(f"{path}: line 1 must name the columns {' '.join(COLUMNS)}")
-
-    # Parse every data line
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(np.isfinite(values)):
-            raise BenchError(f"{path}: line {number} is not {len(COLUMNS)} numbers: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 10:
-        raise BenchError(f"{path}: {len(rows)} points, too few for a transient")
-
-    data = np.array(rows)
+    data = read_table(path, COLUMNS, least=10)
     if not np.all(np.diff(data[:, 0]) > 0):
         raise BenchError(f"{path}: time does not rise through the record")
     return dict(zip(COLUMNS, data.T))
@@ -200,20 +179,14 @@ def measure(record: dict[str, np.ndarray]) -> dict[str, float]:
     return {"droop_mv": max(droops) * 1e3, "settle_ns": max(settles) * 1e9, "slew_v_per_us": min(slews) / 1e6}
 
 
-def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set, so the deck's record cannot be found")
-        record = read_record(Path(folder) / RECORD)
-        progress(f"{len(record['time'])} points to {record['time'][-1] * 1e6:.3f} us")
-        figures = measure(record)
-    except BenchError as error:
-        print(f"load_step: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+def measure_folder(folder: Path) -> dict[str, float]:
+    record = read_record(folder / RECORD)
+    progress(f"{len(record['time'])} points to {record['time'][-1] * 1e6:.3f} us")
+    return measure(record)
+
+
+def main(argv: list[str] | None = None) -> int:
+    return report("load_step", measure_folder, argv, 5)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
 # Supply rejection from the square-wave runs
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from records import BenchError, read_table, report  # noqa: E402
 
 # Name, aggressor frequency (Hz), settling periods, measured periods
 RUNS = [("10k", 1e4, 1, 2), ("1m", 1e6, 10, 10)]
@@ -18,37 +20,8 @@ SAMPLES_PER_PERIOD = 8192
 ZERO_OUTPUT = 1e-12
 
 
-class BenchError(Exception):
-    pass
-
-
 def progress(text: str) -> None:
     print(f"psrr: {text}", file=sys.stderr, flush=True)
-
-
-def read_table(path: Path, columns: list[str]) -> np.ndarray:
-    """Rows of a wrdata file whose first line names the columns."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != columns:
-        raise BenchError(f"{path}: line 1 must name the columns {' '.join(columns)}")
-
-    # Parse every data line
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(columns):
-            raise BenchError(f"{path}: line {number} is not {len(columns)} numbers: {line.strip()!r}")
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{path}: no data below the column names")
-    return np.array(rows)
 
 
 def fundamental(time: np.ndarray, values: np.ndarray, frequency: float, start: float, periods: int) -> float:
@@ -117,20 +90,7 @@ def measure(folder: Path) -> dict[str, float]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        if len(argv) > 1:
-            raise BenchError("give at most one folder")
-        folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set and no folder was given, so the deck's records cannot be found")
-        figures = measure(Path(folder))
-    except BenchError as error:
-        print(f"psrr: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("psrr", measure, argv, 8)
 
 
 if __name__ == "__main__":

@@ -1,19 +1,17 @@
 # Output swing from the inverting sweep
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from records import BenchError, read_table, report  # noqa: E402
+
 RECORD = "swing.dat"
 COLUMNS = ["v-sweep", "v(in)", "v(out)"]
 MID_INPUT = 0.5
 ERROR_LIMIT = 0.01
-
-
-class BenchError(Exception):
-    pass
 
 
 def progress(text: str) -> None:
@@ -22,27 +20,7 @@ def progress(text: str) -> None:
 
 def read_record(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """Input and output voltages of the sweep, in the order the deck wrote them."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise BenchError(f"{path}: line 1 must name the columns {' '.join(COLUMNS)}")
-
-    # Parse every data line
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(np.isfinite(values)):
-            raise BenchError(f"{path}: line {number} is not {len(COLUMNS)} numbers: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 3:
-        raise BenchError(f"{path}: {len(rows)} points, too few for a gain")
-
-    data = np.array(rows)
+    data = read_table(path, COLUMNS, least=3)
     steps = np.diff(data[:, 1])
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise BenchError(f"{path}: the input does not move one way through the sweep")
@@ -84,21 +62,15 @@ def swing_ends(vin: np.ndarray, vout: np.ndarray) -> tuple[float, float]:
     return min(ends), max(ends)
 
 
-def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set, so the deck's record cannot be found")
-        path = Path(folder) / RECORD
-        vin, vout = read_record(path)
-        progress(f"{len(vin)} points from {vin[0]:.4f} to {vin[-1]:.4f} V in")
-        low, high = swing_ends(vin, vout)
-    except BenchError as error:
-        print(f"swing: {error}", file=sys.stderr)
-        return 1
-    print(f"out_low_v = {low:.5f}")
-    print(f"out_high_v = {high:.5f}")
-    return 0
+def measure(folder: Path) -> dict[str, float]:
+    vin, vout = read_record(folder / RECORD)
+    progress(f"{len(vin)} points from {vin[0]:.4f} to {vin[-1]:.4f} V in")
+    low, high = swing_ends(vin, vout)
+    return {"out_low_v": low, "out_high_v": high}
+
+
+def main(argv: list[str] | None = None) -> int:
+    return report("swing", measure, argv, 5)
 
 
 if __name__ == "__main__":

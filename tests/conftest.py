@@ -1,7 +1,15 @@
 # Shared test fixtures
 
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def fresh_layout() -> db.Layout:
@@ -26,3 +34,17 @@ def gate_count(layout: db.Layout, cell: db.Cell) -> int:
     """Transistors in a drawing, counted as separate pieces of GatPoly over Activ."""
     gates = shapes_of(layout, cell, 1, 0) & shapes_of(layout, cell, 5, 0)
     return gates.merged().count()
+
+
+def run_post(script: Path, folder: Path | None) -> subprocess.CompletedProcess:
+    """Run a bench's post script as sign-off does, with SIGNOFF_DIR set to folder (or unset)."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def printed_figures(result: subprocess.CompletedProcess) -> dict[str, float]:
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}

@@ -1,14 +1,15 @@
 # The swing bench's reading of a DC sweep
 
 import importlib.util
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import conftest
+from conftest import printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches/swing.py"
@@ -45,16 +46,11 @@ def write_record(folder: Path, vin: np.ndarray, vout: np.ndarray, header: str = 
 
 
 def run_post(folder: Path | None) -> subprocess.CompletedProcess:
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return conftest.run_post(SCRIPT, folder)
 
 
 def figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    return printed_figures(result)
 
 
 # Known transfers
