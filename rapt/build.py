@@ -5,6 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+SPICE_HEADER = "* Written by python3 -m rapt.cli build from rapt/; change the source, not this file\n"
+LEF_HEADER = "# Written by python3 -m rapt.cli build from rapt/; change the source, not this file\n"
+
 
 def _temporary(path: Path) -> Path:
     return path.with_name(f".{path.stem}.part{path.suffix}")
@@ -42,5 +45,5 @@ def build_views(primitive, out: Path) -> dict[str, Path]:
         "gds": out / "gds" / f"{primitive.name}.gds",
         "lef": out / "lef" / f"{primitive.name}.lef",
     }
-    write_all({paths["spice"]: spice, paths["lef"]: lef}, {paths["gds"]: layout})
+    write_all({paths["spice"]: SPICE_HEADER + spice, paths["lef"]: LEF_HEADER + lef}, {paths["gds"]: layout})
     return paths

@@ -11,7 +11,7 @@ from rapt.rules.guard_ring import RingCheckError
 
 def build(args) -> int:
     from rapt.blocks.opamp_ab import OpampAB
-    from rapt.build import write_all
+    from rapt.build import SPICE_HEADER, write_all
     from rapt.sweep import SWEEP, by_name
 
     out = Path(args.out)
@@ -23,7 +23,7 @@ def build(args) -> int:
     # Write the op-amp's schematic; its layout is not drawn yet
     if not args.cells or "opamp_ab" in args.cells:
         amplifier = OpampAB()
-        write_all({out / "blocks" / f"{amplifier.name}.spice": amplifier.subckt()}, {})
+        write_all({out / "blocks" / f"{amplifier.name}.spice": SPICE_HEADER + amplifier.subckt()}, {})
         print(f"built {amplifier.name} (schematic only)")
     return 0
 

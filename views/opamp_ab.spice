@@ -1,3 +1,4 @@
+* Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 .subckt mirror_n_l2p0_w16p0_r1x1x1 IN OUT1 OUT2 S B
 XM1 S S S B sg13_lv_nmos w=16.000u l=2.000u ng=1
 XM2 IN IN S B sg13_lv_nmos w=16.000u l=2.000u ng=1

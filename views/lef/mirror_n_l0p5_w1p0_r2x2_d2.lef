@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO mirror_n_l0p5_w1p0_r2x2_d2
   CLASS BLOCK ;
   ORIGIN 0 0 ;

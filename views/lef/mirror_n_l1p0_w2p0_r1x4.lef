@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO mirror_n_l1p0_w2p0_r1x4
   CLASS BLOCK ;
   ORIGIN 0 0 ;

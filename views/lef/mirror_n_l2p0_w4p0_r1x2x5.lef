@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO mirror_n_l2p0_w4p0_r1x2x5
   CLASS BLOCK ;
   ORIGIN 0 0 ;

@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO mirror_p_l2p0_w1p5_r2x4
   CLASS BLOCK ;
   ORIGIN 0 0 ;

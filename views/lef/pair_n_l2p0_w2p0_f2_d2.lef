@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO pair_n_l2p0_w2p0_f2_d2
   CLASS BLOCK ;
   ORIGIN 0 0 ;

@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO pair_p_l0p5_w8p0_f2
   CLASS BLOCK ;
   ORIGIN 0 0 ;

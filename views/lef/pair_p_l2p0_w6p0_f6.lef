@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO pair_p_l2p0_w6p0_f6
   CLASS BLOCK ;
   ORIGIN 0 0 ;

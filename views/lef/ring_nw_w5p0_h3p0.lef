@@ -1,3 +1,4 @@
+# Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 MACRO ring_nw_w5p0_h3p0
   CLASS BLOCK ;
   ORIGIN 0 0 ;

@@ -1,3 +1,4 @@
+* Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 .subckt mirror_n_l1p0_w2p0_r1x4 IN OUT1 S B
 XM1 S S S B sg13_lv_nmos w=2.000u l=1.000u ng=1
 XM2 OUT1 IN S B sg13_lv_nmos w=2.000u l=1.000u ng=1

@@ -1,3 +1,4 @@
+* Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 .subckt mirror_n_l2p0_w4p0_r1x2x5 IN OUT1 OUT2 S B
 XM1 S S S B sg13_lv_nmos w=4.000u l=2.000u ng=1
 XM2 OUT2 IN S B sg13_lv_nmos w=4.000u l=2.000u ng=1

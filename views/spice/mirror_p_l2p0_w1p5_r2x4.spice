@@ -1,3 +1,4 @@
+* Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 .subckt mirror_p_l2p0_w1p5_r2x4 IN OUT1 S B
 XM1 S S S B sg13_lv_pmos w=1.500u l=2.000u ng=1
 XM2 OUT1 IN S B sg13_lv_pmos w=1.500u l=2.000u ng=1

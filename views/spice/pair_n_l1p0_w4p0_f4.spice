@@ -1,3 +1,4 @@
+* Written by python3 -m rapt.cli build from rapt/; change the source, not this file
 .subckt pair_n_l1p0_w4p0_f4 G1 G2 D1 D2 S B
 XM1 S S S B sg13_lv_nmos w=1.000u l=1.000u ng=1
 XM2 D1 G1 S B sg13_lv_nmos w=1.000u l=1.000u ng=1
