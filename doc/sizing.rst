@@ -249,9 +249,11 @@ offset. A DC run that moved one instance at a time onto a clean supply (a change
    * - XPS, the PMOS class-AB stack
      - -0.3
 
-The top mirror's output device sees only VDD - A (about 0.3 V), close to its knee, so its
-output conductance turns a change of VDD into a current that the input must balance. No fix
-has been tried yet.
+The two large shares cancel for the most part. A longer top mirror (32 by 2 um and 64 by
+4 um) shrank the top mirror's share to -10.3 and -8.5 mV/V and the output stage's to +7.4 and
++6.0 mV/V, but left the total at -4.6 and -4.8 mV/V, and a scan of the output PMOS from 48 to
+80 um moved the 10 kHz figure by less than 0.5 dB. So the remaining path lies elsewhere and
+has not been found yet. No fix has been made.
 
 Swing and load step
 -------------------
