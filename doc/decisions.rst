@@ -45,9 +45,11 @@ about 0.17 V at tt, 27 C, near its ``vdss`` of 0.16 V.
 Current budget
 --------------
 
-Every bias branch carries one 5 uA unit, the PMOS bias diode included, and the tail is four
-units. The plan's budget had 10 uA in the bias branches. At tt, 27 C the op-amp draws 122 uA
-(IBIAS included) against the plan's 125 uA.
+Every bias branch is meant to carry one 5 uA unit, the PMOS bias diode included, and the tail
+is four units. The plan's budget had 10 uA in the bias branches. The NMOS output that feeds the
+PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
+run about 25 % high (``doc/sizing.rst``). At tt, 27 C the op-amp draws 119.6 uA (IBIAS
+included) against the plan's 125 uA.
 
 Loop gain at the non-dominant pair
 ----------------------------------

@@ -58,7 +58,7 @@ Placed primitives
    * - XOUT
      - ``PushPullPair`` output stage
      - NMOS 4 / 0.5 (2 fingers), PMOS 80 / 0.5 (20 fingers)
-     - 42 to 52 uA quiescent
+     - 33 to 52 uA quiescent over the nine points
    * - XCC
      - ``CapArray``, 4 by 4 units with a dummy ring
      - 8 by 8 a unit
