@@ -17,13 +17,13 @@ import json, sys, tempfile
 from pathlib import Path
 import numpy as np
 from rapt.analysis.analyse import bench, figures_of, simulate_loop
-from rapt.analysis.operating_point import run_ngspice, _kit
+from rapt.analysis.operating_point import models_folder, run_ngspice
 from rapt.blocks.opamp_ab import OpampAB
 corner, temperature = sys.argv[1], float(sys.argv[2])
 amplifier = OpampAB()
 with tempfile.TemporaryDirectory() as folder:
     frequencies, loop = simulate_loop(amplifier, corner, temperature, Path(folder) / "ac")
-    models = _kit() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    models = models_folder() / "cornerMOSlv.lib"
     deck = "\\n".join(["* supply current", f".lib {models} mos_{corner}", f".temp {temperature}",
                       bench(amplifier, corner, probe=False), ".control", "op",
                       "print -i(vdd)", ".endc", ".end", ""])

@@ -9,12 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from rapt.analysis.operating_point import (OperatingPointError, _kit, run_ngspice,
-                                           run_operating_point)
+from rapt.analysis.operating_point import (CAP_CORNERS, CAP_SCALE, OperatingPointError, models_folder,
+                                           run_ngspice, run_operating_point)
 from rapt.analysis.single_stage import two_stage, within
 from rapt.blocks.opamp_ab import OpampAB
 
-CAP_CORNERS = {"tt": ("cap_typ", 1.0), "ss": ("cap_wcs", 1.1), "ff": ("cap_bcs", 0.9)}
 CMIM_AREA_F_PER_UM2 = 1.5e-15  # the kit's cap_carea
 CMIM_EDGE_F_PER_UM = 40e-18  # the kit's CJSW of cmim_core
 LOAD_F = 5e-12
@@ -56,7 +55,7 @@ def miller_capacitance(amplifier: OpampAB, corner: str) -> float:
     """Cc from the kit's cmim densities, scaled for the corner's cap case."""
     array = amplifier.miller
     unit = CMIM_AREA_F_PER_UM2 * array.w * array.l + CMIM_EDGE_F_PER_UM * 2 * (array.w + array.l)
-    return array.units * unit * CAP_CORNERS[corner][1]
+    return array.units * unit * CAP_SCALE[CAP_CORNERS[corner]]
 
 
 def device_paths(amplifier: OpampAB, instance: str, drain: str | None = None) -> list[str]:
@@ -71,10 +70,10 @@ def device_paths(amplifier: OpampAB, instance: str, drain: str | None = None) ->
 
 def bench(amplifier: OpampAB, corner: str, probe: bool = True) -> str:
     """The follower with its Tian probe, or with the loop closed by a plain 0 V source."""
-    library = _kit() / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
+    library = models_folder() / "cornerCAP.lib"
     sources = ["vprobe out inn dc 0 ac 1", "iprobe 0 inn dc 0 ac 0"] if probe else ["vprobe out inn 0"]
     return "\n".join([
-        f".lib {library} {CAP_CORNERS[corner][0]}",
+        f".lib {library} {CAP_CORNERS[corner]}",
         amplifier.subckt(),
         "vdd vdd 0 1.2",
         "ibias vdd ibias 5u",
@@ -161,7 +160,7 @@ def parse_loop(text: str) -> tuple[np.ndarray, np.ndarray]:
 
 
 def simulate_loop(amplifier: OpampAB, corner: str, temperature: float, folder: Path) -> tuple[np.ndarray, np.ndarray]:
-    models = _kit() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    models = models_folder() / "cornerMOSlv.lib"
     deck = "\n".join([
         "* rapt analyse loop gain",
         f".lib {models} mos_{corner}",

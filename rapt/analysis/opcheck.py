@@ -10,18 +10,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rapt.analysis.operating_point import (
+    CAP_CORNERS,
     CORNERS as MOS_CORNERS,
     END,
     OperatingPointError,
     _logical_lines,
     device_kinds,
+    models_folder,
     operating_point_deck,
     parse_operating_points,
     run_ngspice,
 )
-from rapt.kit import CMIM, NMOS, PMOS, KitError, pdk_root
+from rapt.kit import CMIM, NMOS, PMOS
 
-CAP_CORNERS = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}
 TEMPERATURES = (-40.0, 27.0, 125.0)
 STATES = {"rest": "", "source": "Iload out 0 50u", "sink": "Iload 0 out 50u"}
 LIMIT_MV = 50.0
@@ -312,13 +313,6 @@ def worst_margin(rows) -> Headroom:
 
 # Decks
 
-def _models() -> Path:
-    try:
-        return pdk_root() / "libs.tech" / "ngspice" / "models"
-    except KitError as error:
-        raise OpcheckError(str(error)) from error
-
-
 def _top_net(net: str) -> str:
     return BENCH_NETS.get(net, f"xdut.{net}")
 
@@ -334,7 +328,7 @@ def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK, sup
     if unknown:
         raise OpcheckError(f"the bench has no net for port {', '.join(unknown)} of {block}")
     lines = [
-        f".lib {_models() / 'cornerCAP.lib'} {CAP_CORNERS[corner]}",
+        f".lib {models_folder() / 'cornerCAP.lib'} {CAP_CORNERS[corner]}",
         netlist.strip(),
         f"Vdd vdd 0 {supply}",
         f"Ibias vdd ibias {BIAS_CURRENT}",
@@ -388,7 +382,7 @@ def knee_deck(biases: list[Bias], corner: str, temperature: float) -> str:
         raise OpcheckError(f"unknown corner {corner!r}")
     lines = [
         "* rapt opcheck knee sweep",
-        f".lib {_models() / 'cornerMOSlv.lib'} {MOS_CORNERS[corner]}",
+        f".lib {models_folder() / 'cornerMOSlv.lib'} {MOS_CORNERS[corner]}",
         f".temp {temperature}",
         "vsweep sweep 0 0",
     ]

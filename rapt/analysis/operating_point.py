@@ -12,6 +12,10 @@ from pathlib import Path
 from rapt.kit import KIT, NMOS, PMOS, KitError, pdk_root
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+
+# Capacitor case of each process corner, and the kit's cap_carea scale for it
+CAP_CORNERS = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}
+CAP_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 DEVICE_MODELS = (NMOS, PMOS)
 TIMEOUT_S = 120
 
@@ -122,6 +126,11 @@ def _kit() -> Path:
         raise OperatingPointError(str(error)) from error
 
 
+def models_folder() -> Path:
+    """The kit's ngspice model libraries."""
+    return _kit() / "libs.tech" / "ngspice" / "models"
+
+
 def check_output(text: str) -> None:
     for line in text.splitlines():
         if ERROR.search(line):
@@ -168,7 +177,7 @@ def operating_point_deck(netlist: str, kinds: dict[str, str], corner: str, tempe
         raise OperatingPointError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
     if not math.isfinite(temperature):
         raise OperatingPointError(f"temperature {temperature!r} is not a number")
-    models = _kit() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    models = models_folder() / "cornerMOSlv.lib"
     prints = []
     for path, model in kinds.items():
         device = f"@n.{path.lower()}.n{model}"
