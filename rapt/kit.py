@@ -1,7 +1,9 @@
 # IHP SG13G2 kit facts
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -40,7 +42,18 @@ def load_pcells():
     for folder in (base / "pycell4klayout-api" / "source" / "python", base):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # Import in a private temp folder. The kit's library writes each preprocessed PCell module
+    # to a fixed name in the system temp folder and deletes it after the import, so two processes
+    # loading at once would remove each other's files.
+    private = tempfile.mkdtemp(prefix="rapt-pcells-")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
