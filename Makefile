@@ -32,7 +32,8 @@ check-rings: views
 signoff: views check-rings
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: $(SETUP)
+# Build the views first, because the op-amp tests read its netlist
+test: $(SETUP) views
 	$(PYTHON) -m pytest -q
 
 # Refresh the locked specification copy from the shared lock (never run by CI)

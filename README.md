@@ -2,7 +2,9 @@
 
 RAPT, the Rail Amplifier Primitive Toolkit, builds analog amplifier blocks for IHP SG13G2 from typed Python primitives. Each primitive writes its own SPICE subcircuit, its GDS (through `klayout.db` and the kit's SG13_dev PCells) and its LEF abstract, so one source gives the schematic, the layout and the abstract. Every device is `sg13_lv_nmos` or `sg13_lv_pmos` at 1.2 V, with `cap_cmim` for compensation.
 
-The first block is `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. The guard ring, the current mirror and the common-centroid differential pair are drawn and signed off as a sweep of sizes. The cascode stack, the push-pull pair and the capacitor array write their netlists, and the op-amp is composed of them and sized at schematic level (`doc/sizing.rst`). Its layout is not drawn yet. What is still missing is listed in `signoff/pending`.
+The first block is `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. The guard ring, the current mirror and the common-centroid differential pair are drawn as a sweep of sizes, and each cell of the sweep passes the kit's DRC, LVS (the lone rings excepted, see `signoff/pending`), extraction and the LEF check. The cascode stack, the push-pull pair and the capacitor array write their netlists, and the op-amp is composed of them and sized at schematic level (`doc/sizing.rst`). Its layout is not drawn yet.
+
+Nothing is signed off yet. Both sign-off runs end in `SIGNOFF OPEN`, which means that every item that fails is listed in `signoff/pending`, and that list holds every row, cell, bench and fault that is still missing or unmet.
 
 ## Getting started
 
@@ -13,7 +15,7 @@ make          # install, build every view, check the guard rings, sign off
 make test     # run the tests
 ```
 
-`make` installs the Python packages that RAPT imports, writes `build/spice`, `build/gds` and `build/lef` for every primitive of the sweep, runs the project's guard-ring check, and then runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp_ab.toml`.
+`make` installs the Python packages that RAPT imports, writes `build/spice`, `build/gds` and `build/lef` for every primitive of the sweep, runs the project's guard-ring check, and then runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp_ab.toml`. `make test` builds the views that the tests read, so it can run on its own on a fresh clone.
 
 The project needs these tools on the machine, where they are found on PATH:
 
@@ -42,7 +44,7 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. Thr
 | `python3 -m rapt.cli analyse opamp_ab --corner ss --temp 125` | Prints the hand analysis of the two-stage model beside an ngspice run, and fails when the DC gain or GBW is off by more than 20 % |
 | `python3 -m rapt.cli opcheck` | Prints the saturation margin of every device at the nine points, at rest and sourcing or sinking 50 uA, and fails below 50 mV |
 
-`doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
+`doc/datasheet.rst` gives the rows and the worst figures, `doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures at every point, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
 
 | Path | Contents |
 |---|---|
