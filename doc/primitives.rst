@@ -71,6 +71,14 @@ ring with contacts at ``pitch`` and Metal1 along its whole length. A ``substrate
 covered by pSD, and an ``nwell`` ring sits in an N-well that also covers the inner box. Its
 only port is B, on the ring's Metal1.
 
+The width must be at least 0.3 um, a contact and its Activ enclosure. The inner box is the
+ring's hole, and the kit's rules set its least size. Every hole must be 0.21 um across
+(Act.b) and enclose 0.15 um2 (Act.e). The pSD of a substrate ring stops 0.1 um inside the
+inner box, so that hole must also be 0.31 um across (pSD.b) and enclose 0.25 um2 (pSD.l)
+after the 0.1 um is taken off each side. A ring that breaks one of these raises an error that
+names the rule. The sweep holds the smallest legal rings (``ring_sub_w0p51_h1p01`` and
+``ring_nw_w0p39_h0p39``), so the kit's DRC in sign-off judges the limits on every run.
+
 Layout
 ------
 
@@ -92,8 +100,9 @@ gate outside every N-well ring.
 Characterisation
 ----------------
 
-``signoff/primitives.toml`` signs off the sweep after extraction at tt, ss (cap wcs) and ff
-(cap bcs), each at -40, 27 and 125 C. The figures below are from ``signoff run
+``signoff/primitives.toml`` judges the sweep after extraction at tt, ss (cap wcs) and ff
+(cap bcs), each at -40, 27 and 125 C. Its run ends in ``SIGNOFF OPEN``, because the lvs check
+refuses the lone rings (see below). The figures below are from ``signoff run
 signoff/primitives.toml`` run on 2026-12-25 (``build/signoff/primitives/spec/table.md``).
 
 .. list-table::

@@ -29,6 +29,8 @@ RINGS = (
     GuardRing("nwell", 2.0, 2.0),
     GuardRing("nwell", 5.0, 3.0),
     GuardRing("nwell", 20.0, 8.0),
+    GuardRing("substrate", 0.51, 1.01),
+    GuardRing("nwell", 0.39, 0.39),
 )
 
 SWEEP = MIRRORS + PAIRS + RINGS

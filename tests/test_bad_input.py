@@ -1,17 +1,22 @@
 # Primitives refuse parameters they can't be built with
 
+import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
+from conftest import gate_count, shapes_of
 from rapt.build import build_views
-from rapt.primitives.base import Device, NotDrawnYet, PrimitiveError
+from rapt.layout.lef import pins
+from rapt.primitives.base import Device, NotDrawnYet, PrimitiveError, nm
 from rapt.primitives.cap_array import CapArray
 from rapt.primitives.cascode_stack import CascodeStack
 from rapt.primitives.current_mirror import CurrentMirror
 from rapt.primitives.diff_pair import DiffPair
 from rapt.primitives.guard_ring import GuardRing
 from rapt.primitives.push_pull import PushPullPair
+from rapt.rules.guard_ring import check_gds
 
 CASES = [
     ("mirror width below minimum", lambda: CurrentMirror("n", 0.14, 1.0, (1, 2)), "w", 0.14),
@@ -27,6 +32,14 @@ CASES = [
     ("pair unknown device", lambda: DiffPair("q", 4.0, 1.0, 2), "device", "q"),
     ("ring unknown kind", lambda: GuardRing("deep", 2.0, 2.0), "kind", "deep"),
     ("ring pitch below contact pitch", lambda: GuardRing("nwell", 2.0, 2.0, pitch=0.33), "pitch", 0.33),
+    ("ring width below a contact and its Activ", lambda: GuardRing("nwell", 2.0, 2.0, width=0.29), "width", 0.29),
+    ("ring inner width zero", lambda: GuardRing("nwell", 0.0, 2.0), "inner_width", 0.0),
+    ("ring hole narrower than Act.b", lambda: GuardRing("nwell", 0.2, 1.0), "inner_width", 0.2),
+    ("ring hole lower than Act.b", lambda: GuardRing("nwell", 1.0, 0.2), "inner_height", 0.2),
+    ("ring hole under the Act.e area", lambda: GuardRing("nwell", 0.38, 0.38), "inner_width", 0.38),
+    ("substrate pSD hole narrower than pSD.b", lambda: GuardRing("substrate", 0.5, 2.0), "inner_width", 0.5),
+    ("substrate pSD hole lower than pSD.b", lambda: GuardRing("substrate", 2.0, 0.5), "inner_height", 0.5),
+    ("substrate pSD hole under the pSD.l area", lambda: GuardRing("substrate", 0.51, 0.99), "inner_width", 0.51),
     ("device finger width off the grid", lambda: Device(1.0, 0.5, 3), "w / fingers", 1.0 / 3),
     ("device zero fingers", lambda: Device(1.0, 0.5, 0), "fingers", 0),
     ("device length below minimum", lambda: Device(1.0, 0.12), "l", 0.12),
@@ -50,9 +63,39 @@ def test_error_names_field_and_value(title, make, field, value):
     assert field in str(caught.value)
 
 
-def test_smallest_legal_sizes_build():
-    CurrentMirror("n", 0.15, 0.13, (1, 1))
-    DiffPair("p", 0.3, 0.13, 2)
+# Each ring sits exactly at one of its hole limits, with the narrowest legal ring width
+SMALLEST = [
+    CurrentMirror("n", 0.15, 0.13, (1, 1)),
+    DiffPair("p", 0.3, 0.13, 2),
+    GuardRing("nwell", 0.39, 0.39, width=0.3),
+    GuardRing("nwell", 0.21, 0.72, width=0.3),
+    GuardRing("substrate", 0.7, 0.7, width=0.3),
+    GuardRing("substrate", 0.51, 1.01, width=0.3),
+]
+
+
+@pytest.mark.parametrize("primitive", SMALLEST, ids=lambda p: f"{p.name}_{p.width}" if isinstance(p, GuardRing) else p.name)
+def test_smallest_accepted_sizes_build(tmp_path: Path, primitive):
+    print(f"smallest legal sizes: {primitive!r}")
+    paths = build_views(primitive, tmp_path)
+    assert check_gds(paths["gds"]) == []
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    cell = layout.top_cell()
+    assert sorted(pins(layout, cell)) == sorted(primitive.ports)
+    assert sorted(re.findall(r"^  PIN (\S+)$", paths["lef"].read_text(), re.M)) == sorted(primitive.ports)
+    if isinstance(primitive, GuardRing):
+        activ = shapes_of(layout, cell, 1, 0)
+        hole = activ.holes()
+        assert activ.count() == 1 and hole.count() == 1
+        assert (hole.bbox().width(), hole.bbox().height()) == (nm(primitive.inner_width), nm(primitive.inner_height))
+        assert activ.bbox().width() == hole.bbox().width() + 2 * nm(primitive.width)
+        return
+
+    # Every device at the kit's least width and length
+    devices = [line.split() for line in paths["spice"].read_text().splitlines() if line.startswith("X")]
+    assert len(devices) == gate_count(layout, cell) == (4 if isinstance(primitive, CurrentMirror) else 8)
+    assert all("w=0.150u" in words and "l=0.130u" in words for words in devices)
 
 
 def test_failed_writer_leaves_no_file(tmp_path: Path, monkeypatch):

@@ -14,6 +14,13 @@ NWELL_ENCLOSURE = 310
 MIN_RING_WIDTH_NM = CONT + 2 * 70
 MIN_PITCH_NM = CONT + CONT_SPACE
 
+# Smallest hole of the kit's rules: Activ space (Act.b) and enclosed area (Act.e), and for a
+# substrate ring the pSD hole inside the inner box, its space (pSD.b) and enclosed area (pSD.l)
+ACTIV_SPACE_NM = 210
+ACTIV_HOLE_AREA_NM2 = 150_000
+PSD_SPACE_NM = 310
+PSD_HOLE_AREA_NM2 = 250_000
+
 
 @dataclass(frozen=True)
 class GuardRing:
@@ -33,6 +40,7 @@ class GuardRing:
             if not isinstance(value, (int, float)) or value <= 0:
                 raise PrimitiveError("GuardRing", field, value, "must be positive")
             check_on_grid("GuardRing", field, value)
+        self._check_hole()
         if nm(self.width) < MIN_RING_WIDTH_NM:
             raise PrimitiveError("GuardRing", "width", self.width,
                                  f"below {MIN_RING_WIDTH_NM} nm, a contact and its Activ enclosure")
@@ -40,6 +48,23 @@ class GuardRing:
         if nm(self.pitch) < MIN_PITCH_NM:
             raise PrimitiveError("GuardRing", "pitch", self.pitch, f"below the contact pitch of {MIN_PITCH_NM} nm")
         check_on_grid("GuardRing", "pitch", self.pitch)
+
+    def _check_hole(self):
+        width, height = nm(self.inner_width), nm(self.inner_height)
+        limits = [(width, height, ACTIV_SPACE_NM, "Act.b", ACTIV_HOLE_AREA_NM2, "Act.e")]
+        if self.kind == "substrate":
+            limits.append((width - 2 * PSD_ENCLOSURE, height - 2 * PSD_ENCLOSURE,
+                           PSD_SPACE_NM, "pSD.b", PSD_HOLE_AREA_NM2, "pSD.l"))
+        for hole_width, hole_height, space, space_rule, area, area_rule in limits:
+            for field, side in (("inner_width", hole_width), ("inner_height", hole_height)):
+                if side < space:
+                    raise PrimitiveError("GuardRing", field, getattr(self, field),
+                                         f"leaves a hole of {side} nm, below the {space} nm of {space_rule}")
+            if hole_width * hole_height < area:
+                raise PrimitiveError("GuardRing", "inner_width", self.inner_width,
+                                     f"with inner_height {self.inner_height} leaves a hole of "
+                                     f"{hole_width * hole_height / 1e6:.4g} um2, below the {area / 1e6:g} um2 "
+                                     f"of {area_rule}")
 
     @property
     def name(self) -> str:
