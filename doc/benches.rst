@@ -41,8 +41,9 @@ only 3.5 to 5.5 uA at the swing ends, where the load draws about 45 uA.
 
 The input step of ``load_step`` is 0.55 V and not 0.6 V. The follower's gain error reaches 1 %
 near 0.66 V at ss, -40 C and near 0.085 V at ff, 125 C, so no 0.6 V step fits at every corner.
-``load_step`` has no row in the specification and sign-off does not run it. Its figures are
-in ``doc/sizing.rst``.
+``load_step`` has no row in the locked specification. Its three figures are judged against
+datasheet limits of the project (``doc/datasheet.rst``), so sign-off runs it at the nine points
+like the other benches.
 
 The loop bench's measurement is held to a linear three-pole stand-in with a known loop gain
 (``tests/test_loop_bench.py``), and each post script has tests with synthetic records of known

@@ -1,0 +1,131 @@
+Datasheet of opamp_ab
+=====================
+
+``opamp_ab`` is a two-stage op-amp with a class-AB push-pull output for IHP SG13G2 at 1.2 V.
+It drives 5 pF and shares its supply with sg13g2_stdcell logic. The block is sized at schematic
+level and its layout is not drawn yet, so every figure on this page is from the schematic and
+none is signed off. ``signoff run signoff/opamp_ab.toml`` ends in ``SIGNOFF OPEN`` until the
+layout exists and every row holds on its extracted netlist.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.2 V, shared with the logic
+   * - VSS
+     - supply
+     - Ground and substrate
+   * - INP, INN
+     - input
+     - Non-inverting and inverting inputs, biased at 0.5 V in every bench
+   * - OUT
+     - output
+     - Drives 5 pF
+   * - IBIAS
+     - input
+     - 5 uA reference current into the block, from a source on VDD
+
+Specification
+-------------
+
+The rows below are the locked specification. Each must hold at tt, at ss with cap wcs and at
+ff with cap bcs, each at -40, 27 and 125 C. The figures are the worst of the nine points from
+``signoff run signoff/opamp_ab.toml`` on 2026-12-25 (``build/signoff/opamp_ab/spec/table.md``),
+which simulates the schematic while the layout is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+     - Status
+   * - DC gain
+     - at least 60 dB
+     - 66.5 dB
+     - ff, 125 C
+     - met on the schematic
+   * - GBW
+     - at least 10 MHz
+     - 12.13 MHz
+     - ss, 125 C
+     - met on the schematic
+   * - Phase margin
+     - at least 55 deg
+     - 81.0 deg
+     - ff, -40 C
+     - met on the schematic
+   * - PSRR at 10 kHz
+     - at least 50 dB
+     - 44.3 dB
+     - ss, 125 C
+     - **missed**
+   * - Lowest output (5 pF and 10 kOhm to 0.6 V)
+     - at most 0.15 V
+     - 0.228 V
+     - ff, 125 C
+     - **missed** at 125 C
+   * - Highest output (5 pF and 10 kOhm to 0.6 V)
+     - at least 1.05 V
+     - 1.074 V
+     - ff, 125 C
+     - met on the schematic
+   * - Quiescent current, IBIAS included
+     - at most 150 uA
+     - 139.5 uA
+     - ff, 125 C
+     - met on the schematic
+   * - PSRR at 1 MHz (stretch)
+     - at least 20 dB
+     - 41.0 dB
+     - ss, 125 C
+     - met on the schematic
+   * - Offset sigma over 30 samples (stretch)
+     - at most 4 mV
+     - 1.65 mV
+     - tt, 27 C
+     - met on the schematic
+
+Datasheet limits of the project
+-------------------------------
+
+The transient rows below are datasheet limits of the project. They are not part of the locked
+specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges them like the
+locked rows at the same nine points, from the ``load_step`` bench (follower at 0.5 V with 5 pF).
+The figures are from the same run as the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+     - Status
+   * - Slew rate, the lesser of the rising and falling input steps
+     - at least 8 V/us
+     - 9.97 V/us
+     - ss, -40 C
+     - met on the schematic
+   * - Settling to 1 % of the droop after a 50 uA load step
+     - at most 300 ns
+     - 132.5 ns
+     - ss, 125 C
+     - met on the schematic
+   * - Droop for a 50 uA load step
+     - at most 30 mV
+     - 17.7 mV
+     - ss, 125 C
+     - met on the schematic
+
+At 8 V/us the 5 pF load takes 40 uA, which is the share for slewing in the output current
+budget of finding R11 of the Design review of the RAPT plan. ``doc/sizing.rst`` gives every figure at each of the nine points,
+and ``signoff/pending`` lists what is still open.
