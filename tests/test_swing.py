@@ -9,10 +9,14 @@ import numpy as np
 import pytest
 
 import conftest
+import swing_small_signal as small_signal
 from conftest import printed_figures
+from swing_small_signal import ReadingError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches/swing.py"
+CHECKED_TEMP = 27
+AGREEMENT_V = 0.010
 
 spec = importlib.util.spec_from_file_location("swing_post", SCRIPT)
 swing = importlib.util.module_from_spec(spec)
@@ -180,15 +184,120 @@ def test_sweep_missing_mid_swing_fails(tmp_path):
     assert "does not cross" in result.stderr
 
 
+# Small-signal reading
+
+POINT = """swing point begin
+output = 1.4042212980e-01
+gain = 9.9041434000e-01
+quadrature = 1.3903270000e-07
+swing point end
+"""
+
+
+def fake_reader(error_low, error_high):
+    """Gain at each input for an output of 1 - vin, with the given errors either side of mid-swing."""
+    def gain_at(vin):
+        return 1 - vin, 1 + (error_low(vin) if vin > 0.5 else error_high(vin))
+    return gain_at
+
+
+def test_small_signal_tanh_transfer_gives_both_ends():
+    print("small-signal search on a tanh transfer, scales 3.5 and 5.0")
+
+    def gain_at(vin):
+        scale = 3.5 if vin > 0.5 else 5.0
+        return 0.5 - scale * np.tanh((vin - 0.5) / scale), 1 - np.tanh((vin - 0.5) / scale) ** 2
+
+    low, high, runs = small_signal.swing_ends(gain_at)
+    assert low == pytest.approx(0.15, abs=1e-4)
+    assert high == pytest.approx(1.0, abs=1e-4)
+    assert runs == 3 + 2 * small_signal.STEPS
+
+
+@pytest.mark.parametrize("peak, reached", [(0.0101, True), (0.0099, False)])
+def test_small_signal_error_just_past_and_just_under_one_percent(peak, reached):
+    print(f"small-signal search, error rising to {peak:.2%} at the input's high end")
+    gain_at = fake_reader(lambda x: 0.002 + (peak - 0.002) * ((x - 0.5) / 0.8) ** 2,
+                          lambda x: 0.003 + 0.1 * (0.5 - x) ** 2)
+    if reached:
+        crossing = 0.5 + 0.8 * np.sqrt(0.008 / (peak - 0.002))
+        low, high, _ = small_signal.swing_ends(gain_at)
+        assert low == pytest.approx(1 - crossing, abs=1e-5)
+        assert high == pytest.approx(1 - (0.5 - np.sqrt(0.07)), abs=1e-5)
+    else:
+        with pytest.raises(ReadingError, match="stays under 1 % out to 1.3 V in"):
+            small_signal.swing_ends(gain_at)
+
+
+def test_small_signal_error_past_one_percent_at_mid_swing_fails():
+    with pytest.raises(ReadingError, match="already 1.010 % at mid-swing"):
+        small_signal.swing_ends(fake_reader(lambda x: 0.0101, lambda x: 0.0101))
+
+
+def test_point_is_read():
+    assert small_signal.parse_point(POINT) == (pytest.approx(0.1404221298), pytest.approx(0.99041434))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("= 9.9041434000e-01", "= 9.90x1434000e-01"),
+    ("= 9.9041434000e-01", "= nan"),
+    ("gain = 9.9041434000e-01\n", ""),
+    ("gain = 9.9041434000e-01\n", "gain = 9.9041434000e-01\ngain = 9.9041434000e-01\n"),
+    ("gain = ", "Warning: gain = "),
+    ("swing point end\n", ""),
+    ("= 1.3903270000e-07", "= 1.0e-02"),
+], ids=["garbled number", "NaN", "missing gain", "gain twice", "stray line", "no end", "quadrature"])
+def test_garbled_point_fails(old, new):
+    print(f"garbled point: {new.strip()!r}")
+    with pytest.raises(ReadingError):
+        small_signal.parse_point(POINT.replace(old, new))
+
+
+def test_bench_circuit_drives_the_input_source():
+    circuit = small_signal.bench_circuit(small_signal.DECK.read_text()).splitlines()
+    assert "Vin in 0 dc {swing_input} ac 1" in circuit
+    assert "Rload out mid 10k" in circuit
+    assert not any(line.startswith(("* opamp_ab output swing", ".control", "dc ")) for line in circuit)
+
+
+@pytest.mark.parametrize("deck", [
+    "* title\nRin in inn 100k\n.end\n",
+    "* title\nVin in 0 0.5\nVin in 0 0.6\n.end\n",
+    "* title\nVin in 0 0.5\n",
+], ids=["no source", "two sources", "no end"])
+def test_deck_without_one_input_source_fails(deck):
+    with pytest.raises(ReadingError):
+        small_signal.bench_circuit(deck)
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(small_signal, "NETLIST", tmp_path / "opamp_ab.spice")
+    with pytest.raises(ReadingError, match="opamp_ab.spice: no such file"):
+        small_signal.point_reader(CHECKED_TEMP, tmp_path)
+
+
 # Bench on the op-amp
 
-def test_bench_on_the_schematic_at_tt():
+def test_bench_on_the_schematic_at_tt(tmp_path):
     print("signoff sim swing at tt, -40, 27 and 125 C")
     result = subprocess.run(["signoff", "sim", "signoff/opamp_ab.toml", "swing", "--schematic", "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     print(result.stdout)
     runs = re.findall(r"^swing tt temp=(\S+): out_low_v=(\S+), out_high_v=(\S+)$", result.stdout, re.M)
     assert sorted(float(temp) for temp, _, _ in runs) == [-40, 27, 125], result.stdout + result.stderr
-    for temp, low, high in runs:
-        assert 0.02 < float(low) < 0.3, f"out_low_v at {temp} C"
-        assert 0.95 < float(high) < 1.18, f"out_high_v at {temp} C"
+    bench = {float(temp): (float(low), float(high)) for temp, low, high in runs}
+
+    # Read both ends again from operating points
+    print(f"small-signal reading at tt, {CHECKED_TEMP} C")
+    low, high, count = small_signal.swing_ends(small_signal.point_reader(CHECKED_TEMP, tmp_path))
+    print(f"{count} operating points")
+    for name, sweep, reading in [("out_low_v", bench[CHECKED_TEMP][0], low), ("out_high_v", bench[CHECKED_TEMP][1], high)]:
+        print(f"{name}: bench {sweep:.5f} V, small-signal {reading:.5f} V, "
+              f"difference {(sweep - reading) * 1e3:+.3f} mV")
+    assert bench[CHECKED_TEMP][0] == pytest.approx(low, abs=AGREEMENT_V), "out_low_v"
+    assert bench[CHECKED_TEMP][1] == pytest.approx(high, abs=AGREEMENT_V), "out_high_v"
+
+    # Check the other temperatures loosely
+    for temp in (-40, 125):
+        assert 0.02 < bench[temp][0] < 0.3, f"out_low_v at {temp} C"
+        assert 0.95 < bench[temp][1] < 1.18, f"out_high_v at {temp} C"
