@@ -16,9 +16,14 @@ def read_table(path: Path, columns: list[str], least: int = 1) -> np.ndarray:
     """Rows of a wrdata file whose first line names the columns."""
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    lines = text.splitlines()
     if not lines or lines[0].split() != columns:
         raise BenchError(f"{path}: line 1 must name the columns {' '.join(columns)}")
+
+    # Refuse a file cut part-way through its last line, because a cut inside the last value still parses
+    if not text.endswith("\n"):
+        raise BenchError(f"{path}: the last line ends without a newline, so the record was cut part-way")
 
     # Parse every data line
     rows = []

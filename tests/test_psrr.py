@@ -32,23 +32,29 @@ def square(time: np.ndarray, frequency: float) -> np.ndarray:
                      [-1 + 2 * within / EDGE, 1.0, 1 - 2 * (within - half) / EDGE], -1.0)
 
 
-def record_times(frequency: float, periods: int) -> np.ndarray:
-    """Steps of 1/200 period, with a point at both corners of every edge."""
-    period = 1 / frequency
-    grid = np.arange(periods * 200 + 1) * (period / 200)
-    corners = np.arange(2 * periods + 1) * (period / 2)
-    times = np.concatenate([grid, corners, corners[:-1] + EDGE])
-    return np.unique(times[times <= periods * period])
+def record_times(frequency: float, periods: int, aggressor: float | None = None) -> np.ndarray:
+    """Steps of 1/200 period, with a point at both corners of every edge of the aggressor and one at the end."""
+    end = periods / frequency
+    half = 1 / (aggressor or frequency) / 2
+    grid = np.arange(periods * 200) * (1 / frequency / 200)
+    corners = np.arange(int(end / half) + 2) * half
+    times = np.unique(np.concatenate([grid, corners, corners + EDGE]))
+    return np.append(times[times < end * (1 - 1e-12)], end)
 
 
-def follower_record(frequency: float, gain: float) -> np.ndarray:
-    """Supply and output of a follower whose output is the aggressor through a gain and a delay."""
+def follower_record(frequency: float, gain: float, aggressor: float | None = None,
+                    amplitude: float = SUPPLY_AMPLITUDE) -> np.ndarray:
+    """Supply and output of a follower whose output is the aggressor through a gain and a delay.
+
+    The record spans the run at the frequency, and the aggressor runs at the run's frequency unless one is given.
+    """
     settle, periods = next(run[2:] for run in psrr.RUNS if run[1] == frequency)
-    time = record_times(frequency, settle + periods)
-    supply = 1.2 + SUPPLY_AMPLITUDE * square(time, frequency)
-    delayed = square(time - 0.137 / frequency, frequency)
-    third = np.sin(6 * np.pi * frequency * time)
-    output = 0.5 + gain * SUPPLY_AMPLITUDE * (delayed + 0.3 * third)
+    aggressor = aggressor or frequency
+    time = record_times(frequency, settle + periods, aggressor)
+    supply = 1.2 + amplitude * square(time, aggressor)
+    delayed = square(time - 0.137 / aggressor, aggressor)
+    third = np.sin(6 * np.pi * aggressor * time)
+    output = 0.5 + gain * amplitude * (delayed + 0.3 * third)
     return np.column_stack([time, output, supply])
 
 
@@ -73,6 +79,26 @@ def records(tmp_path: Path) -> Path:
 def run_script(*arguments: str) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, capture_output=True, text=True,
                           timeout=60)
+
+
+def run_of(name: str) -> tuple[float, int, int]:
+    """Frequency, settling periods and measured periods of the named run."""
+    return next(entry[1:] for entry in psrr.RUNS if entry[0] == name)
+
+
+def assert_refused(result: subprocess.CompletedProcess, *texts: str) -> None:
+    print(result.stderr)
+    assert result.returncode != 0
+    for text in texts:
+        assert text in result.stderr
+    assert " = " not in result.stdout
+
+
+def assert_reported(result: subprocess.CompletedProcess, name: str) -> None:
+    print(result.stderr)
+    assert result.returncode == 0, result.stderr
+    printed = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    assert printed[f"psrr_{name}_db"] == pytest.approx(-20 * math.log10(GAINS[name]), abs=0.1)
 
 
 def test_square_wave_through_a_known_gain():
@@ -181,6 +207,109 @@ def test_ac_record_at_another_frequency_fails(records: Path):
 def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert psrr.main([]) == 1
+
+
+@pytest.mark.parametrize("name", ["10k", "1m"])
+@pytest.mark.parametrize("output", ["1 uV", "flat"])
+def test_flat_supply_fails(records: Path, name: str, output: str):
+    print(f"{name}: v(vdd) held at 1.2 V, output {output}")
+    frequency = run_of(name)[0]
+    table = follower_record(frequency, GAINS[name])
+    table[:, 2] = 1.2
+    table[:, 1] = 0.5
+    if output == "1 uV":
+        table[:, 1] += 1e-6 * np.sin(2 * np.pi * frequency * table[:, 0])
+    write_tran(records / f"psrr_{name}.dat", table)
+    assert_refused(run_script(str(records)), f"{name} run: v(vdd) swings 0 mV", "the aggressor is missing")
+
+
+@pytest.mark.parametrize("name", ["10k", "1m"])
+@pytest.mark.parametrize("factor", [0.99, 1.01])
+def test_supply_swing_just_under_and_past_the_flat_limit(records: Path, name: str, factor: float):
+    print(f"{name}: aggressor swing {factor} of the {psrr.FLAT_SWING * 1e3:g} mV taken as flat")
+    table = follower_record(run_of(name)[0], GAINS[name], amplitude=factor * psrr.FLAT_SWING / 2)
+    write_tran(records / f"psrr_{name}.dat", table)
+    result = run_script(str(records))
+    if factor < 1:
+        assert_refused(result, f"{name} run:", "the aggressor is missing")
+    else:
+        assert_refused(result, f"{name} run: the supply's fundamental is")
+        assert "missing" not in result.stderr
+
+
+# Scale the aggressor a tenth of the tolerance either side of each end of the band
+BAND_EDGES = [(1 - psrr.FUNDAMENTAL_TOLERANCE) * (1 - 1e-4), (1 - psrr.FUNDAMENTAL_TOLERANCE) * (1 + 1e-4),
+              (1 + psrr.FUNDAMENTAL_TOLERANCE) * (1 - 1e-4), (1 + psrr.FUNDAMENTAL_TOLERANCE) * (1 + 1e-4)]
+
+
+@pytest.mark.parametrize("name", ["10k", "1m"])
+@pytest.mark.parametrize("scale, passes", list(zip(BAND_EDGES, [False, True, True, False])))
+def test_supply_fundamental_just_inside_and_past_the_band(records: Path, name: str, scale: float, passes: bool):
+    print(f"{name}: aggressor {scale:.6f} of 20 mV, {'inside' if passes else 'outside'} the band")
+    table = follower_record(run_of(name)[0], GAINS[name], amplitude=scale * SUPPLY_AMPLITUDE)
+    write_tran(records / f"psrr_{name}.dat", table)
+    result = run_script(str(records))
+    if passes:
+        assert_reported(result, name)
+    else:
+        assert_refused(result, f"{name} run: the supply's fundamental is", "outside 12.71966 to 12.74513 mV")
+
+
+WRONG_FREQUENCIES = [
+    ("10k", 2e4, "v(vdd) runs at 20000 Hz, not 10000 Hz"),
+    ("10k", 5e3, "so the aggressor's frequency is wrong (far below 10000 Hz)"),
+    ("1m", 2e6, "v(vdd) runs at 2000000 Hz, not 1000000 Hz"),
+    ("1m", 5e5, "v(vdd) runs at 500000 Hz, not 1000000 Hz"),
+]
+
+
+@pytest.mark.parametrize("name, aggressor, message", WRONG_FREQUENCIES)
+def test_aggressor_at_the_wrong_frequency_fails(records: Path, name: str, aggressor: float, message: str):
+    print(f"{name}: aggressor at {aggressor:g} Hz")
+    table = follower_record(run_of(name)[0], GAINS[name], aggressor=aggressor)
+    write_tran(records / f"psrr_{name}.dat", table)
+    assert_refused(run_script(str(records)), f"{name} run:", "frequency is wrong", message)
+
+
+@pytest.mark.parametrize("name", ["10k", "1m"])
+@pytest.mark.parametrize("offset", [-1.01, -0.99, 0.99, 1.01])
+def test_aggressor_frequency_just_inside_and_past_the_tolerance(records: Path, name: str, offset: float):
+    frequency = run_of(name)[0]
+    aggressor = frequency * (1 + offset * psrr.FREQUENCY_TOLERANCE)
+    print(f"{name}: aggressor at {aggressor:.7g} Hz, {offset} of the tolerance off")
+    write_tran(records / f"psrr_{name}.dat", follower_record(frequency, GAINS[name], aggressor=aggressor))
+    result = run_script(str(records))
+    if abs(offset) < 1:
+        assert_reported(result, name)
+        assert f"{name}: aggressor 20.0000 mV peak to peak at {aggressor:.7g} Hz" in result.stderr
+    else:
+        assert_refused(result, f"{name} run: v(vdd) runs at {aggressor:.7g} Hz, not {frequency:.7g} Hz, "
+                       "so the aggressor's frequency is wrong")
+
+
+@pytest.mark.parametrize("name", ["10k", "1m"])
+@pytest.mark.parametrize("kept", ["all but the last point", "half the record"])
+def test_record_cut_short_in_time_fails(records: Path, name: str, kept: str):
+    print(f"{name}: record cut to {kept}")
+    periods = run_of(name)[2]
+    table = psrr.read_table(records / f"psrr_{name}.dat", psrr.TRAN_COLUMNS)
+    table = table[:-1] if kept == "all but the last point" else table[:len(table) // 2]
+    write_tran(records / f"psrr_{name}.dat", table)
+    assert_refused(run_script(str(records)), f"{name} run: the record spans", f"short of {periods} whole periods")
+
+
+# Keep the last line up to a cut in each column, and one short of its last digit
+CUTS = [("in the time", 10), ("in v(out)", 30), ("in v(vdd)", 50), ("before the last digit", 59)]
+
+
+@pytest.mark.parametrize("name", ["10k", "1m"])
+@pytest.mark.parametrize("title, kept", CUTS, ids=[cut[0] for cut in CUTS])
+def test_last_line_cut_part_way_fails(records: Path, name: str, title: str, kept: int):
+    path = records / f"psrr_{name}.dat"
+    lines = path.read_text().splitlines()
+    print(f"{name}: last line cut {title}: {lines[-1][:kept]!r}")
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:kept]]))
+    assert_refused(run_script(str(records)), f"psrr_{name}.dat: the last line ends without a newline")
 
 
 def test_bench_on_the_schematic_agrees_with_ac():
