@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rapt.analysis.analyse import device_paths, miller_capacitance
+from rapt.analysis.analyse import bench, device_paths, miller_capacitance
 from rapt.analysis.operating_point import CAP_CORNERS, CORNERS, models_folder, run_ngspice, run_operating_point
 from rapt.blocks.opamp_ab import OpampAB
 
@@ -31,25 +31,10 @@ class FigureError(RuntimeError):
     """A figure could not be computed from the runs or read from the bench."""
 
 
-def follower(netlist: str, corner: str) -> str:
-    """The bench's follower at rest (0.5 V in, 5 pF out) around the op-amp's netlist."""
-    if corner not in CAP_CORNERS:
-        raise FigureError(f"unknown corner {corner!r}, expected one of {', '.join(CAP_CORNERS)}")
-    return "\n".join([
-        f".lib {models_folder() / 'cornerCAP.lib'} {CAP_CORNERS[corner]}",
-        netlist.strip(),
-        "vdd vdd 0 1.2",
-        "ibias vdd ibias 5u",
-        "vinp inp 0 0.5",
-        "xdut vdd 0 inp out out ibias opamp_ab",
-        "cload out 0 5p",
-    ])
-
-
-def tail_current(netlist: str, corner: str, temperature: float, folder: Path) -> float:
-    """Drain current of the input pair's tail, the PMOS bias mirror's wide output, at rest."""
+def tail_current(corner: str, temperature: float, folder: Path) -> float:
+    """Drain current of the input pair's tail, the PMOS bias mirror's wide output, in the follower at rest."""
     paths = device_paths(OpampAB(), "XPB", drain="OUT1")
-    points = run_operating_point(follower(netlist, corner), paths, corner, temperature, folder)
+    points = run_operating_point(bench(OpampAB(), corner, probe=False), paths, corner, temperature, folder)
     current = sum(points[path].id for path in paths)
     if not current > 0:
         raise FigureError(f"the tail carries {current!r} A")
@@ -85,15 +70,15 @@ def read_impedance(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def output_impedance(netlist: str, corner: str, temperature: float, folder: Path) -> tuple[np.ndarray, np.ndarray]:
+def output_impedance(corner: str, temperature: float, folder: Path) -> tuple[np.ndarray, np.ndarray]:
     """Closed-loop Z at OUT of the follower at rest with its 5 pF, from 1 A of AC current into OUT."""
-    if corner not in CORNERS:
-        raise FigureError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    if corner not in CAP_CORNERS:
+        raise FigureError(f"unknown corner {corner!r}, expected one of {', '.join(CAP_CORNERS)}")
     deck = "\n".join([
         "* follower output impedance",
         f".lib {models_folder() / 'cornerMOSlv.lib'} {CORNERS[corner]}",
         f".temp {temperature}",
-        follower(netlist, corner),
+        bench(OpampAB(), corner, probe=False),
         "itest 0 out dc 0 ac 1",
         ".control",
         "set num_threads=1",

@@ -382,7 +382,7 @@ LOAD_EDGE = 10e-9
 
 @pytest.fixture(scope="module")
 def bench_runs(tmp_path_factory) -> dict[float, dict]:
-    """The bench at tt and each temperature, with I_tail / Cc and the droop from Z(j w) of the same netlist."""
+    """The bench at tt and each temperature, with I_tail / Cc and the droop from Z(j w) of the same follower."""
     assert NETLIST.is_file(), f"{NETLIST} is missing, so run make views first"
     print(f"signoff sim load_step at tt, {', '.join(f'{t:g}' for t in TEMPERATURES)} C")
     result = subprocess.run(["signoff", "sim", "signoff/opamp_ab.toml", "load_step", "--schematic", "--corner", "tt",
@@ -393,7 +393,6 @@ def bench_runs(tmp_path_factory) -> dict[float, dict]:
     assert sorted(printed) == TEMPERATURES, result.stdout + result.stderr
     found = re.search(r"runs in (\S+)$", result.stdout, re.M)
     assert found, result.stdout
-    netlist = NETLIST.read_text()
 
     runs = {}
     for temperature in TEMPERATURES:
@@ -410,8 +409,8 @@ def bench_runs(tmp_path_factory) -> dict[float, dict]:
 
         # Run the operating point and the AC sweep
         scratch = tmp_path_factory.mktemp(f"follower{temperature:g}")
-        tail = follower_figures.tail_current(netlist, "tt", temperature, scratch / "op")
-        frequencies, impedance = follower_figures.output_impedance(netlist, "tt", temperature, scratch / "ac")
+        tail = follower_figures.tail_current("tt", temperature, scratch / "op")
+        frequencies, impedance = follower_figures.output_impedance("tt", temperature, scratch / "ac")
         predicted, peak = step_droop(frequencies, impedance, LOAD_STEP, LOAD_EDGE)
         droop, settle, slew = printed[temperature]
         runs[temperature] = {"droop": droop * 1e-3, "settle": settle * 1e-9, "slew": slew * 1e6, "loads": loads,
