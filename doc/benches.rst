@@ -36,6 +36,14 @@ into its run folder and prints the figures. You can run one bench at the nine co
      - Follower at 0.5 V with device mismatch, one sample a run
      - ``vos_mv``, judged as the standard deviation of 30 fixed-seed samples
 
+The psrr post script checks the aggressor before it reports a figure. It fails when v(vdd)
+swings less than 2 mV over the measured periods, when its frequency lies more than 0.1 % from
+the run's (10 kHz or 1 MHz), or when its fundamental lies more than 0.1 % from that of the
+20 mV square wave (4/pi of 10 mV). The deck's ideal source reads within 2e-6 of it. The
+script also fails on a record that stops short of its whole periods, and every post script
+fails on a record that ends part-way through its last line. The message names the run and what
+is wrong.
+
 The swing bench carries the specification's 10 kOhm load. Without it the output would supply
 only 3.5 to 5.5 uA at the swing ends, where the load draws about 45 uA.
 
@@ -48,3 +56,56 @@ like the other benches.
 The loop bench's measurement is held to a linear three-pole stand-in with a known loop gain
 (``tests/test_loop_bench.py``), and each post script has tests with synthetic records of known
 answer and with missing or garbled input.
+
+Second readings of the bench figures
+------------------------------------
+
+Three figures that sign-off judges from the benches are also read by a second method in the
+tests, at tt and 27 C (``python3 -m pytest -q -s tests/test_load_step.py tests/test_swing.py``,
+run on 2026-12-25). The tests fail when a reading leaves its tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second reading
+     - Bench
+     - Tolerance
+     - Difference
+   * - Slew, falling input step
+     - I_tail / Cc by hand, with I_tail (24.70 uA) from an operating point of the follower and
+       Cc (1.557 pF) from the kit's cmim densities: 15.87 V/us
+     - 17.96 V/us
+     - 20 %
+     - -11.6 %
+   * - Slew, rising input step (``slew_v_per_us``)
+     - the same 15.87 V/us
+     - 11.50 V/us
+     - 20 %
+     - +37.9 %, a listed miss
+   * - Droop, each of the four load edges
+     - Step response of the closed-loop output impedance Z(jw) of the follower at rest, from an
+       AC run with 1 A into OUT, for the deck's 50 uA step with its 10 ns ramp: 12.63 mV
+     - 11.30 to 12.04 mV
+     - 30 %
+     - +4.9 % to +11.7 %
+   * - ``out_low_v`` and ``out_high_v``
+     - Outputs at which the 1 Hz AC gain of the swing circuit, from an operating point at each
+       input, reaches 1 % error (27 operating points found by bisection): 0.13777 and 1.11137 V
+     - 0.13777 and 1.1114 V
+     - 10 mV
+     - under 0.01 mV and 0.03 mV
+
+The rising step is slower than I_tail / Cc because the tail node must climb with OUT. The
+tail's gate line (pb) rises by 6 mV and the tail's drain-source voltage shrinks to 0.16 V, so
+the tail delivers 22.4 uA and Cc receives 20.0 uA (device currents of a transient with the
+bench's stimulus, averaged between the 20 % and 80 % points). Two diagnostic runs on altered
+copies of the netlist, which are not committed, gave 14.2 V/us on both edges with pb held by an
+ideal source, and 15.1 V/us rising with an ideal 24.7 uA tail. The figure that sign-off judges
+is the lesser, rising slew, which meets its datasheet limit of 8 V/us at the nine points. The
+hand figure holds only for the falling step, and the case for the rising step stays in
+``tests/test_load_step.py`` as a listed miss.
+
+The droop estimate as the peak of abs(Z) times 50 uA reads five times too high, and an ideal
+step without the ramp 78 % high, so the test takes the step response from Z(jw) with the
+deck's ramp.
