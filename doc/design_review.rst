@@ -119,7 +119,10 @@ work, and medium where a margin or a test was wrong.
      - ``tests/test_single_stage.py`` compares the square law on a strongly inverted NMOS and
        ``gm_weak`` on a weakly inverted one. ``benches/load_step.sp`` takes the slew from an
        input step of 0.55 V (the widest that the input range allows at every corner), and
-       gives 10.0 to 15.3 V/us at the nine points.
+       gives 10.0 to 15.3 V/us at the nine points, which sign-off judges against the datasheet
+       limit of 8 V/us. ``tests/test_load_step.py`` holds the falling step within 20 % of
+       I_tail / Cc at tt and -40, 27 and 125 C. The rising step, 29 to 38 % below it, is a
+       listed miss (``doc/benches.rst``).
    * - S1
      - high
      - The locked rows ``swing_low`` and ``swing_high`` hold with 5 pF and 10 kOhm to

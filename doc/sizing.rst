@@ -296,7 +296,10 @@ and ``signoff sim signoff/opamp_ab.toml load_step --schematic --at temp=-40,27,1
 
 ``swing_low`` misses its 0.15 V limit at 125 C on every process. There the 10 kOhm load already
 leaves 0.6 % gain error at mid-swing, so the output stage must sink more near 0.15 V. The
-slew rate is the slower, rising edge. No fix of the swing has been tried yet.
+slew rate is the slower, rising edge, on which the tail falls short of its rest current (see
+the second readings in ``doc/benches.rst``). No fix of the swing has been tried yet. A
+``signoff run signoff/opamp_ab.toml`` on 2026-12-25 gave the same load-step figures and judged
+them against the datasheet limits of the project (``doc/datasheet.rst``).
 
 Hand analysis
 -------------
