@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,9 @@ import numpy as np
 from rapt.analysis.analyse import bench, device_paths, miller_capacitance
 from rapt.analysis.operating_point import CAP_CORNERS, CORNERS, models_folder, run_ngspice, run_operating_point
 from rapt.blocks.opamp_ab import OpampAB
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from records import BenchError, read_table  # noqa: E402
 
 # Sweep of the output impedance, and the least span that the droop needs from it
 SWEEP = "ac dec 100 10 10g"
@@ -48,25 +52,10 @@ def hand_slew(tail: float, corner: str) -> float:
 
 def read_impedance(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """Frequency and complex Z from a wrdata file of the columns frequency, zre and zim."""
-    if not path.is_file():
-        raise FigureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["frequency", "zre", "zim"]:
-        raise FigureError(f"{path}: line 1 must name the columns frequency zre zim")
-
-    # Parse every data line
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
-            raise FigureError(f"{path}: line {number} is not three finite numbers: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 10:
-        raise FigureError(f"{path}: {len(rows)} points, too few for a sweep")
-    data = np.array(rows)
+    try:
+        data = read_table(path, ["frequency", "zre", "zim"], least=10)
+    except BenchError as error:
+        raise FigureError(str(error)) from None
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
