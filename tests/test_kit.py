@@ -1,11 +1,11 @@
 # Loading the kit's PCells
 
+import os
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-from rapt.kit import load_pcells
+from rapt.kit import load_pcells, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = 8
@@ -22,12 +22,26 @@ print(" ".join(sorted(library.layout().pcell_names())))
 """
 
 
-def test_library_holds_the_devices_and_leaves_temp_alone():
-    before = tempfile.gettempdir()
+def test_library_holds_the_devices():
     names = load_pcells().layout().pcell_names()
     assert {"nmos", "pmos", "cmim", "ptap1", "ntap1"} <= set(names)
-    assert tempfile.gettempdir() == before
-    assert not list(Path(before).glob("*_code_pre.py"))
+
+
+def test_load_leaves_files_of_the_kit_names_alone(tmp_path: Path):
+    print("a child loads SG13_dev with TMPDIR holding files of every name the kit's library writes")
+    library = pdk_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/ihp"
+    modules = sorted(path.stem for path in library.glob("*_code.py") if "#ifdef" in path.read_text())
+    assert modules, "the kit's library has no preprocessed PCell module"
+    decoys = {tmp_path / f"{module}_pre.py": f"# another process's {module}\n" for module in modules}
+    for path, text in decoys.items():
+        path.write_text(text)
+
+    # Load in a child, whose system temp folder is tmp_path
+    child = subprocess.run([sys.executable, "-c", CHILD], cwd=ROOT, input="g", capture_output=True, text=True,
+                           env=dict(os.environ, TMPDIR=str(tmp_path)), timeout=300)
+    assert child.returncode == 0 and "nmos" in child.stdout.split(), child.stderr
+    assert sorted(tmp_path.iterdir()) == sorted(decoys)
+    assert all(path.read_text() == text for path, text in decoys.items())
 
 
 def test_concurrent_processes_all_load():
