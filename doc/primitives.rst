@@ -19,6 +19,12 @@ value when it is constructed, so no file is written for it.
 Run ``python3 -m rapt.cli build`` to write the views of the whole sweep (``rapt/sweep.py``)
 into ``build/``, or name cells of the sweep to build only those.
 
+Every finger must lie inside the range that the kit's lv MOS model card states as valid, W from
+0.15 to 10 um and L from 0.13 to 10 um. Past 10 um the model's current per um of width drifts
+(an ngspice run at tt, 27 C gave a PMOS of L = 1 um 2.56 uA/um at 10 um and 0.49 uA/um at
+40 um, with VSG and VSD at 0.6 V), so a primitive refuses a wider finger. Draw a wide device as
+fingers or as more units of a mirror.
+
 Current mirror
 --------------
 
@@ -78,6 +84,15 @@ inner box, so that hole must also be 0.31 um across (pSD.b) and enclose 0.25 um2
 after the 0.1 um is taken off each side. A ring that breaks one of these raises an error that
 names the rule. The sweep holds the smallest legal rings (``ring_sub_w0p51_h1p01`` and
 ``ring_nw_w0p39_h0p39``), so the kit's DRC in sign-off judges the limits on every run.
+
+Cascode
+-------
+
+``Cascode(device, unit)`` is one common-gate device of ``unit.fingers`` fingers, with the ports
+D, G, S and B. The op-amp stacks it on the diode-side fold cascode to keep the top mirror's
+diode, which follows VDD, off the fold node (``doc/decisions.rst``). Like ``CascodeStack``,
+``PushPullPair`` and ``CapArray`` it writes only its SPICE so far, and its ``draw`` and
+``lef`` raise ``NotDrawnYet``.
 
 Layout
 ------

@@ -16,6 +16,12 @@ MIN_WIDTH_NM = 150
 MIN_LENGTH_NM = 130
 GRID_NM = 10
 
+# Widest finger and longest channel in the lv MOS model card's valid range (W 0.15 to 10 um,
+# L 0.13 to 10 um). Past 10 um the model's current per um of width drifts (the PMOS gives 5 times
+# less per um at 40 um than at 10 um), so a wider device is drawn as fingers.
+MAX_WIDTH_NM = 10000
+MAX_LENGTH_NM = 10000
+
 
 class KitError(RuntimeError):
     pass

@@ -11,6 +11,7 @@ from rapt.build import build_views
 from rapt.layout.lef import pins
 from rapt.primitives.base import Device, NotDrawnYet, PrimitiveError, nm
 from rapt.primitives.cap_array import CapArray
+from rapt.primitives.cascode import Cascode
 from rapt.primitives.cascode_stack import CascodeStack
 from rapt.primitives.current_mirror import CurrentMirror
 from rapt.primitives.diff_pair import DiffPair
@@ -21,6 +22,8 @@ from rapt.rules.guard_ring import check_gds
 CASES = [
     ("mirror width below minimum", lambda: CurrentMirror("n", 0.14, 1.0, (1, 2)), "w", 0.14),
     ("mirror length below minimum", lambda: CurrentMirror("p", 1.0, 0.12, (1, 2)), "l", 0.12),
+    ("mirror width just past the model's 10 um", lambda: CurrentMirror("p", 10.01, 1.0, (1, 2)), "w", 10.01),
+    ("mirror length just past the model's 10 um", lambda: CurrentMirror("n", 1.0, 10.01, (1, 2)), "l", 10.01),
     ("mirror width off the 10 nm grid", lambda: CurrentMirror("n", 1.005, 1.0, (1, 2)), "w", 1.005),
     ("mirror unknown device", lambda: CurrentMirror("x", 1.0, 1.0, (1, 2)), "device", "x"),
     ("mirror zero ratio", lambda: CurrentMirror("n", 1.0, 1.0, (1, 0)), "ratios", (1, 0)),
@@ -41,12 +44,16 @@ CASES = [
     ("substrate pSD hole lower than pSD.b", lambda: GuardRing("substrate", 2.0, 0.5), "inner_height", 0.5),
     ("substrate pSD hole under the pSD.l area", lambda: GuardRing("substrate", 0.51, 0.99), "inner_width", 0.51),
     ("device finger width off the grid", lambda: Device(1.0, 0.5, 3), "w / fingers", 1.0 / 3),
+    ("device finger just past the model's 10 um", lambda: Device(20.02, 0.5, 2), "w / fingers", 10.01),
+    ("pair finger just past the model's 10 um", lambda: DiffPair("p", 40.04, 1.0, 4), "w / fingers", 10.01),
     ("device zero fingers", lambda: Device(1.0, 0.5, 0), "fingers", 0),
     ("device length below minimum", lambda: Device(1.0, 0.12), "l", 0.12),
     ("stack unknown device", lambda: CascodeStack("x", Device(1, 1), Device(1, 1)), "device", "x"),
     ("stack split NMOS well", lambda: CascodeStack("n", Device(1, 1), Device(1, 1), split_well=True),
      "split_well", True),
     ("stack zero count", lambda: CascodeStack("n", Device(1, 1), Device(1, 1), count=0), "count", 0),
+    ("cascode unknown device", lambda: Cascode("x", Device(1.0, 0.5)), "device", "x"),
+    ("cascode without a device", lambda: Cascode("n", (12.0, 0.5)), "unit", (12.0, 0.5)),
     ("push-pull without a device", lambda: PushPullPair(Device(1, 1), (4.0, 0.5)), "pmos", (4.0, 0.5)),
     ("cap side below the cmim minimum", lambda: CapArray(1.0, 8.0, 2, 2), "w", 1.0),
     ("cap zero rows", lambda: CapArray(8.0, 8.0, 0, 2), "rows", 0),
@@ -61,6 +68,13 @@ def test_error_names_field_and_value(title, make, field, value):
     assert caught.value.field == field
     assert caught.value.value == pytest.approx(value) if isinstance(value, float) else caught.value.value == value
     assert field in str(caught.value)
+
+
+def test_widest_finger_and_longest_channel_of_the_model_are_accepted():
+    print("fingers of exactly 10 um and channels of exactly 10 um build")
+    assert Device(20.0, 10.0, 2).w == 20.0
+    assert CurrentMirror("p", 10.0, 10.0, (1, 1)).w == 10.0
+    assert DiffPair("n", 40.0, 1.0, 4).fingers == 4
 
 
 # Each ring sits exactly at one of its hole limits, with the narrowest legal ring width
@@ -121,6 +135,7 @@ def test_writer_writes_three_views(tmp_path: Path):
     CascodeStack("n", Device(1, 1), Device(1, 1)),
     PushPullPair(Device(1, 0.5), Device(2, 0.5)),
     CapArray(8.0, 8.0, 2, 2),
+    Cascode("n", Device(12.0, 0.5, 3)),
 ], ids=lambda p: p.name)
 def test_schematic_only_primitives_refuse_to_draw(primitive):
     with pytest.raises(NotDrawnYet, match="not drawn yet"):

@@ -34,6 +34,17 @@ print(json.dumps({"iq_ua": iq, "phase_margin_deg": figures["phase_margin_deg"], 
 """
 
 
+# The drive bench of tests/test_drive.py, run in the copy so that it reads the patched netlist
+DRIVE = """
+import sys, tempfile
+from pathlib import Path
+sys.path.append(sys.argv[3])
+from test_drive import bench_figures
+with tempfile.TemporaryDirectory() as folder:
+    print(bench_figures(sys.argv[1], float(sys.argv[2]), Path(folder))["sink_ua"])
+"""
+
+
 def patched_copy(tmp_path: Path, patch: str | None) -> Path:
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rapt", copy / "rapt", ignore=shutil.ignore_patterns("__pycache__"))
@@ -72,9 +83,31 @@ def test_miller_cap_open_breaks_phase_margin(tmp_path):
     assert figures["phase_margin_deg"] < 55
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: halving the output NMOS raises the DC gain by 0.1 to "
-                                       "1.1 dB at the nine points, so the gain row cannot catch it")
+@pytest.mark.xfail(strict=True, reason="listed miss: halving the output NMOS raises the DC gain by 0.29 to "
+                                       "0.67 dB at the nine points, so the gain row cannot catch it")
 def test_output_nmos_halved_breaks_gain(tmp_path):
     figures = measure(patched_copy(tmp_path, "output_nmos_halved.patch"), "ff", 125.0)
     print(f"  {figures}")
     assert figures["dc_gain_db"] < 60
+
+
+def sink_current(copy: Path, corner: str, temperature: float) -> float:
+    result = subprocess.run([sys.executable, "-c", DRIVE, corner, str(temperature), str(ROOT / "tests")],
+                            cwd=copy, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return float(result.stdout.strip().splitlines()[-1])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the output NMOS halved, OUT still sinks 336 uA at 0.15 V "
+                                       "at ss, 125 C (672 uA before) against the 85 uA row")
+def test_output_nmos_halved_breaks_sink(tmp_path):
+    print("output NMOS halved, at ss, 125 C where the sink current is least")
+    current = sink_current(patched_copy(tmp_path, "output_nmos_halved.patch"), "ss", 125.0)
+    print(f"  sink {current:.1f} uA")
+    assert current < 85
+
+
+def test_clean_copy_sinks_the_row(tmp_path):
+    current = sink_current(patched_copy(tmp_path, None), "ss", 125.0)
+    print(f"clean copy at ss, 125 C: sink {current:.1f} uA")
+    assert current >= 85

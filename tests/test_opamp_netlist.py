@@ -49,3 +49,12 @@ def test_follower_polarity():
     assert pair["G2"] == "INP" and pair["D2"] == placed["XFC"][1]["M2"]
     assert pair["G1"] == "INN"
 
+
+
+def test_shield_on_the_diode_side_only():
+    print("second cascode between the top mirror's diode and the diode-side fold cascode")
+    placed = nets_of(OpampAB())
+    shield, fold, top = placed["XSH"][1], placed["XFC"][1], placed["XTOP"][1]
+    assert shield["D"] == top["IN"] and shield["S"] == fold["D1"]
+    assert shield["G"] == placed["XNS"][1]["D1"] and shield["B"] == "VSS"
+    assert fold["D2"] == placed["XOUT"][1]["GN"] and top["OUT1"] == placed["XOUT"][1]["GP"]

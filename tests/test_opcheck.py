@@ -199,10 +199,17 @@ def test_opamp_devices():
     placed = sum(sum(1 for line in primitive.subckt().splitlines() if " sg13_lv_" in line)
                  for _, primitive, _ in OpampAB().instances())
     assert len(devices) == placed
-    assert counts == {JUDGED: placed - 19, DIODE: 8, TRIODE: 1, DUMMY: 10}
+
+    # Diodes: the mirrors' diode units, both class-AB stacks and the cascode bias's upper device
+    amplifier = OpampAB()
+    diodes = (sum(mirror.ratios[0] for mirror in (amplifier.bias_n, amplifier.bias_p, amplifier.top))
+              + sum(stack.lower.fingers + stack.upper.fingers for stack in (amplifier.stack_p, amplifier.stack_n))
+              + amplifier.cascode_bias.upper.fingers)
+    assert counts == {JUDGED: placed - diodes - 11, DIODE: diodes, TRIODE: 1, DUMMY: 10}
     sink = by_path["xfc.xl2_1"]
-    assert (sink.drain, sink.gate, sink.source, sink.w, sink.l) == ("f2", "ibias", "vss", "16.000u", "2.000u")
-    assert (by_path["xab.xp"].drain, by_path["xab.xp"].gate, by_path["xab.xp"].source) == ("b", "vgp", "a")
+    assert (sink.drain, sink.gate, sink.source, sink.w, sink.l) == ("f2", "ibias", "vss", "8.000u", "2.000u")
+    floating = by_path["xab.xp_1"]
+    assert (floating.drain, floating.gate, floating.source) == ("b", "vgp", "a")
     assert kinds["xcb.xl1"] == TRIODE and kinds["xcb.xu1"] == DIODE and kinds["xnb.xm2"] == DIODE
     assert kinds["xin.xm1"] == DUMMY
 
@@ -396,8 +403,6 @@ def test_ss_125_sink_meets_limit(tmp_path):
     assert not below(result)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the floating class-AB PMOS (xab.xp) keeps 41.2 mV at ss, "
-                                       "-40 C and 48.3 mV at ss, 27 C while sinking 50 uA")
 def test_ss_sinking_meets_limit(tmp_path):
     print("ss, -40 C and 27 C sinking: the floating class-AB PMOS")
     failures = {}

@@ -4,6 +4,7 @@ import re
 
 from rapt.primitives.base import Device
 from rapt.primitives.cap_array import CapArray
+from rapt.primitives.cascode import Cascode
 from rapt.primitives.cascode_stack import CascodeStack
 from rapt.primitives.push_pull import PushPullPair
 
@@ -48,3 +49,14 @@ def test_cap_array_units_and_dummy_ring():
     assert len(active) == 16 and len(dummies) == 6 * 6 - 16
     assert all(words[3] == "cap_cmim" and "w=8.000u" in words for words in lines)
     assert CapArray(8.0, 8.0, 4, 4, dummy_ring=False).dummies == 0
+
+
+def test_cascode_fingers_share_every_terminal():
+    print("a three-finger NMOS cascode")
+    cascode = Cascode("n", Device(12.0, 0.5, 3))
+    text = cascode.subckt()
+    assert text.splitlines()[0] == f".subckt {cascode.name} D G S B"
+    lines = instances(text)
+    assert len(lines) == 3
+    assert all(words[1:6] == ["D", "G", "S", "B", "sg13_lv_nmos"] and "w=4.000u" in words for words in lines)
+    assert not re.search(r"\bm\s*=", text)

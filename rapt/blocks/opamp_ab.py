@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from rapt.primitives.base import Device
 from rapt.primitives.cap_array import CapArray
+from rapt.primitives.cascode import Cascode
 from rapt.primitives.cascode_stack import CascodeStack
 from rapt.primitives.current_mirror import CurrentMirror
 from rapt.primitives.diff_pair import DiffPair
@@ -16,21 +17,22 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
 class OpampAB:
     """The op-amp as placed primitives; each field is one primitive and its sizes."""
 
-    bias_n: CurrentMirror = CurrentMirror("n", 16.0, 2.0, (1, 1, 1))
-    bias_p: CurrentMirror = CurrentMirror("p", 40.0, 1.0, (1, 4, 1, 1))
-    cascode_bias: CascodeStack = CascodeStack("n", Device(1.2, 0.7), Device(5.3, 0.5))
-    pair: DiffPair = DiffPair("p", 16.0, 1.0, 4)
-    fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 5), Device(24.0, 0.5, 3), count=2)
-    top: CurrentMirror = CurrentMirror("p", 16.0, 1.0, (1, 1))
-    stack_p: CascodeStack = CascodeStack("p", Device(5.9, 0.5), Device(5.9, 0.5), split_well=True)
-    stack_n: CascodeStack = CascodeStack("n", Device(1.7, 0.5), Device(1.7, 0.5))
-    class_ab: PushPullPair = PushPullPair(Device(4.5, 0.5), Device(5.2, 0.5))
-    output: PushPullPair = PushPullPair(Device(4.0, 0.5, 2), Device(80.0, 0.5, 20))
+    bias_n: CurrentMirror = CurrentMirror("n", 8.0, 2.0, (2, 2, 2))
+    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 20, 5, 5))
+    cascode_bias: CascodeStack = CascodeStack("n", Device(1.5, 0.7), Device(5.25, 0.5))
+    pair: DiffPair = DiffPair("p", 17.6, 1.0, 4)
+    fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 10), Device(27.0, 0.5, 4), count=2)
+    shield: Cascode = Cascode("n", Device(10.8, 0.5, 3))
+    top: CurrentMirror = CurrentMirror("p", 8.6, 1.5, (4, 4))
+    stack_p: CascodeStack = CascodeStack("p", Device(9.6, 0.6, 2), Device(16.5, 0.5, 3), split_well=True)
+    stack_n: CascodeStack = CascodeStack("n", Device(8.43, 0.18, 3), Device(1.7, 0.7))
+    class_ab: PushPullPair = PushPullPair(Device(4.91, 0.4), Device(11.44, 0.6, 2))
+    output: PushPullPair = PushPullPair(Device(5.58, 0.18, 2), Device(88.0, 0.4, 22))
     miller: CapArray = CapArray(8.0, 8.0, 4, 4)
     name: str = field(default="opamp_ab")
 
     def primitives(self) -> list:
-        return [self.bias_n, self.bias_p, self.cascode_bias, self.pair, self.fold, self.top,
+        return [self.bias_n, self.bias_p, self.cascode_bias, self.pair, self.fold, self.shield, self.top,
                 self.stack_p, self.stack_n, self.class_ab, self.output, self.miller]
 
     def instances(self) -> list[tuple[str, object, list[str]]]:
@@ -42,7 +44,9 @@ class OpampAB:
             ("XCB", self.cascode_bias, ["vbc", "cbm", "vbc", "vbc", "VSS", "VSS"]),
             # Input pair folded into the NMOS cascodes, PMOS mirror on top
             ("XIN", self.pair, ["INN", "INP", "f1", "f2", "tail", "tail"]),
-            ("XFC", self.fold, ["x", "b", "f1", "f2", "vbc", "IBIAS", "VSS", "VSS"]),
+            ("XFC", self.fold, ["xc", "b", "f1", "f2", "vbc", "IBIAS", "VSS", "VSS"]),
+            # Second cascode on the diode side, so that x, which follows VDD, stays off f1
+            ("XSH", self.shield, ["x", "vgn", "xc", "VSS"]),
             ("XTOP", self.top, ["x", "a", "VDD", "VDD"]),
             # Class-AB control: diode stacks and the floating pair between A and B
             ("XPS", self.stack_p, ["vgp", "pm", "vgp", "pm", "VDD", "VDD", "pm"]),

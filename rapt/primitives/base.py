@@ -1,6 +1,6 @@
 # Shared checks and names for primitives
 
-from rapt.kit import GRID_NM, MIN_LENGTH_NM, MIN_WIDTH_NM, NMOS, PMOS
+from rapt.kit import GRID_NM, MAX_LENGTH_NM, MAX_WIDTH_NM, MIN_LENGTH_NM, MIN_WIDTH_NM, NMOS, PMOS
 
 DEVICE_MODELS = {"n": NMOS, "p": PMOS}
 DEVICE_PCELLS = {"n": "nmos", "p": "pmos"}
@@ -41,12 +41,18 @@ def check_on_grid(primitive: str, field: str, value_um: float) -> None:
 def check_width(primitive: str, field: str, value_um: float) -> None:
     if not isinstance(value_um, (int, float)) or nm(value_um) < MIN_WIDTH_NM:
         raise PrimitiveError(primitive, field, value_um, f"below the kit's minimum width of {MIN_WIDTH_NM} nm")
+    if nm(value_um) > MAX_WIDTH_NM:
+        raise PrimitiveError(primitive, field, value_um,
+                             f"wider than the {MAX_WIDTH_NM} nm finger that the MOS model is valid for; use fingers")
     check_on_grid(primitive, field, value_um)
 
 
 def check_length(primitive: str, field: str, value_um: float) -> None:
     if not isinstance(value_um, (int, float)) or nm(value_um) < MIN_LENGTH_NM:
         raise PrimitiveError(primitive, field, value_um, f"below the kit's minimum length of {MIN_LENGTH_NM} nm")
+    if nm(value_um) > MAX_LENGTH_NM:
+        raise PrimitiveError(primitive, field, value_um,
+                             f"longer than the {MAX_LENGTH_NM} nm that the MOS model is valid for")
     check_on_grid(primitive, field, value_um)
 
 
