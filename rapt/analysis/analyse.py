@@ -233,5 +233,22 @@ def main(argv: list[str] | None = None) -> int:
         print(f"  {item.name:16s} {item.hand:12.4g} {item.simulated:12.4g} {item.error * 100:7.1f}% "
               f"{item.tolerance * 100:5.0f}%  {verdict}")
     failed = [c.name for c in comparisons if c.judged and not c.passed]
+
+    # Supply rejection at DC, judged within a factor
+    from rapt.analysis import supply
+
+    try:
+        with tempfile.TemporaryDirectory(prefix="rapt-supply-") as folder:
+            estimate, simulated = supply.compare(OpampAB(), args.corner, args.temp, Path(folder))
+    except (supply.SupplyError, OperatingPointError) as error:
+        print(f"rapt analyse: {error}", file=sys.stderr)
+        return 2
+    agrees = supply.agrees(estimate.gain, simulated)
+    print(f"  {'dvout_dvdd':16s} {estimate.gain:12.4g} {simulated:12.4g} {estimate.gain / simulated:7.2f}x "
+          f"{supply.RATIO_LIMIT:5.1f}x  {'ok' if agrees else 'OFF'}")
+    print(f"    mirror {estimate.mirror_current * 1e9:.1f} nA/V, fold nodes {estimate.fold_current * 1e9:.1f} nA/V, "
+          f"x {estimate.x_rise:.4f}, a {estimate.a_rise:.4f}, b {estimate.b_rise:.4f} V/V")
+    if not agrees:
+        failed.append("dvout_dvdd")
     print("hand analysis agrees" if not failed else f"hand analysis off for {', '.join(failed)}")
     return 1 if failed else 0
