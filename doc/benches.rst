@@ -32,6 +32,10 @@ into its run folder and prints the figures. You can run one bench at the nine co
        released, then input steps between 0.1 and 0.65 V
      - ``droop_mv`` and ``settle_ns`` (to 1 % of each edge's droop), the worst of the four load
        edges, and ``slew_v_per_us`` between 20 and 80 % of the slower input step
+   * - ``drive``
+     - Two copies with OUT held by a source, at 0.15 V with INP 0.2 V below INN, and at 1.05 V
+       with INP 0.2 V above INN, both around 0.5 V
+     - ``sink_ua`` and ``source_ua``, the current that OUT sinks and sources there
    * - ``offset``
      - Follower at 0.5 V with device mismatch, one sample a run
      - ``vos_mv``, judged as the standard deviation of 30 fixed-seed samples
@@ -47,8 +51,9 @@ is wrong.
 The swing bench carries the specification's 10 kOhm load. Without it the output would supply
 only 3.5 to 5.5 uA at the swing ends, where the load draws about 45 uA.
 
-The input step of ``load_step`` is 0.55 V and not 0.6 V. The follower's gain error reaches 1 %
-near 0.66 V at ss, -40 C and near 0.085 V at ff, 125 C, so no 0.6 V step fits at every corner.
+The input step of ``load_step`` is 0.55 V and not 0.6 V. On the first sizing the follower's
+gain error reached 1 % near 0.66 V at ss, -40 C and near 0.085 V at ff, 125 C, so no 0.6 V step
+fitted at every corner, and the repaired sizing keeps the same step.
 ``load_step`` has no row in the locked specification. Its three figures are judged against
 datasheet limits of the project (``doc/datasheet.rst``), so sign-off runs it at the nine points
 like the other benches.
@@ -60,9 +65,9 @@ answer and with missing or garbled input.
 Second readings of the bench figures
 ------------------------------------
 
-Three figures that sign-off judges from the benches are also read by a second method in the
-tests, at tt and 27 C (``python3 -m pytest -q -s tests/test_load_step.py tests/test_swing.py``,
-run on 2026-12-25). The tests fail when a reading leaves its tolerance.
+Four figures that sign-off judges from the benches are also read by a second method in the
+tests, at tt and 27 C (``python3 -m pytest -q -s tests/test_load_step.py tests/test_swing.py
+tests/test_drive.py``, run on 2026-12-25). The tests fail when a reading leaves its tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -73,38 +78,54 @@ run on 2026-12-25). The tests fail when a reading leaves its tolerance.
      - Tolerance
      - Difference
    * - Slew, falling input step
-     - I_tail / Cc by hand, with I_tail (24.70 uA) from an operating point of the follower and
-       Cc (1.557 pF) from the kit's cmim densities: 15.87 V/us
-     - 17.96 V/us
+     - I_tail / Cc by hand, with I_tail (26.40 uA) from an operating point of the follower and
+       Cc (1.557 pF) from the kit's cmim densities: 16.96 V/us
+     - 19.09 V/us
      - 20 %
-     - -11.6 %
+     - -11.2 %
    * - Slew, rising input step (``slew_v_per_us``)
-     - the same 15.87 V/us
-     - 11.50 V/us
+     - the same 16.96 V/us
+     - 13.79 V/us
      - 20 %
-     - +37.9 %, a listed miss
-   * - Droop, each of the four load edges
+     - +23.0 %, a listed miss
+   * - Droop, the two sourcing load edges
      - Step response of the closed-loop output impedance Z(jw) of the follower at rest, from an
-       AC run with 1 A into OUT, for the deck's 50 uA step with its 10 ns ramp: 12.63 mV
-     - 11.30 to 12.04 mV
+       AC run with 1 A into OUT, for the deck's 50 uA step with its 10 ns ramp: 13.17 mV
+     - 12.97 and 12.47 mV
      - 30 %
-     - +4.9 % to +11.7 %
+     - +1.6 % and +5.6 %
+   * - Droop, the two sinking load edges
+     - the same 13.17 mV
+     - 11.00 and 9.85 mV
+     - 30 %
+     - +19.8 % and +33.7 %, a listed miss at -40 and 27 C
    * - ``out_low_v`` and ``out_high_v``
      - Outputs at which the 1 Hz AC gain of the swing circuit, from an operating point at each
-       input, reaches 1 % error (27 operating points found by bisection): 0.13777 and 1.11137 V
-     - 0.13777 and 1.1114 V
+       input, reaches 1 % error (operating points found by bisection): 0.07840 and 1.13455 V
+     - 0.07839 and 1.13460 V
      - 10 mV
-     - under 0.01 mV and 0.03 mV
+     - 0.015 mV and 0.048 mV
+   * - ``sink_ua`` and ``source_ua``
+     - C dV/dt of two open-loop copies with the bench's inputs, each slewing a 1 nF load through
+       0.15 V (falling) or 1.05 V (rising)
+     - the output held at 0.15 V or 1.05 V by a source
+     - 10 %
+     - under 1 % at tt, 27 C and ss, 125 C
 
-The rising step is slower than I_tail / Cc because the tail node must climb with OUT. The
-tail's gate line (pb) rises by 6 mV and the tail's drain-source voltage shrinks to 0.16 V, so
-the tail delivers 22.4 uA and Cc receives 20.0 uA (device currents of a transient with the
-bench's stimulus, averaged between the 20 % and 80 % points). Two diagnostic runs on altered
-copies of the netlist, which are not committed, gave 14.2 V/us on both edges with pb held by an
-ideal source, and 15.1 V/us rising with an ideal 24.7 uA tail. The figure that sign-off judges
-is the lesser, rising slew, which meets its datasheet limit of 8 V/us at the nine points. The
-hand figure holds only for the falling step, and the case for the rising step stays in
-``tests/test_load_step.py`` as a listed miss.
+The rising step is slower than I_tail / Cc because the tail node must climb with OUT. On the
+first sizing, device currents of a transient with the bench's stimulus showed the tail's gate
+line (pb) rising by 6 mV and the tail delivering 22.4 uA, and two diagnostic runs on altered
+copies of that netlist (pb held by an ideal source, and an ideal tail) brought both edges close
+to I_tail / Cc. Those runs were not repeated on the repaired sizing. The figure that sign-off
+judges is the lesser, rising slew, which meets its datasheet limit of 8 V/us at the nine
+points. The hand figure holds only for the falling step, and the case for the rising step stays
+in ``tests/test_load_step.py`` as a listed miss.
+
+The sinking load edges droop less than the ramp through Z(jw) at rest predicts. The output
+NMOS takes the whole 50 uA step, and its gm grows with its current, which an impedance taken at
+rest does not show. At 125 C the two edges come within 12.3 % and 20.0 %, and at -40 and 27 C
+the case stays in ``tests/test_load_step.py`` as a listed miss. The ``droop`` figure is the
+largest of the four edges, a sourcing one at every point, and its reading agrees within 7 %.
 
 The droop estimate as the peak of abs(Z) times 50 uA reads five times too high, and an ideal
 step without the ramp 78 % high, so the test takes the step response from Z(jw) with the

@@ -50,57 +50,59 @@ which simulates the schematic while the layout is missing.
      - Status
    * - DC gain
      - at least 60 dB
-     - 66.5 dB
+     - 64.5 dB
      - ff, 125 C
      - met on the schematic
    * - GBW
      - at least 10 MHz
-     - 12.13 MHz
+     - 12.84 MHz
      - ss, 125 C
      - met on the schematic
    * - Phase margin
      - at least 55 deg
-     - 81.0 deg
+     - 69.2 deg
      - ff, -40 C
      - met on the schematic
    * - PSRR at 10 kHz
      - at least 50 dB
-     - 44.3 dB
+     - 57.5 dB
      - ss, 125 C
-     - **missed**
+     - met on the schematic
    * - Lowest output (5 pF and 10 kOhm to 0.6 V)
      - at most 0.15 V
-     - 0.228 V
+     - 0.125 V
      - ff, 125 C
-     - **missed** at 125 C
+     - met on the schematic
    * - Highest output (5 pF and 10 kOhm to 0.6 V)
      - at least 1.05 V
-     - 1.074 V
+     - 1.103 V
      - ff, 125 C
      - met on the schematic
    * - Quiescent current, IBIAS included
      - at most 150 uA
-     - 139.5 uA
+     - 136.8 uA
      - ff, 125 C
      - met on the schematic
    * - PSRR at 1 MHz (stretch)
      - at least 20 dB
-     - 41.0 dB
+     - 47.9 dB
      - ss, 125 C
      - met on the schematic
    * - Offset sigma over 30 samples (stretch)
      - at most 4 mV
-     - 1.65 mV
+     - 1.14 mV
      - tt, 27 C
      - met on the schematic
 
 Datasheet limits of the project
 -------------------------------
 
-The transient rows below are datasheet limits of the project. They are not part of the locked
+The rows below are datasheet limits of the project. They are not part of the locked
 specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges them like the
-locked rows at the same nine points, from the ``load_step`` bench (follower at 0.5 V with 5 pF).
-The figures are from the same run as the table above.
+locked rows at the same nine points. The transient rows come from the ``load_step`` bench
+(follower at 0.5 V with 5 pF), and the two current rows from the ``drive`` bench, which holds
+OUT with a source and puts 0.2 V between the inputs. The figures are from the same run as the
+table above.
 
 .. list-table::
    :header-rows: 1
@@ -112,20 +114,30 @@ The figures are from the same run as the table above.
      - Status
    * - Slew rate, the lesser of the rising and falling input steps
      - at least 8 V/us
-     - 9.97 V/us
+     - 11.52 V/us
      - ss, -40 C
      - met on the schematic
    * - Settling to 1 % of the droop after a 50 uA load step
      - at most 300 ns
-     - 132.5 ns
+     - 95.4 ns
      - ss, 125 C
      - met on the schematic
    * - Droop for a 50 uA load step
      - at most 30 mV
-     - 17.7 mV
+     - 17.2 mV
+     - ss, 125 C
+     - met on the schematic
+   * - Current that OUT sinks at 0.15 V, inputs steered
+     - at least 85 uA
+     - 673 uA
+     - ss, 125 C
+     - met on the schematic
+   * - Current that OUT sources at 1.05 V, inputs steered
+     - at least 85 uA
+     - 1561 uA
      - ss, 125 C
      - met on the schematic
 
-At 8 V/us the 5 pF load takes 40 uA, which is the share for slewing in the output current
-budget of finding R11 of the Design review of the RAPT plan. ``doc/sizing.rst`` gives every figure at each of the nine points,
+Each current row is 45 uA into the 10 kOhm load at the swing end and 40 uA to slew 5 pF at
+8 V/us, the output current budget of finding R11 of the Design review of the RAPT plan. ``doc/sizing.rst`` gives every figure at each of the nine points,
 and ``signoff/pending`` lists what is still open.

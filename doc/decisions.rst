@@ -28,7 +28,7 @@ The NMOS cascode gates are biased by a stack of two NMOS devices whose gates are
 top drain, fed by 5 uA. The lower device runs in triode and its drain voltage is copied to the
 sinks' drains, because the sinks run in weak inversion and a single diode-connected device
 with a smaller W/L moves VGS by only a few thermal voltages there. The lower device's size
-(1.2 by 0.7 um) sets the split of node B's headroom between sink and cascode. It was chosen by
+(1.5 by 0.7 um) sets the split of node B's headroom between sink and cascode. It was chosen by
 a sweep of the lower device at ff, 125 C while sourcing 50 uA, where the headroom is tightest.
 
 Knee of a device
@@ -48,13 +48,13 @@ Current budget
 Every bias branch is meant to carry one 5 uA unit, the PMOS bias diode included, and the tail
 is four units. The plan's budget had 10 uA in the bias branches. The NMOS output that feeds the
 PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
-run about 25 % high (``doc/sizing.rst``). At tt, 27 C the op-amp draws 119.6 uA (IBIAS
-included) against the plan's 125 uA.
+run about 35 % high (6.8 uA in the PMOS bias diode at tt, 27 C, ``doc/sizing.rst``). At tt,
+27 C the op-amp draws 112.0 uA (IBIAS included) against the plan's 125 uA.
 
 Loop gain at the non-dominant pair
 ----------------------------------
 
-``two_stage`` reports the loop gain at f0 as (gm1 / gmc) CL / (CL + Cc) |1 + j f0 / fz|,
+``two_stage`` reports the loop gain at f0 as ``(gm1 / gmc) CL / (CL + Cc) |1 + j f0 / fz|``,
 where fz = gmc / (2 pi Cc) is the left-half-plane zero of cascoded Miller compensation. The
 plan's estimate leaves out the zero factor and reads low whenever the pair is clearly complex
 (46 % low at a damping of 0.4 on the linear model).
@@ -65,3 +65,69 @@ Sweep corners
 ``signoff/primitives.toml`` has the same three corners as the locked specification (tt; ss
 with cap wcs; ff with cap bcs), and every row is run at -40, 27 and 125 C, so each primitive is
 characterised at the same nine points as the op-amp.
+
+Fingers inside the model's range
+--------------------------------
+
+The kit's lv MOS model card states W from 0.15 to 10 um and L from 0.13 to 10 um as its valid
+range, and every primitive now refuses a finger or a channel outside it. Past 10 um the
+model's current per um drifts: at tt, 27 C with VSG and VSD at 0.6 V, a PMOS of L = 1 um gives
+2.56 uA/um at 10 um, 2.48 uA/um at 16 um and 0.49 uA/um at 40 um, and an NMOS gives more per
+um as it widens. The first sizing used single PMOS devices of 40 um in the PMOS bias mirror and
+of 16 um in the top mirror, and 16 um fingers in the NMOS bias mirror and the sinks, so its
+figures came partly from outside the fitted range. Each of these is now more units of a mirror
+or more fingers, at most 8.6 um each.
+
+Shield cascode on the diode side
+--------------------------------
+
+A second NMOS cascode (``Cascode``, 10.8 / 0.5 um in 3 fingers) sits between the top mirror's
+diode (x) and the diode-side fold cascode, so that x, which follows VDD, reaches f1 only through
+two cascodes (``doc/sizing.rst``). The output side has none, because node B has no headroom for
+it at ff, 125 C, and the output side does not follow VDD. The shield's gate is on vgn, the top
+of the NMOS class-AB stack, because a gate that hangs from VDD would move f1 with VDD again.
+The plan names no primitive for a single common-gate device, so ``Cascode`` was added. It
+writes only its SPICE until the primitive layouts are drawn.
+
+Short output NMOS
+-----------------
+
+The plan keeps NMOS devices in the signal path long (1 um or more) or cascoded. The output NMOS
+is 5.58 / 0.18 um. The low swing at 125 C needs a low saturation voltage at 60 to 75 uA, so
+the device must be wide for its length, and at 0.5 um such a device puts node B at rest too low
+for the output-side fold cascode at ff, 125 C. The higher threshold of the 0.18 um channel keeps
+B up. The NMOS class-AB stack's lower device has the same length (8.43 / 0.18 um), so the
+class-AB loop tracks the output NMOS over process and temperature. The short channel costs
+second-stage gain, which the longer top mirror (8.6 / 1.5 um units) makes up in the first stage
+(``doc/sizing.rst``).
+
+Floating class-AB PMOS and its stack
+------------------------------------
+
+While the output sinks, the floating PMOS carries the whole floating current and its VDS is
+A - B. It is now 11.44 / 0.6 um, wider than before, so its knee at ss, -40 C is 0.125 V instead
+of 0.150 V (VDS 0.183 V against 0.191 V before, from ``rapt opcheck --corner ss --temp -40
+--state sink`` on both sizings). The PMOS class-AB stack is wider too (9.6 / 0.6 and 16.5 / 0.5 um), which keeps the
+quiescent current where the wider floating PMOS alone would raise it. Together they bring the
+floating PMOS from 41.2 mV to 58.4 mV of headroom at ss, -40 C while sinking.
+
+How the sizes were found
+------------------------
+
+The sizes of this repair came from a search over 30 sizes (widths, lengths, finger and unit
+counts) whose cost was the shortfall against the design targets in ``doc/sizing.rst``, run
+with the ``loop``, ``swing`` and an AC form of the ``psrr`` bench and ``rapt opcheck`` at the
+nine points. The search script was a tool for this one sizing and is not part of the project.
+Every figure in the docs comes from the committed benches and commands, run on the sizes that
+``rapt/blocks/opamp_ab.py`` holds.
+
+Output drive rows
+-----------------
+
+The specification has no row for the output stage's current capability, and a design review
+finding (R11) showed that no locked row can catch a halved output NMOS. ``signoff/opamp_ab.toml``
+therefore holds two datasheet rows of the project, judged like the locked rows at the nine
+points: OUT must sink at least 85 uA at 0.15 V and source at least 85 uA at 1.05 V (45 uA into
+10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us). The ``drive`` bench holds OUT with a source
+and steers the input pair fully with 0.2 V between the inputs around 0.5 V, so the output stage
+gives all that it can at that voltage.

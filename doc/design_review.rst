@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the RAPT plan, R1 to R10, and the
-cases of the second review of the plan (S1 onwards). Each row gives the failing case, its
+This table follows the findings of the design review of the RAPT plan, R1 to R10, the
+review of the second round of work (R11 onwards), the cases of the second review of the plan
+(S1), and the findings of the schematic repair (S2 onwards). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A row that no
 test or run covers yet says so, and names the issue work that will cover it.
 
@@ -29,7 +30,7 @@ work, and medium where a margin or a test was wrong.
      - ``two_stage`` against an ngspice AC and pole-zero run of its own linear model
        (``tests/test_single_stage.py``); the loop bench's reading of the last unity crossing
        and of the gain margin against a known loop (``tests/test_loop_bench.py``); the
-       ``loop`` bench at nine points on the schematic, where the gain margin is 7.8 to 8.4 dB
+       ``loop`` bench at nine points on the schematic, where the gain margin is 8.2 to 9.1 dB
        (``doc/sizing.rst``). The plan's loop-gain estimate leaves out the zero at gmc / Cc,
        which ``two_stage`` now includes (``doc/decisions.rst``).
    * - R2
@@ -38,9 +39,9 @@ work, and medium where a margin or a test was wrong.
        the gain falls to 58 dB or lower.
      - PMOS input pair folded into NMOS cascodes; output NMOS at higher overdrive so its
        gate stays at 0.35 V or more at ff/125 C when sourcing.
-     - ``loop.dc_gain_db`` at nine points on the schematic: 66.5 dB at ff/125 C and 68.2 dB at
+     - ``loop.dc_gain_db`` at nine points on the schematic: 64.5 dB at ff/125 C and 65.9 dB at
        ss/125 C (``doc/sizing.rst``). The ``rapt opcheck`` run at nine points in
-       ``doc/sizing.rst`` keeps the NMOS sinks and cascodes at 59.8 mV or more, and
+       ``doc/sizing.rst`` keeps the NMOS sinks and cascodes at 51.2 mV or more, and
        ``tests/test_opcheck.py`` holds tt/27 C and ff/125 C while sourcing.
    * - R3
      - high
@@ -50,8 +51,8 @@ work, and medium where a margin or a test was wrong.
        need the 10 kOhm load to 0.6 V, so the bench must carry it and the output stage must be
        sized for it.
      - The ``swing`` bench at nine points with 5 pF, the 100 kOhm network and 10 kOhm to 0.6 V
-       (S1): the 1 % points exist everywhere, and ``swing_low`` misses at 125 C
-       (``doc/sizing.rst``).
+       (S1): the 1 % points exist everywhere, and ``swing_low`` holds at 0.125 V or lower
+       after the repair of S3 (``doc/sizing.rst``).
    * - R4
      - high
      - Halving the output NMOS raises its gate voltage and gives the node below more
@@ -59,18 +60,19 @@ work, and medium where a margin or a test was wrong.
      - Every fault runs on the schematic at nine points before its entry is written. The
        ``spec:gain`` entry is written and listed as a miss while uncaught.
      - ``tests/faults/output_nmos_halved.patch`` run on the schematic at nine points: the DC
-       gain rose by 0.1 to 1.1 dB at every point, as the finding expected, so the ``spec:gain``
-       entry will stay uncaught. It is a listed miss in ``tests/test_faults.py`` and in
-       ``signoff/pending``. The ``[[fault]]`` entries wait for the op-amp layout.
+       gain rose by 0.29 to 0.67 dB at every point, as the finding expected, so the
+       ``spec:gain`` entry will stay uncaught. It is a listed miss in ``tests/test_faults.py``
+       and in ``signoff/pending``. The ``[[fault]]`` entries wait for the op-amp layout.
    * - R5
      - high
      - Widening one class-AB device 4 times keeps Iq at 134 to 147 uA, because the other
        translinear loop takes back part of the shared current.
      - The widening factor is taken from a schematic run at nine points, named in the patch.
      - ``tests/faults/class_ab_bias_widened.patch``: both floating devices widened 8 times
-       gave Iq of 156.7 to 233.9 uA at the nine points on the schematic, while 4 times left
-       139.5 uA at ss/-40 C. ``tests/test_faults.py`` holds the 8 times case at ss/-40 C. The
-       ``[[fault]]`` entry waits for the op-amp layout.
+       gave Iq of 168.2 to 261.8 uA at the nine points on the schematic of the repaired design
+       (the first sizing gave 156.7 to 233.9 uA, and 4 times left 139.5 uA at ss/-40 C there).
+       ``tests/test_faults.py`` holds the 8 times case at ss/-40 C. The ``[[fault]]`` entry
+       waits for the op-amp layout.
    * - R6
      - high
      - Headroom rows were judged at the wrong corner and state; a PMOS source and cascode
@@ -79,9 +81,10 @@ work, and medium where a margin or a test was wrong.
        drawn in their real fingers; the top of the summing circuit is a single PMOS device.
      - ``rapt opcheck`` at nine points, at rest and sourcing and sinking 50 uA, with the knee
        measured from each device's own output conductance (run recorded in
-       ``doc/sizing.rst``). Two states miss 50 mV: the floating class-AB PMOS keeps 41.2 mV at
-       ss/-40 C and 48.3 mV at ss/27 C while sinking. They are a listed miss in
-       ``tests/test_opcheck.py`` and in ``signoff/pending``, with three recorded attempts.
+       ``doc/sizing.rst``). Every state passes: the least margin is 51.2 mV (output-side fold
+       cascode at ff/125 C while sourcing), and the floating class-AB PMOS, which kept 41.2 mV
+       at ss/-40 C while sinking in the first sizing, keeps 58.4 mV. ``tests/test_opcheck.py``
+       holds ss/-40 C and ss/27 C while sinking.
    * - R7
      - medium
      - Two stacked PMOS diodes in one N-well measured 1.057 V at ss/-40 C, leaving 33 mV or
@@ -91,8 +94,8 @@ work, and medium where a margin or a test was wrong.
        group a well of its own with its tap on a separate port (B).
      - ``rapt opcheck`` at ss/-40 C on the netlist as built, whose PMOS class-AB stack is a
        ``CascodeStack`` with ``split_well``. With VDD lowered by the aggressor's 10 mV
-       (``rapt opcheck --corner ss --temp -40 --vdd 1.19``) the NMOS that sinks the stack's
-       current keeps 88 mV at rest.
+       (``rapt opcheck --corner ss --temp -40 --vdd 1.19``) every device keeps 50.6 mV or more
+       in every state, the floating class-AB PMOS while sinking being the least.
    * - R8
      - high
      - A compensation array on the diode side of the top mirror cancels the one on the
@@ -101,14 +104,14 @@ work, and medium where a margin or a test was wrong.
      - One array, from OUT to the output-side fold node only.
      - ``tests/test_opamp_netlist.py`` holds one array, from OUT to the fold node that feeds
        the NMOS output gate; the ``loop`` bench at nine points. The opened array
-       (``tests/faults/miller_cap_open.patch``) gave phase margins of -18 to -16 deg at the nine
-       points on the schematic, and ``tests/test_faults.py`` holds it at tt/27 C.
+       (``tests/faults/miller_cap_open.patch``) gave phase margins of -26.7 to -24.1 deg at the
+       nine points on the schematic, and ``tests/test_faults.py`` holds it at tt/27 C.
    * - R9
      - medium
      - The GBW budget estimated gm1 / (2 pi Cc) while the row measures the loop gain's unity
        crossing, 0.92 to 0.94 of it.
      - Budget the crossing and size gm1 / Cc 10 % above the row at ss/125 C with cap wcs.
-     - ``doc/sizing.rst``: 12.13 MHz at ss/125 C with cap wcs, 21 % above the row, and
+     - ``doc/sizing.rst``: 12.84 MHz at ss/125 C with cap wcs, 28 % above the row, and
        ``tests/test_analyse.py`` holds both the hand and the simulated crossing 10 % above it.
    * - R10
      - medium
@@ -119,9 +122,9 @@ work, and medium where a margin or a test was wrong.
      - ``tests/test_single_stage.py`` compares the square law on a strongly inverted NMOS and
        ``gm_weak`` on a weakly inverted one. ``benches/load_step.sp`` takes the slew from an
        input step of 0.55 V (the widest that the input range allows at every corner), and
-       gives 10.0 to 15.3 V/us at the nine points, which sign-off judges against the datasheet
+       gives 11.5 to 16.2 V/us at the nine points, which sign-off judges against the datasheet
        limit of 8 V/us. ``tests/test_load_step.py`` holds the falling step within 20 % of
-       I_tail / Cc at tt and -40, 27 and 125 C. The rising step, 29 to 38 % below it, is a
+       I_tail / Cc at tt and -40, 27 and 125 C. The rising step, 23 to 26 % below it, is a
        listed miss (``doc/benches.rst``).
    * - S1
      - high
@@ -136,7 +139,56 @@ work, and medium where a margin or a test was wrong.
        and the sourcing and sinking headroom rows of ``rapt opcheck`` are taken at those
        currents. The case was checked by reading the locked rows and by the hand figures here;
        nothing was simulated, because no op-amp exists yet.
-     - Fixed: ``benches/swing.sp`` carries the load. With it ``swing_high`` holds at the nine
-       points (1.074 V at worst) and ``swing_low`` misses at 125 C (0.217 to 0.228 V), which
-       is listed in ``signoff/pending``. ``rapt opcheck`` sources and sinks 50 uA, the current
-       that the load takes at the swing ends.
+     - Fixed: ``benches/swing.sp`` carries the load. With it the first sizing held
+       ``swing_high`` and missed ``swing_low`` at 125 C (0.217 to 0.228 V), which S3 repairs:
+       the nine points now give 0.060 to 0.125 V low and 1.103 V or more high. ``rapt
+       opcheck`` sources and sinks 50 uA, the current that the load takes at the swing ends.
+   * - S2
+     - high
+     - ``psrr_10k`` reads 44.3 dB at ss/125 C against 50 dB on the first sizing, flat from DC to
+       100 kHz. x, the top mirror's diode, follows VDD, and the diode-side fold cascode
+       (gm/gds of about 27) carries more of that to f1 than b carries to f2. The rest
+       is the top mirror's VSD mismatch between x and a.
+     - A second cascode (``Cascode``, the shield) between x and the diode-side fold cascode,
+       gate on vgn, and a longer top mirror (8.6 / 1.5 um units) for the mismatch that
+       remains (``doc/decisions.rst``).
+     - ``psrr`` bench at nine points on the schematic: 57.5 to 62.4 dB at 10 kHz
+       (``doc/sizing.rst``). The hand estimate of dVout/dVDD in ``rapt analyse`` (-0.849 mV/V
+       against -0.957 mV/V from a DC run at tt/27 C) is judged within 1.5 times in
+       ``tests/test_supply.py``.
+   * - S3
+     - high
+     - ``swing_low`` reads 0.217 to 0.228 V at 125 C against 0.15 V on the first sizing. The
+       output NMOS (4 / 0.5 um) carries the 43 uA load and 16 to 30 uA of the output PMOS's
+       current in triode, so the second stage's gain falls below what a 1 % error needs.
+       Widening it at 0.5 um puts node B at rest so low at ff/125 C that the output-side fold
+       cascode leaves saturation.
+     - A short, wide output NMOS (5.58 / 0.18 um) whose higher threshold keeps B up, the NMOS
+       class-AB stack's lower device at the same length, and a longer top mirror for the gain
+       that the short channel costs (``doc/decisions.rst``).
+     - ``swing`` bench at nine points on the schematic: 0.060 to 0.125 V, and the gain at
+       64.5 dB or more; ``rapt opcheck`` at nine points passes every state.
+   * - S4
+     - high
+     - The first sizing used single PMOS devices of 40 um (PMOS bias mirror) and 16 um (top
+       mirror) and 16 um NMOS fingers, wider than the 10 um that the lv MOS model card gives
+       as its valid range. The model's PMOS current per um is 5 times lower at 40 um than at
+       10 um (tt, 27 C, L = 1 um), so those figures were partly outside the fitted range.
+     - Every primitive refuses a finger or a channel past 10 um; the op-amp uses more mirror
+       units or more fingers, at most 8.6 um each.
+     - ``tests/test_bad_input.py`` holds the just-past cases (10.01 um) and the accepted 10 um;
+       the op-amp's netlist is built through the same checks.
+   * - R11
+     - high
+     - Halving the output NMOS raises the DC gain, and a swing fix leaves the halved copy inside
+       the swing row, so no planned entry catches it.
+     - Two datasheet rows of the project for the output stage's current capability, judged at
+       the nine points: OUT sinks at least 85 uA at 0.15 V and sources at least 85 uA at 1.05 V
+       (45 uA into 10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us). The halved NMOS gets an
+       entry on the sink row; an uncaught entry stays listed with its figures.
+     - The ``drive`` bench at nine points on the schematic: 673 uA sunk and 1561 uA sourced at
+       the weakest point (ss/125 C), held within 10 % of C dV/dt of a 1 nF load by
+       ``tests/test_drive.py``. The halved output NMOS still sinks 336 to 582 uA, leaves
+       ``swing_low`` at 0.150 V at worst and raises the gain, so no row catches it on the
+       schematic. It is a listed miss in ``tests/test_faults.py`` and ``signoff/pending``,
+       and its ``[[fault]]`` entries wait for the op-amp layout.
