@@ -30,7 +30,7 @@ class SupplyEstimate:
     cascode, and the sinks turn the difference into current. The loop cancels the sum with the
     input pair, so the output moves by the sum over gm1."""
 
-    tail_current: float
+    tail_rise: float
     x_rise: float
     a_rise: float
     b_rise: float
@@ -94,21 +94,21 @@ def estimate(amplifier, points: dict) -> SupplyEstimate:
         return 1 / total(low, "gm") + 1 / total(high, "gm")
 
     # Growth of the PMOS bias currents: the NMOS source under pb takes more as pb follows VDD
-    diode_rise = total("pb_sink", "gds")
-    tail = total("tail", "gds") + diode_rise * total("tail", "id") / total("bias_diode", "id")
-    vgn_feed = total("vgn_feed", "gds") + diode_rise * total("vgn_feed", "id") / total("bias_diode", "id")
+    diode_growth = total("pb_sink", "gds")
+    tail_rise = total("tail", "gds") + diode_growth * total("tail", "id") / total("bias_diode", "id")
+    vgn_feed = total("vgn_feed", "gds") + diode_growth * total("vgn_feed", "id") / total("bias_diode", "id")
 
     # Node movements per volt of VDD
-    x_rise = 1 + tail / (2 * total("diode", "gm"))
+    x_rise = 1 + tail_rise / (2 * total("diode", "gm"))
     vgp_rise = 1 / (1 + total("vgp_sink", "gds") * stack("stack_p_low", "stack_p_high"))
     vgn_rise = vgn_feed * stack("stack_n_low", "stack_n_high")
 
-    # a trails vgp as the floating PMOS's VDS grows; b follows the output PMOS's extra current
-    floating = total("floating_p", "gds") / total("floating_p", "gm")
-    b_rise = 0.0
-    for _ in range(2):
-        a_rise = vgp_rise - floating * (vgp_rise - b_rise)
-        b_rise = (total("output_p", "gds") + total("output_p", "gm") * (1 - a_rise)) / total("output_n", "gm")
+    # a trails vgp as the floating PMOS's VDS (a - b) grows, and b rises so that the output NMOS
+    # takes the output PMOS's extra current; both hold at once
+    trail = total("floating_p", "gds") / total("floating_p", "gm")
+    gm_p, gm_n = total("output_p", "gm"), total("output_n", "gm")
+    b_rise = (total("output_p", "gds") + gm_p * (1 - (1 - trail) * vgp_rise)) / (gm_n + trail * gm_p)
+    a_rise = vgp_rise - trail * (vgp_rise - b_rise)
 
     # Currents into a per volt of VDD. Both sides of the top mirror see the same change of VSG,
     # 1 - x_rise, and the output's own VSD change; their gm differ as their VSD do.
@@ -118,7 +118,7 @@ def estimate(amplifier, points: dict) -> SupplyEstimate:
     f1_rise = xc_rise * _feedthrough(points, groups["cascode_x"])
     f2_rise = b_rise * _feedthrough(points, groups["cascode_b"])
     fold = total("sink", "gds") * (f1_rise - f2_rise)
-    return SupplyEstimate(tail, x_rise, a_rise, b_rise, vgn_rise, mirror, fold, total("pair", "gm"))
+    return SupplyEstimate(tail_rise, x_rise, a_rise, b_rise, vgn_rise, mirror, fold, total("pair", "gm"))
 
 
 def simulate(bench: str, corner: str, temperature: float, folder: Path) -> float:
