@@ -6,6 +6,7 @@ import pytest
 from rapt.analysis import analyse as module
 from rapt.analysis.analyse import (AnalyseError, Comparison, analyse, device_paths, figures_of, main,
                                    miller_capacitance, parse_loop)
+from rapt.analysis.supply import SupplyEstimate
 from rapt.blocks.opamp_ab import OpampAB
 
 FREQUENCIES = np.logspace(1, 10, 400)
@@ -113,14 +114,28 @@ def test_main_reports_and_passes(monkeypatch, capsys):
     assert "dc_gain" in text and "not judged" in text and "hand analysis agrees" in text
 
 
-def test_main_fails_when_a_judged_figure_is_off(monkeypatch, capsys):
-    def skewed(*args, **kwargs):
-        return {name: 1.0 for name in ("gm1", "gm_out", "gmc", "r1", "r2", "cc", "c1", "f0_hz", "damping",
-                                       "zero_hz")}, [Comparison("gbw_hz", 2e7, 1e7, 0.2)]
+def stub_figures(supply_ratio: float) -> dict:
+    """Printed figures of a stand-in run whose supply estimate is supply_ratio times the DC run."""
+    estimate = SupplyEstimate(1e-5, 1.05, 0.93, 0.11, 0.05, 1.5e-7, 1e-8, 1.6e-4)
+    names = ("gm1", "gm_out", "gmc", "r1", "r2", "cc", "c1", "f0_hz", "damping", "zero_hz")
+    figures = {name: 1.0 for name in names}
+    return dict(figures, supply=estimate, supply_dc=estimate.gain / supply_ratio)
 
-    monkeypatch.setattr(module, "analyse", skewed)
+
+def test_main_fails_when_a_judged_figure_is_off(monkeypatch, capsys):
+    run = (stub_figures(1.0), [Comparison("gbw_hz", 2e7, 1e7, 0.2)])
+    monkeypatch.setattr(module, "analyse", lambda *args, **kwargs: run)
     assert main(["opamp_ab"]) == 1
     assert "hand analysis off for gbw_hz" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("ratio, code", [(1.49, 0), (1.51, 1), (1 / 1.49, 0), (1 / 1.51, 1), (-1.0, 1)])
+def test_main_judges_the_supply_estimate(monkeypatch, capsys, ratio, code):
+    print(f"supply estimate {ratio:.4f} times the DC run")
+    run = (stub_figures(ratio), [Comparison("gbw_hz", 1e7, 1e7, 0.2)])
+    monkeypatch.setattr(module, "analyse", lambda *args, **kwargs: run)
+    assert main(["opamp_ab"]) == code
+    assert ("hand analysis off for dvout_dvdd" in capsys.readouterr().out) == bool(code)
 
 
 def test_gbw_budget_holds_ten_percent_at_ss_hot(tmp_path):

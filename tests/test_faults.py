@@ -55,11 +55,16 @@ def patched_copy(tmp_path: Path, patch: str | None) -> Path:
     return copy
 
 
-def measure(copy: Path, corner: str, temperature: float) -> dict[str, float]:
-    result = subprocess.run([sys.executable, "-c", MEASURE, corner, str(temperature)], cwd=copy,
-                            capture_output=True, text=True, timeout=300)
+def run_in_copy(copy: Path, script: str, *args: str) -> str:
+    """The last line that a script prints when run in the copy, which imports the copy's rapt."""
+    result = subprocess.run([sys.executable, "-c", script, *args], cwd=copy, capture_output=True, text=True,
+                            timeout=300)
     assert result.returncode == 0, result.stderr
-    return json.loads(result.stdout.strip().splitlines()[-1])
+    return result.stdout.strip().splitlines()[-1]
+
+
+def measure(copy: Path, corner: str, temperature: float) -> dict[str, float]:
+    return json.loads(run_in_copy(copy, MEASURE, corner, str(temperature)))
 
 
 def test_clean_copy_meets_the_rows(tmp_path):
@@ -92,10 +97,7 @@ def test_output_nmos_halved_breaks_gain(tmp_path):
 
 
 def sink_current(copy: Path, corner: str, temperature: float) -> float:
-    result = subprocess.run([sys.executable, "-c", DRIVE, corner, str(temperature), str(ROOT / "tests")],
-                            cwd=copy, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    return float(result.stdout.strip().splitlines()[-1])
+    return float(run_in_copy(copy, DRIVE, corner, str(temperature), str(ROOT / "tests")))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with the output NMOS halved, OUT still sinks 336 uA at 0.15 V "

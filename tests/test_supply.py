@@ -3,13 +3,15 @@
 import pytest
 
 from rapt.analysis import supply
+from rapt.analysis.analyse import analyse
 from rapt.analysis.operating_point import OperatingPoint
 from rapt.blocks.opamp_ab import OpampAB
 
 
 def test_hand_estimate_agrees_with_the_dc_run(tmp_path):
     print("dVout/dVDD of the follower at tt, 27 C")
-    estimate, simulated = supply.compare(OpampAB(), "tt", 27.0, tmp_path)
+    figures, _ = analyse(OpampAB(), "tt", 27.0, tmp_path)
+    estimate, simulated = figures["supply"], figures["supply_dc"]
     print(f"  hand {estimate.gain * 1e3:.3f} mV/V, DC run {simulated * 1e3:.3f} mV/V")
     print(f"  mirror {estimate.mirror_current * 1e9:.1f} nA/V, fold nodes {estimate.fold_current * 1e9:.1f} nA/V")
     assert simulated < 0

@@ -11,6 +11,7 @@ import numpy as np
 
 from rapt.analysis.operating_point import (CAP_CORNERS, CAP_SCALE, OperatingPointError, models_folder,
                                            run_ngspice, run_operating_point)
+from rapt.analysis import supply
 from rapt.analysis.single_stage import two_stage, within
 from rapt.blocks.opamp_ab import OpampAB
 
@@ -192,9 +193,12 @@ def analyse(amplifier: OpampAB, corner: str = "tt", temperature: float = 27.0,
         raise AnalyseError(f"unknown corner {corner!r}, expected one of {', '.join(CAP_CORNERS)}")
     with tempfile.TemporaryDirectory(prefix="rapt-analyse-") as scratch:
         root = Path(folder) if folder is not None else Path(scratch)
-        paths = sorted({p for i in ("XIN", "XFC", "XTOP", "XOUT") for p in device_paths(amplifier, i)})
-        points = run_operating_point(bench(amplifier, corner, probe=False), paths, corner, temperature, root / "op")
+        follower = bench(amplifier, corner, probe=False)
+        paths = {p for i in ("XIN", "XFC", "XTOP", "XOUT") for p in device_paths(amplifier, i)}
+        paths |= {p for group in supply.device_groups(amplifier).values() for p in group}
+        points = run_operating_point(follower, sorted(paths), corner, temperature, root / "op")
         frequencies, loop = simulate_loop(amplifier, corner, temperature, root / "ac")
+        supply_dc = supply.simulate(follower, corner, temperature, root / "dc")
 
     # Compare the model's figures with the simulated loop gain
     model = hand_model(amplifier, points, corner)
@@ -207,7 +211,8 @@ def analyse(amplifier: OpampAB, corner: str = "tt", temperature: float = 27.0,
     comparisons = [Comparison(name, expected[name], simulated[name], tolerance)
                    for name, tolerance in TOLERANCES.items()]
     figures = dict(model, f0_hz=hand.f0_hz, damping=hand.damping, zero_hz=hand.zero_hz,
-                   gain_margin_db=hand.gain_margin_db)
+                   gain_margin_db=hand.gain_margin_db, supply=supply.estimate(amplifier, points),
+                   supply_dc=supply_dc)
     return figures, comparisons
 
 
@@ -222,7 +227,7 @@ def main(argv: list[str] | None = None) -> int:
     print(f"analysing {args.cell} at {args.corner}, {args.temp:g} C")
     try:
         figures, comparisons = analyse(OpampAB(), args.corner, args.temp)
-    except (AnalyseError, OperatingPointError, ValueError) as error:
+    except (AnalyseError, OperatingPointError, supply.SupplyError, ValueError) as error:
         print(f"rapt analyse: {error}", file=sys.stderr)
         return 2
     for name in ("gm1", "gm_out", "gmc", "r1", "r2", "cc", "c1", "f0_hz", "damping", "zero_hz"):
@@ -235,14 +240,7 @@ def main(argv: list[str] | None = None) -> int:
     failed = [c.name for c in comparisons if c.judged and not c.passed]
 
     # Supply rejection at DC, judged within a factor
-    from rapt.analysis import supply
-
-    try:
-        with tempfile.TemporaryDirectory(prefix="rapt-supply-") as folder:
-            estimate, simulated = supply.compare(OpampAB(), args.corner, args.temp, Path(folder))
-    except (supply.SupplyError, OperatingPointError) as error:
-        print(f"rapt analyse: {error}", file=sys.stderr)
-        return 2
+    estimate, simulated = figures["supply"], figures["supply_dc"]
     agrees = supply.agrees(estimate.gain, simulated)
     print(f"  {'dvout_dvdd':16s} {estimate.gain:12.4g} {simulated:12.4g} {estimate.gain / simulated:7.2f}x "
           f"{supply.RATIO_LIMIT:5.1f}x  {'ok' if agrees else 'OFF'}")

@@ -163,15 +163,3 @@ def agrees(hand: float, simulated: float, limit: float = RATIO_LIMIT) -> bool:
         return False
     ratio = hand / simulated
     return 1 / limit <= ratio <= limit
-
-
-
-def compare(amplifier, corner: str, temperature: float, folder: Path) -> tuple[SupplyEstimate, float]:
-    """The hand estimate and the DC run of the same follower."""
-    from rapt.analysis.analyse import bench
-    from rapt.analysis.operating_point import run_operating_point
-
-    follower = bench(amplifier, corner, probe=False)
-    paths = sorted({path for group in device_groups(amplifier).values() for path in group})
-    points = run_operating_point(follower, paths, corner, temperature, folder / "op")
-    return estimate(amplifier, points), simulate(follower, corner, temperature, folder / "dc")
