@@ -132,10 +132,7 @@ def test_writer_writes_three_views(tmp_path: Path):
 
 
 @pytest.mark.parametrize("primitive", [
-    CascodeStack("n", Device(1, 1), Device(1, 1)),
-    PushPullPair(Device(1, 0.5), Device(2, 0.5)),
     CapArray(8.0, 8.0, 2, 2),
-    Cascode("n", Device(12.0, 0.5, 3)),
 ], ids=lambda p: p.name)
 def test_schematic_only_primitives_refuse_to_draw(primitive):
     with pytest.raises(NotDrawnYet, match="not drawn yet"):

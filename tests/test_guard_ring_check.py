@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import fresh_layout
-from rapt.layout.array import Unit, draw_rows
+from rapt.layout.array import RowSize, Unit, draw_rows
 from rapt.layout.canvas import Box, Canvas
 from rapt.primitives.current_mirror import CurrentMirror
 from rapt.primitives.diff_pair import DiffPair
@@ -79,7 +79,7 @@ def test_metal_gap_fails():
 def test_nmos_in_nwell_ring_fails():
     layout = fresh_layout()
     canvas = Canvas(layout, "wrong_kind")
-    drawing = draw_rows(canvas, "nmos", 1000, 1000, [[Unit("G", "S", "D")]], ["G", "S", "D"])
+    drawing = draw_rows(canvas, "nmos", [RowSize(1000, 1000)], [[Unit("G", "S", "D")]], ["G", "S", "D"])
     draw_ring(canvas, "nwell", drawing.extent.grow(700), 360, 360)
     problems = check_cell(layout, canvas.cell)
     assert problems == ["an NMOS gate lies outside every substrate ring"]
@@ -88,7 +88,7 @@ def test_nmos_in_nwell_ring_fails():
 def test_pmos_in_substrate_ring_fails():
     layout = fresh_layout()
     canvas = Canvas(layout, "wrong_kind")
-    drawing = draw_rows(canvas, "pmos", 1000, 1000, [[Unit("G", "S", "D")]], ["G", "S", "D"])
+    drawing = draw_rows(canvas, "pmos", [RowSize(1000, 1000)], [[Unit("G", "S", "D")]], ["G", "S", "D"])
     draw_ring(canvas, "substrate", drawing.extent.grow(700), 360, 360)
     assert "a PMOS gate lies outside every N-well ring" in check_cell(layout, canvas.cell)
 
@@ -126,3 +126,25 @@ def test_folder_reports_each_file(tmp_path: Path):
     results = check_folder(tmp_path)
     assert sorted(results) == ["mirror_p_l1p0_w1p0_r1x1.gds", "ring_sub_w2p0_h2p0.gds"]
     assert all(problems == [] for problems in results.values())
+
+
+def test_cell_without_activ_has_nothing_to_judge(tmp_path: Path, capsys):
+    print("a plate of Metal5 and MIM with no Activ")
+    layout = fresh_layout()
+    canvas = Canvas(layout, "plates")
+    canvas.box("Metal5", Box(0, 0, 8000, 8000))
+    canvas.box("MIM", Box(600, 600, 7400, 7400))
+    assert check_cell(layout, canvas.cell) is None
+    layout.write(str(tmp_path / "plates.gds"))
+
+    # The command passes and says why
+    from rapt.cli import main
+    assert main(["check-rings", str(tmp_path)]) == 0
+    assert "plates.gds: no Activ, so no transistor and no ring to judge" in capsys.readouterr().out
+
+
+def test_loose_activ_without_ring_still_fails():
+    layout = fresh_layout()
+    canvas = Canvas(layout, "loose")
+    canvas.box("Activ", Box(0, 0, 2000, 1000))
+    assert check_cell(layout, canvas.cell) == ["no closed guard ring"]

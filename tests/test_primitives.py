@@ -4,15 +4,26 @@ import re
 
 import pytest
 
-from conftest import gate_count
+import klayout.db as db
+
+from conftest import gate_count, shapes_of
+from rapt.layout.array import UNIT_GAP, RowSize, Unit, draw_rows
+from rapt.layout.canvas import Canvas
+from rapt.layout.devices import transistor
 from rapt.layout.lef import pins
+from rapt.primitives.base import Device
+from rapt.primitives.cascode import Cascode
+from rapt.primitives.cascode_stack import CascodeStack
+from rapt.primitives.push_pull import PushPullPair
+from rapt.primitives.transistors import Group, draw_groups
 from rapt.primitives.current_mirror import CurrentMirror, interleave
 from rapt.primitives.diff_pair import DiffPair
 from rapt.primitives.guard_ring import GuardRing
 from rapt.rules.guard_ring import check_cell
-from rapt.sweep import MIRRORS, PAIRS, RINGS
+from rapt.sweep import CASCODES, MIRRORS, PAIRS, PUSH_PULLS, RINGS, STACKS
 
 TRANSISTORS = MIRRORS + PAIRS
+FINGERED = STACKS + CASCODES + PUSH_PULLS
 
 
 def devices(netlist: str) -> list[list[str]]:
@@ -90,7 +101,7 @@ def test_ring_drawing_is_closed(ring, layout):
     assert ring.subckt() == f".subckt {ring.name} B\n.ends {ring.name}\n"
 
 
-@pytest.mark.parametrize("primitive", TRANSISTORS + RINGS, ids=lambda p: p.name)
+@pytest.mark.parametrize("primitive", TRANSISTORS + FINGERED + RINGS, ids=lambda p: p.name)
 def test_lef_size_pins_and_obstructions(primitive, layout):
     print(f"LEF of {primitive.name}")
     text = primitive.lef()
@@ -105,3 +116,81 @@ def test_names_follow_fields():
     assert CurrentMirror("n", 4.0, 1.0, (1, 4)).name == "mirror_n_l1p0_w4p0_r1x4"
     assert DiffPair("p", 20.0, 1.0, 4).name == "pair_p_l1p0_w20p0_f4"
     assert GuardRing("nwell", 5.0, 2.5).name == "ring_nw_w5p0_h2p5"
+
+
+def fingers(primitive) -> int:
+    """Transistor fingers that a stack, cascode or push-pull pair draws."""
+    if isinstance(primitive, CascodeStack):
+        return primitive.count * (primitive.lower.fingers + primitive.upper.fingers)
+    if isinstance(primitive, Cascode):
+        return primitive.unit.fingers
+    return primitive.nmos.fingers + primitive.pmos.fingers
+
+
+def rings_of(layout, cell) -> dict[str, int]:
+    """Closed Activ rings of each kind, told apart by their implant."""
+    activ = shapes_of(layout, cell, 1, 0)
+    psd = shapes_of(layout, cell, 14, 0)
+    count = {"substrate": 0, "nwell": 0}
+    for polygon in activ.each():
+        if polygon.holes() == 1:
+            count["substrate" if (db.Region(polygon) - psd).is_empty() else "nwell"] += 1
+    return count
+
+
+@pytest.mark.parametrize("primitive", FINGERED, ids=lambda p: p.name)
+def test_fingered_drawing_rings_ports_and_gates(primitive, layout):
+    print(f"drawing of {primitive.name}")
+    cell = primitive.draw(layout)
+    assert cell.name == primitive.name
+    assert check_cell(layout, cell) == []
+    assert sorted(pins(layout, cell)) == sorted(primitive.ports)
+    assert gate_count(layout, cell) == fingers(primitive)
+    assert (cell.bbox().left, cell.bbox().bottom) == (0, 0)
+    assert len(layout.top_cells()) == 1
+
+
+@pytest.mark.parametrize("primitive", STACKS, ids=lambda p: p.name)
+def test_split_well_gives_each_upper_device_a_ring(primitive, layout):
+    rings = rings_of(layout, primitive.draw(layout))
+    if primitive.device == "n":
+        assert rings == {"substrate": 1, "nwell": 0}
+    else:
+        assert rings == {"substrate": 0, "nwell": 1 + (primitive.count if primitive.split_well else 0)}
+    print(f"{primitive.name}: {rings}")
+
+
+@pytest.mark.parametrize("primitive", PUSH_PULLS, ids=lambda p: p.name)
+def test_push_pull_has_one_ring_of_each_kind(primitive, layout):
+    cell = primitive.draw(layout)
+    assert rings_of(layout, cell) == {"substrate": 1, "nwell": 1}
+    ports = pins(layout, cell)
+    assert [metal for metal, _ in ports["BN"]] == ["Metal1"] and [metal for metal, _ in ports["BP"]] == ["Metal1"]
+
+
+def test_fingers_of_one_device_share_their_diffusion(layout):
+    print("the output PMOS of opamp_ab: 22 fingers in one diffusion")
+    pair = PushPullPair(Device(5.58, 0.18, 2), Device(88.0, 0.4, 22))
+    cell = pair.draw(layout)
+    pieces = [p for p in shapes_of(layout, cell, 1, 0).each() if p.holes() == 0]
+    assert len(pieces) == 2
+    shared = max(p.bbox().width() for p in pieces)
+
+    # The same fingers as separate units would need the unit's active width and the unit gap each
+    single = transistor(layout, "pmos", 4000, 400, 1).active.width
+    apart = 22 * single + 21 * UNIT_GAP
+    print(f"shared {shared} nm against {apart} nm apart")
+    assert shared == 17460 and apart == 36360
+
+
+def test_rows_of_different_sizes_need_their_gates_apart(layout):
+    canvas = Canvas(layout, "clash")
+    rows = [[Unit("G", "S", "M")], [Unit("G", "M", "D")]]
+    with pytest.raises(ValueError, match="gate tracks"):
+        draw_rows(canvas, "nmos", [RowSize(2000, 1000), RowSize(4000, 500)], rows, ["G", "S", "M", "D"])
+
+
+def test_groups_need_rings_of_their_own(layout):
+    group = Group("n", (RowSize(1000, 500),), ((Unit("G", "S", "D"),),), "B", ("G", "S", "D", "B"))
+    with pytest.raises(ValueError, match="ring net of its own"):
+        draw_groups(layout, "twice", [group, group], ["G", "S", "D", "B"])

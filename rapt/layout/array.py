@@ -17,11 +17,20 @@ POLY_OVERHANG = 180
 
 @dataclass(frozen=True)
 class Unit:
-    """One single-finger transistor and the nets on its terminals."""
+    """One transistor and the nets on its terminals; a row's size says how many fingers it has."""
 
     gate: str
     source: str
     drain: str
+
+
+@dataclass(frozen=True)
+class RowSize:
+    """Width over all fingers, length and finger count of every unit in one row, in nm."""
+
+    width_nm: int
+    length_nm: int
+    fingers: int = 1
 
 
 @dataclass
@@ -45,15 +54,18 @@ def _band(nets: list[str], order: list[str]) -> list[str]:
     return sorted(set(nets), key=order.index)
 
 
-def draw_rows(canvas: Canvas, kind: str, width_nm: int, length_nm: int,
-              rows: list[list[Unit]], order: list[str]) -> ArrayDrawing:
+def draw_rows(canvas: Canvas, kind: str, sizes: list[RowSize], rows: list[list[Unit]],
+              order: list[str]) -> ArrayDrawing:
     """Draw one or two rows of units; the second row is mirrored and shares the gate band.
 
-    order lists every net, and sets the order of tracks inside each band.
+    order lists every net, and sets the order of tracks inside each band. Where the two rows
+    differ in size, their gate nets must differ, and order must put the first row's gate
+    tracks below the second row's, so that no gate stub of one row meets one of the other.
     """
-    if len(rows) not in (1, 2):
-        raise ValueError("an array has one or two rows")
-    device = transistor(canvas.layout, kind, width_nm, length_nm, 1)
+    if len(rows) not in (1, 2) or len(sizes) != len(rows):
+        raise ValueError("an array has one or two rows, each with its size")
+    cells = [transistor(canvas.layout, kind, s.width_nm, s.length_nm, s.fingers) for s in sizes]
+    device = cells[0]
     active = device.active
     pitch = active.width + UNIT_GAP
     pitch += -pitch % 10  # keep the half-pitch shift of the second row on the grid
@@ -78,21 +90,29 @@ def draw_rows(canvas: Canvas, kind: str, width_nm: int, length_nm: int,
     top = gate_base + len(gate_nets) * TRACK_PITCH
     row_base = [y_row0]
     if len(rows) == 2:
+        if sizes[1] != sizes[0]:
+            _check_gate_bands(rows, gate_nets)
+        height1 = cells[1].active.height
         y_row1 = top + BAND_GAP + HEAD_HEIGHT + HEAD_LOW  # bottom of row 1 active area
         row_base.append(y_row1)
         sd1 = bands[2][1]
-        sd_y.append({net: y_row1 + height + POLY_OVERHANG + BAND_GAP + TRACK_PITCH // 2 + i * TRACK_PITCH
+        sd_y.append({net: y_row1 + height1 + POLY_OVERHANG + BAND_GAP + TRACK_PITCH // 2 + i * TRACK_PITCH
                      for i, net in enumerate(sd1)})
-        top = y_row1 + height + POLY_OVERHANG + BAND_GAP + len(sd1) * TRACK_PITCH
+        top = y_row1 + height1 + POLY_OVERHANG + BAND_GAP + len(sd1) * TRACK_PITCH
 
     # Shift the second row by half a pitch so gate stubs of both rows never share a column
     x_left = 0
     x_right = 0
     for r, row in enumerate(rows):
+        device = cells[r]
+        active = device.active
+        height = active.height
+        row_pitch = active.width + UNIT_GAP
+        row_pitch += -row_pitch % 10
         shift = pitch // 2 if r == 1 else 0
         mirrored = r == 1
         for i, unit in enumerate(row):
-            x = shift + i * pitch - active.x0
+            x = shift + i * row_pitch - active.x0
             if mirrored:
                 y = row_base[r] + height + active.y0
                 canvas.place(device.cell, x, y, mirror_y=True)
@@ -130,27 +150,42 @@ def draw_rows(canvas: Canvas, kind: str, width_nm: int, length_nm: int,
     return result
 
 
+def _check_gate_bands(rows: list[list[Unit]], gate_nets: list[str]) -> None:
+    """Refuse two rows of different pitch whose gate stubs could meet in the shared band."""
+    first = {u.gate for u in rows[0]}
+    second = {u.gate for u in rows[1]}
+    if first & second or max(gate_nets.index(n) for n in first) > min(gate_nets.index(n) for n in second):
+        raise ValueError(f"rows of different sizes need the first row's gate tracks {sorted(first)} "
+                         f"below the second row's {sorted(second)}, in the band {gate_nets}")
+
+
 def _wire_unit(canvas: Canvas, device, unit: Unit, x: int, act: Box, mirrored: bool,
                gate_y: dict[str, int], sd_y: dict[str, int]) -> None:
-    """Gate head and stub up to the gate band, source and drain stubs out to the row's band."""
+    """Gate heads and stubs up to the gate band, source and drain stubs out to the row's band.
+
+    The strips of a unit of several fingers alternate source and drain from the left, so the
+    fingers share their diffusion.
+    """
     sign = -1 if mirrored else 1
     edge = act.y0 if mirrored else act.y1  # the active edge that faces the gate band
     far = act.y1 if mirrored else act.y0
 
-    gate = device.gates[0]
-    gx = x + gate.cx
-    head_width = max(HEAD_WIDTH, gate.width)
-    low = edge + sign * HEAD_LOW
-    high = edge + sign * (HEAD_LOW + HEAD_HEIGHT)
-    canvas.box("GatPoly", Box(gx - head_width // 2, min(low, high), gx - head_width // 2 + head_width, max(low, high)))
-    cy = (low + high) // 2
-    canvas.box("Cont", centred(gx, cy, CONT))
     ty = gate_y[unit.gate]
-    canvas.box("Metal1", Box(gx - GATE_PAD // 2, min(cy - GATE_PAD // 2, ty), gx + GATE_PAD // 2,
-                             max(cy + GATE_PAD // 2, ty)))
-    canvas.via1(gx, ty)
+    for gate in device.gates:
+        gx = x + gate.cx
+        head_width = max(HEAD_WIDTH, gate.width)
+        low = edge + sign * HEAD_LOW
+        high = edge + sign * (HEAD_LOW + HEAD_HEIGHT)
+        canvas.box("GatPoly", Box(gx - head_width // 2, min(low, high), gx - head_width // 2 + head_width,
+                                  max(low, high)))
+        cy = (low + high) // 2
+        canvas.box("Cont", centred(gx, cy, CONT))
+        canvas.box("Metal1", Box(gx - GATE_PAD // 2, min(cy - GATE_PAD // 2, ty), gx + GATE_PAD // 2,
+                                 max(cy + GATE_PAD // 2, ty)))
+        canvas.via1(gx, ty)
 
-    for strip, net in zip(device.strips, (unit.source, unit.drain)):
+    nets = [unit.source if k % 2 == 0 else unit.drain for k in range(len(device.strips))]
+    for strip, net in zip(device.strips, nets):
         sx = x + strip.cx
         ty = sd_y[net]
         canvas.box("Metal1", Box(sx - strip.width // 2, min(far, ty), sx - strip.width // 2 + strip.width,

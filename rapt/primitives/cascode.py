@@ -2,13 +2,17 @@
 
 from dataclasses import dataclass
 
-from rapt.primitives.base import SchematicOnly, Device, PrimitiveError, check_device
+import klayout.db as db
+
+from rapt.layout.array import Unit
+from rapt.primitives.base import Device, PrimitiveError, check_device
+from rapt.primitives.transistors import draw_in_ring, lef_of, row_size
 
 PORTS = ["D", "G", "S", "B"]
 
 
 @dataclass(frozen=True)
-class Cascode(SchematicOnly):
+class Cascode:
     """One common-gate device of one or more fingers, stacked on a node that it shields."""
 
     device: str
@@ -30,3 +34,11 @@ class Cascode(SchematicOnly):
         lines += self.unit.lines("M", "D", "G", "S", "B", self.device)
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+    def draw(self, layout: db.Layout) -> db.Cell:
+        cell, _ = draw_in_ring(layout, self.name, self.device, [row_size(self.unit)], [[Unit("G", "S", "D")]],
+                               self.ports)
+        return cell
+
+    def lef(self) -> str:
+        return lef_of(self)

@@ -2,11 +2,15 @@
 
 from dataclasses import dataclass
 
-from rapt.primitives.base import SchematicOnly, Device, PrimitiveError, check_count, check_device
+import klayout.db as db
+
+from rapt.layout.array import Unit
+from rapt.primitives.base import Device, PrimitiveError, check_count, check_device
+from rapt.primitives.transistors import Group, draw_groups, draw_in_ring, lef_of, row_size
 
 
 @dataclass(frozen=True)
-class CascodeStack(SchematicOnly):
+class CascodeStack:
     """count stacks of a lower and an upper device; the lower gates, the upper gates and the
     lower sources are common, and each stack has its own middle node Mk and drain Dk."""
 
@@ -44,3 +48,32 @@ class CascodeStack(SchematicOnly):
             lines += self.upper.lines(f"U{k}", f"D{k}", "GU", f"M{k}", upper_bulk, self.device)
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+    @property
+    def order(self) -> list[str]:
+        """Track order: the lower row's gate below the upper row's in the shared band."""
+        stacks = range(1, self.count + 1)
+        return ["S", "GL", "GU"] + [f"M{k}" for k in stacks] + [f"D{k}" for k in stacks] + ["B"]
+
+    def lower_units(self) -> list[Unit]:
+        return [Unit("GL", "S", f"M{k}") for k in range(1, self.count + 1)]
+
+    def upper_units(self) -> list[Unit]:
+        return [Unit("GU", f"M{k}", f"D{k}") for k in range(1, self.count + 1)]
+
+    def draw(self, layout: db.Layout) -> db.Cell:
+        lower, upper = row_size(self.lower), row_size(self.upper)
+        if not self.split_well:
+            cell, _ = draw_in_ring(layout, self.name, self.device, [lower, upper],
+                                   [self.lower_units(), self.upper_units()], self.ports, self.order)
+            return cell
+
+        # Give each upper device its own N-well ring, above the ring of the lower devices
+        order = tuple(self.order)
+        groups = [Group("p", (lower,), (tuple(self.lower_units()),), "B", order)]
+        groups += [Group("p", (upper,), ((unit,),), f"BU{k}", order)
+                   for k, unit in enumerate(self.upper_units(), start=1)]
+        return draw_groups(layout, self.name, groups, self.ports)
+
+    def lef(self) -> str:
+        return lef_of(self)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from rapt.layout.array import Unit
+from rapt.layout.array import RowSize, Unit
 from rapt.primitives.base import (PrimitiveError, check_count, check_device, check_length,
                                   check_width, nm, tag)
 from rapt.primitives.transistors import draw_in_ring, lef_of, netlist
@@ -61,7 +61,8 @@ class CurrentMirror:
         return netlist(self.name, self.ports, [self.units()], self.device, self.w, self.l)
 
     def draw(self, layout: db.Layout) -> db.Cell:
-        cell, _ = draw_in_ring(layout, self.name, self.device, nm(self.w), nm(self.l), [self.units()], self.ports)
+        cell, _ = draw_in_ring(layout, self.name, self.device, [RowSize(nm(self.w), nm(self.l))], [self.units()],
+                               self.ports)
         return cell
 
     def lef(self) -> str:

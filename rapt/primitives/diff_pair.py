@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from rapt.layout.array import Unit
+from rapt.layout.array import RowSize, Unit
 from rapt.primitives.base import (PrimitiveError, check_count, check_device, check_length,
                                   check_on_grid, check_width, nm, tag)
 from rapt.primitives.transistors import draw_in_ring, lef_of, netlist
@@ -57,8 +57,8 @@ class DiffPair:
         return netlist(self.name, self.ports, self.rows(), self.device, self.finger_width, self.l)
 
     def draw(self, layout: db.Layout) -> db.Cell:
-        cell, _ = draw_in_ring(layout, self.name, self.device, nm(self.finger_width), nm(self.l),
-                               self.rows(), self.ports)
+        size = RowSize(nm(self.finger_width), nm(self.l))
+        cell, _ = draw_in_ring(layout, self.name, self.device, [size, size], self.rows(), self.ports)
         return cell
 
     def lef(self) -> str:

@@ -28,9 +28,12 @@ def _top_cell(layout: db.Layout, path: Path) -> db.Cell:
     return tops[0]
 
 
-def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
-    """Problems with the rings of one cell; an empty list means every ring is whole."""
+def check_cell(layout: db.Layout, cell: db.Cell) -> list[str] | None:
+    """Problems with the rings of one cell; an empty list means every ring is whole, and None
+    that the cell has no Activ at all (a capacitor array), so there is nothing to judge."""
     activ = _region(layout, cell, "Activ")
+    if activ.is_empty():
+        return None
     psd = _region(layout, cell, "pSD")
     nwell = _region(layout, cell, "NWell")
     cont = _region(layout, cell, "Cont")
@@ -73,7 +76,7 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> list[str]:
     return problems
 
 
-def check_gds(path: Path) -> list[str]:
+def check_gds(path: Path) -> list[str] | None:
     if not path.is_file():
         raise RingCheckError(f"{path}: no such file")
     layout = db.Layout()
@@ -84,8 +87,9 @@ def check_gds(path: Path) -> list[str]:
     return check_cell(layout, _top_cell(layout, path))
 
 
-def check_folder(folder: Path) -> dict[str, list[str]]:
-    """Problems for each GDS file in a folder; a folder with no GDS can't be checked."""
+def check_folder(folder: Path) -> dict[str, list[str] | None]:
+    """Problems for each GDS file in a folder (None where there is nothing to judge); a folder
+    with no GDS can't be checked."""
     files = sorted(folder.glob("*.gds")) if folder.is_dir() else []
     if not files:
         raise RingCheckError(f"{folder}: no GDS files to check")
