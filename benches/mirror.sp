@@ -44,6 +44,30 @@ X6 p6in p6o1 vdd vdd mirror_p_l2p0_w1p5_r2x4
 E6o1 p6e1 0 p6in 0 1
 V6o1 p6o1 p6e1 0
 
+* mirror_n_l2p0_w8p0_r2x2x2 (the op-amp's NMOS bias mirror)
+I7 vdd n7in 10u
+X7 n7in n7o1 n7o2 0 0 mirror_n_l2p0_w8p0_r2x2x2
+E7o1 n7e1 0 n7in 0 1
+V7o1 n7e1 n7o1 0
+E7o2 n7e2 0 n7in 0 1
+V7o2 n7e2 n7o2 0
+
+* mirror_p_l1p0_w7p13_r5x20x5x5 (the op-amp's PMOS bias mirror)
+I8 p8in 0 25u
+X8 p8in p8o1 p8o2 p8o3 vdd vdd mirror_p_l1p0_w7p13_r5x20x5x5
+E8o1 p8e1 0 p8in 0 1
+V8o1 p8o1 p8e1 0
+E8o2 p8e2 0 p8in 0 1
+V8o2 p8o2 p8e2 0
+E8o3 p8e3 0 p8in 0 1
+V8o3 p8o3 p8e3 0
+
+* mirror_p_l1p5_w8p6_r4x4 (the op-amp's top mirror)
+I9 p9in 0 20u
+X9 p9in p9o1 vdd vdd mirror_p_l1p5_w8p6_r4x4
+E9o1 p9e1 0 p9in 0 1
+V9o1 p9o1 p9e1 0
+
 .control
 op
 * each output against its ratio times the unit current
@@ -55,6 +79,12 @@ let e5 = (i(V4o1) / 15u - 1) * 100
 let e6 = (i(V5o1) / 5u - 1) * 100
 let e7 = (i(V5o2) / 10u - 1) * 100
 let e8 = (i(V6o1) / 20u - 1) * 100
+let e9 = (i(V7o1) / 10u - 1) * 100
+let e10 = (i(V7o2) / 10u - 1) * 100
+let e11 = (i(V8o1) / 100u - 1) * 100
+let e12 = (i(V8o2) / 25u - 1) * 100
+let e13 = (i(V8o3) / 25u - 1) * 100
+let e14 = (i(V9o1) / 20u - 1) * 100
 echo "ratio_err_pct = $&e1"
 echo "ratio_err_pct = $&e2"
 echo "ratio_err_pct = $&e3"
@@ -63,5 +93,11 @@ echo "ratio_err_pct = $&e5"
 echo "ratio_err_pct = $&e6"
 echo "ratio_err_pct = $&e7"
 echo "ratio_err_pct = $&e8"
+echo "ratio_err_pct = $&e9"
+echo "ratio_err_pct = $&e10"
+echo "ratio_err_pct = $&e11"
+echo "ratio_err_pct = $&e12"
+echo "ratio_err_pct = $&e13"
+echo "ratio_err_pct = $&e14"
 .endc
 .end

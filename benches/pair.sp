@@ -50,6 +50,12 @@ X6 gp1 gp2 d61 d62 s6 s6 pair_p_l2p0_w6p0_f6
 V61 d61 dp 0
 V62 d62 dp 0
 
+* pair_p_l1p0_w17p6_f4 (the op-amp's input pair)
+It7 vdd s7 20u
+X7 gp1 gp2 d71 d72 s7 s7 pair_p_l1p0_w17p6_f4
+V71 d71 dp 0
+V72 d72 dp 0
+
 .control
 ac lin 1 1k 1k
 * gm is the differential drain current for 1 V differential in; divide by 10 uA a side
@@ -59,11 +65,13 @@ let g3 = abs(i(V31) - i(V32)) / 10u
 let g4 = abs(i(V41) - i(V42)) / 10u
 let g5 = abs(i(V51) - i(V52)) / 10u
 let g6 = abs(i(V61) - i(V62)) / 10u
+let g7 = abs(i(V71) - i(V72)) / 10u
 echo "gm_per_id = $&g1"
 echo "gm_per_id = $&g2"
 echo "gm_per_id = $&g3"
 echo "gm_per_id = $&g4"
 echo "gm_per_id = $&g5"
 echo "gm_per_id = $&g6"
+echo "gm_per_id = $&g7"
 .endc
 .end

@@ -131,3 +131,36 @@ points: OUT must sink at least 85 uA at 0.15 V and source at least 85 uA at 1.05
 10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us). The ``drive`` bench holds OUT with a source
 and steers the input pair fully with 0.2 V between the inputs around 0.5 V, so the output stage
 gives all that it can at that voltage.
+
+Rows of a cascode stack
+-----------------------
+
+The plan draws a cascode stack with the lower and upper devices sharing diffusion, one stack
+per column. Every stack of the op-amp has lower and upper devices of different widths (the
+fold's sinks have 8 um fingers and its cascodes 6.75 um fingers), and a shared diffusion would
+need an active area that the PCell does not draw. The lower devices therefore form one row and
+the upper devices a mirrored row above a shared gate band, and each middle node is joined by a
+Metal1 column at the left. The fingers of each device share their diffusion through the
+PCell's ``ng`` instead.
+
+The stacks of a multi-stack cell sit side by side and are not interleaved. For the op-amp's
+fold, whose two stacks carry the matched currents of f1 and f2, a gradient along the row
+therefore reaches the offset, which the mismatch samples of the ``offset`` bench do not model.
+
+Separate rings inside one cell
+------------------------------
+
+A push-pull pair holds an NMOS and a PMOS, and a split-well stack holds an N-well for each
+upper device besides the well of the lower devices, so neither fits one ring. Each group of
+devices is drawn in a ring of its own and the groups are stacked with 2.6 um between rings.
+Nets that two groups share (GU and each middle node of a split-well stack) are joined in a
+channel of Metal1 columns left of the rings. Every ring has its own port, so the block decides
+which net each well and substrate ring goes to.
+
+No dummies beside fingered devices
+----------------------------------
+
+The mirrors and pairs keep a dummy at each end of every row, because their units are matched
+against one another. A stack, a cascode and a push-pull pair are single devices of several
+fingers in one diffusion, whose only matched neighbours are the fingers of the same device, so
+no dummies are drawn beside them.

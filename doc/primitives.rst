@@ -85,32 +85,101 @@ after the 0.1 um is taken off each side. A ring that breaks one of these raises 
 names the rule. The sweep holds the smallest legal rings (``ring_sub_w0p51_h1p01`` and
 ``ring_nw_w0p39_h0p39``), so the kit's DRC in sign-off judges the limits on every run.
 
+Cascode stack
+-------------
+
+``CascodeStack(device, lower, upper, count=1, split_well=False)`` places ``count`` stacks of
+a lower and an upper device, each a ``Device(w, l, fingers)``. The lower devices share their
+gate (GL) and their sources (S), the upper devices share their gate (GU), and each stack has
+its own middle node and drain. The lower devices form the first row and the upper devices the
+second, which is mirrored above the shared gate band, all in one guard ring of the device's
+kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - D1 ... Dk
+     - Drain of each stack's upper device
+   * - M1 ... Mk
+     - Middle node of each stack: the lower drain and the upper source
+   * - GU, GL
+     - Gates of the upper and of the lower devices
+   * - S
+     - Sources of the lower devices
+   * - B
+     - Bulk: the substrate ring of an NMOS stack, or the N-well and its ring of a PMOS stack
+   * - BU1 ... BUk
+     - With ``split_well``, the N-well of each upper PMOS device and its own ring
+
+``split_well`` is for PMOS stacks only. It puts each upper device in an N-well and ring of its
+own above the ring of the lower devices, so that you can tie that well to the device's source
+and remove its body effect. The rings are joined by a channel of Metal1 columns on the left
+(see Layout).
+
 Cascode
 -------
 
-``Cascode(device, unit)`` is one common-gate device of ``unit.fingers`` fingers, with the ports
-D, G, S and B. The op-amp stacks it on the diode-side fold cascode to keep the top mirror's
-diode, which follows VDD, off the fold node (``doc/decisions.rst``). Like ``CascodeStack``,
-``PushPullPair`` and ``CapArray`` it writes only its SPICE so far, and its ``draw`` and
-``lef`` raise ``NotDrawnYet``.
+``Cascode(device, unit)`` is one common-gate device of ``unit.fingers`` fingers in one guard
+ring, with the ports D, G, S and B. The op-amp stacks it on the diode-side fold cascode to keep
+the top mirror's diode, which follows VDD, off the fold node (``doc/decisions.rst``).
+
+Push-pull pair
+--------------
+
+``PushPullPair(nmos, pmos)`` is one NMOS and one PMOS device with every terminal a port. The
+NMOS sits in a substrate ring tied to BN, and the PMOS above it in an N-well ring tied to BP,
+so the same cell serves as the output stage (DN and DP on OUT) and as the floating class-AB
+pair (the PMOS well on node A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - DN, GN, SN
+     - Drain, gate and source of the NMOS
+   * - BN
+     - The NMOS substrate ring
+   * - DP, GP, SP
+     - Drain, gate and source of the PMOS
+   * - BP
+     - The PMOS N-well and its ring
 
 Layout
 ------
 
-Each transistor unit is one PCell finger. Source and drain stubs run on Metal1 from the
-diffusion to horizontal Metal2 tracks on the side away from the gate, and the gate is
-contacted on a poly head and run on Metal1 to a track on the other side. Every net has one
-track in each band that uses it, and a net with tracks in several bands is joined by a Metal1
-column at the left. The second row of a pair is mirrored and shifted by half a unit pitch, so
-the gate stubs of both rows share the gate band without meeting. The first track of every
-port runs out over the guard ring to the left edge, where the port is labelled on Metal2. B is
-labelled on the ring's Metal1 at the lower left corner.
+Each unit of a mirror or pair is one PCell finger. A device of a stack, a cascode or a
+push-pull pair is one PCell with ``ng`` set to its finger count, so neighbouring fingers share
+a source or a drain diffusion, and the strips alternate source and drain from the left. The
+22 fingers of the op-amp's output PMOS (88 / 0.4 um) take 17.46 um of diffusion this way,
+against 36.36 um as 22 separate units with the 0.6 um unit gap, which saves 52 % of the row.
+
+Source and drain stubs run on Metal1 from the diffusion to horizontal Metal2 tracks on the
+side away from the gate, and every gate finger is contacted on a poly head and run on Metal1
+to a track on the other side. Every net has one track in each band that uses it, and a net
+with tracks in several bands is joined by a Metal1 column at the left. The second row of a pair
+is mirrored and shifted by half a unit pitch, so the gate stubs of both rows share the gate
+band without meeting. In a stack the two rows differ in size, so the lower row's gate track is
+placed below the upper row's, and the drawing refuses two rows of different sizes whose gate
+nets could meet. The first track of every port runs out over the guard ring to the left edge,
+where the port is labelled on Metal2. B is labelled on the ring's Metal1 at the lower left
+corner.
+
+Where a cell needs more than one ring (a push-pull pair, a stack with ``split_well``), each
+group of devices is drawn with its own ring, and the groups are stacked upwards 2.6 um apart,
+which leaves more than the 1.8 um that N-wells on different nets need between them. Nets that
+two groups share run out to a channel of Metal1 columns left of the rings, and every port is
+labelled on Metal2 at the left edge of the channel. Each ring is labelled with its own port
+on its Metal1.
 
 Every transistor primitive sits inside a guard ring of the right kind, and
 ``python3 -m rapt.cli check-rings build/gds`` checks each drawn ring. It fails where a ring
 is not closed, is of neither kind, lacks Metal1 along part of its length, or goes more than
 1 um without a contact, and where an NMOS gate lies outside every substrate ring or a PMOS
-gate outside every N-well ring.
+gate outside every N-well ring. A cell with no Activ at all, such as a capacitor array, has no
+transistor and no ring, so the check prints that there is nothing to judge and passes it.
 
 Characterisation
 ----------------
