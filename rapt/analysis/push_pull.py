@@ -63,7 +63,10 @@ def bench_pairs(text: str) -> list[tuple[str, float]]:
 
 def parse_gains(text: str, count: int) -> list[float]:
     """The gains the bench printed, exactly count of them, each finite and above zero."""
-    check_output(text)
+    try:
+        check_output(text)
+    except OperatingPointError as error:
+        raise PushPullError(str(error)) from error
     gains = []
     for line in text.splitlines():
         line = line.strip()
@@ -103,7 +106,7 @@ class Comparison:
 
     def __str__(self) -> str:
         verdict = "within" if self.holds else "outside"
-        return (f"hand {self.hand:.4g}, simulated {self.simulated:.4g} V/V, {100 * self.deviation:+.1f} % "
+        return (f"hand {self.hand:.5g}, simulated {self.simulated:.5g} V/V, {100 * self.deviation:+.2f} % "
                 f"({verdict} {100 * self.tolerance:g} %)")
 
     def require(self) -> None:
