@@ -177,24 +177,31 @@ def run_step(command: list[str], what: str) -> None:
         pytest.fail(f"{what} failed ({result.returncode}):\n{result.stdout}{result.stderr}")
 
 
-@pytest.mark.xfail(strict=True, raises=GainMismatch,
-                   reason="the hand model's NMOS VA, 1.66 V/um fitted at L = 1 um, gives 0.30 V at 0.18 um "
-                          "against about 1.44 V in ngspice, so the hand gain reads about 74 % low")
-def test_output_stage_extracted_against_hand_gain(tmp_path: Path):
-    print(f"{OUTPUT_STAGE} extracted, tt, 27 C")
+LONG_CHANNEL = "pushpull_nw4p0l1p0f2_pw12p0l1p0f3"
+SHORT_CHANNEL_MISS = pytest.mark.xfail(
+    strict=True, raises=GainMismatch,
+    reason="the hand model's NMOS VA, 1.66 V/um fitted at L = 1 um, gives 0.30 V at 0.18 um against about "
+           "1.44 V in ngspice, so the hand gain reads about 74 % low")
+
+
+# The hand figure is judged where its equations hold, on the pair whose channels are as long as
+# the references the constants were fitted on; the output stage's short NMOS is a listed miss
+@pytest.mark.parametrize("cell", [LONG_CHANNEL, pytest.param(OUTPUT_STAGE, marks=SHORT_CHANNEL_MISS)])
+def test_extracted_pair_against_hand_gain(tmp_path: Path, cell):
+    print(f"{cell} extracted, tt, 27 C")
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
 
     # Build and extract the cell
-    run_step([sys.executable, "-m", "rapt.cli", "build", OUTPUT_STAGE, "--out", "build"], "build")
-    run_step(["signoff", "extract", "signoff/primitives.toml", OUTPUT_STAGE], "signoff extract")
-    netlist = ROOT / "build" / "extracted" / f"{OUTPUT_STAGE}.spice"
+    run_step([sys.executable, "-m", "rapt.cli", "build", cell, "--out", "build"], "build")
+    run_step(["signoff", "extract", "signoff/primitives.toml", cell], "signoff extract")
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} was not written")
 
     # Run the bench with the extracted cell and compare
-    results = run_bench(schematics(OUTPUT_STAGE) + netlist.read_text(), tmp_path)
-    current, simulated = results[OUTPUT_STAGE]
-    comparison = compare(hand_gain(AMPLIFIER.output, current), simulated)
+    results = run_bench(schematics(cell) + netlist.read_text(), tmp_path)
+    current, simulated = results[cell]
+    comparison = compare(hand_gain(by_name(cell), current), simulated)
     print(comparison)
     comparison.require()
