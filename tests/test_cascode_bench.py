@@ -54,8 +54,6 @@ def report(comparisons) -> None:
 
 # Bench against the hand figure
 
-@pytest.mark.xfail(strict=True, reason="signoff/primitives.toml does not list the fold stack yet, "
-                                       "so signoff extract refuses the cell")
 def test_extracted_fold_agrees_with_hand(tmp_path):
     print(f"extracted {FOLD} at tt, 27 C against the schematic's hand figure")
     netlist = extracted(FOLD)
