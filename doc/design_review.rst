@@ -192,3 +192,28 @@ work, and medium where a margin or a test was wrong.
        ``swing_low`` at 0.150 V at worst and raises the gain, so no row catches it on the
        schematic. It is a listed miss in ``tests/test_faults.py`` and ``signoff/pending``,
        and its ``[[fault]]`` entries wait for the op-amp layout.
+   * - R14
+     - medium
+     - The ring check reports "no closed guard ring" on a capacitor array, which holds no
+       transistor, so it would stop CI on a cell that has nothing for the rule to judge.
+     - A readable cell with no Activ at all passes the ring check, which prints that there is no
+       transistor and no ring to judge. A cell with Activ but no closed ring still fails, and an
+       unreadable file, a file without one top cell or a missing file fails as before.
+     - ``tests/test_guard_ring_check.py`` (a Metal5 and MIM cell through ``rapt check-rings``,
+       a loose Activ box that must fail, the missing and garbled files); ``make check-rings`` on
+       the four capacitor arrays of the sweep. The LU.b half of the finding waits for the
+       project's own LU.b check.
+   * - R15
+     - medium
+     - With tied gates and both sources at AC ground the gain of a push-pull pair is exactly
+       (gm1 + gm2) / (gds1 + gds2) from its own operating point, so comparing the two cannot
+       fail.
+     - The hand gain takes gm from gm/ID at the inversion level and gds from an Early voltage,
+       with the slope factor, K' and Early voltage per um fitted on 10 / 1 um reference devices
+       that no pair of the sweep uses (``rapt/analysis/fit_devices.py``). The bench's AC gain
+       on the extracted cell is judged against it within 20 %.
+     - ``tests/test_push_pull.py``: on the extracted ``pushpull_nw4p0l1p0f2_pw12p0l1p0f3`` at tt,
+       27 C the hand gain is 49.8 V/V against 55.9 V/V (-11.0 %). On the op-amp's output stage
+       the hand gain reads 73.5 % low (9.95 against 37.6 V/V), because the NMOS Early voltage
+       of this kit does not scale with L at 0.18 um. That case is a listed miss, and
+       ``signoff/pending`` names it.
