@@ -17,11 +17,31 @@ POLY_OVERHANG = 180
 
 @dataclass(frozen=True)
 class Unit:
-    """One transistor and the nets on its terminals; a row's size says how many fingers it has."""
+    """One transistor and the nets on its terminals; a row's size says how many fingers it has.
+
+    A unit of several fingers may give its drain strips different nets, left to right, so that
+    devices with a common source and gate interleave their fingers in one diffusion.
+    """
 
     gate: str
     source: str
     drain: str
+    drains: tuple[str, ...] = ()
+
+    def strip_nets(self, strips: int) -> list[str]:
+        """The net of each source and drain strip, left to right."""
+        drains = self.drains or (self.drain,) * (strips // 2)
+        if len(drains) != strips // 2:
+            raise ValueError(f"{len(drains)} drain nets for the {strips // 2} drain strips of a unit")
+        return [self.source if k % 2 == 0 else drains[k // 2] for k in range(strips)]
+
+    @property
+    def diffusion_nets(self) -> list[str]:
+        return [self.source, *(self.drains or (self.drain,))]
+
+    @property
+    def nets(self) -> set[str]:
+        return {self.gate, *self.diffusion_nets}
 
 
 @dataclass(frozen=True)
@@ -74,10 +94,10 @@ def draw_rows(canvas: Canvas, kind: str, sizes: list[RowSize], rows: list[list[U
 
     # Place the bands from the bottom up
     bands: list[tuple[str, list[str]]] = []
-    bands.append(("sd0", _band([n for u in rows[0] for n in (u.source, u.drain)], order)))
+    bands.append(("sd0", _band([n for u in rows[0] for n in u.diffusion_nets], order)))
     bands.append(("gate", _band([u.gate for row in rows for u in row], order)))
     if len(rows) == 2:
-        bands.append(("sd1", _band([n for u in rows[1] for n in (u.source, u.drain)], order)))
+        bands.append(("sd1", _band([n for u in rows[1] for n in u.diffusion_nets], order)))
 
     sd0 = bands[0][1]
     gate_nets = bands[1][1]
@@ -184,8 +204,7 @@ def _wire_unit(canvas: Canvas, device, unit: Unit, x: int, act: Box, mirrored: b
                                  max(cy + GATE_PAD // 2, ty)))
         canvas.via1(gx, ty)
 
-    nets = [unit.source if k % 2 == 0 else unit.drain for k in range(len(device.strips))]
-    for strip, net in zip(device.strips, nets):
+    for strip, net in zip(device.strips, unit.strip_nets(len(device.strips))):
         sx = x + strip.cx
         ty = sd_y[net]
         canvas.box("Metal1", Box(sx - strip.width // 2, min(far, ty), sx - strip.width // 2 + strip.width,

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from rapt.layout.array import Unit
+from rapt.layout.array import RowSize, Unit
 from rapt.primitives.base import Device, PrimitiveError, check_count, check_device
 from rapt.primitives.transistors import Group, draw_groups, draw_in_ring, lef_of, row_size
 
@@ -55,14 +55,32 @@ class CascodeStack:
         stacks = range(1, self.count + 1)
         return ["S", "GL", "GU"] + [f"M{k}" for k in stacks] + [f"D{k}" for k in stacks] + ["B"]
 
+    @property
+    def interleaved(self) -> bool:
+        """Several stacks whose lower devices have an even finger count share one diffusion."""
+        return self.count > 1 and self.lower.fingers % 2 == 0
+
     def lower_units(self) -> list[Unit]:
-        return [Unit("GL", "S", f"M{k}") for k in range(1, self.count + 1)]
+        if not self.interleaved:
+            return [Unit("GL", "S", f"M{k}") for k in range(1, self.count + 1)]
+
+        # Give the drain strips to the stacks forwards then backwards (ABBA), each strip two fingers
+        strips = self.count * self.lower.fingers // 2
+        cycle = list(range(1, self.count + 1)) + list(range(self.count, 0, -1))
+        drains = tuple(f"M{cycle[k % len(cycle)]}" for k in range(strips))
+        return [Unit("GL", "S", drains[0], drains)]
+
+    def lower_size(self) -> RowSize:
+        size = row_size(self.lower)
+        if not self.interleaved:
+            return size
+        return RowSize(size.width_nm * self.count, size.length_nm, size.fingers * self.count)
 
     def upper_units(self) -> list[Unit]:
         return [Unit("GU", f"M{k}", f"D{k}") for k in range(1, self.count + 1)]
 
     def draw(self, layout: db.Layout) -> db.Cell:
-        lower, upper = row_size(self.lower), row_size(self.upper)
+        lower, upper = self.lower_size(), row_size(self.upper)
         if not self.split_well:
             cell, _ = draw_in_ring(layout, self.name, self.device, [lower, upper],
                                    [self.lower_units(), self.upper_units()], self.ports, self.order)

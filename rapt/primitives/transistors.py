@@ -119,7 +119,7 @@ def draw_groups(layout: db.Layout, name: str, groups: list[Group], ports: list[s
     for k, group in enumerate(groups):
         for row in group.rows:
             for unit in row:
-                for net in (unit.gate, unit.source, unit.drain):
+                for net in unit.nets:
                     owners.setdefault(net, set()).add(k)
     joined = [net for net in ports if len(owners.get(net, ())) > 1]
     columns = {net: -CHANNEL_CLEARANCE - TRACK_PITCH * k for k, net in enumerate(joined)}
