@@ -12,6 +12,7 @@ import numpy as np
 from rapt.analysis.operating_point import (CAP_CORNERS, CAP_SCALE, OperatingPointError, models_folder,
                                            run_ngspice, run_operating_point)
 from rapt.analysis import supply
+from rapt.analysis.capacitance import array_capacitance
 from rapt.analysis.single_stage import two_stage, within
 from rapt.blocks.opamp_ab import OpampAB
 
@@ -53,10 +54,8 @@ class Comparison:
 
 
 def miller_capacitance(amplifier: OpampAB, corner: str) -> float:
-    """Cc from the kit's cmim densities, scaled for the corner's cap case."""
-    array = amplifier.miller
-    unit = CMIM_AREA_F_PER_UM2 * array.w * array.l + CMIM_EDGE_F_PER_UM * 2 * (array.w + array.l)
-    return array.units * unit * CAP_SCALE[CAP_CORNERS[corner]]
+    """Cc from the kit's cmim densities at the corner's cap case."""
+    return array_capacitance(amplifier.miller, CAP_CORNERS[corner])
 
 
 def device_paths(amplifier: OpampAB, instance: str, drain: str | None = None) -> list[str]:
