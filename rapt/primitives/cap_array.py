@@ -2,14 +2,24 @@
 
 from dataclasses import dataclass
 
-from rapt.kit import CMIM
-from rapt.primitives.base import SchematicOnly, PrimitiveError, check_count, check_on_grid, tag
+import klayout.db as db
 
-MIN_SIDE_UM = 1.14  # smallest cmim the kit's PCell draws
+from rapt.kit import CMIM
+from rapt.layout.canvas import Canvas
+from rapt.layout.lef import macro
+from rapt.layout.mim import draw_grid
+from rapt.primitives.base import PrimitiveError, check_count, check_on_grid, nm, tag
+
+# The PCell's Wmin and Lmin, equal to MIM.a; a narrower cmim gets no Vmim from the PCell
+MIN_SIDE_UM = 1.14
+
+# Least and greatest area of one MIM (MIM.f, MIM.g); a unit of 1.14 by 1.14 um falls under MIM.f
+MIN_AREA_UM2 = 1.3
+MAX_AREA_UM2 = 5625.0
 
 
 @dataclass(frozen=True)
-class CapArray(SchematicOnly):
+class CapArray:
     """rows by cols equal cmim units between PLUS (top plate) and MINUS, with a ring of
     dummy units whose plates both sit on MINUS."""
 
@@ -22,11 +32,19 @@ class CapArray(SchematicOnly):
     def __post_init__(self):
         for field in ("w", "l"):
             value = getattr(self, field)
-            if not isinstance(value, (int, float)) or value < MIN_SIDE_UM:
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value < MIN_SIDE_UM:
                 raise PrimitiveError("CapArray", field, value, f"below the kit's smallest cmim side of {MIN_SIDE_UM} um")
             check_on_grid("CapArray", field, value)
+        area = nm(self.w) * nm(self.l) / 1e6
+        if not MIN_AREA_UM2 <= area <= MAX_AREA_UM2:
+            raise PrimitiveError("CapArray", "w", self.w,
+                                 f"with l = {self.l} gives a MIM of {area:.4g} um2, outside the kit's "
+                                 f"{MIN_AREA_UM2} to {MAX_AREA_UM2:g} um2 (MIM.f, MIM.g)")
         check_count("CapArray", "rows", self.rows)
         check_count("CapArray", "cols", self.cols)
+        if not isinstance(self.dummy_ring, bool):
+            raise PrimitiveError("CapArray", "dummy_ring", self.dummy_ring,
+                                 "must be True or False, since the dummies form one closed ring or none")
 
     @property
     def units(self) -> int:
@@ -50,3 +68,15 @@ class CapArray(SchematicOnly):
         lines += [f"XD{k} MINUS MINUS {CMIM} {size}" for k in range(1, self.dummies + 1)]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+    def draw(self, layout: db.Layout) -> db.Cell:
+        canvas = Canvas(layout, self.name)
+        grid = draw_grid(canvas, nm(self.w), nm(self.l), self.rows, self.cols, self.dummy_ring)
+        canvas.port("PLUS", "TopMetal1", grid.plus)
+        canvas.port("MINUS", "Metal5", grid.minus)
+        return canvas.finish()
+
+    def lef(self) -> str:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        return macro(layout, self.draw(layout))
