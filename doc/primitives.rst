@@ -147,6 +147,27 @@ pair (the PMOS well on node A).
    * - BP
      - The PMOS N-well and its ring
 
+Capacitor array
+---------------
+
+``CapArray(w, l, rows, cols, dummy_ring=True)`` places ``rows`` by ``cols`` equal ``cmim``
+units of ``w`` by ``l`` um between PLUS and MINUS. PLUS is the top plate, on TopMetal1, and
+comes first in the subcircuit, as LVS expects of a MIM. MINUS is the bottom plate, on Metal5.
+With ``dummy_ring`` a ring of dummy units of the same size surrounds the array, each with both
+plates on MINUS, so every active unit sees the same neighbours.
+
+The top plates of neighbouring active units are bridged on TopMetal1 centre to centre, which
+makes the wiring symmetric about both axes of the array, and the bottom plates are joined on
+Metal5 in the gaps between units. Each dummy's top plate runs out past its MIM and down to
+Metal5 through one TopVia1. The units stand 3 um apart, wider than the rules ask, because the
+fringe of each top plate onto the bottom plates beside it counts as PLUS-to-MINUS capacitance
+(4.9 % of the 2 by 2 array of 4 um units at the rules' least gap and 4.1 % at 3 um, from
+Magic's extraction). PLUS is labelled on the top plate of the unit nearest the middle and
+MINUS on the Metal5 along the bottom edge.
+
+A unit side must be at least 1.14 um (the PCell's least size and MIM.a), and one MIM must
+cover 1.3 to 5625 um2 (MIM.f and MIM.g). The array holds no transistor and has no guard ring.
+
 Layout
 ------
 
@@ -185,9 +206,12 @@ Characterisation
 ----------------
 
 ``signoff/primitives.toml`` judges the sweep after extraction at tt, ss (cap wcs) and ff
-(cap bcs), each at -40, 27 and 125 C. Its run ends in ``SIGNOFF OPEN``, because the lvs check
-refuses the lone rings (see below). The figures below are from ``signoff run
-signoff/primitives.toml`` run on 2026-12-25 (``build/signoff/primitives/spec/table.md``).
+(cap bcs), each at -40, 27 and 125 C. Besides the sizes chosen to span each primitive, the
+sweep holds every primitive of ``opamp_ab`` at its own sizes, so the block places only cells
+that passed DRC, LVS, extraction and LEF on their own. Its run ends in ``SIGNOFF OPEN``,
+because the lvs check refuses the lone rings (see below). The figures below are from
+``signoff run signoff/primitives.toml`` run on 2026-12-25
+(``build/signoff/primitives/spec/table.md``).
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +229,26 @@ signoff/primitives.toml`` run on 2026-12-25 (``build/signoff/primitives/spec/tab
      - ``benches/pair.sp``, 10 uA a side
      - at least 5 /V
      - 5.77 /V (ss, 125 C, on ``pair_n_l2p0_w2p0_f2_d2``)
+   * - ``stack_rout``: output resistance at the drain of stack 1
+     - ``benches/cascode.sp``, 5 to 23.6 uA
+     - at least 1.2 MOhm
+     - 1.52 MOhm (ss, 125 C, on the op-amp's fold)
+   * - ``cascode_rout``: output resistance of a single cascode over a bench source resistor
+     - ``benches/cascode.sp``, 5 to 10.4 uA, 30 or 60 kOhm
+     - at least 0.6 MOhm
+     - 0.72 MOhm (ss, 125 C, on the op-amp's shield)
+   * - ``push_pull_gain``: gain of the inverting stage, both devices at one drain current
+     - ``benches/push_pull.sp``, 2 to 50 uA
+     - at least 15 V/V
+     - 16.7 V/V (tt, 125 C, on ``pushpull_nw2p0l0p13_pw6p0l0p13f2``)
+   * - ``cap_typ``: capacitance over the hand figure, at tt (cap typical) only
+     - ``benches/cap_array.sp``
+     - 0.95 to 1.05
+     - 1.042 (``caparray_w4p0_l4p0_2x2``, whose wiring is the largest part)
+   * - ``cap_band``: capacitance over the same hand figure at every corner
+     - ``benches/cap_array.sp``
+     - 0.855 to 1.155
+     - 0.907 (ff) and 1.139 (ss)
    * - ``ring_area``: footprint of ``ring_sub_w20p0_h8p0``
      - bounding box
      - at most 200 um2
@@ -213,3 +257,28 @@ signoff/primitives.toml`` run on 2026-12-25 (``build/signoff/primitives/spec/tab
 The mirror row checks the drawn ratio and not the output conductance, because each output is
 held at its diode's voltage. The lone guard rings have no bench, because they hold no device,
 and the lvs check refuses them (see ``signoff/pending``).
+
+The cascode bench holds each drain at 0.8 V from its rail at the chosen current, with a servo
+on the lower gate that is opened at AC by 1 GOhm and 1 F, and drives 1 A of AC into the drain.
+The fold's middle nodes each take 13.2 uA more from a bench source, as the input pair gives
+them in the op-amp. The deck stops with an error when a servo misses its drain voltage by
+more than 20 mV. The hand figure ``ro_u + ro_l + (gm_u + gmb_u) ro_u ro_l`` from the schematic's
+operating point (``rapt/analysis/cascode.py``, without gmb where the upper device's well is on
+its source) agrees with the extracted fold within 0.1 % at tt, 27 C
+(``tests/test_cascode_bench.py``).
+
+The push-pull bench sets each device's drain current with a servo on its gate and holds the
+output at mid-supply through 1 GH, so at 1 kHz the stage is open and both gates carry the same
+AC. A pair whose currents or output miss their set values prints a gain of 0, which fails the
+row. The hand gain ``(gm_n + gm_p) / (gds_n + gds_p)`` takes gm from gm/ID at the inversion
+level and gds from an Early voltage, with constants fitted on 10 / 1 um reference devices
+(``rapt/analysis/devices.py``), so it never uses the pair's own operating point. On the
+extracted ``pushpull_nw4p0l1p0f2_pw12p0l1p0f3`` at tt, 27 C it is 49.8 V/V against 55.9 V/V
+(-11.0 %, within 20 %). On the op-amp's output stage it reads 73.5 % low, because the NMOS
+Early voltage of this kit does not grow in proportion to L, and that case is a listed miss.
+
+The capacitor bench drives PLUS and senses the current into MINUS through a 0 V source, so
+the plates' capacitance to the substrate is not counted. Its hand figure is the number of units
+times ``1.5 fF/um2 x w x l + 40 aF/um x 2 (w + l)``, the kit's area and perimeter densities at
+cap typical. The kit's cap corners scale only the area density (by 0.9 at cap bcs and 1.1 at
+cap wcs), so ``cap_band`` covers them with 5 % for the wiring.

@@ -73,10 +73,10 @@ def test_unknown_instance_fails():
 
 
 def test_miller_capacitance_follows_the_cap_case():
-    typical = miller_capacitance(OpampAB(), "tt")
-    assert typical == pytest.approx(16 * (1.5e-15 * 64 + 40e-18 * 32))
-    assert miller_capacitance(OpampAB(), "ss") == pytest.approx(1.1 * typical)
-    assert miller_capacitance(OpampAB(), "ff") == pytest.approx(0.9 * typical)
+    print("16 units of 8 by 8 um; only the area density moves with the cap case")
+    assert miller_capacitance(OpampAB(), "tt") == pytest.approx(1.55648e-12, rel=1e-9, abs=0)
+    assert miller_capacitance(OpampAB(), "ss") == pytest.approx(1.71008e-12, rel=1e-9, abs=0)
+    assert miller_capacitance(OpampAB(), "ff") == pytest.approx(1.40288e-12, rel=1e-9, abs=0)
 
 
 def test_unknown_corner_fails():

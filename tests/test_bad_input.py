@@ -9,7 +9,7 @@ import pytest
 from conftest import gate_count, shapes_of
 from rapt.build import build_views
 from rapt.layout.lef import pins
-from rapt.primitives.base import Device, NotDrawnYet, PrimitiveError, nm
+from rapt.primitives.base import Device, PrimitiveError, nm
 from rapt.primitives.cap_array import CapArray
 from rapt.primitives.cascode import Cascode
 from rapt.primitives.cascode_stack import CascodeStack
@@ -135,13 +135,3 @@ def test_writer_writes_three_views(tmp_path: Path):
     assert sorted(paths) == ["gds", "lef", "spice"]
     assert all(p.is_file() for p in paths.values())
     assert not list(tmp_path.rglob(".*part*"))
-
-
-@pytest.mark.parametrize("primitive", [
-    CapArray(8.0, 8.0, 2, 2),
-], ids=lambda p: p.name)
-def test_schematic_only_primitives_refuse_to_draw(primitive):
-    with pytest.raises(NotDrawnYet, match="not drawn yet"):
-        primitive.draw(None)
-    with pytest.raises(NotDrawnYet, match="not drawn yet"):
-        primitive.lef()

@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from rapt.sweep import MIRRORS, PAIRS, SWEEP
+from rapt.sweep import CAP_ARRAYS, CASCODES, MIRRORS, PAIRS, PUSH_PULLS, STACKS, SWEEP
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,7 +15,9 @@ def test_config_lists_the_sweep():
 
 
 def test_each_bench_instantiates_its_primitives():
-    for bench, primitives in (("mirror", MIRRORS), ("pair", PAIRS)):
+    benches = (("mirror", MIRRORS), ("pair", PAIRS), ("cascode", STACKS + CASCODES),
+               ("push_pull", PUSH_PULLS), ("cap_array", CAP_ARRAYS))
+    for bench, primitives in benches:
         text = (ROOT / f"benches/{bench}.sp").read_text()
         used = re.findall(r"^X\S+ .* (\S+)$", text, re.M)
         print(f"bench {bench}: {len(used)} instances")

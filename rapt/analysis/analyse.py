@@ -9,15 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from rapt.analysis.operating_point import (CAP_CORNERS, CAP_SCALE, OperatingPointError, models_folder,
+from rapt.analysis.operating_point import (CAP_CORNERS, OperatingPointError, models_folder,
                                            run_ngspice, run_operating_point)
 from rapt.analysis import supply
 from rapt.analysis.capacitance import array_capacitance
 from rapt.analysis.single_stage import two_stage, within
 from rapt.blocks.opamp_ab import OpampAB
 
-CMIM_AREA_F_PER_UM2 = 1.5e-15  # the kit's cap_carea
-CMIM_EDGE_F_PER_UM = 40e-18  # the kit's CJSW of cmim_core
 LOAD_F = 5e-12
 
 # Tolerances: 20 % on gain and GBW, 30 % on figures of the non-dominant pair

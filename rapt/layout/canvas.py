@@ -27,6 +27,8 @@ LAYERS = {
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),

@@ -7,10 +7,6 @@ import klayout.db as db
 from rapt.kit import load_pcells
 from rapt.layout.canvas import LAYERS, Box, Canvas
 
-# Add the Metal5 pin and text layers to the drawing table; MINUS is the first port labelled on Metal5
-LAYERS.setdefault("Metal5.pin", (67, 2))
-LAYERS.setdefault("Metal5.text", (67, 25))
-
 # Rules of the kit, in nm
 TM1_WIDTH = 1640  # TM1.a
 TM1_SPACE = 1640  # TM1.b, space or notch

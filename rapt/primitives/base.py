@@ -99,17 +99,3 @@ class Device:
         width = self.w / self.fingers
         return [mos_line(f"{name}" if self.fingers == 1 else f"{name}_{k}", drain, gate, source, bulk,
                          device, width, self.l) for k in range(1, self.fingers + 1)]
-
-
-class NotDrawnYet(NotImplementedError):
-    pass
-
-
-class SchematicOnly:
-    """A primitive whose layout and LEF are not drawn yet."""
-
-    def draw(self, layout):
-        raise NotDrawnYet(f"{self.name}: the {type(self).__name__} layout is not drawn yet")
-
-    def lef(self) -> str:
-        raise NotDrawnYet(f"{self.name}: the {type(self).__name__} layout is not drawn yet")
