@@ -143,9 +143,13 @@ the upper devices a mirrored row above a shared gate band, and each middle node 
 Metal1 column at the left. The fingers of each device share their diffusion through the
 PCell's ``ng`` instead.
 
-The stacks of a multi-stack cell sit side by side and are not interleaved. For the op-amp's
-fold, whose two stacks carry the matched currents of f1 and f2, a gradient along the row
-therefore reaches the offset, which the mismatch samples of the ``offset`` bench do not model.
+Where a cell holds several stacks and each lower device has an even number of fingers, the
+lower devices share one diffusion. Their common source takes every other strip, and the drain
+strips, each serving two fingers, go to the stacks forwards and then backwards (M1 M2 M2 M1 for
+two stacks). The op-amp's fold sinks, which carry the matched currents of f1 and f2, are drawn
+this way, 20 fingers in one diffusion with five drain strips each. The upper devices of
+different stacks share no terminal but their gate, so they stand side by side, and a gradient
+along that row reaches the cascodes only, where it moves the offset far less.
 
 Separate rings inside one cell
 ------------------------------
@@ -161,6 +165,6 @@ No dummies beside fingered devices
 ----------------------------------
 
 The mirrors and pairs keep a dummy at each end of every row, because their units are matched
-against one another. A stack, a cascode and a push-pull pair are single devices of several
-fingers in one diffusion, whose only matched neighbours are the fingers of the same device, so
-no dummies are drawn beside them.
+against one another. A stack, a cascode and a push-pull pair are devices of several fingers in
+one diffusion, whose end fingers are the only ones with a different neighbour, so no dummies
+are drawn beside them.

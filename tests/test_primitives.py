@@ -194,3 +194,33 @@ def test_groups_need_rings_of_their_own(layout):
     group = Group("n", (RowSize(1000, 500),), ((Unit("G", "S", "D"),),), "B", ("G", "S", "D", "B"))
     with pytest.raises(ValueError, match="ring net of its own"):
         draw_groups(layout, "twice", [group, group], ["G", "S", "D", "B"])
+
+
+def test_fold_sinks_interleave_in_one_diffusion(layout):
+    print("the op-amp's fold: 2 stacks of 10-finger sinks")
+    fold = CascodeStack("n", Device(80.0, 2.0, 10), Device(27.0, 0.5, 4), count=2)
+    (unit,) = fold.lower_units()
+    assert unit.drains == ("M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "M1", "M2")
+    for net in ("M1", "M2"):
+        places = [k for k, drain in enumerate(unit.drains) if drain == net]
+        print(f"{net}: drain strips {places}")
+        assert len(places) == 5
+    assert abs(sum(k for k, d in enumerate(unit.drains) if d == "M1") -
+               sum(k for k, d in enumerate(unit.drains) if d == "M2")) <= 1
+
+    # The lower row is one diffusion, the upper row one diffusion for each cascode
+    pieces = [p for p in shapes_of(layout, fold.draw(layout), 1, 0).each() if p.holes() == 0]
+    assert len(pieces) == 3
+
+
+def test_odd_finger_sinks_stand_side_by_side():
+    stack = CascodeStack("p", Device(4.0, 1.0), Device(8.0, 0.5, 2), count=2, split_well=True)
+    assert not stack.interleaved
+    assert [u.drain for u in stack.lower_units()] == ["M1", "M2"]
+
+
+def test_drain_nets_must_fit_the_strips(layout):
+    canvas = Canvas(layout, "short")
+    unit = Unit("G", "S", "A", ("A", "B"))
+    with pytest.raises(ValueError, match="2 drain nets for the 3 drain strips"):
+        draw_rows(canvas, "nmos", [RowSize(6000, 500, 6)], [[unit]], ["G", "S", "A", "B"])

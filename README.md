@@ -2,7 +2,7 @@
 
 RAPT, the Rail Amplifier Primitive Toolkit, builds analog amplifier blocks for IHP SG13G2 from typed Python primitives. Each primitive writes its own SPICE subcircuit, its GDS (through `klayout.db` and the kit's SG13_dev PCells) and its LEF abstract, so one source gives the schematic, the layout and the abstract. Every device is `sg13_lv_nmos` or `sg13_lv_pmos` at 1.2 V, with `cap_cmim` for compensation.
 
-The first block is `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. The guard ring, the current mirror and the common-centroid differential pair are drawn as a sweep of sizes, and each cell of the sweep passes the kit's DRC, LVS (the lone rings excepted, see `signoff/pending`), extraction and the LEF check. The cascode stack, the push-pull pair, the capacitor array and the single cascode device write their netlists, and the op-amp is composed of them and sized at schematic level (`doc/sizing.rst`). Its layout is not drawn yet.
+The first block is `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. Every primitive (guard ring, current mirror, common-centroid differential pair, cascode stack, single cascode device, push-pull pair and capacitor array) is drawn as a sweep of sizes that also holds each primitive of the op-amp at its own sizes, and each cell of the sweep passes the kit's DRC, LVS (the lone rings excepted, see `signoff/pending`), extraction and the LEF check. The op-amp is composed of these cells and sized at schematic level (`doc/sizing.rst`). Its own layout is not drawn yet.
 
 Nothing is signed off yet. Both sign-off runs end in `SIGNOFF OPEN`, which means that every item that fails is listed in `signoff/pending`, and that list holds every row, cell, bench and fault that is still missing or unmet.
 
