@@ -61,8 +61,18 @@ CASES = [
     ("cascode without a device", lambda: Cascode("n", (12.0, 0.5)), "unit", (12.0, 0.5)),
     ("push-pull without a device", lambda: PushPullPair(Device(1, 1), (4.0, 0.5)), "pmos", (4.0, 0.5)),
     ("push-pull without an NMOS", lambda: PushPullPair("n", Device(1, 1)), "nmos", "n"),
-    ("cap side below the cmim minimum", lambda: CapArray(1.0, 8.0, 2, 2), "w", 1.0),
-    ("cap zero rows", lambda: CapArray(8.0, 8.0, 0, 2), "rows", 0),
+    ("cap zero rows", lambda: CapArray(4.0, 4.0, 0, 2), "rows", 0),
+    ("cap zero cols", lambda: CapArray(4.0, 4.0, 2, 0), "cols", 0),
+    ("cap rows not a whole number", lambda: CapArray(4.0, 4.0, 1.5, 2), "rows", 1.5),
+    ("cap w just below the least side", lambda: CapArray(1.13, 4.0, 2, 2), "w", 1.13),
+    ("cap l just below the least side", lambda: CapArray(4.0, 1.13, 2, 2), "l", 1.13),
+    ("cap w off the 10 nm grid", lambda: CapArray(4.005, 4.0, 2, 2), "w", 4.005),
+    ("cap l off the 10 nm grid", lambda: CapArray(4.0, 4.015, 2, 2), "l", 4.015),
+    ("cap two least sides under MIM.f", lambda: CapArray(1.14, 1.14, 2, 2), "w", 1.14),
+    ("cap a MIM just over MIM.g", lambda: CapArray(75.0, 75.01, 1, 1), "w", 75.0),
+    ("cap dummy_ring as a count", lambda: CapArray(4.0, 4.0, 2, 2, dummy_ring=1), "dummy_ring", 1),
+    ("cap dummy_ring as a string", lambda: CapArray(4.0, 4.0, 2, 2, dummy_ring="yes"), "dummy_ring", "yes"),
+    ("cap w not a number", lambda: CapArray("4", 4.0, 2, 2), "w", "4"),
 ]
 
 

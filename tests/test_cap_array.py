@@ -12,7 +12,6 @@ from rapt.analysis.analyse import miller_capacitance
 from rapt.analysis.capacitance import CapacitanceError, array_capacitance
 from rapt.blocks.opamp_ab import OpampAB
 from rapt.layout.lef import pins
-from rapt.primitives.base import PrimitiveError
 from rapt.primitives.cap_array import MIN_SIDE_UM, CapArray
 from rapt.sweep import CAP_ARRAYS
 
@@ -101,44 +100,12 @@ def test_dummy_ring_surrounds_the_units_only_when_asked(ring, layout):
 
 
 @pytest.mark.parametrize("array", CAP_ARRAYS, ids=lambda a: a.name)
-def test_lef_size_and_pins(array, layout):
-    print(f"LEF of {array.name}")
+def test_lef_pins_on_their_plates(array):
+    print(f"LEF pins of {array.name}")
     text = array.lef()
-    box = array.draw(layout).bbox()
-    assert f"MACRO {array.name}" in text
-    assert f"SIZE {box.width() / 1000:.3f} BY {box.height() / 1000:.3f} ;" in text
-    assert sorted(re.findall(r"^  PIN (\S+)$", text, re.M)) == ["MINUS", "PLUS"]
     plus = text[text.index("PIN PLUS"):text.index("END PLUS")]
     minus = text[text.index("PIN MINUS"):text.index("END MINUS")]
     assert "LAYER TopMetal1 ;" in plus and "LAYER Metal5 ;" in minus
-    assert "  OBS" in text and text.rstrip().endswith(f"END {array.name}")
-
-
-# Each case is just past its limit
-BAD = [
-    ("zero rows", lambda: CapArray(4.0, 4.0, 0, 2), "rows", 0),
-    ("zero cols", lambda: CapArray(4.0, 4.0, 2, 0), "cols", 0),
-    ("rows not a whole number", lambda: CapArray(4.0, 4.0, 1.5, 2), "rows", 1.5),
-    ("w just below the least side", lambda: CapArray(1.13, 4.0, 2, 2), "w", 1.13),
-    ("l just below the least side", lambda: CapArray(4.0, 1.13, 2, 2), "l", 1.13),
-    ("w off the 10 nm grid", lambda: CapArray(4.005, 4.0, 2, 2), "w", 4.005),
-    ("l off the 10 nm grid", lambda: CapArray(4.0, 4.015, 2, 2), "l", 4.015),
-    ("two least sides under MIM.f", lambda: CapArray(1.14, 1.14, 2, 2), "w", 1.14),
-    ("a MIM just over MIM.g", lambda: CapArray(75.0, 75.01, 1, 1), "w", 75.0),
-    ("dummy_ring as a count", lambda: CapArray(4.0, 4.0, 2, 2, dummy_ring=1), "dummy_ring", 1),
-    ("dummy_ring as a string", lambda: CapArray(4.0, 4.0, 2, 2, dummy_ring="yes"), "dummy_ring", "yes"),
-    ("w not a number", lambda: CapArray("4", 4.0, 2, 2), "w", "4"),
-]
-
-
-@pytest.mark.parametrize("title, make, field, value", BAD, ids=[c[0] for c in BAD])
-def test_bad_input_names_field_and_value(title, make, field, value):
-    print(f"bad input: {title}")
-    with pytest.raises(PrimitiveError) as caught:
-        make()
-    assert caught.value.field == field
-    assert caught.value.value == value and type(caught.value.value) is type(value)
-    assert field in str(caught.value) and repr(value) in str(caught.value)
 
 
 def test_least_legal_units_build():

@@ -2,9 +2,8 @@
 
 import re
 
-import pytest
-
 import klayout.db as db
+import pytest
 
 from conftest import gate_count, shapes_of
 from rapt.layout.array import UNIT_GAP, RowSize, Unit, draw_rows
@@ -14,13 +13,13 @@ from rapt.layout.lef import pins
 from rapt.primitives.base import Device
 from rapt.primitives.cascode import Cascode
 from rapt.primitives.cascode_stack import CascodeStack
-from rapt.primitives.push_pull import PushPullPair
-from rapt.primitives.transistors import Group, draw_groups
 from rapt.primitives.current_mirror import CurrentMirror, interleave
 from rapt.primitives.diff_pair import DiffPair
 from rapt.primitives.guard_ring import GuardRing
+from rapt.primitives.push_pull import PushPullPair
+from rapt.primitives.transistors import Group, draw_groups
 from rapt.rules.guard_ring import check_cell
-from rapt.sweep import CASCODES, MIRRORS, PAIRS, PUSH_PULLS, RINGS, STACKS
+from rapt.sweep import CAP_ARRAYS, CASCODES, MIRRORS, PAIRS, PUSH_PULLS, RINGS, STACKS
 
 TRANSISTORS = MIRRORS + PAIRS
 FINGERED = STACKS + CASCODES + PUSH_PULLS
@@ -31,9 +30,16 @@ def devices(netlist: str) -> list[list[str]]:
 
 
 def expected_count(primitive) -> int:
+    """Transistor fingers that a primitive draws, dummies included."""
     if isinstance(primitive, CurrentMirror):
         return sum(primitive.ratios) + 2 * primitive.dummies
-    return 2 * primitive.fingers + 4 * primitive.dummies
+    if isinstance(primitive, DiffPair):
+        return 2 * primitive.fingers + 4 * primitive.dummies
+    if isinstance(primitive, CascodeStack):
+        return primitive.count * (primitive.lower.fingers + primitive.upper.fingers)
+    if isinstance(primitive, Cascode):
+        return primitive.unit.fingers
+    return primitive.nmos.fingers + primitive.pmos.fingers
 
 
 @pytest.mark.parametrize("primitive", TRANSISTORS, ids=lambda p: p.name)
@@ -81,7 +87,7 @@ def test_pair_rows_are_common_centroid():
         assert sum(positions) / len(positions) == pytest.approx(1.5)
 
 
-@pytest.mark.parametrize("primitive", TRANSISTORS, ids=lambda p: p.name)
+@pytest.mark.parametrize("primitive", TRANSISTORS + FINGERED, ids=lambda p: p.name)
 def test_drawing_ring_ports_and_dummies(primitive, layout):
     print(f"drawing of {primitive.name}")
     cell = primitive.draw(layout)
@@ -91,6 +97,7 @@ def test_drawing_ring_ports_and_dummies(primitive, layout):
     assert gate_count(layout, cell) == expected_count(primitive)
     box = cell.bbox()
     assert (box.left, box.bottom) == (0, 0)
+    assert len(layout.top_cells()) == 1
 
 
 @pytest.mark.parametrize("ring", RINGS, ids=lambda p: p.name)
@@ -101,7 +108,7 @@ def test_ring_drawing_is_closed(ring, layout):
     assert ring.subckt() == f".subckt {ring.name} B\n.ends {ring.name}\n"
 
 
-@pytest.mark.parametrize("primitive", TRANSISTORS + FINGERED + RINGS, ids=lambda p: p.name)
+@pytest.mark.parametrize("primitive", TRANSISTORS + FINGERED + CAP_ARRAYS + RINGS, ids=lambda p: p.name)
 def test_lef_size_pins_and_obstructions(primitive, layout):
     print(f"LEF of {primitive.name}")
     text = primitive.lef()
@@ -118,15 +125,6 @@ def test_names_follow_fields():
     assert GuardRing("nwell", 5.0, 2.5).name == "ring_nw_w5p0_h2p5"
 
 
-def fingers(primitive) -> int:
-    """Transistor fingers that a stack, cascode or push-pull pair draws."""
-    if isinstance(primitive, CascodeStack):
-        return primitive.count * (primitive.lower.fingers + primitive.upper.fingers)
-    if isinstance(primitive, Cascode):
-        return primitive.unit.fingers
-    return primitive.nmos.fingers + primitive.pmos.fingers
-
-
 def rings_of(layout, cell) -> dict[str, int]:
     """Closed Activ rings of each kind, told apart by their implant."""
     activ = shapes_of(layout, cell, 1, 0)
@@ -136,18 +134,6 @@ def rings_of(layout, cell) -> dict[str, int]:
         if polygon.holes() == 1:
             count["substrate" if (db.Region(polygon) - psd).is_empty() else "nwell"] += 1
     return count
-
-
-@pytest.mark.parametrize("primitive", FINGERED, ids=lambda p: p.name)
-def test_fingered_drawing_rings_ports_and_gates(primitive, layout):
-    print(f"drawing of {primitive.name}")
-    cell = primitive.draw(layout)
-    assert cell.name == primitive.name
-    assert check_cell(layout, cell) == []
-    assert sorted(pins(layout, cell)) == sorted(primitive.ports)
-    assert gate_count(layout, cell) == fingers(primitive)
-    assert (cell.bbox().left, cell.bbox().bottom) == (0, 0)
-    assert len(layout.top_cells()) == 1
 
 
 @pytest.mark.parametrize("primitive", STACKS, ids=lambda p: p.name)
