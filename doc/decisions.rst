@@ -86,8 +86,8 @@ diode (x) and the diode-side fold cascode, so that x, which follows VDD, reaches
 two cascodes (``doc/sizing.rst``). The output side has none, because node B has no headroom for
 it at ff, 125 C, and the output side does not follow VDD. The shield's gate is on vgn, the top
 of the NMOS class-AB stack, because a gate that hangs from VDD would move f1 with VDD again.
-The plan names no primitive for a single common-gate device, so ``Cascode`` was added. It
-writes only its SPICE until the primitive layouts are drawn.
+The plan names no primitive for a single common-gate device, so ``Cascode`` was added. It is
+drawn and signed off in the primitive sweep like the others.
 
 Short output NMOS
 -----------------

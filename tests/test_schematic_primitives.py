@@ -2,11 +2,14 @@
 
 import re
 
+import pytest
+
 from rapt.primitives.base import Device
 from rapt.primitives.cap_array import CapArray
 from rapt.primitives.cascode import Cascode
 from rapt.primitives.cascode_stack import CascodeStack
 from rapt.primitives.push_pull import PushPullPair
+from rapt.sweep import CASCODES, PUSH_PULLS, STACKS
 
 
 def instances(text: str) -> list[list[str]]:
@@ -59,4 +62,28 @@ def test_cascode_fingers_share_every_terminal():
     lines = instances(text)
     assert len(lines) == 3
     assert all(words[1:6] == ["D", "G", "S", "B", "sg13_lv_nmos"] and "w=4.000u" in words for words in lines)
+    assert not re.search(r"\bm\s*=", text)
+
+
+def sized_devices(primitive) -> list[tuple[str, Device]]:
+    """Each device of a sweep cell with its model, in the order the subcircuit writes them."""
+    if isinstance(primitive, CascodeStack):
+        model = "sg13_lv_nmos" if primitive.device == "n" else "sg13_lv_pmos"
+        return [(model, primitive.lower), (model, primitive.upper)] * primitive.count
+    if isinstance(primitive, Cascode):
+        return [("sg13_lv_nmos" if primitive.device == "n" else "sg13_lv_pmos", primitive.unit)]
+    return [("sg13_lv_nmos", primitive.nmos), ("sg13_lv_pmos", primitive.pmos)]
+
+
+@pytest.mark.parametrize("primitive", STACKS + CASCODES + PUSH_PULLS, ids=lambda p: p.name)
+def test_sweep_netlist_ports_devices_and_sizes(primitive):
+    print(f"netlist of {primitive.name}")
+    text = primitive.subckt()
+    assert text.splitlines()[0].split() == [".subckt", primitive.name, *primitive.ports]
+    lines = instances(text)
+    expected = [(model, device) for model, device in sized_devices(primitive) for _ in range(device.fingers)]
+    assert len(lines) == len(expected)
+    for words, (model, device) in zip(lines, expected):
+        assert words[5] == model
+        assert f"w={device.w / device.fingers:.3f}u" in words and f"l={device.l:.3f}u" in words
     assert not re.search(r"\bm\s*=", text)
