@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from rapt.analysis.devices import DeviceModel
+from rapt.analysis.devices import DeviceModel, DeviceModelError, EarlyTable
 from rapt.analysis.push_pull import (
     BENCH,
     GainMismatch,
@@ -28,7 +28,9 @@ from rapt.sweep import AMPLIFIER, PUSH_PULLS, by_name
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "push_pull"
 OUTPUT_STAGE = "pushpull_nw5p58l0p18f2_pw88p0l0p4f22"
-PAPER = DeviceModel(slope_factor=1.5, kprime=200e-6, early_per_um=5.0)
+PAPER = DeviceModel(slope_factor=1.5, kprime=200e-6,
+                    early=EarlyTable((0.25, 1.0), (0.25, 4.0), ((0.5, 2.0), (2.0, 8.0))))
+PAPER_MODELS = {"n": PAPER, "p": PAPER}
 
 
 def captured() -> str:
@@ -42,12 +44,26 @@ def schematics(*leave_out: str) -> str:
 # Hand gain
 
 def test_hand_gain_on_paper():
-    print("NMOS 5/0.5 um and PMOS 10/0.5 um at 8 uA with the worked-example constants")
+    print("NMOS 5/0.5 um and PMOS 10/0.5 um at 8 uA with the worked-example constants, VA = 4 L sqrt(IC)")
 
-    # gm 103.22 and 127.56 uA/V (IC 1.9930 and 0.99652), gds 3.2 uA/V each
+    # gm 103.22 and 127.56 uA/V at IC 1.9930 and 0.99652, VA 2.8235 and 1.9965 V, so
+    # gds 2.8334 and 4.0070 uA/V and the gain 230.78 / 6.8404 = 33.738
     pair = PushPullPair(Device(5.0, 0.5), Device(10.0, 0.5, 2))
-    gain = hand_gain(pair, 8e-6, models={"n": PAPER, "p": PAPER})
-    assert gain == pytest.approx((103.22 + 127.56) / 6.4, rel=1e-4)
+    gain = hand_gain(pair, 8e-6, models=PAPER_MODELS)
+    assert gain == pytest.approx(33.738, rel=1e-4)
+
+
+def test_hand_gain_past_the_table_fails():
+    print("PMOS at the table's longest length, then just past it")
+    assert hand_gain(PushPullPair(Device(5.0, 1.0), Device(10.0, 1.0)), 8e-6, models=PAPER_MODELS) > 0
+    with pytest.raises(DeviceModelError, match="l_um"):
+        hand_gain(PushPullPair(Device(5.0, 1.0), Device(10.0, 1.01)), 8e-6, models=PAPER_MODELS)
+
+
+@pytest.mark.parametrize("current", [0.0, -8e-6, math.nan], ids=["zero", "negative", "NaN"])
+def test_hand_gain_at_a_garbled_current_fails(current):
+    with pytest.raises(DeviceModelError):
+        hand_gain(PushPullPair(Device(5.0, 0.5), Device(10.0, 0.5, 2)), current, models=PAPER_MODELS)
 
 
 def test_output_stage_is_in_the_sweep():

@@ -33,7 +33,8 @@ def hand_gain(pair, drain_current: float, temperature_c: float = REFERENCE_C, mo
     nmos, pmos = models["n"], models["p"]
     gm = (nmos.gm(drain_current, pair.nmos.w, pair.nmos.l, temperature_c)
           + pmos.gm(drain_current, pair.pmos.w, pair.pmos.l, temperature_c))
-    gds = nmos.gds(drain_current, pair.nmos.l) + pmos.gds(drain_current, pair.pmos.l)
+    gds = (nmos.gds(drain_current, pair.nmos.w, pair.nmos.l, temperature_c)
+           + pmos.gds(drain_current, pair.pmos.w, pair.pmos.l, temperature_c))
     return gm / gds
 
 
