@@ -194,15 +194,9 @@ def run_step(command: list[str], what: str) -> None:
 
 
 LONG_CHANNEL = "pushpull_nw4p0l1p0f2_pw12p0l1p0f3"
-SHORT_CHANNEL_MISS = pytest.mark.xfail(
-    strict=True, raises=GainMismatch,
-    reason="the hand model's NMOS VA, 1.66 V/um fitted at L = 1 um, gives 0.30 V at 0.18 um against about "
-           "1.44 V in ngspice, so the hand gain reads about 74 % low")
 
 
-# The hand figure is judged where its equations hold, on the pair whose channels are as long as
-# the references the constants were fitted on; the output stage's short NMOS is a listed miss
-@pytest.mark.parametrize("cell", [LONG_CHANNEL, pytest.param(OUTPUT_STAGE, marks=SHORT_CHANNEL_MISS)])
+@pytest.mark.parametrize("cell", [LONG_CHANNEL, OUTPUT_STAGE])
 def test_extracted_pair_against_hand_gain(tmp_path: Path, cell):
     print(f"{cell} extracted, tt, 27 C")
     if shutil.which("signoff") is None:
