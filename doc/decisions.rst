@@ -168,3 +168,22 @@ The mirrors and pairs keep a dummy at each end of every row, because their units
 against one another. A stack, a cascode and a push-pull pair are devices of several fingers in
 one diffusion, whose end fingers are the only ones with a different neighbour, so no dummies
 are drawn beside them.
+
+Hand model of the lv devices
+----------------------------
+
+The push-pull gain is held to a hand figure from the project's own device equations, so that
+the comparison does not reuse the pair's operating point. gm follows the EKV form gm/ID =
+2 / (n UT (1 + sqrt(1 + 4 IC))), with n and K' fitted on 10 / 1 um single-finger devices at
+tt, 27 C. The gds is ID / VA, where VA comes from a table over channel length (0.13 to 4 um) and
+inversion coefficient (0.03 to 10), measured on 10 um wide single-finger devices at VDS 0.6 V
+and interpolated in log L and log IC. A point outside the table is refused.
+
+The first law took VA in proportion to L from the 10 / 1 um devices. It read 41 to 74 % low on
+four of the five pairs of the sweep (73.5 % on the op-amp's output stage), because the NMOS
+Early voltage of this kit hardly grows with L (4.04 V/um at 0.25 um, 1.66 at 1 um and 0.77 at
+4 um), and the PMOS Early voltage at 1 um falls from 50 V to 13 V across the inversion
+coefficients. Against reference devices held out of the fit (L = 0.3, 0.6 and 1.4 um, IC =
+0.5 and 2) the RMS error in VA is 60 % (NMOS) and 48 % (PMOS) for the first law, 25 % and
+35 % for a table in L alone, and 1.4 % and 1.9 % for the table in L and IC, which
+``python3 -m rapt.analysis.fit_devices`` prints on every run.

@@ -209,11 +209,12 @@ work, and medium where a margin or a test was wrong.
        (gm1 + gm2) / (gds1 + gds2) from its own operating point, so comparing the two cannot
        fail.
      - The hand gain takes gm from gm/ID at the inversion level and gds from an Early voltage,
-       with the slope factor, K' and Early voltage per um fitted on 10 / 1 um reference devices
-       that no pair of the sweep uses (``rapt/analysis/fit_devices.py``). The bench's AC gain
-       on the extracted cell is judged against it within 20 %.
-     - ``tests/test_push_pull.py``: on the extracted ``pushpull_nw4p0l1p0f2_pw12p0l1p0f3`` at tt,
-       27 C the hand gain is 49.8 V/V against 55.9 V/V (-11.0 %). On the op-amp's output stage
-       the hand gain reads 73.5 % low (9.95 against 37.6 V/V), because the NMOS Early voltage
-       of this kit does not scale with L at 0.18 um. That case is a listed miss, and
-       ``signoff/pending`` names it.
+       with constants fitted on 10 um wide single-finger reference devices that no pair of the
+       sweep uses (``rapt/analysis/fit_devices.py``). The bench's AC gain on the extracted cell
+       is judged against it within 20 %.
+     - ``tests/test_push_pull.py`` at tt, 27 C after extraction: the op-amp's output stage has a
+       hand gain of 42.3 V/V against 37.6 V/V (+12.4 %), and ``pushpull_nw4p0l1p0f2_pw12p0l1p0f3``
+       57.7 against 55.9 V/V (+3.1 %). The first law, VA in proportion to L from 10 / 1 um
+       references, read 73.5 % low on the output stage, because this kit's NMOS Early voltage
+       does not grow in proportion to L, so the Early voltage is now a table over L and the
+       inversion coefficient (``doc/decisions.rst``).

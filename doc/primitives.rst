@@ -271,11 +271,12 @@ The push-pull bench sets each device's drain current with a servo on its gate an
 output at mid-supply through 1 GH, so at 1 kHz the stage is open and both gates carry the same
 AC. A pair whose currents or output miss their set values prints a gain of 0, which fails the
 row. The hand gain ``(gm_n + gm_p) / (gds_n + gds_p)`` takes gm from gm/ID at the inversion
-level and gds from an Early voltage, with constants fitted on 10 / 1 um reference devices
-(``rapt/analysis/devices.py``), so it never uses the pair's own operating point. On the
-extracted ``pushpull_nw4p0l1p0f2_pw12p0l1p0f3`` at tt, 27 C it is 49.8 V/V against 55.9 V/V
-(-11.0 %, within 20 %). On the op-amp's output stage it reads 73.5 % low, because the NMOS
-Early voltage of this kit does not grow in proportion to L, and that case is a listed miss.
+level and gds from an Early voltage (``rapt/analysis/devices.py``), so it never uses the pair's
+own operating point. After extraction at tt, 27 C it is 42.3 V/V against 37.6 V/V on the
+op-amp's output stage (+12.4 %) and 57.7 against 55.9 V/V on
+``pushpull_nw4p0l1p0f2_pw12p0l1p0f3`` (+3.1 %), both within the 20 % of
+``tests/test_push_pull.py``. On the schematic the five pairs lie between +1.8 % and +17.4 %,
+the largest on the 0.13 um pair, where gm from the 1 um fit reads high.
 
 The capacitor bench drives PLUS and senses the current into MINUS through a 0 V source, so
 the plates' capacitance to the substrate is not counted. Its hand figure is the number of units
