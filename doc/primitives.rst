@@ -93,7 +93,9 @@ a lower and an upper device, each a ``Device(w, l, fingers)``. The lower devices
 gate (GL) and their sources (S), the upper devices share their gate (GU), and each stack has
 its own middle node and drain. The lower devices form the first row and the upper devices the
 second, which is mirrored above the shared gate band, all in one guard ring of the device's
-kind.
+kind. Where a cell holds several stacks and each lower device has an even number of fingers,
+the lower devices share one diffusion, and their drain strips go to the stacks in ABBA order
+so that the sinks share a centroid.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +117,8 @@ kind.
 
 ``split_well`` is for PMOS stacks only. It puts each upper device in an N-well and ring of its
 own above the ring of the lower devices, so that you can tie that well to the device's source
-and remove its body effect. The rings are joined by a channel of Metal1 columns on the left
-(see Layout).
+and remove its body effect. GU and the middle nodes then run between the rings through a
+channel of Metal1 columns on the left (see Layout).
 
 Cascode
 -------
@@ -160,9 +162,10 @@ The top plates of neighbouring active units are bridged on TopMetal1 centre to c
 makes the wiring symmetric about both axes of the array, and the bottom plates are joined on
 Metal5 in the gaps between units. Each dummy's top plate runs out past its MIM and down to
 Metal5 through one TopVia1. The units stand 3 um apart, wider than the rules ask, because the
-fringe of each top plate onto the bottom plates beside it counts as PLUS-to-MINUS capacitance
-(4.9 % of the 2 by 2 array of 4 um units at the rules' least gap and 4.1 % at 3 um, from
-Magic's extraction). PLUS is labelled on the top plate of the unit nearest the middle and
+fringe of each top plate onto the bottom plates beside it counts as PLUS-to-MINUS capacitance.
+On trial drawings of the 2 by 2 array of 4 um units, run through ``signoff`` with the
+``cap_array`` bench on 2026-12-25, the wiring was 4.9 % of the capacitance at the rules' least
+gap and 4.1 % at 3 um. PLUS is labelled on the top plate of the unit nearest the middle and
 MINUS on the Metal5 along the bottom edge.
 
 A unit side must be at least 1.14 um (the PCell's least size and MIM.a), and one MIM must
