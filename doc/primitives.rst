@@ -94,8 +94,8 @@ gate (GL) and their sources (S), the upper devices share their gate (GU), and ea
 its own middle node and drain. The lower devices form the first row and the upper devices the
 second, which is mirrored above the shared gate band, all in one guard ring of the device's
 kind. Where a cell holds several stacks and each lower device has an even number of fingers,
-the lower devices share one diffusion, and their drain strips go to the stacks in ABBA order
-so that the sinks share a centroid.
+the lower devices share one diffusion, and their drain strips go to the stacks in ABBA order.
+The centroids of the op-amp's two fold sinks then lie 0.2 of a drain-strip pitch apart.
 
 .. list-table::
    :header-rows: 1
