@@ -202,8 +202,9 @@ Every transistor primitive sits inside a guard ring of the right kind, and
 ``python3 -m rapt.cli check-rings build/gds`` checks each drawn ring. It fails where a ring
 is not closed, is of neither kind, lacks Metal1 along part of its length, or goes more than
 1 um without a contact, and where an NMOS gate lies outside every substrate ring or a PMOS
-gate outside every N-well ring. A cell with no Activ at all, such as a capacitor array, has no
-transistor and no ring, so the check prints that there is nothing to judge and passes it.
+gate outside every N-well ring. A cell with no Activ and no GatPoly, such as a capacitor
+array, has no transistor and no ring, so the check prints that there is nothing to judge and
+passes it.
 
 Characterisation
 ----------------

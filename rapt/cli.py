@@ -34,7 +34,7 @@ def check_rings(args) -> int:
     failed = 0
     for name, problems in check_folder(Path(args.folder)).items():
         if problems is None:
-            print(f"{name}: no Activ, so no transistor and no ring to judge")
+            print(f"{name}: no Activ and no GatPoly, so no transistor and no ring to judge")
         elif problems:
             failed += 1
             for problem in problems:

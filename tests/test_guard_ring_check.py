@@ -140,7 +140,7 @@ def test_cell_without_activ_has_nothing_to_judge(tmp_path: Path, capsys):
     # The command passes and says why
     from rapt.cli import main
     assert main(["check-rings", str(tmp_path)]) == 0
-    assert "plates.gds: no Activ, so no transistor and no ring to judge" in capsys.readouterr().out
+    assert "plates.gds: no Activ and no GatPoly, so no transistor and no ring to judge" in capsys.readouterr().out
 
 
 def test_loose_activ_without_ring_still_fails():
@@ -148,3 +148,13 @@ def test_loose_activ_without_ring_still_fails():
     canvas = Canvas(layout, "loose")
     canvas.box("Activ", Box(0, 0, 2000, 1000))
     assert check_cell(layout, canvas.cell) == ["no closed guard ring"]
+
+
+def test_gates_left_without_activ_still_fail():
+    print("a transistor cell that lost every Activ shape keeps its GatPoly")
+    layout = fresh_layout()
+    cell = CurrentMirror("n", 2.0, 1.0, (1, 4)).draw(layout)
+    erase(layout, cell, 1, 0)
+    for child in cell.each_child_cell():
+        erase(layout, layout.cell(child), 1, 0)
+    assert check_cell(layout, cell) == ["no closed guard ring"]

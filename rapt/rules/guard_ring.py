@@ -30,15 +30,16 @@ def _top_cell(layout: db.Layout, path: Path) -> db.Cell:
 
 def check_cell(layout: db.Layout, cell: db.Cell) -> list[str] | None:
     """Problems with the rings of one cell; an empty list means every ring is whole, and None
-    that the cell has no Activ at all (a capacitor array), so there is nothing to judge."""
+    that the cell has neither Activ nor GatPoly (a capacitor array), so there is nothing to judge."""
     activ = _region(layout, cell, "Activ")
-    if activ.is_empty():
+    poly = _region(layout, cell, "GatPoly")
+    if activ.is_empty() and poly.is_empty():
         return None
     psd = _region(layout, cell, "pSD")
     nwell = _region(layout, cell, "NWell")
     cont = _region(layout, cell, "Cont")
     metal1 = _region(layout, cell, "Metal1")
-    gates = (activ & _region(layout, cell, "GatPoly")).merged()
+    gates = (activ & poly).merged()
 
     problems = []
     holes = {"substrate": db.Region(), "nwell": db.Region()}
