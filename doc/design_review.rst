@@ -196,14 +196,14 @@ work, and medium where a margin or a test was wrong.
      - medium
      - The ring check reports "no closed guard ring" on a capacitor array, which holds no
        transistor, so it would stop CI on a cell that has nothing for the rule to judge.
-     - A readable cell with no Activ and no GatPoly passes the ring check, which prints that there
-       is no transistor and no ring to judge. A cell with either but no closed ring still fails, and an
-       unreadable file, a file without one top cell or a missing file fails as before.
+     - A readable cell with no Activ and no GatPoly passes the ring check, which prints that
+       there is no transistor and no ring to judge. A cell with either but no closed ring still
+       fails, and an unreadable file, a file without one top cell or a missing file fails as
+       before.
      - ``tests/test_guard_ring_check.py`` (a Metal5 and MIM cell through ``rapt check-rings``,
        a loose Activ box and a mirror stripped of its Activ, which must fail, the missing and
-       garbled files); ``make check-rings`` on
-       the four capacitor arrays of the sweep. The LU.b half of the finding waits for the
-       project's own LU.b check.
+       garbled files); ``make check-rings`` on the four capacitor arrays of the sweep. The LU.b
+       half of the finding waits for the project's own LU.b check.
    * - R15
      - medium
      - With tied gates and both sources at AC ground the gain of a push-pull pair is exactly
