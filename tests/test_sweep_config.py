@@ -34,3 +34,12 @@ def test_committed_views_cover_the_sweep():
     for kind in ("spice", "lef"):
         names = sorted(p.stem for p in (ROOT / "views" / kind).glob(f"*.{kind}"))
         assert names == sorted(p.name for p in SWEEP)
+
+
+def test_sweep_holds_every_primitive_of_the_op_amp():
+    from rapt.blocks.opamp_ab import OpampAB
+
+    placed = OpampAB().primitives()
+    print(f"{len(placed)} primitives placed by opamp_ab")
+    missing = [p.name for p in placed if p not in SWEEP]
+    assert missing == []
