@@ -35,6 +35,7 @@ Vm4 m4 0 0
 .csparam hand4 = {hand4}
 
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 * C is the sensed current over 2 pi f for 1 V
 let r1 = abs(i(Vm1)) / (2 * pi * 1e6) / hand1

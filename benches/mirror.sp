@@ -69,6 +69,7 @@ E9o1 p9e1 0 p9in 0 1
 V9o1 p9o1 p9e1 0
 
 .control
+set num_threads=1
 op
 * each output against its ratio times the unit current
 let e1 = (i(V1o1) / 20u - 1) * 100

@@ -57,6 +57,7 @@ V71 d71 dp 0
 V72 d72 dp 0
 
 .control
+set num_threads=1
 ac lin 1 1k 1k
 * gm is the differential drain current for 1 V differential in; divide by 10 uA a side
 let g1 = abs(i(V11) - i(V12)) / 10u

@@ -104,6 +104,7 @@ Dp5b 0 cp5 clamp
 .nodeset v(cn1)=0.4 v(cp1)=0.8 v(cn2)=0.4 v(cp2)=0.8 v(cn3)=0.4 v(cp3)=0.8 v(cn4)=0.4 v(cp4)=0.8 v(cn5)=0.4 v(cp5)=0.8
 
 .control
+set num_threads=1
 op
 
 * Keep a pair's gain only where both servos reached the set current and the output sits

@@ -1,5 +1,6 @@
 # Operating-point reader
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -8,9 +9,11 @@ import pytest
 from rapt.analysis import operating_point
 from rapt.analysis.operating_point import (
     OperatingPointError,
+    bench_deck,
     device_kinds,
     parse_operating_points,
     run_operating_point,
+    spice_number,
 )
 
 CASES = Path(__file__).parent / "cases" / "analysis"
@@ -181,3 +184,38 @@ def test_timeout_is_a_failure(tmp_path: Path, monkeypatch):
     monkeypatch.setattr(operating_point.subprocess, "run", stuck)
     with pytest.raises(OperatingPointError, match="did not finish"):
         run_operating_point(case("op_two_devices.cir"), DEVICES, run_folder=tmp_path)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("60k", 60e3), ("1meg", 1e6), ("2.5e3", 2.5e3), ("10kohm", 10e3), ("1M", 1e-3), ("50u", 50e-6),
+    (".5m", 5e-4), ("1g", 1e9), ("3f", 3e-15),
+])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", ["50x", "u", "1e", "5 u", "", "1kk", "2ohms"])
+def test_garbled_spice_number_fails(text):
+    print(f"garbled SPICE number {text!r}")
+    with pytest.raises(ValueError):
+        spice_number(text)
+
+
+def test_bench_deck_puts_models_temperature_and_cells_after_the_title():
+    deck = bench_deck("* a bench\nVdd vdd 0 {vdd}\n.end\n", ".subckt cell A\n.ends cell\n", "ss", 125.0)
+    lines = deck.splitlines()
+    print("\n".join(lines[:5]))
+    assert lines[0] == "* a bench"
+    assert lines[1].startswith(".lib ") and lines[1].endswith("cornerMOSlv.lib mos_ss")
+    assert lines[2:6] == [".temp 125.0", ".param vdd=1.2", ".subckt cell A", ".ends cell"]
+    assert lines[6] == "Vdd vdd 0 {vdd}"
+
+
+@pytest.mark.parametrize("bench, corner, temperature, says", [
+    ("Vdd vdd 0 1.2\n", "tt", 27.0, "title line"),
+    ("* a bench\n", "nokit", 27.0, "unknown corner"),
+    ("* a bench\n", "tt", math.nan, "not a number"),
+], ids=["no title", "unknown corner", "temperature not a number"])
+def test_bench_deck_refuses_bad_input(bench, corner, temperature, says):
+    with pytest.raises(OperatingPointError, match=says):
+        bench_deck(bench, "", corner, temperature)

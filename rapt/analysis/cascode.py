@@ -7,8 +7,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from rapt.analysis.operating_point import (CORNERS, OperatingPoint, OperatingPointError, check_output,
-                                           models_folder, run_ngspice, run_operating_point)
+from rapt.analysis import operating_point
+from rapt.analysis.operating_point import (CORNERS, OperatingPoint, OperatingPointError, check_output, run_ngspice,
+                                           run_operating_point)
 from rapt.sweep import CASCODES, STACKS
 
 DECK = Path(__file__).resolve().parents[2] / "benches" / "cascode.sp"
@@ -20,7 +21,6 @@ CASCODE_FIGURE = "cascode_rout_mohm"
 FIGURE = re.compile(rf"^({STACK_FIGURE}|{CASCODE_FIGURE}) = (\S*)\s*$", re.M)
 PROBE = re.compile(r"^let (\w+) = mag\(v\((\w+)\)\) / 1e6$", re.M)
 ECHO = re.compile(r'^echo "(\w+) = \$&(\w+)"$', re.M)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class CascodeError(RuntimeError):
@@ -124,10 +124,10 @@ def cascode_rout(device: list[OperatingPoint], source_resistance: float) -> floa
 
 
 def spice_number(text: str) -> float:
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if match is None:
-        raise CascodeError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    try:
+        return operating_point.spice_number(text)
+    except ValueError as error:
+        raise CascodeError(str(error)) from error
 
 
 # Reading the bench
@@ -229,11 +229,7 @@ def _body(deck: str) -> list[str]:
 
 def bench_deck(deck: str, corner: str, temperature: float, netlists: dict[str, str] | None = None) -> str:
     """The bench as signoff runs it, with models, temperature and cells filled in."""
-    if corner not in CORNERS:
-        raise CascodeError(f"unknown corner {corner!r}")
-    lines = _body(deck)
-    header = [f".lib {models_folder() / 'cornerMOSlv.lib'} {CORNERS[corner]}", f".temp {temperature}"]
-    return "\n".join([lines[0], *header, _cells_text(netlists), *lines[1:]]) + "\n"
+    return operating_point.bench_deck(deck, _cells_text(netlists), corner, temperature, SUPPLY_V) + "\n"
 
 
 def operating_netlist(deck: str) -> str:

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 from rapt.kit import KIT, NMOS, PMOS, KitError, pdk_root
@@ -170,6 +171,34 @@ def run_ngspice(deck: str, run_folder: Path) -> str:
         raise OperatingPointError(f"ngspice exited with {result.returncode} in {run_folder}: {reason}")
     check_output(result.stdout)
     return result.stdout
+
+
+# Scale suffixes of SPICE numbers, as powers of ten, and the unit words that may follow them
+SPICE_SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(ohm|hz|[avhs])?")
+
+
+def spice_number(text: str) -> float:
+    """A SPICE value such as 60k, 1meg or 10kohm; anything else raises ValueError."""
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if match is None:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(Decimal(match[1]).scaleb(SPICE_SCALES.get(match[2], 0)))
+
+
+def bench_deck(bench: str, cells: str, corner: str, temperature: float, supply: float = 1.2) -> str:
+    """A bench deck as sign-off runs it: its title, the corner's MOS models, the temperature and
+    the supply parameter, the cells, then the rest of the bench."""
+    if corner not in CORNERS:
+        raise OperatingPointError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    if not math.isfinite(temperature):
+        raise OperatingPointError(f"temperature {temperature!r} is not a number")
+    title, _, body = bench.partition("\n")
+    if not title.startswith("*"):
+        raise OperatingPointError("the bench does not start with a title line")
+    header = [f".lib {models_folder() / 'cornerMOSlv.lib'} {CORNERS[corner]}", f".temp {temperature}",
+              f".param vdd={supply}"]
+    return "\n".join([title, *header, cells.strip(), body])
 
 
 def operating_point_deck(netlist: str, kinds: dict[str, str], corner: str, temperature: float) -> str:

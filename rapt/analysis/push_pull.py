@@ -3,17 +3,16 @@
 import math
 import re
 from dataclasses import dataclass
-from decimal import Decimal
 from pathlib import Path
 
 from rapt.analysis.devices import MODELS, REFERENCE_C
-from rapt.analysis.operating_point import CORNERS, OperatingPointError, check_output, models_folder, run_ngspice
+from rapt.analysis import operating_point
+from rapt.analysis.operating_point import OperatingPointError, check_output, run_ngspice
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "push_pull.sp"
 TOLERANCE = 0.2
 VDD = 1.2
 
-SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3}
 INSTANCE = re.compile(r"^X(\d+) .* (\S+)$", re.M)
 NMOS_CURRENT = re.compile(r"^In(\d+) 0 cn\d+ (\S+)$", re.M)
 PMOS_CURRENT = re.compile(r"^Ip(\d+) cp\d+ 0 (\S+)$", re.M)
@@ -39,10 +38,10 @@ def hand_gain(pair, drain_current: float, temperature_c: float = REFERENCE_C, mo
 
 
 def spice_number(text: str) -> float:
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]?)", text.lower())
-    if match is None or (match[2] and match[2] not in SUFFIXES):
-        raise PushPullError(f"not a SPICE number: {text!r}")
-    return float(Decimal(match[1]).scaleb(SUFFIXES.get(match[2], 0)))
+    try:
+        return operating_point.spice_number(text)
+    except ValueError as error:
+        raise PushPullError(str(error)) from error
 
 
 def bench_pairs(text: str) -> list[tuple[str, float]]:
@@ -128,32 +127,13 @@ def compare(hand: float, simulated: float | None, tolerance: float = TOLERANCE) 
     return Comparison(float(hand), float(simulated), float(tolerance))
 
 
-def bench_deck(bench: str, subcircuits: str, corner: str = "tt", temperature_c: float = REFERENCE_C,
-               vdd: float = VDD) -> str:
-    """The bench as sign-off runs it: models, temperature and supply, then the cells."""
-    if corner not in CORNERS:
-        raise PushPullError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
-    if not math.isfinite(temperature_c):
-        raise PushPullError(f"temperature {temperature_c!r} is not a number")
-    title, _, body = bench.partition("\n")
-    if not title.startswith("*"):
-        raise PushPullError("the bench does not start with a title line")
-    try:
-        models = models_folder() / "cornerMOSlv.lib"
-    except OperatingPointError as error:
-        raise PushPullError(str(error)) from error
-    body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
-    return "\n".join([title, f".lib {models} {CORNERS[corner]}", f".temp {temperature_c}", f".param vdd={vdd}",
-                      subcircuits.strip(), body])
-
-
 def run_bench(subcircuits: str, run_folder: Path, corner: str = "tt", temperature_c: float = REFERENCE_C,
               bench: Path = BENCH) -> dict[str, tuple[float, float]]:
     """Set current and simulated gain of every pair in the bench, by cell name."""
     text = Path(bench).read_text()
     pairs = bench_pairs(text)
-    deck = bench_deck(text, subcircuits, corner, temperature_c)
     try:
+        deck = operating_point.bench_deck(text, subcircuits, corner, temperature_c, VDD)
         output = run_ngspice(deck, Path(run_folder))
     except OperatingPointError as error:
         raise PushPullError(str(error)) from error
