@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/opamp_ab.toml
 SETUP = build/.setup
 
-.PHONY: all setup views update-views check-rings signoff test lock clean
+.PHONY: all setup views update-views check-rings check-rules signoff test lock clean
 
 all: setup signoff
 
@@ -29,7 +29,10 @@ update-views: views
 check-rings: views
 	$(PYTHON) -m rapt.cli check-rings build/gds
 
-signoff: views check-rings
+check-rules: views
+	$(PYTHON) -m rapt.cli check-rules build/gds
+
+signoff: views check-rings check-rules
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Build the views first, because the op-amp tests read its netlist

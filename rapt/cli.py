@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rapt.build import build_views
 from rapt.primitives.base import PrimitiveError
-from rapt.rules.guard_ring import RingCheckError
+from rapt.rules.gds import CheckError
 
 
 def build(args) -> int:
@@ -47,6 +47,29 @@ def check_rings(args) -> int:
     return 0
 
 
+def check_rules(args) -> int:
+    from rapt.rules import latch_up, wide_metal
+    from rapt.rules.gds import gds_files, read_top_cell
+
+    failed = 0
+    files = gds_files(Path(args.folder))
+    for path in files:
+        layout, cell = read_top_cell(path)
+        lines, violations = [], []
+        for rule in (latch_up, wide_metal):
+            printed, broken = rule.report(layout, cell)
+            lines += printed
+            violations += broken
+        for line in lines:
+            print(f"{path.name}: {line}")
+        failed += bool(violations)
+    if failed:
+        print(f"LU.b and wide-metal checks failed on {failed} of {len(files)} cells")
+        return 1
+    print(f"LU.b and wide-metal checks passed on {len(files)} cells")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
 
@@ -71,10 +94,13 @@ def main(argv: list[str] | None = None) -> int:
     step = commands.add_parser("check-rings", help="check every guard ring in a folder of GDS files")
     step.add_argument("folder", help="folder of GDS files")
     step.set_defaults(run=check_rings)
+    step = commands.add_parser("check-rules", help="check LU.b and wide-metal spacing in a folder of GDS files")
+    step.add_argument("folder", help="folder of GDS files")
+    step.set_defaults(run=check_rules)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (PrimitiveError, KeyError, RingCheckError) as error:
+    except (PrimitiveError, KeyError, CheckError) as error:
         print(f"rapt: {error}", file=sys.stderr)
         return 2
 

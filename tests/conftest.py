@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
 
 
 def fresh_layout() -> db.Layout:
@@ -48,3 +50,14 @@ def run_post(script: Path, folder: Path | None) -> subprocess.CompletedProcess:
 def printed_figures(result: subprocess.CompletedProcess) -> dict[str, float]:
     assert result.returncode == 0, result.stderr
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def patched_copy(tmp_path: Path, patch: str | None) -> Path:
+    """A copy of rapt under tmp_path, with a planted fault from tests/faults applied if one is named."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rapt", copy / "rapt", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        text = (FAULTS / patch).read_text()
+        assert text.splitlines()[0].startswith("Deliberate test bug")
+        subprocess.run(["patch", "-p1", "--quiet"], input=text, text=True, cwd=copy, check=True)
+    return copy

@@ -1,15 +1,13 @@
 # Planted faults of the op-amp, applied to a copy
 
 import json
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
+from conftest import ROOT, patched_copy
 
 # Runs in the patched copy, so it imports the patched rapt
 MEASURE = """
@@ -43,16 +41,6 @@ from test_drive import bench_figures
 with tempfile.TemporaryDirectory() as folder:
     print(bench_figures(sys.argv[1], float(sys.argv[2]), Path(folder))["sink_ua"])
 """
-
-
-def patched_copy(tmp_path: Path, patch: str | None) -> Path:
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "rapt", copy / "rapt", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        text = (FAULTS / patch).read_text()
-        assert text.splitlines()[0].startswith("Deliberate test bug")
-        subprocess.run(["patch", "-p1", "--quiet"], input=text, text=True, cwd=copy, check=True)
-    return copy
 
 
 def run_in_copy(copy: Path, script: str, *args: str) -> str:

@@ -11,7 +11,8 @@ from rapt.layout.canvas import Box, Canvas
 from rapt.primitives.current_mirror import CurrentMirror
 from rapt.primitives.diff_pair import DiffPair
 from rapt.primitives.guard_ring import GuardRing, draw_ring
-from rapt.rules.guard_ring import MAX_CONTACT_GAP_NM, RingCheckError, check_cell, check_folder, check_gds
+from rapt.rules.gds import CheckError
+from rapt.rules.guard_ring import MAX_CONTACT_GAP_NM, check_cell, check_folder, check_gds
 
 
 def erase(layout: db.Layout, cell: db.Cell, number: int, datatype: int, inside=None) -> None:
@@ -102,19 +103,19 @@ def test_ring_of_mixed_kind_fails():
 
 
 def test_missing_file_cannot_be_checked(tmp_path: Path):
-    with pytest.raises(RingCheckError, match="no such file"):
+    with pytest.raises(CheckError, match="no such file"):
         check_gds(tmp_path / "absent.gds")
 
 
 def test_garbled_file_cannot_be_checked(tmp_path: Path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"this is not a GDS stream")
-    with pytest.raises(RingCheckError):
+    with pytest.raises(CheckError):
         check_gds(path)
 
 
 def test_empty_folder_cannot_be_checked(tmp_path: Path):
-    with pytest.raises(RingCheckError, match="no GDS files"):
+    with pytest.raises(CheckError, match="no GDS files"):
         check_folder(tmp_path)
 
 

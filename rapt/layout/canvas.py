@@ -34,6 +34,7 @@ LAYERS = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "Vmim": (129, 0),
+    "TopMetal2": (134, 0),
 }
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")

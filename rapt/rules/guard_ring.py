@@ -4,41 +4,23 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rapt.layout.canvas import LAYERS
+from rapt.rules.gds import gds_files, read_top_cell, region
 
 # Longest stretch of a ring, contact edge to contact edge, that may go without a contact
 MAX_CONTACT_GAP_NM = 1000
 
 
-class RingCheckError(RuntimeError):
-    """The check could not run on its input."""
-
-
-def _region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def _top_cell(layout: db.Layout, path: Path) -> db.Cell:
-    tops = [c for c in layout.top_cells()]
-    if len(tops) != 1:
-        raise RingCheckError(f"{path}: expected one top cell, found {len(tops)}")
-    return tops[0]
-
-
 def check_cell(layout: db.Layout, cell: db.Cell) -> list[str] | None:
     """Problems with the rings of one cell; an empty list means every ring is whole, and None
     that the cell has neither Activ nor GatPoly (a capacitor array), so there is nothing to judge."""
-    activ = _region(layout, cell, "Activ")
-    poly = _region(layout, cell, "GatPoly")
+    activ = region(layout, cell, "Activ")
+    poly = region(layout, cell, "GatPoly")
     if activ.is_empty() and poly.is_empty():
         return None
-    psd = _region(layout, cell, "pSD")
-    nwell = _region(layout, cell, "NWell")
-    cont = _region(layout, cell, "Cont")
-    metal1 = _region(layout, cell, "Metal1")
+    psd = region(layout, cell, "pSD")
+    nwell = region(layout, cell, "NWell")
+    cont = region(layout, cell, "Cont")
+    metal1 = region(layout, cell, "Metal1")
     gates = (activ & poly).merged()
 
     problems = []
@@ -78,20 +60,10 @@ def check_cell(layout: db.Layout, cell: db.Cell) -> list[str] | None:
 
 
 def check_gds(path: Path) -> list[str] | None:
-    if not path.is_file():
-        raise RingCheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"{path}: unreadable GDS ({error})") from error
-    return check_cell(layout, _top_cell(layout, path))
+    return check_cell(*read_top_cell(path))
 
 
 def check_folder(folder: Path) -> dict[str, list[str] | None]:
     """Problems for each GDS file in a folder (None where there is nothing to judge); a folder
     with no GDS can't be checked."""
-    files = sorted(folder.glob("*.gds")) if folder.is_dir() else []
-    if not files:
-        raise RingCheckError(f"{folder}: no GDS files to check")
-    return {path.name: check_gds(path) for path in files}
+    return {path.name: check_gds(path) for path in gds_files(folder)}
