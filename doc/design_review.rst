@@ -195,15 +195,25 @@ work, and medium where a margin or a test was wrong.
    * - R14
      - medium
      - The ring check reports "no closed guard ring" on a capacitor array, which holds no
-       transistor, so it would stop CI on a cell that has nothing for the rule to judge.
+       transistor, and an LU.b check that fails a GDS without the expected layers would fail
+       every N-well ring and capacitor array, so either would stop CI on a cell that has
+       nothing for the rule to judge.
      - A readable cell with no Activ and no GatPoly passes the ring check, which prints that
-       there is no transistor and no ring to judge. A cell with either but no closed ring still
-       fails, and an unreadable file, a file without one top cell or a missing file fails as
-       before.
+       there is no transistor and no ring to judge. A cell with no N+ Activ outside an N-well
+       passes the LU.b check, which prints that there is nothing to judge, and a cell with no
+       metal line wide enough for any class passes the wide-metal check in the same way. A cell
+       with something to judge still fails on a broken rule, and an unreadable file, a file
+       without one top cell, a missing file or an empty folder fails every check.
      - ``tests/test_guard_ring_check.py`` (a Metal5 and MIM cell through ``rapt check-rings``,
        a loose Activ box and a mirror stripped of its Activ, which must fail, the missing and
-       garbled files); ``make check-rings`` on the four capacitor arrays of the sweep. The LU.b
-       half of the finding waits for the project's own LU.b check.
+       garbled files); ``make check-rings`` on the four capacitor arrays of the sweep.
+       ``tests/test_latch_up.py`` runs ``rapt check-rules`` on an N-well ring and a capacitor
+       array, which pass with nothing to judge, and holds p+ Activ without a contact, without
+       Metal1 or inside an N-well as no tie, which fails. ``tests/test_wide_metal.py`` holds a
+       cell of narrow metal only, and ``tests/test_rule_command.py`` the missing folder, the
+       empty folder, a GDS with no top cell, one with two, and a garbled one, each of which
+       must fail. ``make check-rules`` passes all 46 cells of the sweep, among them its eight
+       rings and four capacitor arrays (``doc/checks.rst``).
    * - R15
      - medium
      - With tied gates and both sources at AC ground the gain of a push-pull pair is exactly

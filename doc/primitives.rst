@@ -204,7 +204,7 @@ is not closed, is of neither kind, lacks Metal1 along part of its length, or goe
 1 um without a contact, and where an NMOS gate lies outside every substrate ring or a PMOS
 gate outside every N-well ring. A cell with no Activ and no GatPoly, such as a capacitor
 array, has no transistor and no ring, so the check prints that there is nothing to judge and
-passes it.
+passes it.  The project's LU.b and wide-metal checks run on the same cells (``doc/checks.rst``).
 
 Characterisation
 ----------------

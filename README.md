@@ -15,7 +15,7 @@ make          # install, build every view, check the guard rings, sign off
 make test     # run the tests
 ```
 
-`make` installs the Python packages that RAPT imports, writes `build/spice`, `build/gds` and `build/lef` for every primitive of the sweep, runs the project's guard-ring check, and then runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp_ab.toml`. `make test` builds the views that the tests read, so it can run on its own on a fresh clone.
+`make` installs the Python packages that RAPT imports, writes `build/spice`, `build/gds` and `build/lef` for every primitive of the sweep, runs the project's own guard-ring, latch-up (LU.b) and wide-metal checks, and then runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp_ab.toml`. `make test` builds the views that the tests read, so it can run on its own on a fresh clone.
 
 The project needs these tools on the machine, where they are found on PATH:
 
@@ -50,7 +50,7 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. Thr
 |---|---|
 | `rapt/primitives/` | The primitive dataclasses and their writers |
 | `rapt/layout/` | PCell access, drawing, track routing and the LEF writer |
-| `rapt/rules/` | The project's own layout checks |
+| `rapt/rules/` | The project's own layout checks: guard rings, LU.b distance and spacing beside wide metal (`doc/checks.rst`) |
 | `benches/` | ngspice decks |
 | `views/` | Committed SPICE and LEF views |
 | `signoff/` | Sign-off configurations, the locked limits copy and `signoff/pending` |
