@@ -108,8 +108,10 @@ The violation with the largest shortfall against its limit comes first. For each
 has a wide line but no violation, the check prints the least spacing found within five times
 the limit, or that no neighbour lies that close. A cell with no line wide enough for any class
 passes and says that there is nothing to judge. Every cell of the sweep passes. Its wide lines
-are the Metal1 of the guard rings (0.36 um) and the Metal5 of the capacitor arrays, and the
-least spacing beside a ring is 0.510 um (``make check-rules``, 2026-12-25).
+are the Metal1 of the guard rings (0.36 um) and the Metal5 of the capacitor arrays. The least
+spacing is 0.510 um, across the hole of the smallest substrate ring (``ring_sub_w0p51_h1p01``),
+and 0.520 um in a transistor primitive (``stack_p_w4p0l1p0_w8p0l0p5f2_x2_sw``), from
+``make check-rules`` on 2026-12-25.
 
 Comparison with hand measurements
 ---------------------------------
