@@ -1,29 +1,34 @@
-* opamp_ab output drive: the current that OUT sinks at 0.15 V and sources at 1.05 V
-* Each copy has its output held by a source and its inputs 0.2 V apart around 0.5 V, which
-* steers the whole tail to one side, so the output stage gives all that it can.
+* opamp_ab output drive: the current that OUT sinks at 0.15 V and sources at VDD - 0.15 V
+* One copy, run twice. Its output is held by a source and its inputs are 0.2 V apart around 0.5 V,
+* which steers the whole tail to one side, so the output stage gives all that it can. The source
+* level follows the supply, so that a run at 1.08 V holds OUT 0.15 V below VDD as at 1.2 V.
 
 Vdd vdd 0 {vdd}
-
-* Sinking copy: INP below INN drives OUT low
-Ibias1 vdd ibias1 5u
-Vinp1 inp1 0 0.4
-Vinn1 inn1 0 0.6
-Xsink vdd 0 inp1 inn1 low ibias1 opamp_ab
-Vlow low 0 0.15
-
-* Sourcing copy: INP above INN drives OUT high
-Ibias2 vdd ibias2 5u
-Vinp2 inp2 0 0.6
-Vinn2 inn2 0 0.4
-Xsource vdd 0 inp2 inn2 high ibias2 opamp_ab
-Vhigh high 0 1.05
+Ibias vdd ibias 5u
+Vinp inp 0 0.4
+Vinn inn 0 0.6
+Xdut vdd 0 inp inn out ibias opamp_ab
+Vout out 0 0.15
 
 .control
 set num_threads=1
+
+* Sinking: INP below INN drives OUT low, held 0.15 V above VSS
 op
-let sink_ua = -i(vlow) * 1e6
-let source_ua = i(vhigh) * 1e6
+let sink_ua = -i(vout) * 1e6
+let held_v = v(out)
 echo "sink_ua = $&sink_ua"
+echo "sink_held_v = $&held_v"
+
+* Sourcing: INP above INN drives OUT high, held 0.15 V below VDD
+let high_v = v(vdd) - 0.15
+alter vinp dc = 0.6
+alter vinn dc = 0.4
+alter vout dc = $&high_v
+op
+let source_ua = i(vout) * 1e6
+let below_v = v(vdd) - v(out)
 echo "source_ua = $&source_ua"
+echo "source_below_vdd_v = $&below_v"
 .endc
 .end

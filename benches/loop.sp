@@ -1,12 +1,17 @@
 * opamp_ab loop gain: unity-gain follower at 0.5 V, 5 pF, Tian probe in the feedback path
 * Run 1 injects a voltage (Vprobe), run 2 a current (Iprobe) at the same node, and the loop
 * gain follows from both, as in Middlebrook's method, without opening the DC loop.
+* iload_ua is a DC load on OUT: positive when OUT sources it, negative when OUT sinks it. It is 0
+* unless a row sets it with at, so the locked rows keep their own runs.
+
+.param iload_ua = 0
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 Vinp inp 0 0.5
 Xdut vdd 0 inp inn out ibias opamp_ab
 Cload out 0 5p
+Iload out 0 dc {iload_ua * 1e-6}
 
 * Probe between the output and the inverting input
 Vprobe out inn dc 0 ac 1

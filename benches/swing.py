@@ -1,4 +1,6 @@
 # Output swing from the inverting sweep
+# The high end is also printed as its distance below VDD, because the swing rows are read from each
+# rail at another supply (0.15 V above VSS, 0.15 V below VDD).
 
 import sys
 from pathlib import Path
@@ -9,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from records import BenchError, read_table, report  # noqa: E402
 
 RECORD = "swing.dat"
-COLUMNS = ["v-sweep", "v(in)", "v(out)"]
+COLUMNS = ["v-sweep", "v(in)", "v(out)", "v(vdd)"]
+SUPPLY_TOLERANCE_V = 1e-6
 MID_INPUT = 0.5
 ERROR_LIMIT = 0.01
 
@@ -18,13 +21,18 @@ def progress(text: str) -> None:
     print(f"swing: {text}", file=sys.stderr, flush=True)
 
 
-def read_record(path: Path) -> tuple[np.ndarray, np.ndarray]:
-    """Input and output voltages of the sweep, in the order the deck wrote them."""
+def read_record(path: Path) -> tuple[np.ndarray, np.ndarray, float]:
+    """Input and output voltages of the sweep, in the order the deck wrote them, and the supply."""
     data = read_table(path, COLUMNS, least=3)
     steps = np.diff(data[:, 1])
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise BenchError(f"{path}: the input does not move one way through the sweep")
-    return data[:, 1], data[:, 2]
+    supply = data[:, 3]
+    if np.ptp(supply) > SUPPLY_TOLERANCE_V:
+        raise BenchError(f"{path}: the supply moves from {supply.min():.6f} to {supply.max():.6f} V through the sweep")
+    if not supply[0] > 0:
+        raise BenchError(f"{path}: the supply is {supply[0]:.6f} V")
+    return data[:, 1], data[:, 2], float(supply[0])
 
 
 def gain_error(vin: np.ndarray, vout: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -63,10 +71,10 @@ def swing_ends(vin: np.ndarray, vout: np.ndarray) -> tuple[float, float]:
 
 
 def measure(folder: Path) -> dict[str, float]:
-    vin, vout = read_record(folder / RECORD)
-    progress(f"{len(vin)} points from {vin[0]:.4f} to {vin[-1]:.4f} V in")
+    vin, vout, supply = read_record(folder / RECORD)
+    progress(f"{len(vin)} points from {vin[0]:.4f} to {vin[-1]:.4f} V in, VDD {supply:.4f} V")
     low, high = swing_ends(vin, vout)
-    return {"out_low_v": low, "out_high_v": high}
+    return {"out_low_v": low, "out_high_v": high, "high_below_vdd_v": supply - high}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -22,6 +22,6 @@ set wr_vecnames
 
 * Sweep the output past both rails
 dc Vin -0.3 1.3 1m
-wrdata swing.dat v(in) v(out)
+wrdata swing.dat v(in) v(out) v(vdd)
 .endc
 .end

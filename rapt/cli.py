@@ -20,11 +20,13 @@ def build(args) -> int:
         build_views(primitive, out)
         print(f"built {primitive.name}")
 
-    # Write the op-amp's schematic; its layout is not drawn yet
+    # Write the op-amp's schematic, and its routing estimate for the benches; its layout is not drawn yet
     if not args.cells or "opamp_ab" in args.cells:
         amplifier = OpampAB()
-        write_all({out / "blocks" / f"{amplifier.name}.spice": SPICE_HEADER + amplifier.subckt()}, {})
-        print(f"built {amplifier.name} (schematic only)")
+        write_all({out / "blocks" / f"{amplifier.name}.spice": SPICE_HEADER + amplifier.subckt(),
+                   out / "blocks" / f"{amplifier.name}_routing.spice": SPICE_HEADER + amplifier.routing_estimate()},
+                  {})
+        print(f"built {amplifier.name} (schematic only) and its routing estimate")
     return 0
 
 

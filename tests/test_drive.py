@@ -10,7 +10,8 @@ from rapt.blocks.opamp_ab import OpampAB
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "drive.sp"
-SUPPLY = 1.2
+LOW_V = 0.15
+HEADROOM_V = 0.15
 
 # A 1 nF load slews slowly enough that every inner node keeps up, so C dV/dt at a level is the
 # current that the output gives there with the inputs steered as in the bench
@@ -50,20 +51,21 @@ def read_figures(text: str) -> dict[str, float]:
     return found
 
 
-def bench_figures(corner: str, temperature: float, folder: Path) -> dict[str, float]:
+def bench_figures(corner: str, temperature: float, supply: float, folder: Path) -> dict[str, float]:
     """The bench deck as signoff runs it, with the models, the cells and the supply filled in."""
-    body = DECK.read_text().replace("{vdd}", f"{SUPPLY}").splitlines()
+    body = DECK.read_text().replace("{vdd}", f"{supply}").splitlines()
     deck = "\n".join([body[0], *header(corner, temperature), *body[1:]]) + "\n"
     return read_figures(run_ngspice(deck, folder))
 
 
-def slew_figures(corner: str, temperature: float, folder: Path) -> dict[str, float]:
-    """C dV/dt of two open-loop copies, one falling from VDD past 0.15 V, one rising from 0 past 1.05 V."""
+def slew_figures(corner: str, temperature: float, supply: float, folder: Path) -> dict[str, float]:
+    """C dV/dt of two open-loop copies, one falling from VDD past 0.15 V, one rising from 0 past VDD - 0.15 V."""
     half = BAND_V / 2
+    high = supply - HEADROOM_V
     lines = [
         "* output drive from the slew of a 1 nF load",
         *header(corner, temperature),
-        f"vdd vdd 0 {SUPPLY}",
+        f"vdd vdd 0 {supply}",
         "ibias1 vdd ibias1 5u",
         "vinp1 inp1 0 0.4",
         "vinn1 inn1 0 0.6",
@@ -74,14 +76,14 @@ def slew_figures(corner: str, temperature: float, folder: Path) -> dict[str, flo
         "vinn2 inn2 0 0.4",
         "xsource vdd 0 inp2 inn2 high ibias2 opamp_ab",
         f"cl2 high 0 {SLEW_CAPACITANCE}",
-        f".ic v(low)={SUPPLY} v(high)=0",
+        f".ic v(low)={supply} v(high)=0",
         ".control",
         "set num_threads=1",
         "tran 2n 20u uic",
-        f"meas tran fall_start when v(low)={0.15 + half} fall=1",
-        f"meas tran fall_end when v(low)={0.15 - half} fall=1",
-        f"meas tran rise_start when v(high)={1.05 - half} rise=1",
-        f"meas tran rise_end when v(high)={1.05 + half} rise=1",
+        f"meas tran fall_start when v(low)={LOW_V + half} fall=1",
+        f"meas tran fall_end when v(low)={LOW_V - half} fall=1",
+        f"meas tran rise_start when v(high)={high - half} rise=1",
+        f"meas tran rise_end when v(high)={high + half} rise=1",
         f"let sink_ua = {SLEW_CAPACITANCE * BAND_V * 1e6} / (fall_end - fall_start)",
         f"let source_ua = {SLEW_CAPACITANCE * BAND_V * 1e6} / (rise_end - rise_start)",
         'echo "sink_ua = $&sink_ua"',
@@ -93,11 +95,12 @@ def slew_figures(corner: str, temperature: float, folder: Path) -> dict[str, flo
     return read_figures(run_ngspice("\n".join(lines), folder))
 
 
-@pytest.mark.parametrize("corner, temperature", [("tt", 27.0), ("ss", 125.0)])
-def test_bench_agrees_with_the_slew_of_a_large_load(tmp_path, corner, temperature):
-    print(f"drive at {corner}, {temperature:g} C: forced output against C dV/dt")
-    forced = bench_figures(corner, temperature, tmp_path / "bench")
-    slewed = slew_figures(corner, temperature, tmp_path / "slew")
+# The 1.08 V case holds OUT at 0.93 V, so a bench that kept 1.05 V would read far less there
+@pytest.mark.parametrize("corner, temperature, supply", [("tt", 27.0, 1.2), ("ss", 125.0, 1.2), ("ss", 125.0, 1.08)])
+def test_bench_agrees_with_the_slew_of_a_large_load(tmp_path, corner, temperature, supply):
+    print(f"drive at {corner}, {temperature:g} C, {supply} V: forced output against C dV/dt")
+    forced = bench_figures(corner, temperature, supply, tmp_path / "bench")
+    slewed = slew_figures(corner, temperature, supply, tmp_path / "slew")
     for name in ("sink_ua", "source_ua"):
         print(f"  {name}: bench {forced[name]:.1f}, slew {slewed[name]:.1f}")
         assert forced[name] > 0

@@ -39,7 +39,7 @@ from pathlib import Path
 sys.path.append(sys.argv[3])
 from test_drive import bench_figures
 with tempfile.TemporaryDirectory() as folder:
-    print(bench_figures(sys.argv[1], float(sys.argv[2]), Path(folder))["sink_ua"])
+    print(bench_figures(sys.argv[1], float(sys.argv[2]), 1.2, Path(folder))["sink_ua"])
 """
 
 

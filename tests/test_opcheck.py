@@ -338,7 +338,7 @@ def test_follower_block_matches_captured_output(tmp_path):
 
 def test_bad_options_fail():
     print("unknown corner, temperature not a number, limit not a number")
-    assert main(["--corner", "sf"]) == 2
+    assert main(["--corner", "zz"]) == 2
     assert main(["--temp", "warm"]) == 2
     assert main(["--limit-mv", "nan", "--state", "rest", "--corner", "tt", "--temp", "27"]) == 2
 
@@ -419,3 +419,31 @@ def test_supply_reaches_the_bench():
     netlist = OpampAB().subckt()
     assert "Vdd vdd 0 1.19" in opcheck.bench_netlist(netlist, "ss", "rest", supply=1.19)
     assert main(["--vdd", "nan", "--corner", "tt", "--temp", "27", "--state", "rest"]) == 2
+
+
+def test_load_current_reaches_the_bench():
+    print("100 uA sourced and sunk; none at rest")
+    netlist = OpampAB().subckt()
+    assert "Iload out 0 100u" in opcheck.bench_netlist(netlist, "tt", "source", load_ua=100)
+    assert "Iload out 0 -100u" in opcheck.bench_netlist(netlist, "tt", "sink", load_ua=100)
+    assert "Iload" not in opcheck.bench_netlist(netlist, "tt", "rest", load_ua=100)
+    for load in ("0", "nan", "-50"):
+        assert main(["--load-ua", load, "--corner", "tt", "--temp", "27", "--state", "rest"]) == 2
+
+
+def test_skewed_corner_takes_typical_mim():
+    netlist = OpampAB().subckt()
+    assert "cap_typ" in opcheck.bench_netlist(netlist, "sf", "rest")
+    assert "cap_wcs" in opcheck.bench_netlist(netlist, "ss", "rest")
+
+
+def test_output_currents_carry_the_load(tmp_path):
+    print("tt, 27 C sourcing 100 uA: output PMOS less output NMOS current is the load")
+    out = tmp_path / "margins.csv"
+    main(["--corner", "tt", "--temp", "27", "--state", "source", "--load-ua", "100", "--out", str(out)])
+    rows = list(csv.DictReader(out.open()))
+    assert all(float(row["id_ua"]) >= 0 for row in rows)
+    pmos = sum(float(row["id_ua"]) for row in rows if row["device"].startswith("xout.xp_"))
+    nmos = sum(float(row["id_ua"]) for row in rows if row["device"].startswith("xout.xn_"))
+    print(f"  PMOS {pmos:.2f} uA, NMOS {nmos:.2f} uA")
+    assert pmos - nmos == pytest.approx(100, abs=0.5)

@@ -42,8 +42,10 @@ def transfer_with_error(vin: np.ndarray, error) -> np.ndarray:
     return vout - vout[centre] + 0.5
 
 
-def write_record(folder: Path, vin: np.ndarray, vout: np.ndarray, header: str = "v-sweep v(in) v(out)") -> Path:
-    lines = [header] + [f"{x:.10e} {x:.10e} {y:.10e}" for x, y in zip(vin, vout)]
+def write_record(folder: Path, vin: np.ndarray, vout: np.ndarray, header: str = "v-sweep v(in) v(out) v(vdd)",
+                 supply=1.2) -> Path:
+    supply = np.broadcast_to(supply, vin.shape)
+    lines = [header] + [f"{x:.10e} {x:.10e} {y:.10e} {s:.10e}" for x, y, s in zip(vin, vout, supply)]
     path = folder / "swing.dat"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -69,6 +71,27 @@ def test_tanh_transfer_gives_both_ends(tmp_path, falling, scale_low, scale_high)
     print(f"  {printed}")
     assert printed["out_low_v"] == pytest.approx(0.5 - 0.1 * scale_low, abs=1e-4)
     assert printed["out_high_v"] == pytest.approx(0.5 + 0.1 * scale_high, abs=1e-4)
+    assert printed["high_below_vdd_v"] == pytest.approx(1.2 - 0.5 - 0.1 * scale_high, abs=1e-4)
+
+
+@pytest.mark.parametrize("supply", [1.08, 1.32])
+def test_high_end_is_read_from_the_supply_of_the_record(tmp_path, supply):
+    print(f"the same transfer at VDD {supply} V: only the distance below VDD moves")
+    vin = sweep()
+    write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0), supply=supply)
+    printed = figures(run_post(tmp_path))
+    assert printed["out_high_v"] == pytest.approx(1.0, abs=1e-4)
+    assert printed["high_below_vdd_v"] == pytest.approx(supply - 1.0, abs=1e-4)
+
+
+def test_supply_moving_through_the_sweep_fails(tmp_path):
+    vin = sweep()
+    supply = np.full(vin.shape, 1.2)
+    supply[800] = 1.2 + 2e-6
+    write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0), supply=supply)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "the supply moves" in result.stderr
 
 
 def test_first_crossing_from_the_middle_wins():
@@ -141,7 +164,7 @@ def test_unset_run_folder_fails():
     assert "SIGNOFF_DIR" in result.stderr
 
 
-@pytest.mark.parametrize("garble", ["0.1 0.1 abc", "0.1 0.1", "0.1 0.1 0.5 0.2", "0.1 0.1 nan", ""])
+@pytest.mark.parametrize("garble", ["0.1 0.1 abc 1.2", "0.1 0.1 1.2", "0.1 0.1 0.5 1.2 0.2", "0.1 0.1 nan 1.2", ""])
 def test_garbled_line_fails(tmp_path, garble):
     vin = sweep()
     path = write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0))
@@ -153,7 +176,7 @@ def test_garbled_line_fails(tmp_path, garble):
     assert "line 701" in result.stderr
 
 
-@pytest.mark.parametrize("header", ["v-sweep v(out) v(in)", "v(in) v(out)", ""])
+@pytest.mark.parametrize("header", ["v-sweep v(out) v(in) v(vdd)", "v-sweep v(in) v(out)", ""])
 def test_wrong_columns_fail(tmp_path, header):
     vin = sweep()
     write_record(tmp_path, vin, tanh_transfer(vin, 3.5, 5.0), header)
@@ -283,9 +306,12 @@ def test_bench_on_the_schematic_at_tt(tmp_path):
     result = subprocess.run(["signoff", "sim", "signoff/opamp_ab.toml", "swing", "--schematic", "--corner", "tt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     print(result.stdout)
-    runs = re.findall(r"^swing tt temp=(\S+): out_low_v=(\S+), out_high_v=(\S+)$", result.stdout, re.M)
-    assert sorted(float(temp) for temp, _, _ in runs) == [-40, 27, 125], result.stdout + result.stderr
-    bench = {float(temp): (float(low), float(high)) for temp, low, high in runs}
+    runs = re.findall(r"^swing tt temp=(\S+): out_low_v=(\S+), out_high_v=(\S+), high_below_vdd_v=(\S+)$",
+                      result.stdout, re.M)
+    assert sorted(float(temp) for temp, _, _, _ in runs) == [-40, 27, 125], result.stdout + result.stderr
+    bench = {float(temp): (float(low), float(high)) for temp, low, high, _ in runs}
+    for _, _, high, below in runs:
+        assert float(below) == pytest.approx(1.2 - float(high), abs=1e-4)
 
     # Read both ends again from operating points
     print(f"small-signal reading at tt, {CHECKED_TEMP} C")

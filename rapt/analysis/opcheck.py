@@ -24,7 +24,9 @@ from rapt.analysis.operating_point import (
 from rapt.kit import CMIM, NMOS, PMOS
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
-STATES = {"rest": "", "source": "Iload out 0 50u", "sink": "Iload 0 out 50u"}
+# Load states: the sign of the DC current that OUT sources
+STATES = {"rest": 0, "source": 1, "sink": -1}
+LOAD_UA = 50.0
 LIMIT_MV = 50.0
 
 # Bench
@@ -102,6 +104,7 @@ class Headroom:
     role: str
     vds: float
     knee: float | None = None
+    current: float | None = None
 
     @property
     def margin(self) -> float | None:
@@ -313,14 +316,20 @@ def worst_margin(rows) -> Headroom:
 
 # Decks
 
+def cap_case(corner: str) -> str:
+    """MIM case of a corner: the nine points' own, and typical at sf and fs, where no MIM corner is tied."""
+    return CAP_CORNERS.get(corner, "cap_typ")
+
+
 def _top_net(net: str) -> str:
     return BENCH_NETS.get(net, f"xdut.{net}")
 
 
-def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK, supply: float = SUPPLY_V) -> str:
+def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK, supply: float = SUPPLY_V,
+                  load_ua: float = LOAD_UA) -> str:
     """The block as a unity-gain follower with its load, as a deck body."""
-    if corner not in CAP_CORNERS:
-        raise OpcheckError(f"unknown corner {corner!r}, expected one of {', '.join(CAP_CORNERS)}")
+    if corner not in MOS_CORNERS:
+        raise OpcheckError(f"unknown corner {corner!r}, expected one of {', '.join(MOS_CORNERS)}")
     if state not in STATES:
         raise OpcheckError(f"unknown state {state!r}, expected one of {', '.join(STATES)}")
     ports = [port.lower() for port in block_ports(netlist, block)]
@@ -328,7 +337,7 @@ def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK, sup
     if unknown:
         raise OpcheckError(f"the bench has no net for port {', '.join(unknown)} of {block}")
     lines = [
-        f".lib {models_folder() / 'cornerCAP.lib'} {CAP_CORNERS[corner]}",
+        f".lib {models_folder() / 'cornerCAP.lib'} {cap_case(corner)}",
         netlist.strip(),
         f"Vdd vdd 0 {supply}",
         f"Ibias vdd ibias {BIAS_CURRENT}",
@@ -337,13 +346,13 @@ def bench_netlist(netlist: str, corner: str, state: str, block: str = BLOCK, sup
         f"Cload out 0 {LOAD_CAPACITANCE}",
     ]
     if STATES[state]:
-        lines.append(STATES[state])
+        lines.append(f"Iload out 0 {STATES[state] * load_ua:g}u")
     return "\n".join(lines) + "\n"
 
 
 def operating_deck(netlist: str, devices: list[Transistor], corner: str, temperature: float, state: str,
-                   block: str = BLOCK, supply: float = SUPPLY_V) -> str:
-    body = bench_netlist(netlist, corner, state, block, supply)
+                   block: str = BLOCK, supply: float = SUPPLY_V, load_ua: float = LOAD_UA) -> str:
+    body = bench_netlist(netlist, corner, state, block, supply, load_ua)
     kinds = device_kinds(body, [f"xdut.{device.path}" for device in devices])
     deck = operating_point_deck(body, kinds, corner, temperature)
 
@@ -436,14 +445,14 @@ def parse_knee_sweep(text: str, count: int) -> tuple[list[float], list[list[floa
 
 def run_state(netlist: str, devices: list[Transistor], corner: str, temperature: float, state: str,
               folder: Path, triode: dict[str, str] = TRIODE_BY_DESIGN, block: str = BLOCK,
-              supply: float = SUPPLY_V) -> StateResult:
+              supply: float = SUPPLY_V, load_ua: float = LOAD_UA) -> StateResult:
     """Operating point of the bench in one state, then the knee of every judged device."""
     folder = Path(folder)
     kinds = roles(devices, triode)
     live = [device for device in devices if kinds[device.path] != DUMMY]
 
     # Read the operating point and the node voltages
-    deck = operating_deck(netlist, live, corner, temperature, state, block, supply)
+    deck = operating_deck(netlist, live, corner, temperature, state, block, supply, load_ua)
     text = run_ngspice(deck, folder / "op")
     points = parse_operating_points(text, [f"xdut.{device.path}" for device in live])
     voltages = parse_nodes(text)
@@ -462,7 +471,7 @@ def run_state(netlist: str, devices: list[Transistor], corner: str, temperature:
         if abs(vgs - point.vgs) > 1e-3 or abs(vds - point.vds) > 1e-3:
             raise OpcheckError(f"{device.path}: VGS {vgs:.4f} V and VDS {vds:.4f} V from its nets disagree "
                                f"with {point.vgs:.4f} V and {point.vds:.4f} V from the model")
-        rows[device.path] = Headroom(device.path, device.model, kinds[device.path], vds)
+        rows[device.path] = Headroom(device.path, device.model, kinds[device.path], vds, current=abs(point.id))
         if kinds[device.path] == JUDGED:
             biases.append(Bias(device, gate - source, bulk - source, point.id))
 
@@ -490,12 +499,13 @@ def run_state(netlist: str, devices: list[Transistor], corner: str, temperature:
                 knee = find_knee(vds, output_conductance(vds, current))
             except OpcheckError as error:
                 raise OpcheckError(f"{where}: {error}") from None
-            rows[device.path] = Headroom(device.path, device.model, JUDGED, operating, knee)
+            rows[device.path] = Headroom(device.path, device.model, JUDGED, operating, knee, abs(bias.current))
     return StateResult(corner, temperature, state, tuple(rows.values()))
 
 
 def run_point(corner: str, temperature: float, states=tuple(STATES), folder: Path | None = None,
-              amplifier=None, progress=print, supply: float = SUPPLY_V) -> list[StateResult]:
+              amplifier=None, progress=print, supply: float = SUPPLY_V,
+              load_ua: float = LOAD_UA) -> list[StateResult]:
     """Every state at one corner and temperature, each in its own run folder."""
     from rapt.blocks.opamp_ab import OpampAB
 
@@ -510,18 +520,18 @@ def run_point(corner: str, temperature: float, states=tuple(STATES), folder: Pat
                 progress(f"running {corner} {temperature:g} C {state}")
             results.append(run_state(netlist, devices, corner, temperature, state,
                                      base / f"{corner}_{temperature:g}" / state, block=amplifier.name,
-                                     supply=supply))
+                                     supply=supply, load_ua=load_ua))
     return results
 
 
 def run_all(corners=tuple(CAP_CORNERS), temperatures=TEMPERATURES, states=tuple(STATES),
             folder: Path | None = None, amplifier=None, progress=print, done=None,
-            supply: float = SUPPLY_V) -> list[StateResult]:
+            supply: float = SUPPLY_V, load_ua: float = LOAD_UA) -> list[StateResult]:
     """Every chosen point, one after another, handing each finished state to done."""
     results = []
     for corner in corners:
         for temperature in temperatures:
-            for result in run_point(corner, temperature, states, folder, amplifier, progress, supply):
+            for result in run_point(corner, temperature, states, folder, amplifier, progress, supply, load_ua):
                 if done:
                     done(result)
                 results.append(result)
@@ -534,7 +544,7 @@ def write_csv(path: Path, results: list[StateResult], limit_mv: float) -> None:
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["corner", "temperature_c", "state", "device", "model", "role",
-                         "vds_v", "knee_v", "margin_mv", "result"])
+                         "vds_v", "knee_v", "margin_mv", "result", "id_ua"])
         for result in results:
             for row in result.rows:
                 judged = row.margin is not None
@@ -543,14 +553,15 @@ def write_csv(path: Path, results: list[StateResult], limit_mv: float) -> None:
                     f"{row.vds:.4f}", f"{row.knee:.3f}" if judged else "",
                     f"{row.margin * 1000:.1f}" if judged else "",
                     ("pass" if passes(row.margin, limit_mv) else "fail") if judged else "",
+                    f"{row.current * 1e6:.3f}" if row.current is not None else "",
                 ])
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="rapt opcheck",
                                      description="saturation margin of every op-amp device over corners")
-    parser.add_argument("--corner", action="append", choices=list(CAP_CORNERS),
-                        help="process corner, repeatable (default: tt ss ff)")
+    parser.add_argument("--corner", action="append", choices=list(MOS_CORNERS),
+                        help="process corner, repeatable (default: tt ss ff; sf and fs run with typical MIM)")
     parser.add_argument("--temp", action="append", type=float,
                         help="temperature in C, repeatable (default: -40 27 125)")
     parser.add_argument("--state", action="append", choices=list(STATES),
@@ -559,6 +570,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", help="CSV file for every device of every state")
     parser.add_argument("--runs", help="folder to keep the ngspice run folders in")
     parser.add_argument("--vdd", type=float, default=SUPPLY_V, help="supply voltage in V")
+    parser.add_argument("--load-ua", type=float, default=LOAD_UA,
+                        help="DC current in uA that OUT sources or sinks in those states")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
@@ -597,8 +610,11 @@ def main(argv: list[str] | None = None) -> int:
         runs = Path(args.runs) if args.runs else None
         if not 0 < args.vdd < 2:
             raise OpcheckError(f"--vdd {args.vdd!r} is not a supply voltage")
+        if not 0 < args.load_ua < 10000:
+            raise OpcheckError(f"--load-ua {args.load_ua!r} is not a load current")
         results = run_all(corners, temperatures, states, runs,
-                          progress=lambda line: print(line, flush=True), done=show, supply=args.vdd)
+                          progress=lambda line: print(line, flush=True), done=show, supply=args.vdd,
+                          load_ua=args.load_ua)
         if args.out:
             write_csv(Path(args.out), results, args.limit_mv)
     except (OpcheckError, OperatingPointError, OSError) as error:

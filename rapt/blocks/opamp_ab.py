@@ -12,6 +12,19 @@ from rapt.primitives.push_pull import PushPullPair
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
 
+# Routing estimate: wiring capacitance in fF between two of the block's nets, which stands for the
+# layout until the block is drawn. The benches run it beside the block on the block's inner nets,
+# never inside it, and the datasheet never quotes a figure from it as extracted.
+ROUTING_ESTIMATE_FF = {
+    ("a", "VSS"): 40, ("b", "VSS"): 40, ("f1", "VSS"): 40, ("f2", "VSS"): 40,
+    ("x", "VSS"): 30,
+    ("xc", "VSS"): 20, ("vgn", "VSS"): 20, ("vgp", "VSS"): 20,
+    ("OUT", "VSS"): 60, ("tail", "VSS"): 60,
+    ("b", "OUT"): 10, ("a", "OUT"): 10, ("f2", "OUT"): 10,
+}
+# Instance name of the block in every bench deck, through which the estimate reaches its inner nets
+BENCH_INSTANCE = "xdut"
+
 
 @dataclass(frozen=True)
 class OpampAB:
@@ -69,3 +82,29 @@ class OpampAB:
             lines.append(f"{name} {' '.join(nets)} {primitive.name}")
         lines.append(f".ends {self.name}")
         return "\n".join(seen.values()) + "\n".join(lines) + "\n"
+
+    def routing_estimate(self, estimate: dict[tuple[str, str], float] | None = None) -> str:
+        """The routing estimate as a cell of its own on the block's nets, and its instance beside the
+        block in a bench, where the block is BENCH_INSTANCE with VSS on ground. For spice.include."""
+        estimate = ROUTING_ESTIMATE_FF if estimate is None else estimate
+        placed = {net for _, _, nets in self.instances() for net in nets}
+        nets = sorted({net for pair in estimate for net in pair})
+        unknown = [net for net in nets if net not in placed]
+        if unknown:
+            raise ValueError(f"the routing estimate names {', '.join(unknown)}, which no instance of {self.name} uses")
+        cell = f"{self.name}_routing"
+        lines = [f".subckt {cell} {' '.join(nets)}"]
+        for number, ((one, other), femtofarads) in enumerate(estimate.items(), start=1):
+            if not femtofarads > 0:
+                raise ValueError(f"the routing estimate gives {femtofarads} fF between {one} and {other}")
+            lines.append(f"C{number} {one} {other} {femtofarads}f")
+        lines.append(f".ends {cell}")
+
+        # Ports reach the bench's own nets, inner nets the block's through its instance name
+        def bench_net(net: str) -> str:
+            if net == "VSS":
+                return "0"
+            return net.lower() if net in PORTS else f"{BENCH_INSTANCE}.{net}"
+
+        lines.append(f"Xrouting {' '.join(bench_net(net) for net in nets)} {cell}")
+        return "\n".join(lines) + "\n"

@@ -1,0 +1,1 @@
+# Studies of the op-amp beyond its nine points
