@@ -15,9 +15,10 @@ into its run folder and prints the figures. You can run one bench at the nine co
      - Figures
    * - ``loop``
      - Unity-gain follower at 0.5 V with 5 pF, loop gain from a voltage and a current injection
-       at the same node (Middlebrook's method, with a Tian probe)
+       at the same node (Middlebrook's method, with a Tian probe), and a DC load current
+       ``iload_ua`` on OUT, positive when OUT sources it (0 unless a row sets it)
      - ``dc_gain_db``, ``gbw_mhz``, ``phase_margin_deg`` at the last unity crossing,
-       ``gain_margin_db``, ``iq_ua`` (IBIAS included)
+       ``gain_margin_db``, ``iq_ua`` (IBIAS included, and the load when OUT sources it)
    * - ``psrr``
      - Follower at 0.5 V with 5 pF, VDD carrying a 20 mV peak-to-peak square wave with 1 ns edges
      - ``psrr_10k_db`` and ``psrr_1m_db`` from the fundamentals by Fourier analysis over whole
@@ -26,16 +27,18 @@ into its run folder and prints the figures. You can run one bench at the nine co
      - Inverting gain of -1 around 0.5 V (100 kOhm input and feedback), 5 pF, and 10 kOhm from
        OUT to 0.6 V, with a DC sweep of the input
      - ``out_low_v`` and ``out_high_v``, the outputs where the incremental gain error first
-       reaches 1 % on each side of mid-swing
+       reaches 1 % on each side of mid-swing, and ``high_below_vdd_v``, the high end's distance
+       below VDD
    * - ``load_step``
      - Follower at 0.5 V with 5 pF, 50 uA drawn from OUT and released, then 50 uA pushed in and
        released, then input steps between 0.1 and 0.65 V
      - ``droop_mv`` and ``settle_ns`` (to 1 % of each edge's droop), the worst of the four load
        edges, and ``slew_v_per_us`` between 20 and 80 % of the slower input step
    * - ``drive``
-     - Two copies with OUT held by a source, at 0.15 V with INP 0.2 V below INN, and at 1.05 V
-       with INP 0.2 V above INN, both around 0.5 V
-     - ``sink_ua`` and ``source_ua``, the current that OUT sinks and sources there
+     - OUT held by a source, first at 0.15 V with INP 0.2 V below INN, then at VDD - 0.15 V
+       (1.05 V at 1.2 V) with INP 0.2 V above INN, both around 0.5 V
+     - ``sink_ua`` and ``source_ua``, the current that OUT sinks and sources there, and
+       ``source_below_vdd_v``, the held level's distance below VDD
    * - ``offset``
      - Follower at 0.5 V with device mismatch, one sample a run
      - ``vos_mv``, judged as the standard deviation of 30 fixed-seed samples
@@ -47,6 +50,11 @@ the run's (10 kHz or 1 MHz), or when its fundamental lies more than 0.1 % from t
 script also fails on a record that stops short of its whole periods, and every post script
 fails on a record that ends part-way through its last line. The message names the run and what
 is wrong.
+
+Every bench names the block ``Xdut`` and ties VSS to ground, because the routing estimate of
+the crossings study reaches the block's inner nets through that name (``doc/crossings.rst``).
+The loop bench's load current, the swing bench's distance below VDD and the drive bench's level
+below VDD let the same benches run at another supply and under load in that study.
 
 The swing bench carries the specification's 10 kOhm load. Without it the output would supply
 only 3.5 to 5.5 uA at the swing ends, where the load draws about 45 uA.
@@ -107,10 +115,10 @@ tests/test_drive.py``, run on 2026-12-25). The tests fail when a reading leaves 
      - 0.015 mV and 0.048 mV
    * - ``sink_ua`` and ``source_ua``
      - C dV/dt of two open-loop copies with the bench's inputs, each slewing a 1 nF load through
-       0.15 V (falling) or 1.05 V (rising)
-     - the output held at 0.15 V or 1.05 V by a source
+       0.15 V (falling) or VDD - 0.15 V (rising)
+     - the output held at 0.15 V or VDD - 0.15 V by a source
      - 10 %
-     - under 1 % at tt, 27 C and ss, 125 C
+     - 0.8 to 1.4 % at tt, 27 C and ss, 125 C at 1.2 V, and at ss, 125 C at 1.08 V
 
 The rising step is slower than I_tail / Cc because the tail node must climb with OUT. On the
 first sizing, device currents of a transient with the bench's stimulus showed the tail's gate

@@ -27,7 +27,7 @@ Ports
      - Non-inverting and inverting inputs, biased at 0.5 V in every bench
    * - OUT
      - output
-     - Drives 5 pF
+     - Drives 5 pF, rated for a DC load of up to 100 uA sourced or sunk
    * - IBIAS
      - input
      - 5 uA reference current into the block, from a source on VDD
@@ -132,12 +132,39 @@ table above.
      - 673 uA
      - ss, 125 C
      - met on the schematic
-   * - Current that OUT sources at 1.05 V, inputs steered
+   * - Current that OUT sources at VDD - 0.15 V (1.05 V), inputs steered
      - at least 85 uA
      - 1561 uA
      - ss, 125 C
      - met on the schematic
+   * - Phase margin with 50 and 100 uA sourced and sunk
+     - at least 55 deg
+     - 73.1 deg
+     - ff, -40 C, 50 uA sunk
+     - met on the schematic
+   * - Gain margin at rest and with 50 and 100 uA sourced and sunk
+     - at least 6 dB
+     - 3.85 dB
+     - ss, -40 C, 100 uA sourced
+     - missed on the schematic
 
 Each current row is 45 uA into the 10 kOhm load at the swing end and 40 uA to slew 5 pF at
-8 V/us, the output current budget of finding R11 of the Design review of the RAPT plan. ``doc/sizing.rst`` gives every figure at each of the nine points,
+8 V/us, the output current budget of finding R11 of the Design review of the RAPT plan.
+
+OUT is rated for a DC load of up to 100 uA either way, and the two stability rows judge the
+follower's loop with that load, because the phase margin at rest does not show the gain margin
+falling while OUT sources. Their figures are from ``signoff sim signoff/opamp_ab.toml loop
+--schematic``, run on 2026-12-25. The gain margin misses with 100 uA sourced at all nine points
+(3.85 to 5.78 dB) and with 50 uA sourced at three of them (5.47 dB at ss, -40 C, the least), so
+the rated load is not met yet. ``doc/sizing.rst`` gives every figure.
+
+Supply range
+------------
+
+The rows are specified at 1.2 V. The block shares VDD with sg13g2_stdcell logic, whose
+libraries in the kit are characterised at 1.08, 1.2 and 1.32 V, and ``doc/crossings.rst``
+gives the figures from 1.08 to 1.32 V at 20 crossings of process, MIM corner and temperature.
+There the swing and drive rows are read from each rail. On the schematic, psrr_10k misses at
+ss, -40 C and 1.08 V (45.3 dB), and the gain margin with 100 uA sourced misses at every
+crossing. Both are listed in ``signoff/pending``. ``doc/sizing.rst`` gives every figure at each of the nine points,
 and ``signoff/pending`` lists what is still open.

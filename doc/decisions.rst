@@ -127,7 +127,7 @@ Output drive rows
 The specification has no row for the output stage's current capability, and a design review
 finding (R11) showed that no locked row can catch a halved output NMOS. ``signoff/opamp_ab.toml``
 therefore holds two datasheet rows of the project, judged like the locked rows at the nine
-points: OUT must sink at least 85 uA at 0.15 V and source at least 85 uA at 1.05 V (45 uA into
+points: OUT must sink at least 85 uA at 0.15 V and source at least 85 uA at VDD - 0.15 V, which is 1.05 V (45 uA into
 10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us). The ``drive`` bench holds OUT with a source
 and steers the input pair fully with 0.2 V between the inputs around 0.5 V, so the output stage
 gives all that it can at that voltage.

@@ -229,3 +229,55 @@ work, and medium where a margin or a test was wrong.
        references, read 73.5 % low on the output stage, because this kit's NMOS Early voltage
        does not grow in proportion to L, so the Early voltage is now a table over L and the
        inversion coefficient (``doc/decisions.rst``).
+   * - R16
+     - high
+     - With a DC load on OUT at ss, -40 C, the gain margin falls from 8.24 dB at rest to
+       2.69 dB with 150 uA sourced while the phase margin rises, so the phase-margin row can't
+       see it.
+     - The ``loop`` bench takes a DC load current (``iload_ua``, 0 by default), and two
+       datasheet rows judge the follower at the rated 100 uA either way: phase margin at least
+       55 deg and gain margin at least 6 dB with 50 and 100 uA sourced and sunk, the gain
+       margin also at rest, at the nine points. The design repair is not done yet, so both
+       rows stay in ``signoff/pending`` with their schematic figures.
+     - ``signoff sim signoff/opamp_ab.toml loop --schematic`` (2026-12-25): the gain margin
+       with 100 uA sourced is 3.85 to 5.78 dB at the nine points, and 5.47 dB or more with
+       50 uA; the phase margin under load is 73.1 deg or more (``doc/sizing.rst``). The load's
+       sense is held by the supply current with 100 uA sourced and sunk
+       (``tests/test_crossings.py``). The crossings study finds the miss at all 20 crossings,
+       2.77 dB at worst with the routing estimate (``doc/crossings.rst``). Not covered yet:
+       the repair.
+   * - R20
+     - high
+     - At 1.08 V the schematic misses a locked row at a slow corner, and a first-stage device
+       leaves saturation there, which the nine points at 1.2 V can't show.
+     - The crossings study (``signoff/crossings.study.toml``, ``make crossings``) runs
+       ``loop`` at rest and under load, ``psrr``, ``swing``, ``load_step`` and ``drive`` at 20
+       crossings from 1.08 to 1.32 V, on the schematic and on the schematic with the routing
+       estimate, before the layout. Every miss is listed in ``signoff/pending`` as
+       ``rapt:crossing:NAME``.
+     - ``make crossings`` (2026-12-25): psrr_10k is 45.3 dB at ss, -40 C and 1.08 V, where
+       ``rapt opcheck --vdd 1.08`` finds the tail source of the input pair 38.7 mV inside its
+       triode region (``doc/crossings.rst``). The table writer's verdicts, worst picks and
+       refusals of a missing or garbled run are held by ``tests/test_crossings.py``. Not
+       covered yet: the mend, and the study on the extracted block.
+   * - R22
+     - medium
+     - A row has one limit, so at 1.08 V the swing-high row reads 0.98 to 1.03 V against 1.05 V
+       while the output still reaches within 0.15 V of VDD.
+     - ``swing`` also prints ``high_below_vdd_v``, the high end's distance below VDD, from the
+       supply it records beside the sweep. The study reads the swing rows from each rail
+       (0.15 V above VSS, 0.15 V below VDD), and the locked row still reads ``out_high_v`` at
+       1.2 V.
+     - ``tests/test_swing.py``: the same transfer at 1.08 and 1.32 V moves only the distance
+       below VDD, a supply that moves during the sweep fails, and the bench at tt prints
+       VDD less the high end. ``make crossings`` (2026-12-25): the high end is 0.051 to
+       0.100 V below VDD at every crossing.
+   * - R23
+     - medium
+     - The ``drive`` bench held OUT at a fixed 1.05 V, so at 1.08 V it measured OUT 30 mV below
+       VDD and read 297 to 488 uA sourced.
+     - ``drive`` holds OUT at 0.15 V and at VDD - 0.15 V, one copy run twice, which is 1.05 V at
+       1.2 V, so the nine points read as before (673 and 1561 uA at ss, 125 C).
+     - ``tests/test_drive.py`` holds both figures to C dV/dt of a 1 nF load through the same
+       levels, at 1.2 V and at 1.08 V (ss, 125 C: 1334 uA sourced by the bench against 1315 uA
+       slewing). ``make crossings`` (2026-12-25): 1398 uA sourced and 590 uA sunk at worst.

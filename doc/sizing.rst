@@ -81,8 +81,8 @@ Figures at the nine corner points
 ---------------------------------
 
 The table is from ``signoff sim signoff/opamp_ab.toml loop --schematic`` run on 2026-12-25
-with the sizes above. The gain margin is printed by the bench and is not a row of the
-specification.
+with the sizes above. The gain margin at rest is not a row of the locked specification. The
+datasheet's gain-margin row judges it at rest and under load (below).
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,93 @@ specification.
      - 72.6
      - 9.02
      - 136.8
+
+Stability under load
+--------------------
+
+The datasheet rates OUT for a DC load of up to 100 uA either way. The table gives the gain
+margin in dB, and after the slash the phase margin in deg, with the ``loop`` bench's DC load at
+the nine points (``signoff sim signoff/opamp_ab.toml loop --schematic``, run on 2026-12-25).
+The phase margin at rest is in the table above. Figures in bold miss the gain-margin row's 6 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - 100 uA sunk
+     - 50 uA sunk
+     - At rest
+     - 50 uA sourced
+     - 100 uA sourced
+   * - tt
+     - -40
+     - 23.63 / 78.3
+     - 14.41 / 76.7
+     - 8.18
+     - **5.74 / 77.6**
+     - **4.41 / 80.7**
+   * - tt
+     - 27
+     - 24.43 / 79.1
+     - 13.66 / 77.1
+     - 8.59
+     - 6.25 / 78.5
+     - **4.88 / 81.5**
+   * - tt
+     - 125
+     - 26.01 / 79.7
+     - 12.82 / 77.4
+     - 8.99
+     - 6.75 / 79.8
+     - **5.28 / 82.5**
+   * - ss, cap wcs
+     - -40
+     - 24.92 / 80.9
+     - 14.53 / 79.6
+     - 8.24
+     - **5.47 / 81.2**
+     - **3.85 / 83.9**
+   * - ss, cap wcs
+     - 27
+     - 25.09 / 81.7
+     - 14.02 / 80.0
+     - 8.65
+     - **5.97 / 81.9**
+     - **4.38 / 84.5**
+   * - ss, cap wcs
+     - 125
+     - 26.22 / 82.3
+     - 13.24 / 80.3
+     - 9.07
+     - 6.48 / 82.8
+     - **4.79 / 85.3**
+   * - ff, cap bcs
+     - -40
+     - 22.86 / 75.0
+     - 14.45 / 73.1
+     - 8.30
+     - 6.07 / 73.1
+     - **4.94 / 76.5**
+   * - ff, cap bcs
+     - 27
+     - 23.97 / 75.9
+     - 13.41 / 73.6
+     - 8.64
+     - 6.53 / 74.4
+     - **5.36 / 77.6**
+   * - ff, cap bcs
+     - 125
+     - 25.87 / 76.5
+     - 12.53 / 73.9
+     - 9.02
+     - 7.05 / 75.8
+     - **5.78 / 78.8**
+
+The gain margin falls as OUT sources, while the phase margin rises, so the phase margin at
+rest can't see it. Sinking raises the gain margin. The miss is listed in ``signoff/pending``
+for the output-stage repair, and ``doc/crossings.rst`` gives the drain currents of the output
+NMOS and the floating class-AB PMOS while sourcing.
 
 The offset bench (``signoff sim signoff/opamp_ab.toml offset --schematic --samples 30``, run on
 2026-12-25) gave a standard deviation of 1.14 mV over 30 fixed-seed mismatch samples at tt,
@@ -332,7 +419,7 @@ Swing, load step and drive
 
 The ``swing``, ``load_step`` and ``drive`` benches (``signoff sim signoff/opamp_ab.toml
 swing --schematic``, the same for ``load_step`` and ``drive``, run on 2026-12-25) gave these
-figures. ``drive`` holds OUT at 0.15 V and at 1.05 V with the inputs 0.2 V apart, and gives the
+figures. ``drive`` holds OUT at 0.15 V and at VDD - 0.15 V (1.05 V) with the inputs 0.2 V apart, and gives the
 current that OUT sinks and sources there.
 
 .. list-table::
