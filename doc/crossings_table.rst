@@ -4,7 +4,7 @@
 The study, schematic
 ~~~~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. 22 misses.
+Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 22 misses.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +370,7 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build
 The study, routed
 ~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. 22 misses.
+Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 22 misses.
 
 .. list-table::
    :header-rows: 1
