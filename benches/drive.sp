@@ -16,9 +16,7 @@ set num_threads=1
 * Sinking: INP below INN drives OUT low, held 0.15 V above VSS
 op
 let sink_ua = -i(vout) * 1e6
-let held_v = v(out)
 echo "sink_ua = $&sink_ua"
-echo "sink_held_v = $&held_v"
 
 * Sourcing: INP above INN drives OUT high, held 0.15 V below VDD
 let high_v = v(vdd) - 0.15

@@ -6,7 +6,7 @@ import math
 import sys
 import tempfile
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from rapt.analysis.operating_point import (
@@ -499,7 +499,7 @@ def run_state(netlist: str, devices: list[Transistor], corner: str, temperature:
                 knee = find_knee(vds, output_conductance(vds, current))
             except OpcheckError as error:
                 raise OpcheckError(f"{where}: {error}") from None
-            rows[device.path] = Headroom(device.path, device.model, JUDGED, operating, knee, abs(bias.current))
+            rows[device.path] = replace(rows[device.path], knee=knee)
     return StateResult(corner, temperature, state, tuple(rows.values()))
 
 
