@@ -66,6 +66,7 @@ CAP_ARRAYS = (
     CapArray(10.0, 5.0, 2, 3),
     CapArray(6.0, 6.0, 1, 1, dummy_ring=False),
     AMPLIFIER.miller,
+    AMPLIFIER.miller_a,
 )
 
 RINGS = (

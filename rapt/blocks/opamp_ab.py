@@ -31,22 +31,23 @@ class OpampAB:
     """The op-amp as placed primitives; each field is one primitive and its sizes."""
 
     bias_n: CurrentMirror = CurrentMirror("n", 8.0, 2.0, (2, 2, 2))
-    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 20, 5, 5))
+    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 16, 5, 5))
     cascode_bias: CascodeStack = CascodeStack("n", Device(1.5, 0.7), Device(5.25, 0.5))
-    pair: DiffPair = DiffPair("p", 17.6, 1.0, 4)
+    pair: DiffPair = DiffPair("p", 32.0, 0.5, 8)
     fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 10), Device(27.0, 0.5, 4), count=2)
     shield: Cascode = Cascode("n", Device(10.8, 0.5, 3))
     top: CurrentMirror = CurrentMirror("p", 8.6, 1.5, (4, 4))
-    stack_p: CascodeStack = CascodeStack("p", Device(9.6, 0.6, 2), Device(16.5, 0.5, 3), split_well=True)
+    stack_p: CascodeStack = CascodeStack("p", Device(9.6, 0.6, 2), Device(24.75, 0.5, 5), split_well=True)
     stack_n: CascodeStack = CascodeStack("n", Device(8.43, 0.18, 3), Device(1.7, 0.7))
-    class_ab: PushPullPair = PushPullPair(Device(4.91, 0.4), Device(11.44, 0.6, 2))
+    class_ab: PushPullPair = PushPullPair(Device(4.91, 0.4), Device(22.88, 0.6, 4))
     output: PushPullPair = PushPullPair(Device(5.58, 0.18, 2), Device(88.0, 0.4, 22))
-    miller: CapArray = CapArray(8.0, 8.0, 4, 4)
+    miller: CapArray = CapArray(7.7, 7.7, 4, 5)
+    miller_a: CapArray = CapArray(15.5, 15.5, 1, 1, dummy_ring=False)
     name: str = field(default="opamp_ab")
 
     def primitives(self) -> list:
         return [self.bias_n, self.bias_p, self.cascode_bias, self.pair, self.fold, self.shield, self.top,
-                self.stack_p, self.stack_n, self.class_ab, self.output, self.miller]
+                self.stack_p, self.stack_n, self.class_ab, self.output, self.miller, self.miller_a]
 
     def instances(self) -> list[tuple[str, object, list[str]]]:
         """Each placed primitive with the block's nets on its ports, in port order."""
@@ -65,9 +66,11 @@ class OpampAB:
             ("XPS", self.stack_p, ["vgp", "pm", "vgp", "pm", "VDD", "VDD", "pm"]),
             ("XNS", self.stack_n, ["vgn", "nm", "vgn", "nm", "VSS", "VSS"]),
             ("XAB", self.class_ab, ["a", "vgn", "b", "VSS", "b", "vgp", "a", "a"]),
-            # Output stage and cascoded Miller compensation into the output-side fold node
+            # Output stage, cascoded Miller compensation into the output-side fold node, and a
+            # direct Miller array on the output PMOS gate, which damps the output stage while sourcing
             ("XOUT", self.output, ["OUT", "b", "VSS", "VSS", "OUT", "a", "VDD", "VDD"]),
             ("XCC", self.miller, ["f2", "OUT"]),
+            ("XCA", self.miller_a, ["a", "OUT"]),
         ]
 
     def subckt(self) -> str:
