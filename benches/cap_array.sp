@@ -23,16 +23,22 @@ Vm2 m2 0 0
 X3 plus m3 caparray_w6p0_l6p0_1x1_nd
 Vm3 m3 0 0
 
-* caparray_w8p0_l8p0_4x4
-.param hand4 = {16 * (carea * 8.0 * 8.0 + cjsw * 2 * (8.0 + 8.0))}
-X4 plus m4 caparray_w8p0_l8p0_4x4
+* caparray_w7p7_l7p7_4x5
+.param hand4 = {20 * (carea * 7.7 * 7.7 + cjsw * 2 * (7.7 + 7.7))}
+X4 plus m4 caparray_w7p7_l7p7_4x5
 Vm4 m4 0 0
+
+* caparray_w15p5_l15p5_1x1_nd
+.param hand5 = {1 * (carea * 15.5 * 15.5 + cjsw * 2 * (15.5 + 15.5))}
+X5 plus m5 caparray_w15p5_l15p5_1x1_nd
+Vm5 m5 0 0
 
 * Hand the nominals to the control block
 .csparam hand1 = {hand1}
 .csparam hand2 = {hand2}
 .csparam hand3 = {hand3}
 .csparam hand4 = {hand4}
+.csparam hand5 = {hand5}
 
 .control
 set num_threads=1
@@ -42,9 +48,11 @@ let r1 = abs(i(Vm1)) / (2 * pi * 1e6) / hand1
 let r2 = abs(i(Vm2)) / (2 * pi * 1e6) / hand2
 let r3 = abs(i(Vm3)) / (2 * pi * 1e6) / hand3
 let r4 = abs(i(Vm4)) / (2 * pi * 1e6) / hand4
+let r5 = abs(i(Vm5)) / (2 * pi * 1e6) / hand5
 echo "cap_ratio = $&r1"
 echo "cap_ratio = $&r2"
 echo "cap_ratio = $&r3"
 echo "cap_ratio = $&r4"
+echo "cap_ratio = $&r5"
 .endc
 .end

@@ -67,8 +67,8 @@ E7 e7 0 d7 dn 100
 R7 e7 gl7 1g
 C7 gl7 0 1
 
-* stack_p_w9p6l0p6f2_w16p5l0p5f3_x1_sw (PMOS class-AB stack), 5.5 uA
-X8 d8 m81 gu8 gl8 vdd vdd m81 stack_p_w9p6l0p6f2_w16p5l0p5f3_x1_sw
+* stack_p_w9p6l0p6f2_w33p0l0p5f6_x1_sw (PMOS class-AB stack), 5.5 uA
+X8 d8 m81 gu8 gl8 vdd vdd m81 stack_p_w9p6l0p6f2_w33p0l0p5f6_x1_sw
 Vu8 vdd gu8 0.79
 I8 d8 0 dc 5.5u ac 1
 E8 e8 0 d8 dp 100

@@ -50,9 +50,9 @@ X6 gp1 gp2 d61 d62 s6 s6 pair_p_l2p0_w6p0_f6
 V61 d61 dp 0
 V62 d62 dp 0
 
-* pair_p_l1p0_w17p6_f4 (the op-amp's input pair)
+* pair_p_l0p5_w17p6_f4 (the op-amp's input pair)
 It7 vdd s7 20u
-X7 gp1 gp2 d71 d72 s7 s7 pair_p_l1p0_w17p6_f4
+X7 gp1 gp2 d71 d72 s7 s7 pair_p_l0p5_w17p6_f4
 V71 d71 dp 0
 V72 d72 dp 0
 

@@ -66,8 +66,8 @@ Cp3 cp3 0 1
 Dp3a cp3 vdd clamp
 Dp3b 0 cp3 clamp
 
-* pushpull_nw4p91l0p4_pw11p44l0p6f2, 5 uA
-X4 o4 gn4 sn4 0 o4 gp4 sp4 vdd pushpull_nw4p91l0p4_pw11p44l0p6f2
+* pushpull_nw4p91l0p4_pw22p88l0p6f4, 5 uA
+X4 o4 gn4 sn4 0 o4 gp4 sp4 vdd pushpull_nw4p91l0p4_pw22p88l0p6f4
 Vsn4 sn4 0 0
 Vsp4 vdd sp4 0
 L4 o4 mid 1e9

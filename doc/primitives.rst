@@ -252,7 +252,7 @@ because the lvs check refuses the lone rings (see below). The figures below are 
    * - ``cap_band``: capacitance over the same hand figure at every corner
      - ``benches/cap_array.sp``
      - 0.855 to 1.155
-     - 0.907 (ff) and 1.139 (ss)
+     - 0.903 (ff) and 1.139 (ss)
    * - ``ring_area``: footprint of ``ring_sub_w20p0_h8p0``
      - bounding box
      - at most 200 um2

@@ -55,20 +55,20 @@ XL1 M1 GL S B sg13_lv_nmos w=1.500u l=0.700u ng=1
 XU1 D1 GU M1 B sg13_lv_nmos w=5.250u l=0.500u ng=1
 .ends stack_n_w1p5l0p7_w5p25l0p5_x1
 
-.subckt pair_p_l1p0_w17p6_f4 G1 G2 D1 D2 S B
-XM1 S S S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM2 D1 G1 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM3 D2 G2 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM4 D2 G2 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM5 D1 G1 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM6 S S S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM7 S S S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM8 D2 G2 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM9 D1 G1 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM10 D1 G1 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM11 D2 G2 S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-XM12 S S S B sg13_lv_pmos w=4.400u l=1.000u ng=1
-.ends pair_p_l1p0_w17p6_f4
+.subckt pair_p_l0p5_w17p6_f4 G1 G2 D1 D2 S B
+XM1 S S S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM2 D1 G1 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM3 D2 G2 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM4 D2 G2 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM5 D1 G1 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM6 S S S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM7 S S S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM8 D2 G2 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM9 D1 G1 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM10 D1 G1 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM11 D2 G2 S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+XM12 S S S B sg13_lv_pmos w=4.400u l=0.500u ng=1
+.ends pair_p_l0p5_w17p6_f4
 
 .subckt stack_n_w80p0l2p0f10_w27p0l0p5f4_x2 D1 D2 M1 M2 GU GL S B
 XL1_1 M1 GL S B sg13_lv_nmos w=8.000u l=2.000u ng=1
@@ -120,13 +120,16 @@ XM9 OUT1 IN S B sg13_lv_pmos w=8.600u l=1.500u ng=1
 XM10 S S S B sg13_lv_pmos w=8.600u l=1.500u ng=1
 .ends mirror_p_l1p5_w8p6_r4x4
 
-.subckt stack_p_w9p6l0p6f2_w16p5l0p5f3_x1_sw D1 M1 GU GL S B BU1
+.subckt stack_p_w9p6l0p6f2_w33p0l0p5f6_x1_sw D1 M1 GU GL S B BU1
 XL1_1 M1 GL S B sg13_lv_pmos w=4.800u l=0.600u ng=1
 XL1_2 M1 GL S B sg13_lv_pmos w=4.800u l=0.600u ng=1
 XU1_1 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1
 XU1_2 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1
 XU1_3 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1
-.ends stack_p_w9p6l0p6f2_w16p5l0p5f3_x1_sw
+XU1_4 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1
+XU1_5 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1
+XU1_6 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1
+.ends stack_p_w9p6l0p6f2_w33p0l0p5f6_x1_sw
 
 .subckt stack_n_w8p43l0p18f3_w1p7l0p7_x1 D1 M1 GU GL S B
 XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1
@@ -135,11 +138,13 @@ XL1_3 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1
 XU1 D1 GU M1 B sg13_lv_nmos w=1.700u l=0.700u ng=1
 .ends stack_n_w8p43l0p18f3_w1p7l0p7_x1
 
-.subckt pushpull_nw4p91l0p4_pw11p44l0p6f2 DN GN SN BN DP GP SP BP
+.subckt pushpull_nw4p91l0p4_pw22p88l0p6f4 DN GN SN BN DP GP SP BP
 XN DN GN SN BN sg13_lv_nmos w=4.910u l=0.400u ng=1
 XP_1 DP GP SP BP sg13_lv_pmos w=5.720u l=0.600u ng=1
 XP_2 DP GP SP BP sg13_lv_pmos w=5.720u l=0.600u ng=1
-.ends pushpull_nw4p91l0p4_pw11p44l0p6f2
+XP_3 DP GP SP BP sg13_lv_pmos w=5.720u l=0.600u ng=1
+XP_4 DP GP SP BP sg13_lv_pmos w=5.720u l=0.600u ng=1
+.ends pushpull_nw4p91l0p4_pw22p88l0p6f4
 
 .subckt pushpull_nw5p58l0p18f2_pw88p0l0p4f22 DN GN SN BN DP GP SP BP
 XN_1 DN GN SN BN sg13_lv_nmos w=2.790u l=0.180u ng=1
@@ -168,55 +173,66 @@ XP_21 DP GP SP BP sg13_lv_pmos w=4.000u l=0.400u ng=1
 XP_22 DP GP SP BP sg13_lv_pmos w=4.000u l=0.400u ng=1
 .ends pushpull_nw5p58l0p18f2_pw88p0l0p4f22
 
-.subckt caparray_w8p0_l8p0_4x4 PLUS MINUS
-XC1 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC2 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC3 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC4 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC5 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC6 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC7 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC8 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC9 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC10 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC11 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC12 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC13 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC14 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC15 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XC16 PLUS MINUS cap_cmim w=8.000u l=8.000u
-XD1 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD2 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD3 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD4 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD5 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD6 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD7 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD8 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD9 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD10 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD11 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD12 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD13 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD14 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD15 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD16 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD17 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD18 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD19 MINUS MINUS cap_cmim w=8.000u l=8.000u
-XD20 MINUS MINUS cap_cmim w=8.000u l=8.000u
-.ends caparray_w8p0_l8p0_4x4
+.subckt caparray_w7p7_l7p7_4x5 PLUS MINUS
+XC1 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC2 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC3 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC4 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC5 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC6 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC7 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC8 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC9 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC10 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC11 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC12 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC13 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC14 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC15 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC16 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC17 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC18 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC19 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XC20 PLUS MINUS cap_cmim w=7.700u l=7.700u
+XD1 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD2 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD3 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD4 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD5 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD6 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD7 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD8 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD9 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD10 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD11 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD12 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD13 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD14 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD15 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD16 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD17 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD18 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD19 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD20 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD21 MINUS MINUS cap_cmim w=7.700u l=7.700u
+XD22 MINUS MINUS cap_cmim w=7.700u l=7.700u
+.ends caparray_w7p7_l7p7_4x5
+
+.subckt caparray_w15p5_l15p5_1x1_nd PLUS MINUS
+XC1 PLUS MINUS cap_cmim w=15.500u l=15.500u
+.ends caparray_w15p5_l15p5_1x1_nd
 .subckt opamp_ab VDD VSS INP INN OUT IBIAS
 XNB IBIAS vgp pb VSS VSS mirror_n_l2p0_w8p0_r2x2x2
 XPB pb tail vgn vbc VDD VDD mirror_p_l1p0_w7p13_r5x20x5x5
 XCB vbc cbm vbc vbc VSS VSS stack_n_w1p5l0p7_w5p25l0p5_x1
-XIN INN INP f1 f2 tail tail pair_p_l1p0_w17p6_f4
+XIN INN INP f1 f2 tail tail pair_p_l0p5_w17p6_f4
 XFC xc b f1 f2 vbc IBIAS VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2
 XSH x vgn xc VSS cascode_n_w10p8l0p5f3
 XTOP x a VDD VDD mirror_p_l1p5_w8p6_r4x4
-XPS vgp pm vgp pm VDD VDD pm stack_p_w9p6l0p6f2_w16p5l0p5f3_x1_sw
+XPS vgp pm vgp pm VDD VDD pm stack_p_w9p6l0p6f2_w33p0l0p5f6_x1_sw
 XNS vgn nm vgn nm VSS VSS stack_n_w8p43l0p18f3_w1p7l0p7_x1
-XAB a vgn b VSS b vgp a a pushpull_nw4p91l0p4_pw11p44l0p6f2
+XAB a vgn b VSS b vgp a a pushpull_nw4p91l0p4_pw22p88l0p6f4
 XOUT OUT b VSS VSS OUT a VDD VDD pushpull_nw5p58l0p18f2_pw88p0l0p4f22
-XCC f2 OUT caparray_w8p0_l8p0_4x4
+XCC f2 OUT caparray_w7p7_l7p7_4x5
+XCA a OUT caparray_w15p5_l15p5_1x1_nd
 .ends opamp_ab

@@ -31,13 +31,13 @@ class OpampAB:
     """The op-amp as placed primitives; each field is one primitive and its sizes."""
 
     bias_n: CurrentMirror = CurrentMirror("n", 8.0, 2.0, (2, 2, 2))
-    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 16, 5, 5))
+    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 20, 5, 5))
     cascode_bias: CascodeStack = CascodeStack("n", Device(1.5, 0.7), Device(5.25, 0.5))
-    pair: DiffPair = DiffPair("p", 32.0, 0.5, 8)
+    pair: DiffPair = DiffPair("p", 17.6, 0.5, 4)
     fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 10), Device(27.0, 0.5, 4), count=2)
     shield: Cascode = Cascode("n", Device(10.8, 0.5, 3))
     top: CurrentMirror = CurrentMirror("p", 8.6, 1.5, (4, 4))
-    stack_p: CascodeStack = CascodeStack("p", Device(9.6, 0.6, 2), Device(24.75, 0.5, 5), split_well=True)
+    stack_p: CascodeStack = CascodeStack("p", Device(9.6, 0.6, 2), Device(33.0, 0.5, 6), split_well=True)
     stack_n: CascodeStack = CascodeStack("n", Device(8.43, 0.18, 3), Device(1.7, 0.7))
     class_ab: PushPullPair = PushPullPair(Device(4.91, 0.4), Device(22.88, 0.6, 4))
     output: PushPullPair = PushPullPair(Device(5.58, 0.18, 2), Device(88.0, 0.4, 22))

@@ -1,9 +1,9 @@
 # Written by python3 -m rapt.cli build from rapt/; change the source, not this file
-MACRO pushpull_nw4p91l0p4_pw11p44l0p6f2
+MACRO pushpull_nw4p91l0p4_pw22p88l0p6f4
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  FOREIGN pushpull_nw4p91l0p4_pw11p44l0p6f2 0 0 ;
-  SIZE 5.435 BY 24.000 ;
+  FOREIGN pushpull_nw4p91l0p4_pw22p88l0p6f4 0 0 ;
+  SIZE 7.395 BY 24.000 ;
   SYMMETRY X Y ;
   PIN BN
     DIRECTION INOUT ;
@@ -81,26 +81,34 @@ MACRO pushpull_nw4p91l0p4_pw11p44l0p6f2
       RECT 2.070 7.940 2.330 8.685 ;
       RECT 2.055 8.685 2.345 8.975 ;
       RECT 0.310 9.830 3.945 10.190 ;
-      RECT 0.670 12.790 5.125 13.150 ;
+      RECT 0.670 12.790 7.085 13.150 ;
       RECT 0.310 13.150 0.670 23.330 ;
-      RECT 4.765 13.150 5.125 23.330 ;
+      RECT 6.725 13.150 7.085 23.330 ;
       RECT 1.665 14.005 1.955 14.295 ;
       RECT 3.625 14.005 3.915 14.295 ;
+      RECT 5.585 14.005 5.875 14.295 ;
       RECT 1.730 14.295 1.890 21.250 ;
       RECT 3.690 14.295 3.850 21.250 ;
+      RECT 5.650 14.295 5.810 21.250 ;
       RECT 2.645 14.605 2.935 14.895 ;
+      RECT 4.605 14.605 4.895 14.895 ;
       RECT 2.710 14.895 2.870 21.250 ;
+      RECT 4.670 14.895 4.830 21.250 ;
       RECT 2.170 21.440 2.430 22.185 ;
       RECT 3.150 21.440 3.410 22.185 ;
+      RECT 4.130 21.440 4.390 22.185 ;
+      RECT 5.110 21.440 5.370 22.185 ;
       RECT 2.155 22.185 2.445 22.475 ;
       RECT 3.135 22.185 3.425 22.475 ;
-      RECT 0.310 23.330 5.125 23.690 ;
+      RECT 4.115 22.185 4.405 22.475 ;
+      RECT 5.095 22.185 5.385 22.475 ;
+      RECT 0.310 23.330 7.085 23.690 ;
     LAYER Metal2 ;
       RECT 0.910 1.310 2.885 1.610 ;
       RECT 0.910 1.910 2.885 2.210 ;
       RECT 0.910 8.680 2.885 8.980 ;
-      RECT 0.910 14.000 4.065 14.300 ;
-      RECT 0.910 14.600 4.065 14.900 ;
-      RECT 0.910 22.180 4.065 22.480 ;
+      RECT 0.910 14.000 6.025 14.300 ;
+      RECT 0.910 14.600 6.025 14.900 ;
+      RECT 0.910 22.180 6.025 22.480 ;
   END
-END pushpull_nw4p91l0p4_pw11p44l0p6f2
+END pushpull_nw4p91l0p4_pw22p88l0p6f4
