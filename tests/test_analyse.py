@@ -73,10 +73,11 @@ def test_unknown_instance_fails():
 
 
 def test_miller_capacitance_follows_the_cap_case():
-    print("16 units of 8 by 8 um; only the area density moves with the cap case")
-    assert miller_capacitance(OpampAB(), "tt") == pytest.approx(1.55648e-12, rel=1e-9, abs=0)
-    assert miller_capacitance(OpampAB(), "ss") == pytest.approx(1.71008e-12, rel=1e-9, abs=0)
-    assert miller_capacitance(OpampAB(), "ff") == pytest.approx(1.40288e-12, rel=1e-9, abs=0)
+    print("20 units of 7.7 by 7.7 um and one of 15.5 by 15.5 um; only the area density moves with the cap case")
+    # At cap_typ: 20 (1.5 fF x 59.29 + 0.04 fF x 30.8) + (1.5 fF x 240.25 + 0.04 fF x 62) = 2166.195 fF
+    assert miller_capacitance(OpampAB(), "tt") == pytest.approx(2.166195e-12, rel=1e-9, abs=0)
+    assert miller_capacitance(OpampAB(), "ss") == pytest.approx(2.3801025e-12, rel=1e-9, abs=0)
+    assert miller_capacitance(OpampAB(), "ff") == pytest.approx(1.9522875e-12, rel=1e-9, abs=0)
 
 
 def test_unknown_corner_fails():

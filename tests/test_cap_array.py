@@ -137,7 +137,8 @@ def test_garbled_cap_case_fails(case):
 def test_miller_capacitance_takes_the_hand_function():
     amplifier = OpampAB()
     for corner, case in (("tt", "cap_typ"), ("ss", "cap_wcs"), ("ff", "cap_bcs")):
-        assert miller_capacitance(amplifier, corner) == array_capacitance(amplifier.miller, case)
+        both = array_capacitance(amplifier.miller, case) + array_capacitance(amplifier.miller_a, case)
+        assert miller_capacitance(amplifier, corner) == both
     with pytest.raises(KeyError):
         miller_capacitance(amplifier, "tx")
 

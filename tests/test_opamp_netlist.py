@@ -23,17 +23,18 @@ def test_each_subcircuit_is_defined_once():
     assert used <= set(names)
 
 
-def test_one_miller_array_on_the_output_side_fold_node():
-    print("one compensation array, from OUT to the fold node that feeds the NMOS output gate")
+def test_miller_arrays_on_the_fold_node_and_the_output_pmos_gate():
+    print("cascoded array from OUT to the output-side fold node, direct array from OUT to the PMOS gate")
     placed = nets_of(OpampAB())
-    arrays = [(name, ports) for name, (primitive, ports) in placed.items() if isinstance(primitive, CapArray)]
-    assert len(arrays) == 1
-    _, ports = arrays[0]
-    fold = placed["XFC"][1]
-    assert ports["MINUS"] == "OUT"
-    assert ports["PLUS"] == fold["M2"] == placed["XIN"][1]["D2"]
-    assert fold["D2"] == placed["XOUT"][1]["GN"]
-    assert ports["PLUS"] != fold["M1"]
+    arrays = {name: ports for name, (primitive, ports) in placed.items() if isinstance(primitive, CapArray)}
+    assert sorted(arrays) == ["XCA", "XCC"]
+    cascoded, direct = arrays["XCC"], arrays["XCA"]
+    fold, output = placed["XFC"][1], placed["XOUT"][1]
+    assert cascoded["MINUS"] == direct["MINUS"] == "OUT"
+    assert cascoded["PLUS"] == fold["M2"] == placed["XIN"][1]["D2"]
+    assert fold["D2"] == output["GN"]
+    assert cascoded["PLUS"] != fold["M1"]
+    assert direct["PLUS"] == output["GP"] == placed["XTOP"][1]["OUT1"]
 
 
 def test_sinks_match_the_bias_unit():

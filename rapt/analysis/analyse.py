@@ -52,8 +52,11 @@ class Comparison:
 
 
 def miller_capacitance(amplifier: OpampAB, corner: str) -> float:
-    """Cc from the kit's cmim densities at the corner's cap case."""
-    return array_capacitance(amplifier.miller, CAP_CORNERS[corner])
+    """Cc from the kit's cmim densities at the corner's cap case, both Miller arrays together.
+    The direct array on the output PMOS gate counts in full, because node a follows b through the
+    floating class-AB pair near f0 and during slewing."""
+    case = CAP_CORNERS[corner]
+    return array_capacitance(amplifier.miller, case) + array_capacitance(amplifier.miller_a, case)
 
 
 def device_paths(amplifier: OpampAB, instance: str, drain: str | None = None) -> list[str]:
