@@ -49,7 +49,7 @@ Every bias branch is meant to carry one 5 uA unit, the PMOS bias diode included,
 is four units. The plan's budget had 10 uA in the bias branches. The NMOS output that feeds the
 PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
 run about 35 % high (6.8 uA in the PMOS bias diode at tt, 27 C, ``doc/sizing.rst``). At tt,
-27 C the op-amp draws 112.0 uA (IBIAS included) against the plan's 125 uA.
+27 C the op-amp draws 115.4 uA (IBIAS included) against the plan's 125 uA.
 
 Loop gain at the non-dominant pair
 ----------------------------------
@@ -89,6 +89,15 @@ of the NMOS class-AB stack, because a gate that hangs from VDD would move f1 wit
 The plan names no primitive for a single common-gate device, so ``Cascode`` was added. It is
 drawn and signed off in the primitive sweep like the others.
 
+The shield is kept, because it is what holds the supply-rejection row. With the shield removed
+and x joined to the diode-side cascode's drain, the ``psrr`` bench gives 48.0 dB at worst at the
+nine points (ss, 125 C), against 59.9 dB with it (``signoff sim`` of the ``psrr`` bench on the
+schematic and on a copy without XSH, 2026-12-25). On the sizes before the output-stage repair
+the same bypass gave 46.3 dB against 57.5 dB, from an AC run of the same follower at 10 kHz in a
+scratch script. A review had found only 1.1 dB for a bypass drawn as drain on source, which
+these runs don't reproduce. The shield costs 51 um2 and its own VDS, which is tightest at
+1.08 V (``doc/sizing.rst``).
+
 Short output NMOS
 -----------------
 
@@ -101,25 +110,76 @@ class-AB loop tracks the output NMOS over process and temperature. The short cha
 second-stage gain, which the longer top mirror (8.6 / 1.5 um units) makes up in the first stage
 (``doc/sizing.rst``).
 
+Second Miller array on the output PMOS gate
+-------------------------------------------
+
+The block has two Miller arrays. The cascoded array (XCC, 20 units of 7.7 by 7.7 um, 1.80 pF
+typical) runs from OUT to the output-side fold node f2, as before. A direct array (XCA, one
+15.5 by 15.5 um unit without dummies, 0.36 pF typical) runs from OUT to node a, the gate of the
+output PMOS. This is a change of the plan's compensation, which has one cascoded array.
+
+While OUT sources, the output PMOS carries the load and its gm grows several times, and the
+floating class-AB PMOS turns off (6.2 uA at rest, 2.4 uA with 50 uA sourced at ss, -40 C on
+the earlier sizes). Node a is then driven only through the drain of the floating NMOS, so it
+becomes a high-impedance node of its own inside the cascoded Miller loop, with the poles at b
+and f2 beyond it. The loop's non-dominant pair loses its damping. With 100 uA sourced at ss,
+-40 C the loop gain rose from -5.95 dB at 50 MHz to a peak of -4.6 dB near 71 MHz (an AC run of
+the ``loop`` bench's follower), and the gain margin was 3.85 dB. The direct array closes a local
+loop around the output PMOS alone, so a follows OUT above a few MHz and the PMOS's gm no longer
+adds to the gain of the cascoded loop. Its right-half-plane zero lies at the output PMOS's gm
+over the array, 335 MHz at rest at tt, 27 C (0.76 mS over 0.36 pF) and 280 MHz at ss, -40 C
+with cap wcs, from ``.op`` runs of the follower. It moves down while OUT sinks, where the gain margin is largest.
+
+The array's charge adds to the slewing capacitance, and it lowers GBW, so the cascoded array,
+the input pair and the tail were sized with it (below). Exploratory runs on the earlier sizes,
+made with a scratch script that is not part of the project, gave the trade: a direct array of
+10 by 10 um alone raised the least gain margin with 100 uA sourced from 3.85 to 7.82 dB at the
+nine points, and lowered the least GBW at rest from 12.84 to 11.44 MHz. A review had found
+that a larger cascoded array alone (20 units of 8 um) takes that gain margin down to 2.92 dB at
+ss, -40 C, and ideal capacitors from b to OUT (100 fF) or from a to b (200 fF) moved it by less
+than 0.4 dB with the routing estimate. The array's value is not matched to XCC, so it has no
+dummy ring.
+
+Input pair at 0.5 um
+--------------------
+
+The input pair is 17.6 / 0.5 um a side in 4 fingers, half its former length. At 13 uA a side
+its VSG is lower, so the tail source keeps more headroom with the inputs at 0.5 V, and it adds
+gm, which GBW needed after the direct Miller array. At ss, -40 C and 1.08 V the tail source was
+38.7 mV into triode on the earlier sizes and psrr_10k read 45.3 dB (``doc/crossings.rst``). The
+tail stays at 20 units of the PMOS bias mirror, because the slew rate needs its current. A
+wider pair (32 / 0.5 um in 8 fingers) at 16 units gave more headroom and more gain, but its
+rising slew at ss, -40 C fell to 7.16 V/us against the 8 V/us row, because the slew rate
+follows the tail current over the sum of both arrays while GBW follows gm.
+
 Floating class-AB PMOS and its stack
 ------------------------------------
 
 While the output sinks, the floating PMOS carries the whole floating current and its VDS is
-A - B. It is now 11.44 / 0.6 um, wider than before, so its knee at ss, -40 C is 0.125 V instead
-of 0.150 V (VDS 0.183 V against 0.191 V before, from ``rapt opcheck --corner ss --temp -40
---state sink`` on both sizings). The PMOS class-AB stack is wider too (9.6 / 0.6 and 16.5 / 0.5 um), which keeps the
-quiescent current where the wider floating PMOS alone would raise it. Together they bring the
-floating PMOS from 41.2 mV to 58.4 mV of headroom at ss, -40 C while sinking.
+A - B. It is 22.88 / 0.6 um in 4 fingers, twice the width of the first repair, and the PMOS
+class-AB stack's upper device is twice as wide as before (33 / 0.5 um in 6 fingers, with the
+lower device at 9.6 / 0.6 um in 2 fingers). Widening the floating PMOS alone raises the
+quiescent current, and the wider upper device takes most of it back. In the exploratory runs
+the two together gained about 1.4 deg of phase margin at rest at ff, -40 C with the routing
+estimate, through a slightly larger quiescent current in the output stage. On the repaired
+sizes the output stage carries 37.1 uA at tt, 27 C, against 33.8 uA before. The first repair had widened the floating PMOS from its first
+size to lower its knee while sinking, and that reason still holds at 50 uA (``doc/sizing.rst``).
+With 100 uA sunk the floating PMOS is the device nearest its knee (4.0 mV at ss, -40 C). A
+wider output NMOS would lower B there, but it takes the output-side fold cascode to 11.8 mV
+at ff, 125 C while sourcing, because the NMOS class-AB stack must then hold B lower at rest.
 
 How the sizes were found
 ------------------------
 
-The sizes of this repair came from a search over 30 sizes (widths, lengths, finger and unit
-counts) whose cost was the shortfall against the design targets in ``doc/sizing.rst``, run
+The sizes of the first repair came from a search over 30 sizes (widths, lengths, finger and
+unit counts) whose cost was the shortfall against the design targets in ``doc/sizing.rst``, run
 with the ``loop``, ``swing`` and an AC form of the ``psrr`` bench and ``rapt opcheck`` at the
-nine points. The search script was a tool for this one sizing and is not part of the project.
-Every figure in the docs comes from the committed benches and commands, run on the sizes that
-``rapt/blocks/opamp_ab.py`` holds.
+nine points. The output-stage repair came from about 60 hand-chosen variants, each run with the
+same benches, the ``load_step`` bench and ``rapt opcheck`` at the nine points, with and without
+the routing estimate, and with the loop under 50 and 100 uA of load. Both scripts were tools
+for one sizing each and are not part of the project. Every figure in the docs comes from the
+committed benches and commands, run on the sizes that ``rapt/blocks/opamp_ab.py`` holds, except
+where a paragraph names an exploratory run.
 
 Output drive rows
 -----------------
