@@ -108,30 +108,67 @@ estimate never enters the block's own netlist, and no figure from it is quoted a
      - 10 fF each
 
 At tt, 27 C, the estimate beside the block gives the same loop figures as the same capacitors
-placed inside a copy of the block (to 1e-4), and it lowers the phase margin from 74.2 to
-70.9 deg and the gain margin from 8.59 to 7.66 dB (``tests/test_crossings.py``, run on
-2026-12-25).
+placed inside a copy of the block (to 1e-4, ``tests/test_crossings.py``). On the repaired
+sizes it lowers the phase margin there from 67.2 to 64.5 deg and the gain margin at rest from
+11.11 to 9.83 dB (``signoff sim`` of ``loop`` with ``signoff/opamp_ab.toml`` and
+``signoff/opamp_ab_routed.toml``, 2026-12-25).
 
 Results
 -------
 
-On the schematic, every row holds at every crossing except two. The gain margin with OUT
-sourcing 100 uA misses at all 20 crossings, and with 50 uA sourced at 6 of them. psrr_10k
-misses at ss, -40 C and 1.08 V. With the routing estimate the same rows miss, and the gain
-margin with 50 uA sourced misses at 13 crossings. Each miss is listed in ``signoff/pending`` as ``rapt:crossing:NAME`` for the
-output-stage repair.
+The runs below are ``make crossings`` on 2026-12-25, after the output-stage repair
+(``doc/decisions.rst``). Every row holds at every crossing, on the schematic and with the routing
+estimate. Before the repair the gain margin with 100 uA sourced missed at all 20 crossings (3.85
+dB at worst on the schematic, 2.77 dB with the estimate), and psrr_10k missed at ss, -40 C and
+1.08 V (45.3 dB). During the repair, a candidate with 20 tail devices missed the slew row at
+ss, -40 C, cap wcs and 1.08 V (7.82 V/us, and 7.60 V/us with the estimate). The three misses sat
+at corners of the specification, so ``signoff/opamp_ab.toml`` now judges them there with rows
+of the project's own at 1.08 and 1.32 V (``gain_margin_supply``, ``psrr_10k_1v08`` and
+``slew_1v08``). No miss needs sf, fs or the other MIM corner, so no corner was added to sign-off.
+
+Least margins
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least on the schematic
+     - Least with the estimate
+     - Where
+   * - Gain margin, 100 uA sourced
+     - at least 6 dB
+     - 7.02 dB
+     - 6.14 dB
+     - ss, -40 C, cap bcs, 1.2 V
+   * - Phase margin at rest
+     - at least 55 deg
+     - 59.5 deg
+     - 55.9 deg
+     - ss, -40 C, cap bcs, 1.08 V
+   * - psrr_10k
+     - at least 50 dB
+     - 53.1 dB
+     - 53.1 dB
+     - ss, -40 C, 1.08 V, either MIM corner
+   * - Slew rate
+     - at least 8 V/us
+     - 8.39 V/us
+     - 8.19 V/us
+     - ss, -40 C, cap wcs, 1.08 V
+
+The least margins sit at ss, -40 C with cap bcs, a pairing that the nine points never run: the
+slow transistors give the most loop gain near the non-dominant pair and the small MIM gives the
+least compensation. The gain margin at rest is 8.99 dB or more on the schematic and 8.17 dB or
+more with the estimate.
 
 Gain margin while OUT sources
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The least gain margin on the schematic is 3.85 dB, at ss, -40 C and 1.2 V with cap wcs and
-100 uA sourced. With the routing estimate it is 2.77 dB there. At rest every crossing keeps
-7.92 dB or more on the schematic and 7.00 dB or more with the estimate. The phase margin rises
-as the load grows and never warns of this.
-
 Sourcing starves the output NMOS and the floating class-AB PMOS. Runs of ``rapt opcheck`` with
 ``--load-ua 100`` (``python3 -m rapt.cli opcheck --corner C --temp T --vdd V --load-ua 100
---out FILE``, one a crossing, on 2026-12-25) give these drain currents, each a finger:
+--out FILE``, 2026-12-25) give these drain currents, each a finger, on the repaired sizes:
 
 .. list-table::
    :header-rows: 1
@@ -141,55 +178,50 @@ Sourcing starves the output NMOS and the floating class-AB PMOS. Runs of ``rapt 
      - Output NMOS, 100 uA sourced
      - Floating PMOS at rest
      - Floating PMOS, 100 uA sourced
-     - Gain margin, 100 uA sourced
+     - Gain margin, 100 uA sourced, schematic / estimate
    * - ss, -40 C, 1.2 V
-     - 11.04 uA
-     - 5.11 uA
-     - 3.13 uA
-     - 0.49 uA
-     - 3.85 dB (cap wcs)
+     - 14.04 uA
+     - 5.78 uA
+     - 1.57 uA
+     - 0.22 uA
+     - 7.72 / 6.88 dB (cap wcs)
    * - ff, -40 C, 1.32 V
-     - 22.88 uA
-     - 12.90 uA
-     - 3.11 uA
-     - 0.88 uA
-     - 4.76 dB
+     - 27.82 uA
+     - 14.43 uA
+     - 1.45 uA
+     - 0.38 uA
+     - 7.31 / 6.30 dB
    * - tt, 27 C, 1.32 V
-     - 21.04 uA
-     - 12.00 uA
-     - 3.18 uA
-     - 0.86 uA
-     - 4.84 dB
+     - 25.13 uA
+     - 13.39 uA
+     - 1.53 uA
+     - 0.39 uA
+     - 8.16 / 7.22 dB
    * - tt, 27 C, 1.08 V
-     - 12.87 uA
-     - 6.51 uA
-     - 3.44 uA
-     - 0.65 uA
-     - 5.14 dB
+     - 15.80 uA
+     - 7.29 uA
+     - 1.74 uA
+     - 0.30 uA
+     - 8.22 / 7.39 dB
 
-With 100 uA sourced the floating PMOS carries a quarter or less of its current at rest, and
-its transconductance falls with it. The design review's runs (finding R16) found node b setting
-the margin in this state. The routing estimate, which loads b, a and f2, costs 0.76 to 1.12 dB
-of gain margin with 100 uA sourced at every crossing.
+The floating PMOS still carries a quarter or less of its current at rest while OUT sources
+100 uA, as before the repair. The direct Miller array on node A keeps the output PMOS's local
+loop damped all the same, so the gain margin no longer follows that current.
 
-Supply rejection at ss, -40 C and 1.08 V
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Supply rejection at 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-psrr_10k is 45.3 dB there, with either MIM corner and with or without the estimate, against
-60.4 dB at the same corner and 1.2 V. ``rapt opcheck --corner ss --temp -40 --vdd 1.08
---load-ua 100`` finds the tail source of the input pair (``xpb.xm10``, one finger of the PMOS
-bias mirror that feeds the tail) at a VDS of 0.061 V against its knee at 0.100 V, so it is
-38.7 mV inside its triode region. The input pair sits at 0.5 V, the slow cold PMOS needs its
-largest VSG there, and the tail's source is VDD, so the tail current follows VDD. The same
-device is below its knee, though the row still holds, at tt and fs at 1.08 V (-12.8 mV at tt,
--26.9 and -36.4 mV at fs, -40 and 125 C). At fs, -40 C and 1.08 V psrr_10k is 50.66 dB, inside
-the row by 0.66 dB and under the 53 dB design target.
+psrr_10k is 53.1 dB at ss, -40 C and 1.08 V, with either MIM corner and with or without the
+estimate, against 64.6 dB at the same corner and 1.2 V. The tail source of the input pair
+(``xpb.xm10``) is still below its knee there (``rapt opcheck --vdd 1.08``, -20.8 mV at ss,
+-40 C at rest), so the tail current follows VDD in part. The pair at 0.5 um needs less VSG than
+before, which is what lifts the figure from 45.3 dB.
 
 Headroom
 ~~~~~~~~
 
-The runs of ``rapt opcheck`` above cover every crossing at rest and with 100 uA sourced and
-sunk. The design target of 50 mV (``doc/sizing.rst``) is missed at these:
+``rapt opcheck`` at 1.08 and 1.32 V with 100 uA (the runs above, and ``--vdd 1.08`` at the
+nine points, ``doc/sizing.rst``) misses the 50 mV design target at these crossings:
 
 .. list-table::
    :header-rows: 1
@@ -197,31 +229,25 @@ sunk. The design target of 50 mV (``doc/sizing.rst``) is missed at these:
    * - Crossings
      - Device and state
      - Least margin
-   * - ss, -40 C, 1.08 V
-     - tail source ``xpb.xm10``, every state; floating PMOS ``xab.xp_1`` while sinking 100 uA
-     - -38.7 mV; -75.1 mV
-   * - sf, fs and tt at 1.08 V; ff at 125 C and 1.08 V
+   * - ss and tt at 1.08 V
+     - tail source ``xpb.xm10``, every state; floating PMOS ``xab.xp_1`` while sinking
+     - -27.4 mV (ss, 27 C); -79.6 mV (ss, -40 C, 100 uA sunk)
+   * - fs at 1.08 V
      - tail source ``xpb.xm10``, every state
-     - -36.4 mV (fs, 125 C) to 27.2 mV (ff, 125 C)
-   * - sf, -40 C, 1.08 V
+     - -7.0 mV (-40 C) and 1.2 mV (125 C)
+   * - sf at 1.08 V
+     - tail source at -40 C at rest (38.1 mV) and at 125 C sinking (49.9 mV); floating PMOS at
+       -40 C
+     - -25.6 mV (floating PMOS, -40 C, 100 uA sunk)
+   * - ss, -40 C and 27 C, 1.2 V (points of the nine)
      - floating PMOS ``xab.xp_1`` while sinking 100 uA
-     - -13.3 mV
-   * - ss, -40 C, 1.2 V (a point of the nine)
-     - floating PMOS ``xab.xp_1`` while sinking 100 uA
-     - 13.7 mV
+     - 1.0 mV (-40 C) and 28.5 mV (27 C)
    * - ff, 125 C, 1.2 V (a point of the nine)
      - output-side fold cascode ``xfc.xu2_1`` while sourcing 100 uA
-     - 39.6 mV
+     - 46.5 mV
 
-The two points of the nine fail only with 100 uA, twice the load of the last repair's headroom
-target. The other crossings at 1.2 V and 1.32 V keep 55.4 mV or more in every state.
-
-Near misses
-~~~~~~~~~~~
-
-With the routing estimate the slew rate at ss, -40 C, 1.08 V with cap wcs is 8.93 V/us against
-8, and the phase margin at rest at ss, -40 C, 1.08 V with cap bcs is 61.3 deg against 55. The
-routing estimate moves no DC figure, so swing, drive, gain and Iq read the same in both runs.
+At 1.32 V every state at sf, fs, tt and ff keeps 65.5 mV or more. Every row holds at 1.08 V
+all the same.
 
 What the study leaves out
 -------------------------
@@ -233,6 +259,8 @@ What the study leaves out
 - The routing estimate is not an extraction. The study runs again on the extracted block once
   the layout exists (``rapt:study:crossings`` in ``signoff/pending``).
 - ``rapt opcheck`` is not part of ``make crossings``. Its figures above name their commands.
+- The ss crossings with cap bcs carry the least margins and are not judged in sign-off, because
+  no corner of the specification pairs ss with cap bcs (``doc/design_review.rst``, R21).
 
 Tables
 ------

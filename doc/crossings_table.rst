@@ -4,7 +4,7 @@
 The study, schematic
 ~~~~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 22 misses.
+Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 0 misses.
 
 .. list-table::
    :header-rows: 1
@@ -28,349 +28,349 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build
      - source (uA, at least 85)
    * - ss_cold_bcs_1v08
      - ss, -40 C, 1.08 V, MIM bcs
-     - 71.23
-     - 17.91
-     - 65.77
-     - **45.33 miss**
-     - 0.07941
-     - 0.0536
-     - 83.49
-     - 44.25
-     - 74.7 (-50)
-     - **5.839 (100) miss**
-     - 11.55
-     - 61.41
-     - 15.28
-     - 806.5
-     - 1882
+     - 74.92
+     - 18.52
+     - 59.47
+     - 53.14
+     - 0.06726
+     - 0.04369
+     - 88.49
+     - 40.79
+     - 67.14 (50)
+     - 7.608 (50)
+     - 10.05
+     - 58.02
+     - 19.03
+     - 813.1
+     - 1888
    * - ss_cold_wcs_1v08
      - ss, -40 C, 1.08 V, MIM wcs
-     - 71.23
-     - 15
-     - 74.02
-     - **45.33 miss**
-     - 0.07941
-     - 0.0536
-     - 83.49
-     - 43.8
-     - 80.02 (-50)
-     - **4.852 (100) miss**
-     - 9.311
-     - 79.5
-     - 14.26
-     - 806.5
-     - 1882
+     - 74.92
+     - 15.54
+     - 66.4
+     - 53.14
+     - 0.06726
+     - 0.04369
+     - 88.49
+     - 38.49
+     - 73.46 (50)
+     - 8.118 (50)
+     - 8.389
+     - 57.4
+     - 19.12
+     - 813.1
+     - 1888
    * - ss_cold_bcs_1v20
      - ss, -40 C, 1.2 V, MIM bcs
-     - 73.47
-     - 20.97
-     - 67.52
-     - 60.37
-     - 0.05968
-     - 0.05132
-     - 94.06
-     - 53.74
-     - 74.47 (-50)
-     - **4.445 (100) miss**
-     - 13.83
-     - 77.3
-     - 12.74
+     - 76.47
+     - 20.38
+     - 61.68
+     - 64.6
+     - 0.05274
+     - 0.0419
+     - 100.3
+     - 40.74
+     - 63.42 (50)
+     - 7.007 (50)
+     - 10.55
+     - 65.88
+     - 15.31
      - 1014
      - 2237
    * - ss_cold_wcs_1v20
      - ss, -40 C, 1.2 V, MIM wcs
-     - 73.47
-     - 17.49
-     - 75.35
-     - 60.37
-     - 0.05968
-     - 0.05132
-     - 94.06
-     - 51.58
-     - 79.63 (-50)
-     - **3.851 (100) miss**
-     - 11.52
-     - 89.78
-     - 12.01
+     - 76.47
+     - 17.12
+     - 67.99
+     - 64.59
+     - 0.05274
+     - 0.0419
+     - 100.3
+     - 38.8
+     - 70.27 (50)
+     - 7.669 (50)
+     - 8.763
+     - 58.97
+     - 15.44
      - 1014
      - 2237
    * - ff_hot_bcs_1v08
      - ff, 125 C, 1.08 V, MIM bcs
-     - 63.17
-     - 16.04
-     - 71.98
-     - 54.15
-     - 0.1311
-     - 0.1002
-     - 127.9
-     - 49.14
-     - 73.96 (-50)
-     - **5.86 (100) miss**
-     - 15.37
-     - 75.89
-     - 16.19
-     - 660.4
-     - 1631
+     - 66.64
+     - 15.36
+     - 65.72
+     - 58.54
+     - 0.1064
+     - 0.08362
+     - 134.9
+     - 38.02
+     - 67.09 (50)
+     - 8.635 (100)
+     - 12.52
+     - 56.59
+     - 18.22
+     - 671.3
+     - 1648
    * - ff_hot_wcs_1v08
      - ff, 125 C, 1.08 V, MIM wcs
-     - 63.17
-     - 13.39
-     - 78.6
-     - 54.15
-     - 0.1311
-     - 0.1002
-     - 127.9
-     - 47.51
-     - 79.46 (-50)
-     - **5.635 (100) miss**
-     - 12.98
-     - 82.88
-     - 15.35
-     - 660.4
-     - 1631
+     - 66.64
+     - 12.89
+     - 71.29
+     - 58.53
+     - 0.1064
+     - 0.08362
+     - 134.9
+     - 36.15
+     - 72.95 (50)
+     - 9.419 (100)
+     - 10.43
+     - 55.99
+     - 18.23
+     - 671.3
+     - 1648
    * - ss_hot_bcs_1v20
      - ss, 125 C, 1.2 V, MIM bcs
-     - 65.93
-     - 15.43
-     - 72.05
-     - 57.51
-     - 0.1154
-     - 0.08612
-     - 116
-     - 49.85
-     - 74.91 (-50)
-     - **5.194 (100) miss**
-     - 14.65
-     - 87.39
-     - 18.13
-     - 672.7
-     - 1561
+     - 68.78
+     - 14.77
+     - 65.43
+     - 61.41
+     - 0.1001
+     - 0.07124
+     - 122.7
+     - 37.65
+     - 67.16 (50)
+     - 8.199 (100)
+     - 11.9
+     - 69.06
+     - 20.37
+     - 682.7
+     - 1575
    * - ff_cold_wcs_1v20
      - ff, -40 C, 1.2 V, MIM wcs
-     - 72.64
-     - 18.94
-     - 76.4
-     - 62.37
-     - 0.06161
-     - 0.05525
-     - 114
-     - 52.86
-     - 78.52 (-50)
-     - **4.603 (100) miss**
-     - 13.05
-     - 74.05
-     - 9.271
+     - 75.73
+     - 18.35
+     - 68.98
+     - 66.83
+     - 0.05579
+     - 0.04494
+     - 122.3
+     - 39.42
+     - 68.69 (50)
+     - 8.084 (100)
+     - 9.474
+     - 56.03
+     - 11.49
      - 1165
-     - 2521
+     - 2522
    * - ff_hot_wcs_1v20
      - ff, 125 C, 1.2 V, MIM wcs
-     - 64.51
-     - 13.98
-     - 79.12
-     - 57.64
-     - 0.1251
-     - 0.09725
-     - 136.8
-     - 48.91
-     - 79.49 (-50)
-     - **5.61 (100) miss**
-     - 13.69
-     - 81.66
-     - 13.88
-     - 758.2
-     - 1844
+     - 67.81
+     - 13.4
+     - 71.39
+     - 61.61
+     - 0.1055
+     - 0.08087
+     - 144.5
+     - 36.47
+     - 72.48 (50)
+     - 9.562 (100)
+     - 10.68
+     - 55.11
+     - 16.47
+     - 764.8
+     - 1854
    * - sf_cold_1v08
      - sf, -40 C, 1.08 V, MIM typ
-     - 71.73
-     - 18.73
-     - 71.03
-     - 56.45
-     - 0.06421
-     - 0.05283
-     - 93.58
-     - 51.48
-     - 76.95 (-50)
-     - **4.598 (100) miss**
-     - 12.29
-     - 77.02
-     - 12.87
-     - 865
-     - 2118
+     - 75
+     - 18.3
+     - 65.13
+     - 61.1
+     - 0.05698
+     - 0.0435
+     - 99.75
+     - 39.7
+     - 67.29 (50)
+     - 7.5 (50)
+     - 9.615
+     - 58.14
+     - 15.8
+     - 866.1
+     - 2120
    * - sf_cold_1v32
      - sf, -40 C, 1.32 V, MIM typ
-     - 74.19
-     - 21.06
-     - 73.56
-     - 64.95
-     - 0.05969
-     - 0.05344
-     - 115.3
-     - 54.56
-     - 76.21 (-50)
-     - **4.156 (100) miss**
-     - 14.19
-     - 77.1
-     - 9.264
+     - 77.07
+     - 20.02
+     - 66.57
+     - 69.82
+     - 0.05414
+     - 0.0427
+     - 125.2
+     - 40.39
+     - 63.95 (50)
+     - 7.348 (100)
+     - 10.12
+     - 58.21
+     - 10.8
      - 1237
-     - 2710
+     - 2711
    * - sf_hot_1v08
      - sf, 125 C, 1.08 V, MIM typ
-     - 64
-     - 14.08
-     - 75.37
-     - 53.54
-     - 0.1217
-     - 0.09184
-     - 116.8
-     - 47.73
-     - 77.63 (-50)
-     - **5.173 (100) miss**
-     - 13.41
-     - 86.97
-     - 17.62
-     - 590.4
-     - 1549
+     - 67.3
+     - 13.51
+     - 68.55
+     - 58.25
+     - 0.1028
+     - 0.07608
+     - 123.5
+     - 36.69
+     - 70.34 (50)
+     - 8.669 (100)
+     - 10.81
+     - 67.27
+     - 20.17
+     - 602.3
+     - 1565
    * - sf_hot_1v32
      - sf, 125 C, 1.32 V, MIM typ
-     - 66.24
-     - 15.31
-     - 76.49
-     - 60.06
-     - 0.116
-     - 0.08938
-     - 134.3
-     - 50.29
-     - 77.4 (-50)
-     - **5.188 (100) miss**
-     - 14.91
-     - 84.4
-     - 14.45
-     - 804.5
-     - 1953
+     - 69.24
+     - 14.54
+     - 68.78
+     - 64.05
+     - 0.1022
+     - 0.07321
+     - 142.6
+     - 37.26
+     - 69.21 (50)
+     - 8.935 (100)
+     - 11.26
+     - 57.73
+     - 16.37
+     - 808.2
+     - 1958
    * - fs_cold_1v08
      - fs, -40 C, 1.08 V, MIM typ
-     - 71.1
-     - 17.7
-     - 71.64
-     - 50.66
-     - 0.06476
-     - 0.05402
-     - 92.61
-     - 48.41
-     - 77.52 (-50)
-     - **5.257 (100) miss**
-     - 11.45
-     - 72.18
-     - 12.73
-     - 955.3
-     - 1954
+     - 74.46
+     - 17.82
+     - 64.58
+     - 58.04
+     - 0.05677
+     - 0.04432
+     - 98.02
+     - 39.55
+     - 69.5 (50)
+     - 7.981 (50)
+     - 9.696
+     - 55.45
+     - 16.48
+     - 960.1
+     - 1958
    * - fs_cold_1v32
      - fs, -40 C, 1.32 V, MIM typ
-     - 73.89
-     - 20.77
-     - 73.78
-     - 64.92
-     - 0.06063
-     - 0.05386
-     - 113.5
-     - 54.27
-     - 76.49 (-50)
-     - **4.407 (100) miss**
-     - 14.33
-     - 74.71
-     - 9.433
+     - 76.7
+     - 20.05
+     - 66.35
+     - 69.45
+     - 0.05489
+     - 0.04345
+     - 122
+     - 40.28
+     - 65.57 (50)
+     - 7.549 (100)
+     - 10.31
+     - 56.59
+     - 11.46
      - 1294
      - 2593
    * - fs_hot_1v08
      - fs, 125 C, 1.08 V, MIM typ
-     - 64
-     - 13.57
-     - 75.73
-     - 50.79
-     - 0.1271
-     - 0.09423
-     - 116.6
-     - 46.5
-     - 77.55 (-50)
-     - **5.711 (100) miss**
-     - 13.22
-     - 83.74
-     - 17.64
-     - 637
-     - 1398
+     - 67.21
+     - 13.25
+     - 68.57
+     - 57.44
+     - 0.1049
+     - 0.07812
+     - 123
+     - 36.58
+     - 71.28 (50)
+     - 8.963 (100)
+     - 10.83
+     - 57.56
+     - 20.77
+     - 651.2
+     - 1419
    * - fs_hot_1v32
      - fs, 125 C, 1.32 V, MIM typ
-     - 66.41
-     - 15.01
-     - 76.74
-     - 60.88
-     - 0.1183
-     - 0.09043
-     - 134.3
-     - 50.29
-     - 77.31 (-50)
-     - **5.493 (100) miss**
-     - 14.74
-     - 82.46
-     - 14.46
-     - 834.7
-     - 1819
+     - 69.25
+     - 14.39
+     - 68.99
+     - 64.61
+     - 0.1033
+     - 0.0744
+     - 142
+     - 37.2
+     - 70.1 (50)
+     - 9.108 (100)
+     - 11.48
+     - 56.46
+     - 16.85
+     - 840.2
+     - 1828
    * - ff_cold_bcs_1v32
      - ff, -40 C, 1.32 V, MIM bcs
-     - 73.67
-     - 23.65
-     - 69.91
-     - 65.56
-     - 0.0622
-     - 0.05565
-     - 125.3
-     - 56.17
-     - 72.58 (50)
-     - **4.761 (100) miss**
-     - 16.3
-     - 67.99
-     - 8.523
+     - 76.6
+     - 22.44
+     - 63.56
+     - 70.56
+     - 0.05687
+     - 0.04455
+     - 135.5
+     - 41.63
+     - 60.68 (50)
+     - 7.313 (100)
+     - 11.71
+     - 55.59
+     - 9.699
      - 1305
-     - 2787
+     - 2788
    * - tt_1v08
      - tt, 27 C, 1.08 V, MIM typ
-     - 68.39
-     - 16.12
-     - 73.32
-     - 53.53
-     - 0.08046
-     - 0.06575
-     - 102.2
-     - 49.16
-     - 77.55 (-50)
-     - **5.138 (100) miss**
-     - 12.71
-     - 82.25
-     - 14.9
-     - 794.9
-     - 1729
+     - 71.49
+     - 15.76
+     - 66.6
+     - 59.51
+     - 0.07075
+     - 0.05419
+     - 108.3
+     - 38.26
+     - 69.39 (50)
+     - 8.219 (100)
+     - 10.19
+     - 62.26
+     - 18.19
+     - 801.9
+     - 1737
    * - tt_1v32
      - tt, 27 C, 1.32 V, MIM typ
-     - 70.69
-     - 18.07
-     - 74.97
-     - 63.33
-     - 0.07826
-     - 0.06583
-     - 121.9
-     - 52.64
-     - 76.91 (-50)
-     - **4.843 (100) miss**
-     - 14.7
-     - 82.15
-     - 11.44
+     - 73.47
+     - 17.29
+     - 67.44
+     - 67.5
+     - 0.07096
+     - 0.05328
+     - 130.4
+     - 38.92
+     - 67.13 (50)
+     - 8.163 (100)
+     - 10.71
+     - 60.38
+     - 13.59
      - 1082
-     - 2239
+     - 2240
 
 The study, routed
 ~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 22 misses.
+Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 0 misses.
 
 .. list-table::
    :header-rows: 1
@@ -394,341 +394,341 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/st
      - source (uA, at least 85)
    * - ss_cold_bcs_1v08
      - ss, -40 C, 1.08 V, MIM bcs
-     - 71.23
-     - 17.49
-     - 61.26
-     - **45.33 miss**
-     - 0.07941
-     - 0.0536
-     - 83.49
-     - 44.12
-     - 70.76 (-50)
-     - **5.078 (100) miss**
-     - 11.21
-     - 74.29
-     - 18.82
-     - 806.5
-     - 1882
+     - 74.92
+     - 18.22
+     - 55.93
+     - 53.14
+     - 0.06726
+     - 0.04369
+     - 88.49
+     - 40.36
+     - 64.94 (50)
+     - 6.878 (50)
+     - 9.767
+     - 69.22
+     - 21.37
+     - 813.1
+     - 1888
    * - ss_cold_wcs_1v08
      - ss, -40 C, 1.08 V, MIM wcs
-     - 71.23
-     - 14.78
-     - 70.38
-     - **45.33 miss**
-     - 0.07941
-     - 0.0536
-     - 83.49
-     - 43.49
-     - 76.86 (-50)
-     - **3.96 (100) miss**
-     - 8.927
-     - 94.72
-     - 17.55
-     - 806.5
-     - 1882
+     - 74.92
+     - 15.38
+     - 63.53
+     - 53.14
+     - 0.06726
+     - 0.04369
+     - 88.49
+     - 38.15
+     - 71.76 (50)
+     - 7.439 (50)
+     - 8.194
+     - 69.61
+     - 21.25
+     - 813.1
+     - 1888
    * - ss_cold_bcs_1v20
      - ss, -40 C, 1.2 V, MIM bcs
-     - 73.47
-     - 20.72
-     - 63
-     - 60.37
-     - 0.05968
-     - 0.05132
-     - 94.06
-     - 51.47
-     - 70.6 (-50)
-     - **3.509 (100) miss**
-     - 13.3
-     - 93.66
-     - 15.91
+     - 76.47
+     - 20.18
+     - 58.16
+     - 64.6
+     - 0.05274
+     - 0.0419
+     - 100.3
+     - 40.26
+     - 60.61 (50)
+     - 6.14 (100)
+     - 10.32
+     - 72.03
+     - 17.46
      - 1014
      - 2237
    * - ss_cold_wcs_1v20
      - ss, -40 C, 1.2 V, MIM wcs
-     - 73.47
-     - 17.35
-     - 71.9
-     - 60.37
-     - 0.05968
-     - 0.05132
-     - 94.06
-     - 49.66
-     - 76.54 (-50)
-     - **2.774 (100) miss**
-     - 11.15
-     - 114.3
-     - 14.99
+     - 76.47
+     - 17
+     - 65.21
+     - 64.59
+     - 0.05274
+     - 0.0419
+     - 100.3
+     - 38.41
+     - 68.13 (50)
+     - 6.866 (50)
+     - 8.606
+     - 72.25
+     - 17.38
      - 1014
      - 2237
    * - ff_hot_bcs_1v08
      - ff, 125 C, 1.08 V, MIM bcs
-     - 63.17
-     - 15.79
-     - 68.72
-     - 54.15
-     - 0.1311
-     - 0.1002
-     - 127.9
-     - 47.53
-     - 70.55 (-50)
-     - **5.061 (100) miss**
-     - 14.66
-     - 84.45
-     - 19.56
-     - 660.4
-     - 1631
+     - 66.64
+     - 15.16
+     - 63.12
+     - 58.54
+     - 0.1064
+     - 0.08362
+     - 134.9
+     - 37.55
+     - 64.81 (50)
+     - 7.77 (100)
+     - 12.19
+     - 70
+     - 20.37
+     - 671.3
+     - 1648
    * - ff_hot_wcs_1v08
      - ff, 125 C, 1.08 V, MIM wcs
-     - 63.17
-     - 13.23
-     - 76.04
-     - 54.15
-     - 0.1311
-     - 0.1002
-     - 127.9
-     - 46.05
-     - 76.72 (-50)
-     - **4.785 (100) miss**
-     - 12.6
-     - 99.49
-     - 18.6
-     - 660.4
-     - 1631
+     - 66.64
+     - 12.75
+     - 69.19
+     - 58.53
+     - 0.1064
+     - 0.08362
+     - 134.9
+     - 35.77
+     - 71.13 (50)
+     - 8.578 (100)
+     - 10.2
+     - 60.38
+     - 20.15
+     - 671.3
+     - 1648
    * - ss_hot_bcs_1v20
      - ss, 125 C, 1.2 V, MIM bcs
-     - 65.93
-     - 15.2
-     - 68.42
-     - 57.51
-     - 0.1154
-     - 0.08612
-     - 116
-     - 47.86
-     - 71.27 (-50)
-     - **4.334 (100) miss**
-     - 13.93
-     - 98.13
-     - 21.96
-     - 672.7
-     - 1561
+     - 68.78
+     - 14.59
+     - 62.59
+     - 61.41
+     - 0.1001
+     - 0.07125
+     - 122.7
+     - 37.18
+     - 64.72 (50)
+     - 7.328 (100)
+     - 11.6
+     - 75.58
+     - 22.77
+     - 682.7
+     - 1575
    * - ff_cold_wcs_1v20
      - ff, -40 C, 1.2 V, MIM wcs
-     - 72.64
-     - 18.79
-     - 73.49
-     - 62.37
-     - 0.06161
-     - 0.05525
-     - 114
-     - 50.75
-     - 75.67 (-50)
-     - **3.517 (100) miss**
-     - 12.54
-     - 95.88
-     - 11.63
+     - 75.73
+     - 18.22
+     - 66.51
+     - 66.83
+     - 0.05579
+     - 0.04494
+     - 122.3
+     - 39.02
+     - 66.42 (50)
+     - 7.205 (100)
+     - 9.296
+     - 60.29
+     - 13.4
      - 1165
-     - 2521
+     - 2522
    * - ff_hot_wcs_1v20
      - ff, 125 C, 1.2 V, MIM wcs
-     - 64.51
-     - 13.83
-     - 76.6
-     - 57.64
-     - 0.1251
-     - 0.09725
-     - 136.8
-     - 47.17
-     - 76.77 (-50)
-     - **4.682 (100) miss**
-     - 13.21
-     - 98.58
-     - 17.02
-     - 758.2
-     - 1844
+     - 67.81
+     - 13.27
+     - 69.28
+     - 61.6
+     - 0.1055
+     - 0.08087
+     - 144.5
+     - 36.09
+     - 70.58 (50)
+     - 8.663 (100)
+     - 10.48
+     - 59.62
+     - 18.32
+     - 764.8
+     - 1854
    * - sf_cold_1v08
      - sf, -40 C, 1.08 V, MIM typ
-     - 71.73
-     - 18.53
-     - 67.13
-     - 56.45
-     - 0.0642
-     - 0.05283
-     - 93.58
-     - 49.82
-     - 73.62 (-50)
-     - **3.637 (100) miss**
-     - 11.89
-     - 92.68
-     - 15.99
-     - 865
-     - 2118
+     - 75
+     - 18.14
+     - 62.07
+     - 61.1
+     - 0.05698
+     - 0.04349
+     - 99.75
+     - 39.27
+     - 64.99 (50)
+     - 6.711 (50)
+     - 9.429
+     - 71.55
+     - 17.86
+     - 866.1
+     - 2120
    * - sf_cold_1v32
      - sf, -40 C, 1.32 V, MIM typ
-     - 74.19
-     - 20.94
-     - 70.08
-     - 64.94
-     - 0.05969
-     - 0.05344
-     - 115.3
-     - 52.03
-     - 73.03 (-50)
-     - **3.04 (100) miss**
-     - 13.74
-     - 100.8
-     - 11.84
+     - 77.07
+     - 19.9
+     - 63.71
+     - 69.82
+     - 0.05414
+     - 0.0427
+     - 125.2
+     - 39.94
+     - 61.02 (50)
+     - 6.359 (100)
+     - 9.902
+     - 71.08
+     - 12.98
      - 1237
-     - 2710
+     - 2711
    * - sf_hot_1v08
      - sf, 125 C, 1.08 V, MIM typ
-     - 64
-     - 13.9
-     - 72.23
-     - 53.54
-     - 0.1217
-     - 0.09184
-     - 116.8
-     - 46.26
-     - 74.48 (-50)
-     - **4.344 (100) miss**
-     - 12.89
-     - 105.6
-     - 21.29
-     - 590.4
-     - 1549
+     - 67.3
+     - 13.35
+     - 66.07
+     - 58.25
+     - 0.1028
+     - 0.07608
+     - 123.5
+     - 36.28
+     - 68.23 (50)
+     - 7.822 (100)
+     - 10.55
+     - 74.87
+     - 22.43
+     - 602.3
+     - 1565
    * - sf_hot_1v32
      - sf, 125 C, 1.32 V, MIM typ
-     - 66.24
-     - 15.14
-     - 73.5
-     - 60.06
-     - 0.116
-     - 0.08937
-     - 134.3
-     - 48.22
-     - 74.28 (-50)
-     - **4.223 (100) miss**
-     - 14.18
-     - 103
-     - 17.83
-     - 804.5
-     - 1953
+     - 69.24
+     - 14.39
+     - 66.32
+     - 64.05
+     - 0.1022
+     - 0.07321
+     - 142.6
+     - 36.85
+     - 66.92 (50)
+     - 7.966 (100)
+     - 11.05
+     - 71.03
+     - 18.61
+     - 808.2
+     - 1958
    * - fs_cold_1v08
      - fs, -40 C, 1.08 V, MIM typ
-     - 71.1
-     - 17.44
-     - 67.98
-     - 50.66
-     - 0.06476
-     - 0.05402
-     - 92.61
-     - 47.62
-     - 74.15 (-50)
-     - **4.384 (100) miss**
-     - 10.97
-     - 80.58
-     - 15.71
-     - 955.3
-     - 1954
+     - 74.46
+     - 17.63
+     - 61.63
+     - 58.04
+     - 0.05677
+     - 0.04432
+     - 98.02
+     - 39.14
+     - 67.5 (50)
+     - 7.241 (50)
+     - 9.455
+     - 66.47
+     - 18.49
+     - 960.1
+     - 1958
    * - fs_cold_1v32
      - fs, -40 C, 1.32 V, MIM typ
-     - 73.89
-     - 20.62
-     - 70.37
-     - 64.91
-     - 0.06064
-     - 0.05386
-     - 113.5
-     - 51.79
-     - 73.22 (-50)
-     - **3.357 (100) miss**
-     - 13.73
-     - 97.12
-     - 11.92
+     - 76.7
+     - 19.9
+     - 63.5
+     - 69.45
+     - 0.05489
+     - 0.04345
+     - 122
+     - 39.85
+     - 62.9 (50)
+     - 6.626 (100)
+     - 10.09
+     - 68.72
+     - 13.48
      - 1294
      - 2593
    * - fs_hot_1v08
      - fs, 125 C, 1.08 V, MIM typ
-     - 64
-     - 13.36
-     - 72.75
-     - 50.79
-     - 0.1271
-     - 0.09424
-     - 116.6
-     - 45.36
-     - 74.39 (-50)
-     - **4.938 (100) miss**
-     - 12.8
-     - 93.61
-     - 21.23
-     - 637
-     - 1398
+     - 67.21
+     - 13.09
+     - 66.16
+     - 57.44
+     - 0.1049
+     - 0.07812
+     - 123
+     - 36.18
+     - 69.34 (50)
+     - 8.143 (100)
+     - 10.54
+     - 72.59
+     - 22.96
+     - 651.2
+     - 1419
    * - fs_hot_1v32
      - fs, 125 C, 1.32 V, MIM typ
-     - 66.41
-     - 14.83
-     - 73.85
-     - 60.88
-     - 0.1183
-     - 0.09043
-     - 134.3
-     - 48.18
-     - 74.21 (-50)
-     - **4.578 (100) miss**
-     - 14.08
-     - 100.1
-     - 17.77
-     - 834.7
-     - 1819
+     - 69.25
+     - 14.23
+     - 66.61
+     - 64.61
+     - 0.1033
+     - 0.0744
+     - 142
+     - 36.78
+     - 67.94 (50)
+     - 8.173 (100)
+     - 11.26
+     - 60.47
+     - 18.86
+     - 840.2
+     - 1828
    * - ff_cold_bcs_1v32
      - ff, -40 C, 1.32 V, MIM bcs
-     - 73.67
-     - 23.47
-     - 66.21
-     - 65.54
-     - 0.0622
-     - 0.05565
-     - 125.3
-     - 53.29
-     - 69.39 (-50)
-     - **3.711 (100) miss**
-     - 15.68
-     - 83.22
-     - 10.86
+     - 76.6
+     - 22.27
+     - 60.52
+     - 70.54
+     - 0.05687
+     - 0.04455
+     - 135.5
+     - 41.14
+     - 57.55 (50)
+     - 6.303 (100)
+     - 11.43
+     - 66.63
+     - 11.65
      - 1305
-     - 2787
+     - 2788
    * - tt_1v08
      - tt, 27 C, 1.08 V, MIM typ
-     - 68.39
-     - 15.9
-     - 69.89
-     - 53.53
-     - 0.08046
-     - 0.06576
-     - 102.2
-     - 47.82
-     - 74.28 (-50)
-     - **4.256 (100) miss**
-     - 12.36
-     - 92.39
-     - 18.35
-     - 794.9
-     - 1729
+     - 71.49
+     - 15.6
+     - 63.86
+     - 59.51
+     - 0.07075
+     - 0.05419
+     - 108.3
+     - 37.85
+     - 67.28 (50)
+     - 7.394 (100)
+     - 9.942
+     - 67.03
+     - 20.32
+     - 801.9
+     - 1737
    * - tt_1v32
      - tt, 27 C, 1.32 V, MIM typ
-     - 70.69
-     - 17.9
-     - 71.77
-     - 63.32
-     - 0.07826
-     - 0.06583
-     - 121.9
-     - 50.31
-     - 73.72 (-50)
-     - **3.833 (100) miss**
-     - 14.04
-     - 99.37
-     - 14.4
+     - 73.47
+     - 17.14
+     - 64.8
+     - 67.5
+     - 0.07095
+     - 0.05328
+     - 130.4
+     - 38.49
+     - 64.65 (50)
+     - 7.22 (100)
+     - 10.49
+     - 66.24
+     - 15.72
      - 1082
-     - 2239
+     - 2240

@@ -37,8 +37,8 @@ Specification
 
 The rows below are the locked specification. Each must hold at tt, at ss with cap wcs and at
 ff with cap bcs, each at -40, 27 and 125 C. The figures are the worst of the nine points from
-``signoff run signoff/opamp_ab.toml`` on 2026-12-25 (``build/signoff/opamp_ab/spec/table.md``),
-which simulates the schematic while the layout is missing.
+``signoff sim signoff/opamp_ab.toml loop psrr swing load_step drive --schematic`` and the
+``offset`` bench, run on 2026-12-25 (``doc/sizing.rst``), because the layout is missing.
 
 .. list-table::
    :header-rows: 1
@@ -50,47 +50,47 @@ which simulates the schematic while the layout is missing.
      - Status
    * - DC gain
      - at least 60 dB
-     - 64.5 dB
+     - 67.8 dB
      - ff, 125 C
      - met on the schematic
    * - GBW
      - at least 10 MHz
-     - 12.84 MHz
+     - 12.37 MHz
      - ss, 125 C
      - met on the schematic
    * - Phase margin
      - at least 55 deg
-     - 69.2 deg
+     - 63.3 deg
      - ff, -40 C
      - met on the schematic
    * - PSRR at 10 kHz
      - at least 50 dB
-     - 57.5 dB
+     - 61.4 dB
      - ss, 125 C
      - met on the schematic
    * - Lowest output (5 pF and 10 kOhm to 0.6 V)
      - at most 0.15 V
-     - 0.125 V
+     - 0.106 V
      - ff, 125 C
      - met on the schematic
    * - Highest output (5 pF and 10 kOhm to 0.6 V)
      - at least 1.05 V
-     - 1.103 V
+     - 1.119 V
      - ff, 125 C
      - met on the schematic
    * - Quiescent current, IBIAS included
      - at most 150 uA
-     - 136.8 uA
+     - 144.5 uA
      - ff, 125 C
      - met on the schematic
    * - PSRR at 1 MHz (stretch)
      - at least 20 dB
-     - 47.9 dB
+     - 35.8 dB
      - ss, 125 C
      - met on the schematic
    * - Offset sigma over 30 samples (stretch)
      - at most 4 mV
-     - 1.14 mV
+     - 1.24 mV
      - tt, 27 C
      - met on the schematic
 
@@ -101,8 +101,9 @@ The rows below are datasheet limits of the project. They are not part of the loc
 specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges them like the
 locked rows at the same nine points. The transient rows come from the ``load_step`` bench
 (follower at 0.5 V with 5 pF), and the two current rows from the ``drive`` bench, which holds
-OUT with a source and puts 0.2 V between the inputs. The figures are from the same run as the
-table above.
+OUT with a source and puts 0.2 V between the inputs. The figures are from the same runs as the
+table above, and the rows at 1.08 and 1.32 V from ``signoff sim signoff/opamp_ab.toml loop psrr
+load_step --schematic`` on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -114,49 +115,63 @@ table above.
      - Status
    * - Slew rate, the lesser of the rising and falling input steps
      - at least 8 V/us
-     - 11.52 V/us
+     - 8.76 V/us
      - ss, -40 C
      - met on the schematic
    * - Settling to 1 % of the droop after a 50 uA load step
      - at most 300 ns
-     - 95.4 ns
+     - 70.1 ns
      - ss, 125 C
      - met on the schematic
    * - Droop for a 50 uA load step
      - at most 30 mV
-     - 17.2 mV
+     - 20.4 mV
      - ss, 125 C
      - met on the schematic
    * - Current that OUT sinks at 0.15 V, inputs steered
      - at least 85 uA
-     - 673 uA
+     - 683 uA
      - ss, 125 C
      - met on the schematic
    * - Current that OUT sources at VDD - 0.15 V (1.05 V), inputs steered
      - at least 85 uA
-     - 1561 uA
+     - 1575 uA
      - ss, 125 C
      - met on the schematic
    * - Phase margin with 50 and 100 uA sourced and sunk
      - at least 55 deg
-     - 73.1 deg
-     - ff, -40 C, 50 uA sunk
+     - 62.0 deg
+     - ff, -40 C, 50 uA sourced
      - met on the schematic
    * - Gain margin at rest and with 50 and 100 uA sourced and sunk
      - at least 6 dB
-     - 3.85 dB
-     - ss, -40 C, 100 uA sourced
-     - missed on the schematic
+     - 7.33 dB
+     - ff, -40 C, 100 uA sourced
+     - met on the schematic
+   * - Gain margin as above, with VDD at 1.08 and 1.32 V
+     - at least 6 dB
+     - 7.31 dB
+     - ff, -40 C, 1.32 V, 100 uA sourced
+     - met on the schematic
+   * - PSRR at 10 kHz with VDD at 1.08 V
+     - at least 50 dB
+     - 53.1 dB
+     - ss, -40 C
+     - met on the schematic
+   * - Slew rate with VDD at 1.08 V
+     - at least 8 V/us
+     - 8.39 V/us
+     - ss, -40 C
+     - met on the schematic
 
 Each current row is 45 uA into the 10 kOhm load at the swing end and 40 uA to slew 5 pF at
 8 V/us, the output current budget of finding R11 of the Design review of the RAPT plan.
 
 OUT is rated for a DC load of up to 100 uA either way, and the two stability rows judge the
 follower's loop with that load, because the phase margin at rest does not show the gain margin
-falling while OUT sources. Their figures are from ``signoff sim signoff/opamp_ab.toml loop
---schematic``, run on 2026-12-25. The gain margin misses with 100 uA sourced at all nine points
-(3.85 to 5.78 dB) and with 50 uA sourced at three of them (5.47 dB at ss, -40 C, the least), so
-the rated load is not met yet. ``doc/sizing.rst`` gives every figure.
+falling while OUT sources. A direct Miller array on the output PMOS gate holds that margin
+(``doc/decisions.rst``). With the routing estimate beside the block the least gain margin is
+6.39 dB and the least loaded phase margin 59.1 deg (``doc/sizing.rst``).
 
 Supply range
 ------------
@@ -164,7 +179,8 @@ Supply range
 The rows are specified at 1.2 V. The block shares VDD with sg13g2_stdcell logic, whose
 libraries in the kit are characterised at 1.08, 1.2 and 1.32 V, and ``doc/crossings.rst``
 gives the figures from 1.08 to 1.32 V at 20 crossings of process, MIM corner and temperature.
-There the swing and drive rows are read from each rail. On the schematic, psrr_10k misses at
-ss, -40 C and 1.08 V (45.3 dB), and the gain margin with 100 uA sourced misses at every
-crossing. Both are listed in ``signoff/pending``. ``doc/sizing.rst`` gives every figure at each of the nine points,
-and ``signoff/pending`` lists what is still open.
+There the swing and drive rows are read from each rail. Every row holds at every crossing, on
+the schematic and with the routing estimate. The rows above at 1.08 and 1.32 V keep the three
+crossing misses of the earlier design (gain margin, psrr_10k and slew) in sign-off at the
+specification's corners. ``doc/sizing.rst`` gives every figure at each of the nine points, and
+``signoff/pending`` lists what is still open.

@@ -46,8 +46,8 @@ Current budget
 --------------
 
 Every bias branch is meant to carry one 5 uA unit, the PMOS bias diode included, and the tail
-is four units. The plan's budget had 10 uA in the bias branches. The NMOS output that feeds the
-PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
+is 4.4 units (22 devices of the PMOS bias mirror against its diode's 5). The plan's budget had
+10 uA in the bias branches. The NMOS output that feeds the PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
 run about 35 % high (6.8 uA in the PMOS bias diode at tt, 27 C, ``doc/sizing.rst``). At tt,
 27 C the op-amp draws 115.4 uA (IBIAS included) against the plan's 125 uA.
 
@@ -90,11 +90,11 @@ The plan names no primitive for a single common-gate device, so ``Cascode`` was 
 drawn and signed off in the primitive sweep like the others.
 
 The shield is kept, because it is what holds the supply-rejection row. With the shield removed
-and x joined to the diode-side cascode's drain, the ``psrr`` bench gives 48.0 dB at worst at the
-nine points (ss, 125 C), against 59.9 dB with it (``signoff sim`` of the ``psrr`` bench on the
-schematic and on a copy without XSH, 2026-12-25). On the sizes before the output-stage repair
-the same bypass gave 46.3 dB against 57.5 dB, from an AC run of the same follower at 10 kHz in a
-scratch script. A review had found only 1.1 dB for a bypass drawn as drain on source, which
+and x joined to the diode-side cascode's drain, the ``psrr`` bench gives 49.0 dB at worst at the
+nine points (ss, 125 C) against 61.4 dB with it, and 46.3 dB against 53.1 dB at 1.08 V
+(``signoff sim`` of the ``psrr`` bench on the schematic and on a copy without XSH,
+2026-12-25). On the sizes before the output-stage repair the same bypass gave 46.3 dB against
+57.5 dB, from an AC run of the same follower at 10 kHz in a scratch script. A review had found only 1.1 dB for a bypass drawn as drain on source, which
 these runs don't reproduce. The shield costs 51 um2 and its own VDS, which is tightest at
 1.08 V (``doc/sizing.rst``).
 
@@ -128,11 +128,16 @@ the ``loop`` bench's follower), and the gain margin was 3.85 dB. The direct arra
 loop around the output PMOS alone, so a follows OUT above a few MHz and the PMOS's gm no longer
 adds to the gain of the cascoded loop. Its right-half-plane zero lies at the output PMOS's gm
 over the array, 335 MHz at rest at tt, 27 C (0.76 mS over 0.36 pF) and 280 MHz at ss, -40 C
-with cap wcs, from ``.op`` runs of the follower. It moves down while OUT sinks, where the gain margin is largest.
+with cap wcs, from ``.op`` runs of the follower. It moves down while OUT sinks, where the gain
+margin is largest.
 
 The array's charge adds to the slewing capacitance, and it lowers GBW, so the cascoded array,
-the input pair and the tail were sized with it (below). Exploratory runs on the earlier sizes,
-made with a scratch script that is not part of the project, gave the trade: a direct array of
+the input pair and the tail were sized with it (below). It also costs supply rejection at
+1 MHz. There the array holds a to OUT instead of letting it follow VDD, so the output PMOS's
+VSG takes part of the ripple, and psrr_1m falls from 47.9 to 35.8 dB at worst (ss, 125 C),
+against the stretch row's 20 dB. The 10 kHz figure, where the loop gain is high, is not
+affected. Exploratory runs on the earlier sizes, made with a scratch script that is not part of
+the project, gave the trade: a direct array of
 10 by 10 um alone raised the least gain margin with 100 uA sourced from 3.85 to 7.82 dB at the
 nine points, and lowered the least GBW at rest from 12.84 to 11.44 MHz. A review had found
 that a larger cascoded array alone (20 units of 8 um) takes that gain margin down to 2.92 dB at
@@ -143,14 +148,22 @@ dummy ring.
 Input pair at 0.5 um
 --------------------
 
-The input pair is 17.6 / 0.5 um a side in 4 fingers, half its former length. At 13 uA a side
+The input pair is 17.6 / 0.5 um a side in 4 fingers, half its former length. At 14.6 uA a side
 its VSG is lower, so the tail source keeps more headroom with the inputs at 0.5 V, and it adds
 gm, which GBW needed after the direct Miller array. At ss, -40 C and 1.08 V the tail source was
-38.7 mV into triode on the earlier sizes and psrr_10k read 45.3 dB (``doc/crossings.rst``). The
-tail stays at 20 units of the PMOS bias mirror, because the slew rate needs its current. A
-wider pair (32 / 0.5 um in 8 fingers) at 16 units gave more headroom and more gain, but its
-rising slew at ss, -40 C fell to 7.16 V/us against the 8 V/us row, because the slew rate
-follows the tail current over the sum of both arrays while GBW follows gm.
+38.7 mV into triode on the earlier sizes and psrr_10k read 45.3 dB (``doc/crossings.rst``).
+
+The tail is 22 devices of the PMOS bias mirror, two more than before, because the slew rate
+follows the tail current over the sum of both arrays while GBW follows gm. At 20 devices the
+rising step at ss, -40 C, cap wcs and 1.08 V slewed at 7.82 V/us on the schematic and 7.60 V/us
+with the routing estimate, against the 8 V/us row. There the step's top (0.65 V in) lies near
+the end of the input range, the tail source runs into triode as the tail node climbs, and the
+tail current falls during the edge. Smaller arrays (XCC of 7.5 um units, or XCC of 7.6 um with
+XCA of 14 um) and a shorter pair (0.35 and 0.3 um) stayed under 8 V/us with the estimate or took
+the phase margin at rest under 60 deg. Two more tail devices cost 4.7 uA of quiescent current
+at ff, 125 C, which takes it over the 142 uA design target (``doc/sizing.rst``). A wider pair
+(32 / 0.5 um in 8 fingers) at 16 devices gave more headroom and more gain, but its rising slew
+fell to 7.16 V/us at ss, -40 C and 1.2 V.
 
 Floating class-AB PMOS and its stack
 ------------------------------------
@@ -162,11 +175,16 @@ lower device at 9.6 / 0.6 um in 2 fingers). Widening the floating PMOS alone rai
 quiescent current, and the wider upper device takes most of it back. In the exploratory runs
 the two together gained about 1.4 deg of phase margin at rest at ff, -40 C with the routing
 estimate, through a slightly larger quiescent current in the output stage. On the repaired
-sizes the output stage carries 37.1 uA at tt, 27 C, against 33.8 uA before. The first repair had widened the floating PMOS from its first
-size to lower its knee while sinking, and that reason still holds at 50 uA (``doc/sizing.rst``).
-With 100 uA sunk the floating PMOS is the device nearest its knee (4.0 mV at ss, -40 C). A
-wider output NMOS would lower B there, but it takes the output-side fold cascode to 11.8 mV
-at ff, 125 C while sourcing, because the NMOS class-AB stack must then hold B lower at rest.
+sizes the output stage carries 40.7 uA at tt, 27 C, against 33.8 uA before.
+
+The first repair had widened the floating PMOS to lower its knee while sinking. With the 22
+tail devices the top mirror and the floating pair get less of the sinks' current, so A sits
+lower while sinking, and the floating PMOS keeps 43.6 mV at ss, -40 C with 50 uA sunk and
+1.0 mV with 100 uA, under the 50 mV target (``doc/sizing.rst``). A longer floating PMOS
+(0.8 um) keeps 55.1 mV at 50 uA but takes the phase margin at rest to 57.5 deg with the
+estimate. A wider output NMOS would lower B while sinking, but on an earlier candidate of this
+repair it took the output-side fold cascode to 11.8 mV at ff, 125 C while sourcing 100 uA,
+because the NMOS class-AB stack must then hold B lower at rest.
 
 How the sizes were found
 ------------------------

@@ -59,9 +59,10 @@ work, and medium where a margin or a test was wrong.
        headroom, so the planted fault raises the gain instead of failing the gain row.
      - Every fault runs on the schematic at nine points before its entry is written. The
        ``spec:gain`` entry is written and listed as a miss while uncaught.
-     - ``tests/faults/output_nmos_halved.patch`` run on the schematic at nine points: the DC
-       gain rose by 0.29 to 0.67 dB at every point, as the finding expected, so the
-       ``spec:gain`` entry will stay uncaught. It is a listed miss in ``tests/test_faults.py``
+     - ``tests/faults/output_nmos_halved.patch`` run on the schematic at nine points of the
+       output-stage repair: the DC gain moved by -0.01 to +0.31 dB, so the ``spec:gain`` entry
+       will stay uncaught (the first repair's runs gave a rise of 0.29 to 0.67 dB at every
+       point, as the finding expected). It is a listed miss in ``tests/test_faults.py``
        and in ``signoff/pending``. The ``[[fault]]`` entries wait for the op-amp layout.
    * - R5
      - high
@@ -69,8 +70,9 @@ work, and medium where a margin or a test was wrong.
        translinear loop takes back part of the shared current.
      - The widening factor is taken from a schematic run at nine points, named in the patch.
      - ``tests/faults/class_ab_bias_widened.patch``: both floating devices widened 8 times
-       gave Iq of 168.2 to 261.8 uA at the nine points on the schematic of the repaired design
-       (the first sizing gave 156.7 to 233.9 uA, and 4 times left 139.5 uA at ss/-40 C there).
+       gave Iq of 172.5 to 265.7 uA at the nine points on the schematic of the output-stage
+       repair (the first sizing gave 156.7 to 233.9 uA, and 4 times left 139.5 uA at ss/-40 C
+       there).
        ``tests/test_faults.py`` holds the 8 times case at ss/-40 C. The ``[[fault]]`` entry
        waits for the op-amp layout.
    * - R6
@@ -81,10 +83,11 @@ work, and medium where a margin or a test was wrong.
        drawn in their real fingers; the top of the summing circuit is a single PMOS device.
      - ``rapt opcheck`` at nine points, at rest and sourcing and sinking 50 uA, with the knee
        measured from each device's own output conductance (run recorded in
-       ``doc/sizing.rst``). Every state passes: the least margin is 51.2 mV (output-side fold
-       cascode at ff/125 C while sourcing), and the floating class-AB PMOS, which kept 41.2 mV
-       at ss/-40 C while sinking in the first sizing, keeps 58.4 mV. ``tests/test_opcheck.py``
-       holds ss/-40 C and ss/27 C while sinking.
+       ``doc/sizing.rst``). After the output-stage repair one state misses the 50 mV target:
+       the floating class-AB PMOS keeps 43.6 mV at ss/-40 C while sinking (41.2 mV in the first
+       sizing, 58.4 mV after the first repair), with the attempts recorded there. Every other
+       state keeps 59.5 mV or more. ``tests/test_opcheck.py`` holds ss/-40 C and ss/27 C while
+       sinking.
    * - R7
      - medium
      - Two stacked PMOS diodes in one N-well measured 1.057 V at ss/-40 C, leaving 33 mV or
@@ -94,24 +97,29 @@ work, and medium where a margin or a test was wrong.
        group a well of its own with its tap on a separate port (B).
      - ``rapt opcheck`` at ss/-40 C on the netlist as built, whose PMOS class-AB stack is a
        ``CascodeStack`` with ``split_well``. With VDD lowered by the aggressor's 10 mV
-       (``rapt opcheck --corner ss --temp -40 --vdd 1.19``) every device keeps 50.6 mV or more
-       in every state, the floating class-AB PMOS while sinking being the least.
+       (``rapt opcheck --corner ss --temp -40 --vdd 1.19``) the floating class-AB PMOS keeps
+       35.8 mV while sinking after the output-stage repair (50.6 mV after the first repair),
+       and every other device keeps 61.1 mV or more.
    * - R8
      - high
      - A compensation array on the diode side of the top mirror cancels the one on the
        output side; on the output NMOS gate it becomes plain Miller with a right-half-plane
        zero.
      - One array, from OUT to the output-side fold node only.
-     - ``tests/test_opamp_netlist.py`` holds one array, from OUT to the fold node that feeds
-       the NMOS output gate; the ``loop`` bench at nine points. The opened array
-       (``tests/faults/miller_cap_open.patch``) gave phase margins of -26.7 to -24.1 deg at the
-       nine points on the schematic, and ``tests/test_faults.py`` holds it at tt/27 C.
+     - ``tests/test_opamp_netlist.py`` holds the cascoded array from OUT to the fold node that
+       feeds the NMOS output gate, and none on the diode side. The output-stage repair (R16)
+       adds a second, direct array from OUT to the output PMOS gate, on purpose plain Miller:
+       its right-half-plane zero lies at 335 MHz at tt, 27 C and 280 MHz at ss, -40 C
+       (``doc/decisions.rst``), and the test holds it on that gate only. With the cascoded
+       array opened (``tests/faults/miller_cap_open.patch``) the phase margin is 11.1 to
+       15.3 deg at the nine points on the schematic, and ``tests/test_faults.py`` holds it at
+       tt/27 C.
    * - R9
      - medium
      - The GBW budget estimated gm1 / (2 pi Cc) while the row measures the loop gain's unity
        crossing, 0.92 to 0.94 of it.
      - Budget the crossing and size gm1 / Cc 10 % above the row at ss/125 C with cap wcs.
-     - ``doc/sizing.rst``: 12.84 MHz at ss/125 C with cap wcs, 28 % above the row, and
+     - ``doc/sizing.rst``: 12.37 MHz at ss/125 C with cap wcs, 24 % above the row, and
        ``tests/test_analyse.py`` holds both the hand and the simulated crossing 10 % above it.
    * - R10
      - medium
@@ -237,15 +245,31 @@ work, and medium where a margin or a test was wrong.
      - The ``loop`` bench takes a DC load current (``iload_ua``, 0 by default), and two
        datasheet rows judge the follower at the rated 100 uA either way: phase margin at least
        55 deg and gain margin at least 6 dB with 50 and 100 uA sourced and sunk, the gain
-       margin also at rest, at the nine points. The design repair is not done yet, so both
-       rows stay in ``signoff/pending`` with their schematic figures.
-     - ``signoff sim signoff/opamp_ab.toml loop --schematic`` (2026-12-25): the gain margin
-       with 100 uA sourced is 3.85 to 5.78 dB at the nine points, and 5.47 dB or more with
-       50 uA; the phase margin under load is 73.1 deg or more (``doc/sizing.rst``). The load's
-       sense is held by the supply current with 100 uA sourced and sunk
-       (``tests/test_crossings.py``). The crossings study finds the miss at all 20 crossings,
-       2.77 dB at worst with the routing estimate (``doc/crossings.rst``). Not covered yet:
-       the repair.
+       margin also at rest, at the nine points. ``gain_margin_supply`` judges the same loads
+       at 1.08 and 1.32 V. The output-stage repair adds a direct Miller array (XCA) from OUT to
+       the output PMOS gate, which keeps the output PMOS's own loop damped while it carries the
+       load, and resizes the cascoded array, the input pair, the tail and the PMOS side of the
+       class-AB control (``doc/decisions.rst``).
+     - ``signoff sim`` of ``loop`` with ``signoff/opamp_ab.toml`` and
+       ``signoff/opamp_ab_routed.toml`` (2026-12-25): the least gain margin under load is
+       7.33 dB on the schematic and 6.39 dB with the routing estimate (ff, -40 C, 100 uA
+       sourced), and the least phase margin under load 62.0 and 59.1 deg (``doc/sizing.rst``).
+       At 1.08 and 1.32 V the gain margin is 7.31 dB and 6.30 dB at worst. ``make crossings``:
+       no miss at the 20 crossings, 6.14 dB at worst with the estimate (ss, -40 C, cap bcs,
+       1.2 V). The load's sense is held by the supply current with 100 uA sourced and sunk
+       (``tests/test_crossings.py``). Not covered yet: the extracted block.
+   * - R18
+     - medium
+     - With the shield bypassed, a review found psrr_10k 56.4 dB at worst against 57.5 dB with
+       it, while the decisions credited the shield with the supply-rejection repair.
+     - psrr_10k measured at the nine points with and without the shield. The shield is kept,
+       and ``doc/decisions.rst`` and ``doc/sizing.rst`` give what it adds now.
+     - ``signoff sim`` of the ``psrr`` bench on the schematic and on a copy with XSH removed
+       and x joined to the diode-side cascode's drain (2026-12-25): 49.0 dB at worst without
+       the shield against 61.4 dB with it, and 46.3 against 53.1 dB at 1.08 V, so the locked
+       row needs it. The review's 56.4 dB was not reproduced. The same bypass on the first
+       repair's sizes gave 46.3 against 57.5 dB in an AC run of the follower. No test holds
+       the comparison, and a bypassed shield is not a fault entry.
    * - R20
      - high
      - At 1.08 V the schematic misses a locked row at a slow corner, and a first-stage device
@@ -255,11 +279,29 @@ work, and medium where a margin or a test was wrong.
        crossings from 1.08 to 1.32 V, on the schematic and on the schematic with the routing
        estimate, before the layout. Every miss is listed in ``signoff/pending`` as
        ``rapt:crossing:NAME``.
-     - ``make crossings`` (2026-12-25): psrr_10k is 45.3 dB at ss, -40 C and 1.08 V, where
-       ``rapt opcheck --vdd 1.08`` finds the tail source of the input pair 38.7 mV inside its
-       triode region (``doc/crossings.rst``). The table writer's verdicts, worst picks and
-       refusals of a missing or garbled run are held by ``tests/test_crossings.py``. Not
-       covered yet: the mend, and the study on the extracted block.
+     - ``make crossings`` (2026-12-25): psrr_10k was 45.3 dB at ss, -40 C and 1.08 V before the
+       output-stage repair, with the tail source of the input pair 38.7 mV inside its triode
+       region. The pair at 0.5 um brings it to 53.1 dB, and ``psrr_10k_1v08`` holds it in
+       sign-off (R21). The tail source is still under its knee at ss and 1.08 V (-27.3 mV at
+       27 C, ``doc/sizing.rst``), a listed headroom miss. The table writer's verdicts, worst
+       picks and refusals of a missing or garbled run are held by ``tests/test_crossings.py``.
+       Not covered yet: the study on the extracted block.
+   * - R21
+     - medium
+     - ``at`` holds the supply, the temperature and the deck's parameters, not a MIM corner, so a
+       row at ss with ``at = {temp = -40}`` reads the cap wcs figure while the crossing with cap
+       bcs is worse.
+     - A crossing miss at a locked corner becomes a row of the project's own with ``at`` on the
+       supply. A miss that needs sf, fs or the other MIM corner becomes a project corner only if
+       CI stays within 60 minutes with it, and is listed otherwise.
+     - ``signoff/opamp_ab.toml`` holds ``gain_margin_supply`` (1.08 and 1.32 V, every load),
+       ``psrr_10k_1v08`` and ``slew_1v08`` for the misses that the study found at tt, at ss
+       with cap wcs and at ff with cap bcs. After the repair ``make crossings`` (2026-12-25)
+       finds no miss at any crossing, on the schematic or with the estimate, so no project
+       corner was added. The least margins with the estimate are at crossings no row holds:
+       the phase margin at rest is 55.9 deg at ss, -40 C, cap bcs and 1.08 V, and the gain
+       margin 6.14 dB at ss, -40 C, cap bcs and 1.2 V with 100 uA sourced
+       (``doc/crossings.rst``).
    * - R22
      - medium
      - A row has one limit, so at 1.08 V the swing-high row reads 0.98 to 1.03 V against 1.05 V
@@ -270,14 +312,16 @@ work, and medium where a margin or a test was wrong.
        1.2 V.
      - ``tests/test_swing.py``: the same transfer at 1.08 and 1.32 V moves only the distance
        below VDD, a supply that moves during the sweep fails, and the bench at tt prints
-       VDD less the high end. ``make crossings`` (2026-12-25): the high end is 0.051 to
-       0.100 V below VDD at every crossing.
+       VDD less the high end. ``make crossings`` (2026-12-25): the high end is 0.042 to
+       0.084 V below VDD at every crossing.
    * - R23
      - medium
      - The ``drive`` bench held OUT at a fixed 1.05 V, so at 1.08 V it measured OUT 30 mV below
        VDD and read 297 to 488 uA sourced.
      - ``drive`` holds OUT at 0.15 V and at VDD - 0.15 V, one copy run twice, which is 1.05 V at
-       1.2 V, so the nine points read as before (673 and 1561 uA at ss, 125 C).
+       1.2 V, so the nine points read as before (673 and 1561 uA at ss, 125 C on the first
+       repair's sizes, 683 and 1575 uA after the output-stage repair).
      - ``tests/test_drive.py`` holds both figures to C dV/dt of a 1 nF load through the same
-       levels, at 1.2 V and at 1.08 V (ss, 125 C: 1334 uA sourced by the bench against 1315 uA
-       slewing). ``make crossings`` (2026-12-25): 1398 uA sourced and 590 uA sunk at worst.
+       levels, at 1.2 V and at 1.08 V (ss, 125 C after the output-stage repair: 1355 uA sourced
+       by the bench against 1331 uA slewing). ``make crossings`` (2026-12-25): 1419 uA sourced and
+       602 uA sunk at worst after the output-stage repair.

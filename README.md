@@ -36,11 +36,12 @@ The locked specification is copied from the shared lock with `make lock`. CI nev
 
 ## Working on the op-amp
 
-The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. Three commands help while you size it:
+The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. These commands help while you size it:
 
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/opamp_ab.toml loop --schematic` | Runs the loop bench at the nine corner points on the schematic |
+| `signoff sim signoff/opamp_ab_routed.toml loop --schematic` | The same with the routing estimate beside the block in every bench (not run by CI) |
 | `python3 -m rapt.cli analyse opamp_ab --corner ss --temp 125` | Prints the hand analysis of the two-stage model beside an ngspice run, and fails when the DC gain or GBW is off by more than 20 % |
 | `python3 -m rapt.cli opcheck` | Prints the saturation margin of every device at the nine points, at rest and sourcing or sinking 50 uA, and fails below 50 mV (`--vdd`, `--load-ua` and the sf and fs corners for other cases) |
 | `make crossings` | Runs the crossings study, the benches at 20 crossings of process, MIM corner, temperature and a supply of 1.08 to 1.32 V, on the schematic and with the routing estimate, and writes `doc/crossings_table.rst` (`doc/crossings.rst`; not run by CI) |
