@@ -10,7 +10,7 @@ XM7 OUT2 IN S B sg13_lv_nmos w=8.000u l=2.000u ng=1
 XM8 S S S B sg13_lv_nmos w=8.000u l=2.000u ng=1
 .ends mirror_n_l2p0_w8p0_r2x2x2
 
-.subckt mirror_p_l1p0_w7p13_r5x22x5x5 IN OUT1 OUT2 OUT3 S B
+.subckt mirror_p_l1p0_w7p13_r5x20x5x5 IN OUT1 OUT2 OUT3 S B
 XM1 S S S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM2 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM3 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
@@ -21,36 +21,34 @@ XM7 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM8 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM9 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM10 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM11 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM12 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM13 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM14 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM11 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM12 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM13 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM14 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM15 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM16 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM17 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM18 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM19 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM20 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM21 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM18 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM19 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM20 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM21 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM22 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM23 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM24 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM25 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM26 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM27 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM28 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM25 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM26 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM27 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM28 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM29 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM30 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
 XM31 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM32 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM33 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM34 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM35 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM36 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM37 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM38 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-XM39 S S S B sg13_lv_pmos w=7.130u l=1.000u ng=1
-.ends mirror_p_l1p0_w7p13_r5x22x5x5
+XM32 IN IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM33 OUT2 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM34 OUT3 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM35 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM36 OUT1 IN S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+XM37 S S S B sg13_lv_pmos w=7.130u l=1.000u ng=1
+.ends mirror_p_l1p0_w7p13_r5x20x5x5
 
 .subckt stack_n_w1p5l0p7_w5p25l0p5_x1 D1 M1 GU GL S B
 XL1 M1 GL S B sg13_lv_nmos w=1.500u l=0.700u ng=1
@@ -225,7 +223,7 @@ XC1 PLUS MINUS cap_cmim w=15.500u l=15.500u
 .ends caparray_w15p5_l15p5_1x1_nd
 .subckt opamp_ab VDD VSS INP INN OUT IBIAS
 XNB IBIAS vgp pb VSS VSS mirror_n_l2p0_w8p0_r2x2x2
-XPB pb tail vgn vbc VDD VDD mirror_p_l1p0_w7p13_r5x22x5x5
+XPB pb tail vgn vbc VDD VDD mirror_p_l1p0_w7p13_r5x20x5x5
 XCB vbc cbm vbc vbc VSS VSS stack_n_w1p5l0p7_w5p25l0p5_x1
 XIN INN INP f1 f2 tail tail pair_p_l0p5_w17p6_f4
 XFC xc b f1 f2 vbc IBIAS VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2

@@ -31,7 +31,7 @@ class OpampAB:
     """The op-amp as placed primitives; each field is one primitive and its sizes."""
 
     bias_n: CurrentMirror = CurrentMirror("n", 8.0, 2.0, (2, 2, 2))
-    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 22, 5, 5))
+    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 20, 5, 5))
     cascode_bias: CascodeStack = CascodeStack("n", Device(1.5, 0.7), Device(5.25, 0.5))
     pair: DiffPair = DiffPair("p", 17.6, 0.5, 4)
     fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 10), Device(27.0, 0.5, 4), count=2)

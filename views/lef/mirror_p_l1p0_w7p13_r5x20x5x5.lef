@@ -1,9 +1,9 @@
 # Written by python3 -m rapt.cli build from rapt/; change the source, not this file
-MACRO mirror_p_l1p0_w7p13_r5x22x5x5
+MACRO mirror_p_l1p0_w7p13_r5x20x5x5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  FOREIGN mirror_p_l1p0_w7p13_r5x22x5x5 0 0 ;
-  SIZE 92.695 BY 15.330 ;
+  FOREIGN mirror_p_l1p0_w7p13_r5x20x5x5 0 0 ;
+  SIZE 88.135 BY 15.330 ;
   SYMMETRY X Y ;
   PIN B
     DIRECTION INOUT ;
@@ -55,9 +55,9 @@ MACRO mirror_p_l1p0_w7p13_r5x22x5x5
   END S
   OBS
     LAYER Metal1 ;
-      RECT 0.670 0.310 92.385 0.670 ;
+      RECT 0.670 0.310 87.825 0.670 ;
       RECT 0.310 0.670 0.670 14.660 ;
-      RECT 92.025 0.670 92.385 15.020 ;
+      RECT 87.465 0.670 87.825 15.020 ;
       RECT 1.515 1.525 1.805 1.815 ;
       RECT 2.865 1.525 3.155 1.815 ;
       RECT 4.245 1.525 4.535 1.815 ;
@@ -97,9 +97,7 @@ MACRO mirror_p_l1p0_w7p13_r5x22x5x5
       RECT 80.385 1.525 80.675 1.815 ;
       RECT 82.665 1.525 82.955 1.815 ;
       RECT 84.945 1.525 85.235 1.815 ;
-      RECT 87.225 1.525 87.515 1.815 ;
-      RECT 89.505 1.525 89.795 1.815 ;
-      RECT 90.885 1.525 91.175 1.815 ;
+      RECT 86.325 1.525 86.615 1.815 ;
       RECT 1.580 1.815 1.740 13.515 ;
       RECT 2.930 1.815 3.090 11.980 ;
       RECT 4.310 1.815 4.470 11.980 ;
@@ -139,85 +137,79 @@ MACRO mirror_p_l1p0_w7p13_r5x22x5x5
       RECT 80.450 1.815 80.610 11.980 ;
       RECT 82.730 1.815 82.890 11.980 ;
       RECT 85.010 1.815 85.170 11.980 ;
-      RECT 87.290 1.815 87.450 11.980 ;
-      RECT 89.570 1.815 89.730 11.980 ;
-      RECT 90.950 1.815 91.110 11.980 ;
+      RECT 86.390 1.815 86.550 11.980 ;
       RECT 15.645 2.125 15.935 2.415 ;
-      RECT 33.885 2.125 34.175 2.415 ;
-      RECT 49.845 2.125 50.135 2.415 ;
-      RECT 65.805 2.125 66.095 2.415 ;
-      RECT 84.045 2.125 84.335 2.415 ;
+      RECT 31.605 2.125 31.895 2.415 ;
+      RECT 47.565 2.125 47.855 2.415 ;
+      RECT 63.525 2.125 63.815 2.415 ;
+      RECT 79.485 2.125 79.775 2.415 ;
       RECT 15.710 2.415 15.870 11.980 ;
-      RECT 33.950 2.415 34.110 11.980 ;
-      RECT 49.910 2.415 50.070 11.980 ;
-      RECT 65.870 2.415 66.030 11.980 ;
-      RECT 84.110 2.415 84.270 11.980 ;
+      RECT 31.670 2.415 31.830 11.980 ;
+      RECT 47.630 2.415 47.790 11.980 ;
+      RECT 63.590 2.415 63.750 11.980 ;
+      RECT 79.550 2.415 79.710 11.980 ;
       RECT 13.365 2.725 13.655 3.015 ;
-      RECT 31.605 2.725 31.895 3.015 ;
-      RECT 47.565 2.725 47.855 3.015 ;
-      RECT 63.525 2.725 63.815 3.015 ;
-      RECT 81.765 2.725 82.055 3.015 ;
+      RECT 29.325 2.725 29.615 3.015 ;
+      RECT 45.285 2.725 45.575 3.015 ;
+      RECT 61.245 2.725 61.535 3.015 ;
+      RECT 77.205 2.725 77.495 3.015 ;
       RECT 13.430 3.015 13.590 11.980 ;
-      RECT 31.670 3.015 31.830 11.980 ;
-      RECT 47.630 3.015 47.790 11.980 ;
-      RECT 63.590 3.015 63.750 11.980 ;
-      RECT 81.830 3.015 81.990 11.980 ;
+      RECT 29.390 3.015 29.550 11.980 ;
+      RECT 45.350 3.015 45.510 11.980 ;
+      RECT 61.310 3.015 61.470 11.980 ;
+      RECT 77.270 3.015 77.430 11.980 ;
       RECT 6.525 3.325 6.815 3.615 ;
       RECT 8.805 3.325 9.095 3.615 ;
       RECT 17.925 3.325 18.215 3.615 ;
       RECT 20.205 3.325 20.495 3.615 ;
       RECT 22.485 3.325 22.775 3.615 ;
       RECT 24.765 3.325 25.055 3.615 ;
-      RECT 27.045 3.325 27.335 3.615 ;
+      RECT 33.885 3.325 34.175 3.615 ;
       RECT 36.165 3.325 36.455 3.615 ;
       RECT 38.445 3.325 38.735 3.615 ;
       RECT 40.725 3.325 41.015 3.615 ;
-      RECT 43.005 3.325 43.295 3.615 ;
+      RECT 49.845 3.325 50.135 3.615 ;
       RECT 52.125 3.325 52.415 3.615 ;
       RECT 54.405 3.325 54.695 3.615 ;
       RECT 56.685 3.325 56.975 3.615 ;
-      RECT 58.965 3.325 59.255 3.615 ;
+      RECT 65.805 3.325 66.095 3.615 ;
       RECT 68.085 3.325 68.375 3.615 ;
       RECT 70.365 3.325 70.655 3.615 ;
       RECT 72.645 3.325 72.935 3.615 ;
-      RECT 74.925 3.325 75.215 3.615 ;
-      RECT 77.205 3.325 77.495 3.615 ;
-      RECT 86.325 3.325 86.615 3.615 ;
-      RECT 88.605 3.325 88.895 3.615 ;
+      RECT 81.765 3.325 82.055 3.615 ;
+      RECT 84.045 3.325 84.335 3.615 ;
       RECT 6.590 3.615 6.750 11.980 ;
       RECT 8.870 3.615 9.030 11.980 ;
       RECT 17.990 3.615 18.150 11.980 ;
       RECT 20.270 3.615 20.430 11.980 ;
       RECT 22.550 3.615 22.710 11.980 ;
       RECT 24.830 3.615 24.990 11.980 ;
-      RECT 27.110 3.615 27.270 11.980 ;
+      RECT 33.950 3.615 34.110 11.980 ;
       RECT 36.230 3.615 36.390 11.980 ;
       RECT 38.510 3.615 38.670 11.980 ;
       RECT 40.790 3.615 40.950 11.980 ;
-      RECT 43.070 3.615 43.230 11.980 ;
+      RECT 49.910 3.615 50.070 11.980 ;
       RECT 52.190 3.615 52.350 11.980 ;
       RECT 54.470 3.615 54.630 11.980 ;
       RECT 56.750 3.615 56.910 11.980 ;
-      RECT 59.030 3.615 59.190 11.980 ;
+      RECT 65.870 3.615 66.030 11.980 ;
       RECT 68.150 3.615 68.310 11.980 ;
       RECT 70.430 3.615 70.590 11.980 ;
       RECT 72.710 3.615 72.870 11.980 ;
-      RECT 74.990 3.615 75.150 11.980 ;
-      RECT 77.270 3.615 77.430 11.980 ;
-      RECT 86.390 3.615 86.550 11.980 ;
-      RECT 88.670 3.615 88.830 11.980 ;
+      RECT 81.830 3.615 81.990 11.980 ;
+      RECT 84.110 3.615 84.270 11.980 ;
       RECT 2.115 3.925 2.405 4.215 ;
       RECT 11.085 3.925 11.375 4.215 ;
-      RECT 29.325 3.925 29.615 4.215 ;
-      RECT 45.285 3.925 45.575 4.215 ;
-      RECT 61.245 3.925 61.535 4.215 ;
-      RECT 79.485 3.925 79.775 4.215 ;
+      RECT 27.045 3.925 27.335 4.215 ;
+      RECT 43.005 3.925 43.295 4.215 ;
+      RECT 58.965 3.925 59.255 4.215 ;
+      RECT 74.925 3.925 75.215 4.215 ;
       RECT 2.180 4.215 2.340 12.915 ;
       RECT 11.150 4.215 11.310 11.980 ;
-      RECT 29.390 4.215 29.550 11.980 ;
-      RECT 45.350 4.215 45.510 11.980 ;
-      RECT 61.310 4.215 61.470 11.980 ;
-      RECT 79.550 4.215 79.710 11.980 ;
+      RECT 27.110 4.215 27.270 11.980 ;
+      RECT 43.070 4.215 43.230 11.980 ;
+      RECT 59.030 4.215 59.190 11.980 ;
+      RECT 74.990 4.215 75.150 11.980 ;
       RECT 3.570 12.170 3.830 13.515 ;
       RECT 5.850 12.170 6.110 12.915 ;
       RECT 8.130 12.170 8.390 12.915 ;
@@ -254,9 +246,7 @@ MACRO mirror_p_l1p0_w7p13_r5x22x5x5
       RECT 78.810 12.170 79.070 12.915 ;
       RECT 81.090 12.170 81.350 12.915 ;
       RECT 83.370 12.170 83.630 12.915 ;
-      RECT 85.650 12.170 85.910 12.915 ;
-      RECT 87.930 12.170 88.190 12.915 ;
-      RECT 90.210 12.170 90.470 13.515 ;
+      RECT 85.650 12.170 85.910 13.515 ;
       RECT 2.115 12.915 2.405 13.205 ;
       RECT 5.835 12.915 6.125 13.205 ;
       RECT 8.115 12.915 8.405 13.205 ;
@@ -293,19 +283,17 @@ MACRO mirror_p_l1p0_w7p13_r5x22x5x5
       RECT 78.795 12.915 79.085 13.205 ;
       RECT 81.075 12.915 81.365 13.205 ;
       RECT 83.355 12.915 83.645 13.205 ;
-      RECT 85.635 12.915 85.925 13.205 ;
-      RECT 87.915 12.915 88.205 13.205 ;
       RECT 1.515 13.515 1.805 13.805 ;
       RECT 3.555 13.515 3.845 13.805 ;
-      RECT 90.195 13.515 90.485 13.805 ;
-      RECT 0.310 14.660 92.025 15.020 ;
+      RECT 85.635 13.515 85.925 13.805 ;
+      RECT 0.310 14.660 87.465 15.020 ;
     LAYER Metal2 ;
-      RECT 1.370 1.520 91.325 1.820 ;
-      RECT 0.910 2.120 91.325 2.420 ;
-      RECT 0.910 2.720 91.325 3.020 ;
-      RECT 0.910 3.320 91.325 3.620 ;
-      RECT 1.370 3.920 91.325 4.220 ;
-      RECT 0.910 12.910 91.325 13.210 ;
-      RECT 0.910 13.510 91.325 13.810 ;
+      RECT 1.370 1.520 86.765 1.820 ;
+      RECT 0.910 2.120 86.765 2.420 ;
+      RECT 0.910 2.720 86.765 3.020 ;
+      RECT 0.910 3.320 86.765 3.620 ;
+      RECT 1.370 3.920 86.765 4.220 ;
+      RECT 0.910 12.910 86.765 13.210 ;
+      RECT 0.910 13.510 86.765 13.810 ;
   END
-END mirror_p_l1p0_w7p13_r5x22x5x5
+END mirror_p_l1p0_w7p13_r5x20x5x5
