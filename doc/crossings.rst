@@ -109,8 +109,8 @@ estimate never enters the block's own netlist, and no figure from it is quoted a
 
 At tt, 27 C, the estimate beside the block gives the same loop figures as the same capacitors
 placed inside a copy of the block (to 1e-4, ``tests/test_crossings.py``). On the repaired
-sizes it lowers the phase margin there from 67.2 to 64.5 deg and the gain margin at rest from
-11.11 to 9.83 dB (``signoff sim`` of ``loop`` with ``signoff/opamp_ab.toml`` and
+sizes it lowers the phase margin there from 68.7 to 66.3 deg and the gain margin at rest from
+11.32 to 10.20 dB (``signoff sim`` of ``loop`` with ``signoff/opamp_ab.toml`` and
 ``signoff/opamp_ab_routed.toml``, 2026-12-25).
 
 Results
@@ -118,13 +118,14 @@ Results
 
 The runs below are ``make crossings`` on 2026-12-25, after the output-stage repair
 (``doc/decisions.rst``). Every row holds at every crossing, on the schematic and with the routing
-estimate. Before the repair the gain margin with 100 uA sourced missed at all 20 crossings (3.85
-dB at worst on the schematic, 2.77 dB with the estimate), and psrr_10k missed at ss, -40 C and
-1.08 V (45.3 dB). During the repair, a candidate with 20 tail devices missed the slew row at
-ss, -40 C, cap wcs and 1.08 V (7.82 V/us, and 7.60 V/us with the estimate). The three misses sat
-at corners of the specification, so ``signoff/opamp_ab.toml`` now judges them there with rows
-of the project's own at 1.08 and 1.32 V (``gain_margin_supply``, ``psrr_10k_1v08`` and
-``slew_1v08``). No miss needs sf, fs or the other MIM corner, so no corner was added to sign-off.
+estimate, except the slew rate at ss, -40 C, cap wcs and 1.08 V: 7.82 V/us on the schematic and
+7.60 V/us with the estimate, against 8 V/us. Before the repair the gain margin with 100 uA
+sourced missed at all 20 crossings (3.85 dB at worst on the schematic, 2.77 dB with the
+estimate), and psrr_10k missed at ss, -40 C and 1.08 V (45.3 dB). These misses sat at corners
+of the specification, so ``signoff/opamp_ab.toml`` now judges them there with rows of the
+project's own at 1.08 and 1.32 V (``gain_margin_supply``, ``psrr_10k_1v08`` and ``slew_1v08``),
+and ``signoff/pending`` lists the slew row, which the schematic still misses. No miss needs sf,
+fs or the other MIM corner, so no corner was added to sign-off.
 
 Least margins
 ~~~~~~~~~~~~~
@@ -137,15 +138,15 @@ Least margins
      - Least on the schematic
      - Least with the estimate
      - Where
-   * - Gain margin, 100 uA sourced
+   * - Gain margin under load
      - at least 6 dB
-     - 7.02 dB
-     - 6.14 dB
-     - ss, -40 C, cap bcs, 1.2 V
+     - 7.78 dB
+     - 6.98 dB
+     - ss, -40 C, cap bcs, 1.2 V, 50 uA sourced
    * - Phase margin at rest
      - at least 55 deg
-     - 59.5 deg
-     - 55.9 deg
+     - 60.6 deg
+     - 57.3 deg
      - ss, -40 C, cap bcs, 1.08 V
    * - psrr_10k
      - at least 50 dB
@@ -154,14 +155,20 @@ Least margins
      - ss, -40 C, 1.08 V, either MIM corner
    * - Slew rate
      - at least 8 V/us
-     - 8.39 V/us
-     - 8.19 V/us
+     - **7.82 V/us (miss)**
+     - **7.60 V/us (miss)**
      - ss, -40 C, cap wcs, 1.08 V
 
-The least margins sit at ss, -40 C with cap bcs, a pairing that the nine points never run: the
-slow transistors give the most loop gain near the non-dominant pair and the small MIM gives the
-least compensation. The gain margin at rest is 8.99 dB or more on the schematic and 8.17 dB or
-more with the estimate.
+The least margins of the loop sit at ss, -40 C with cap bcs, a pairing that the nine points
+never run: the slow transistors give the most loop gain near the non-dominant pair and the
+small MIM gives the least compensation. The gain margin at rest is 9.45 dB or more on the
+schematic and 8.69 dB or more with the estimate.
+
+The slew rate at ss, -40 C and 1.08 V is set by the input range. The load step's input rises
+to 0.65 V, near the top of the range at that supply, so the tail source runs into triode as the
+tail node climbs and the tail current falls during the edge. The falling edge there slews at
+11.4 V/us. ``doc/decisions.rst`` gives the attempts, and why the design keeps the tail that
+misses by 0.2 to 0.4 V/us.
 
 Gain margin while OUT sources
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -180,29 +187,29 @@ Sourcing starves the output NMOS and the floating class-AB PMOS. Runs of ``rapt 
      - Floating PMOS, 100 uA sourced
      - Gain margin, 100 uA sourced, schematic / estimate
    * - ss, -40 C, 1.2 V
-     - 14.04 uA
-     - 5.78 uA
-     - 1.57 uA
-     - 0.22 uA
-     - 7.72 / 6.88 dB (cap wcs)
+     - 12.64 uA
+     - 5.13 uA
+     - 1.73 uA
+     - 0.23 uA
+     - 8.50 / 7.68 dB (cap wcs)
    * - ff, -40 C, 1.32 V
-     - 27.82 uA
-     - 14.43 uA
-     - 1.45 uA
-     - 0.38 uA
-     - 7.31 / 6.30 dB
+     - 24.78 uA
+     - 12.78 uA
+     - 1.65 uA
+     - 0.40 uA
+     - 8.09 / 7.14 dB
    * - tt, 27 C, 1.32 V
-     - 25.13 uA
-     - 13.39 uA
-     - 1.53 uA
-     - 0.39 uA
-     - 8.16 / 7.22 dB
+     - 22.72 uA
+     - 11.95 uA
+     - 1.70 uA
+     - 0.40 uA
+     - 8.87 / 7.98 dB
    * - tt, 27 C, 1.08 V
-     - 15.80 uA
-     - 7.29 uA
-     - 1.74 uA
-     - 0.30 uA
-     - 8.22 / 7.39 dB
+     - 14.51 uA
+     - 6.59 uA
+     - 1.88 uA
+     - 0.31 uA
+     - 8.96 / 8.17 dB
 
 The floating PMOS still carries a quarter or less of its current at rest while OUT sources
 100 uA, as before the repair. The direct Miller array on node A keeps the output PMOS's local
@@ -212,8 +219,8 @@ Supply rejection at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 psrr_10k is 53.1 dB at ss, -40 C and 1.08 V, with either MIM corner and with or without the
-estimate, against 64.6 dB at the same corner and 1.2 V. The tail source of the input pair
-(``xpb.xm10``) is still below its knee there (``rapt opcheck --vdd 1.08``, -20.8 mV at ss,
+estimate, against 63.2 dB at the same corner and 1.2 V. The tail source of the input pair
+(``xpb.xm10``) is still below its knee there (``rapt opcheck --vdd 1.08``, -16.5 mV at ss,
 -40 C at rest), so the tail current follows VDD in part. The pair at 0.5 um needs less VSG than
 before, which is what lifts the figure from 45.3 dB.
 
@@ -231,23 +238,21 @@ nine points, ``doc/sizing.rst``) misses the 50 mV design target at these crossin
      - Least margin
    * - ss and tt at 1.08 V
      - tail source ``xpb.xm10``, every state; floating PMOS ``xab.xp_1`` while sinking
-     - -27.4 mV (ss, 27 C); -79.6 mV (ss, -40 C, 100 uA sunk)
+     - -22.2 mV (ss, 27 C); -76.4 mV (ss, -40 C, 100 uA sunk)
    * - fs at 1.08 V
      - tail source ``xpb.xm10``, every state
-     - -7.0 mV (-40 C) and 1.2 mV (125 C)
+     - -2.5 mV (-40 C) and 8.1 mV (125 C)
    * - sf at 1.08 V
-     - tail source at -40 C at rest (38.1 mV) and at 125 C sinking (49.9 mV); floating PMOS at
-       -40 C
-     - -25.6 mV (floating PMOS, -40 C, 100 uA sunk)
+     - tail source at -40 C at rest (42.8 mV); floating PMOS at -40 C
+     - -18.5 mV (floating PMOS, -40 C, 100 uA sunk)
    * - ss, -40 C and 27 C, 1.2 V (points of the nine)
      - floating PMOS ``xab.xp_1`` while sinking 100 uA
-     - 1.0 mV (-40 C) and 28.5 mV (27 C)
+     - 4.0 mV (-40 C) and 37.8 mV (27 C)
    * - ff, 125 C, 1.2 V (a point of the nine)
      - output-side fold cascode ``xfc.xu2_1`` while sourcing 100 uA
-     - 46.5 mV
+     - 39.3 mV
 
-At 1.32 V every state at sf, fs, tt and ff keeps 65.5 mV or more. Every row holds at 1.08 V
-all the same.
+At 1.32 V every state at sf, fs, tt and ff keeps 61.2 mV or more.
 
 What the study leaves out
 -------------------------

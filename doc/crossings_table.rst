@@ -4,7 +4,7 @@
 The study, schematic
 ~~~~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 0 misses.
+Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 1 miss.
 
 .. list-table::
    :header-rows: 1
@@ -28,349 +28,349 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build
      - source (uA, at least 85)
    * - ss_cold_bcs_1v08
      - ss, -40 C, 1.08 V, MIM bcs
-     - 74.92
-     - 18.52
-     - 59.47
-     - 53.14
-     - 0.06726
-     - 0.04369
-     - 88.49
-     - 40.79
-     - 67.14 (50)
-     - 7.608 (50)
-     - 10.05
-     - 58.02
-     - 19.03
-     - 813.1
-     - 1888
+     - 74.08
+     - 17.4
+     - 60.62
+     - 53.07
+     - 0.06987
+     - 0.04618
+     - 86.94
+     - 40.09
+     - 69.09 (50)
+     - 8.329 (50)
+     - 9.37
+     - 57.11
+     - 19.55
+     - 809.6
+     - 1885
    * - ss_cold_wcs_1v08
      - ss, -40 C, 1.08 V, MIM wcs
-     - 74.92
-     - 15.54
-     - 66.4
-     - 53.14
-     - 0.06726
-     - 0.04369
-     - 88.49
-     - 38.49
-     - 73.46 (50)
-     - 8.118 (50)
-     - 8.389
-     - 57.4
-     - 19.12
-     - 813.1
-     - 1888
+     - 74.08
+     - 14.57
+     - 67.24
+     - 53.06
+     - 0.06987
+     - 0.04618
+     - 86.94
+     - 37.94
+     - 74.81 (50)
+     - 8.816 (50)
+     - **7.821 miss**
+     - 55.63
+     - 19.61
+     - 809.6
+     - 1885
    * - ss_cold_bcs_1v20
      - ss, -40 C, 1.2 V, MIM bcs
-     - 76.47
-     - 20.38
-     - 61.68
-     - 64.6
-     - 0.05274
-     - 0.0419
-     - 100.3
-     - 40.74
-     - 63.42 (50)
-     - 7.007 (50)
-     - 10.55
-     - 65.88
-     - 15.31
+     - 75.56
+     - 19.11
+     - 63.04
+     - 63.25
+     - 0.05417
+     - 0.04522
+     - 97.37
+     - 40.21
+     - 66.5 (50)
+     - 7.784 (50)
+     - 10.25
+     - 55.22
+     - 15.93
      - 1014
      - 2237
    * - ss_cold_wcs_1v20
      - ss, -40 C, 1.2 V, MIM wcs
-     - 76.47
-     - 17.12
-     - 67.99
-     - 64.59
-     - 0.05274
-     - 0.0419
-     - 100.3
-     - 38.8
-     - 70.27 (50)
-     - 7.669 (50)
-     - 8.763
-     - 58.97
-     - 15.44
+     - 75.56
+     - 15.99
+     - 69.16
+     - 63.25
+     - 0.05417
+     - 0.04522
+     - 97.37
+     - 38.31
+     - 72.64 (50)
+     - 8.385 (50)
+     - 8.566
+     - 56.44
+     - 16.04
      - 1014
      - 2237
    * - ff_hot_bcs_1v08
      - ff, 125 C, 1.08 V, MIM bcs
-     - 66.64
-     - 15.36
-     - 65.72
-     - 58.54
-     - 0.1064
-     - 0.08362
-     - 134.9
-     - 38.02
-     - 67.09 (50)
-     - 8.635 (100)
-     - 12.52
-     - 56.59
-     - 18.22
-     - 671.3
-     - 1648
+     - 65.3
+     - 14.28
+     - 67.38
+     - 57.01
+     - 0.1108
+     - 0.09025
+     - 131
+     - 37.45
+     - 69.35 (50)
+     - 9.322 (100)
+     - 11.67
+     - 54.35
+     - 18.89
+     - 666.1
+     - 1642
    * - ff_hot_wcs_1v08
      - ff, 125 C, 1.08 V, MIM wcs
-     - 66.64
-     - 12.89
-     - 71.29
-     - 58.53
-     - 0.1064
-     - 0.08362
-     - 134.9
-     - 36.15
-     - 72.95 (50)
-     - 9.419 (100)
-     - 10.43
-     - 55.99
-     - 18.23
-     - 671.3
-     - 1648
+     - 65.3
+     - 11.94
+     - 72.64
+     - 57.01
+     - 0.1108
+     - 0.09025
+     - 131
+     - 35.61
+     - 74.69 (50)
+     - 10.06 (100)
+     - 9.716
+     - 50.19
+     - 18.87
+     - 666.1
+     - 1642
    * - ss_hot_bcs_1v20
      - ss, 125 C, 1.2 V, MIM bcs
-     - 68.78
-     - 14.77
-     - 65.43
-     - 61.41
-     - 0.1001
-     - 0.07124
-     - 122.7
-     - 37.65
-     - 67.16 (50)
-     - 8.199 (100)
-     - 11.9
-     - 69.06
-     - 20.37
-     - 682.7
-     - 1575
+     - 67.73
+     - 13.74
+     - 67.07
+     - 60.02
+     - 0.1031
+     - 0.07675
+     - 119.1
+     - 37.1
+     - 69.57 (50)
+     - 8.93 (100)
+     - 11.13
+     - 57.19
+     - 21.09
+     - 678.1
+     - 1571
    * - ff_cold_wcs_1v20
      - ff, -40 C, 1.2 V, MIM wcs
-     - 75.73
-     - 18.35
-     - 68.98
-     - 66.83
-     - 0.05579
-     - 0.04494
-     - 122.3
-     - 39.42
-     - 68.69 (50)
-     - 8.084 (100)
-     - 9.474
-     - 56.03
-     - 11.49
+     - 74.74
+     - 17.18
+     - 70.46
+     - 65.04
+     - 0.05657
+     - 0.04884
+     - 117.7
+     - 38.94
+     - 71.4 (50)
+     - 8.847 (100)
+     - 9.289
+     - 45.29
+     - 12.06
      - 1165
      - 2522
    * - ff_hot_wcs_1v20
      - ff, 125 C, 1.2 V, MIM wcs
-     - 67.81
-     - 13.4
-     - 71.39
-     - 61.61
-     - 0.1055
-     - 0.08087
-     - 144.5
-     - 36.47
-     - 72.48 (50)
-     - 9.562 (100)
-     - 10.68
-     - 55.11
-     - 16.47
-     - 764.8
-     - 1854
+     - 66.49
+     - 12.41
+     - 72.9
+     - 59.86
+     - 0.1091
+     - 0.08753
+     - 139.8
+     - 35.95
+     - 74.45 (50)
+     - 10.17 (100)
+     - 10.16
+     - 48.87
+     - 17.1
+     - 762.3
+     - 1852
    * - sf_cold_1v08
      - sf, -40 C, 1.08 V, MIM typ
-     - 75
-     - 18.3
-     - 65.13
-     - 61.1
-     - 0.05698
-     - 0.0435
-     - 99.75
-     - 39.7
-     - 67.29 (50)
-     - 7.5 (50)
-     - 9.615
-     - 58.14
-     - 15.8
-     - 866.1
-     - 2120
+     - 74.04
+     - 17.13
+     - 66.3
+     - 59.95
+     - 0.05861
+     - 0.04671
+     - 97.07
+     - 39.16
+     - 69.78 (50)
+     - 8.25 (50)
+     - 9.249
+     - 55.38
+     - 16.42
+     - 865.6
+     - 2119
    * - sf_cold_1v32
      - sf, -40 C, 1.32 V, MIM typ
-     - 77.07
-     - 20.02
-     - 66.57
-     - 69.82
-     - 0.05414
-     - 0.0427
-     - 125.2
-     - 40.39
-     - 63.95 (50)
-     - 7.348 (100)
-     - 10.12
-     - 58.21
-     - 10.8
+     - 76.15
+     - 18.87
+     - 68.28
+     - 67.54
+     - 0.05476
+     - 0.04704
+     - 119.4
+     - 39.91
+     - 67.6 (50)
+     - 8.129 (100)
+     - 9.898
+     - 54.26
+     - 11.46
      - 1237
      - 2711
    * - sf_hot_1v08
      - sf, 125 C, 1.08 V, MIM typ
-     - 67.3
-     - 13.51
-     - 68.55
-     - 58.25
-     - 0.1028
-     - 0.07608
-     - 123.5
-     - 36.69
-     - 70.34 (50)
-     - 8.669 (100)
-     - 10.81
-     - 67.27
-     - 20.17
-     - 602.3
-     - 1565
+     - 66.09
+     - 12.53
+     - 70.02
+     - 56.85
+     - 0.1064
+     - 0.0821
+     - 120
+     - 36.14
+     - 72.38 (50)
+     - 9.38 (100)
+     - 10.06
+     - 56.35
+     - 20.88
+     - 596.6
+     - 1559
    * - sf_hot_1v32
      - sf, 125 C, 1.32 V, MIM typ
-     - 69.24
-     - 14.54
-     - 68.78
-     - 64.05
-     - 0.1022
-     - 0.07321
-     - 142.6
-     - 37.26
-     - 69.21 (50)
-     - 8.935 (100)
-     - 11.26
-     - 57.73
-     - 16.37
-     - 808.2
-     - 1958
+     - 68.07
+     - 13.5
+     - 70.6
+     - 62.2
+     - 0.1046
+     - 0.07973
+     - 137.4
+     - 36.75
+     - 71.74 (50)
+     - 9.582 (100)
+     - 10.91
+     - 54.45
+     - 17.07
+     - 807.3
+     - 1959
    * - fs_cold_1v08
      - fs, -40 C, 1.08 V, MIM typ
-     - 74.46
-     - 17.82
-     - 64.58
-     - 58.04
-     - 0.05677
-     - 0.04432
-     - 98.02
-     - 39.55
-     - 69.5 (50)
-     - 7.981 (50)
-     - 9.696
-     - 55.45
-     - 16.48
-     - 960.1
-     - 1958
+     - 73.56
+     - 16.69
+     - 65.71
+     - 57.62
+     - 0.05816
+     - 0.04718
+     - 95.94
+     - 38.98
+     - 71.39 (50)
+     - 8.692 (50)
+     - 9.086
+     - 52.9
+     - 16.96
+     - 957.6
+     - 1956
    * - fs_cold_1v32
      - fs, -40 C, 1.32 V, MIM typ
-     - 76.7
-     - 20.05
-     - 66.35
-     - 69.45
-     - 0.05489
-     - 0.04345
-     - 122
-     - 40.28
-     - 65.57 (50)
-     - 7.549 (100)
-     - 10.31
-     - 56.59
-     - 11.46
+     - 75.8
+     - 18.81
+     - 68
+     - 67.51
+     - 0.05558
+     - 0.04741
+     - 117.2
+     - 39.8
+     - 68.76 (50)
+     - 8.327 (100)
+     - 10.09
+     - 52.91
+     - 12.01
      - 1294
-     - 2593
+     - 2594
    * - fs_hot_1v08
      - fs, 125 C, 1.08 V, MIM typ
-     - 67.21
-     - 13.25
-     - 68.57
-     - 57.44
-     - 0.1049
-     - 0.07812
-     - 123
-     - 36.58
-     - 71.28 (50)
-     - 8.963 (100)
-     - 10.83
-     - 57.56
-     - 20.77
-     - 651.2
-     - 1419
+     - 66.1
+     - 12.32
+     - 69.9
+     - 56.48
+     - 0.1089
+     - 0.08378
+     - 120
+     - 36.03
+     - 73.06 (50)
+     - 9.638 (100)
+     - 9.994
+     - 54.64
+     - 21.42
+     - 644.4
+     - 1410
    * - fs_hot_1v32
      - fs, 125 C, 1.32 V, MIM typ
-     - 69.25
-     - 14.39
-     - 68.99
-     - 64.61
-     - 0.1033
-     - 0.0744
-     - 142
-     - 37.2
-     - 70.1 (50)
-     - 9.108 (100)
-     - 11.48
-     - 56.46
-     - 16.85
-     - 840.2
-     - 1828
+     - 68.15
+     - 13.36
+     - 70.68
+     - 62.94
+     - 0.106
+     - 0.08058
+     - 137.3
+     - 36.68
+     - 72.33 (50)
+     - 9.743 (100)
+     - 10.98
+     - 53.01
+     - 17.5
+     - 838.3
+     - 1827
    * - ff_cold_bcs_1v32
      - ff, -40 C, 1.32 V, MIM bcs
-     - 76.6
-     - 22.44
-     - 63.56
-     - 70.56
-     - 0.05687
-     - 0.04455
-     - 135.5
-     - 41.63
-     - 60.68 (50)
-     - 7.313 (100)
-     - 11.71
-     - 55.59
-     - 9.699
+     - 75.65
+     - 21.23
+     - 65.39
+     - 68.14
+     - 0.05729
+     - 0.04904
+     - 129.2
+     - 41.13
+     - 64.4 (50)
+     - 8.094 (100)
+     - 11.42
+     - 45.22
+     - 10.26
      - 1305
      - 2788
    * - tt_1v08
      - tt, 27 C, 1.08 V, MIM typ
-     - 71.49
-     - 15.76
-     - 66.6
-     - 59.51
-     - 0.07075
-     - 0.05419
-     - 108.3
-     - 38.26
-     - 69.39 (50)
-     - 8.219 (100)
-     - 10.19
-     - 62.26
-     - 18.19
-     - 801.9
-     - 1737
+     - 70.52
+     - 14.7
+     - 67.89
+     - 58.56
+     - 0.07259
+     - 0.05809
+     - 105.6
+     - 37.71
+     - 71.48 (50)
+     - 8.955 (100)
+     - 9.537
+     - 58.65
+     - 18.81
+     - 798.5
+     - 1734
    * - tt_1v32
      - tt, 27 C, 1.32 V, MIM typ
-     - 73.47
-     - 17.29
-     - 67.44
-     - 67.5
-     - 0.07096
-     - 0.05328
-     - 130.4
-     - 38.92
-     - 67.13 (50)
-     - 8.163 (100)
-     - 10.71
-     - 60.38
-     - 13.59
+     - 72.5
+     - 16.16
+     - 69.2
+     - 65.64
+     - 0.07195
+     - 0.05815
+     - 125.3
+     - 38.42
+     - 70.05 (50)
+     - 8.874 (100)
+     - 10.47
+     - 49.86
+     - 14.19
      - 1082
-     - 2240
+     - 2241
 
 The study, routed
 ~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 0 misses.
+Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 1 miss.
 
 .. list-table::
    :header-rows: 1
@@ -394,341 +394,341 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/st
      - source (uA, at least 85)
    * - ss_cold_bcs_1v08
      - ss, -40 C, 1.08 V, MIM bcs
-     - 74.92
-     - 18.22
-     - 55.93
-     - 53.14
-     - 0.06726
-     - 0.04369
-     - 88.49
-     - 40.36
-     - 64.94 (50)
-     - 6.878 (50)
-     - 9.767
-     - 69.22
-     - 21.37
-     - 813.1
-     - 1888
+     - 74.08
+     - 17.11
+     - 57.33
+     - 53.07
+     - 0.06987
+     - 0.04618
+     - 86.94
+     - 39.66
+     - 67.2 (50)
+     - 7.625 (50)
+     - 9.054
+     - 63.91
+     - 21.88
+     - 809.6
+     - 1885
    * - ss_cold_wcs_1v08
      - ss, -40 C, 1.08 V, MIM wcs
-     - 74.92
-     - 15.38
-     - 63.53
-     - 53.14
-     - 0.06726
-     - 0.04369
-     - 88.49
-     - 38.15
-     - 71.76 (50)
-     - 7.439 (50)
-     - 8.194
-     - 69.61
-     - 21.25
-     - 813.1
-     - 1888
+     - 74.08
+     - 14.41
+     - 64.57
+     - 53.06
+     - 0.06987
+     - 0.04618
+     - 86.94
+     - 37.6
+     - 73.34 (50)
+     - 8.143 (50)
+     - **7.6 miss**
+     - 60.12
+     - 21.74
+     - 809.6
+     - 1885
    * - ss_cold_bcs_1v20
      - ss, -40 C, 1.2 V, MIM bcs
-     - 76.47
-     - 20.18
-     - 58.16
-     - 64.6
-     - 0.05274
-     - 0.0419
-     - 100.3
-     - 40.26
-     - 60.61 (50)
-     - 6.14 (100)
-     - 10.32
-     - 72.03
-     - 17.46
+     - 75.56
+     - 18.88
+     - 59.84
+     - 63.25
+     - 0.05417
+     - 0.04522
+     - 97.37
+     - 39.72
+     - 64.22 (50)
+     - 6.984 (50)
+     - 9.937
+     - 59.56
+     - 18.09
      - 1014
      - 2237
    * - ss_cold_wcs_1v20
      - ss, -40 C, 1.2 V, MIM wcs
-     - 76.47
-     - 17
-     - 65.21
-     - 64.59
-     - 0.05274
-     - 0.0419
-     - 100.3
-     - 38.41
-     - 68.13 (50)
-     - 6.866 (50)
-     - 8.606
-     - 72.25
-     - 17.38
+     - 75.56
+     - 15.85
+     - 66.62
+     - 63.24
+     - 0.05417
+     - 0.04522
+     - 97.37
+     - 37.92
+     - 70.88 (50)
+     - 7.626 (50)
+     - 8.352
+     - 60.23
+     - 17.99
      - 1014
      - 2237
    * - ff_hot_bcs_1v08
      - ff, 125 C, 1.08 V, MIM bcs
-     - 66.64
-     - 15.16
-     - 63.12
-     - 58.54
-     - 0.1064
-     - 0.08362
-     - 134.9
-     - 37.55
-     - 64.81 (50)
-     - 7.77 (100)
-     - 12.19
-     - 70
-     - 20.37
-     - 671.3
-     - 1648
+     - 65.3
+     - 14.08
+     - 65.02
+     - 57.01
+     - 0.1108
+     - 0.09025
+     - 131
+     - 36.98
+     - 67.39 (50)
+     - 8.482 (100)
+     - 11.29
+     - 58.64
+     - 21.02
+     - 666.1
+     - 1642
    * - ff_hot_wcs_1v08
      - ff, 125 C, 1.08 V, MIM wcs
-     - 66.64
-     - 12.75
-     - 69.19
-     - 58.53
-     - 0.1064
-     - 0.08362
-     - 134.9
-     - 35.77
-     - 71.13 (50)
-     - 8.578 (100)
-     - 10.2
-     - 60.38
-     - 20.15
-     - 671.3
-     - 1648
+     - 65.3
+     - 11.81
+     - 70.74
+     - 57
+     - 0.1108
+     - 0.09025
+     - 131
+     - 35.23
+     - 73.14 (50)
+     - 9.269 (100)
+     - 9.452
+     - 57.26
+     - 20.78
+     - 666.1
+     - 1642
    * - ss_hot_bcs_1v20
      - ss, 125 C, 1.2 V, MIM bcs
-     - 68.78
-     - 14.59
-     - 62.59
-     - 61.41
-     - 0.1001
-     - 0.07125
-     - 122.7
-     - 37.18
-     - 64.72 (50)
-     - 7.328 (100)
-     - 11.6
-     - 75.58
-     - 22.77
-     - 682.7
-     - 1575
+     - 67.73
+     - 13.55
+     - 64.49
+     - 60.01
+     - 0.1031
+     - 0.07674
+     - 119.1
+     - 36.63
+     - 67.51 (50)
+     - 8.075 (100)
+     - 10.78
+     - 71.19
+     - 23.5
+     - 678.1
+     - 1571
    * - ff_cold_wcs_1v20
      - ff, -40 C, 1.2 V, MIM wcs
-     - 75.73
-     - 18.22
-     - 66.51
-     - 66.83
-     - 0.05579
-     - 0.04494
-     - 122.3
-     - 39.02
-     - 66.42 (50)
-     - 7.205 (100)
-     - 9.296
-     - 60.29
-     - 13.4
+     - 74.74
+     - 17.04
+     - 68.22
+     - 65.04
+     - 0.05657
+     - 0.04884
+     - 117.7
+     - 38.54
+     - 69.57 (50)
+     - 7.994 (100)
+     - 9.113
+     - 57.06
+     - 13.8
      - 1165
      - 2522
    * - ff_hot_wcs_1v20
      - ff, 125 C, 1.2 V, MIM wcs
-     - 67.81
-     - 13.27
-     - 69.28
-     - 61.6
-     - 0.1055
-     - 0.08087
-     - 144.5
-     - 36.09
-     - 70.58 (50)
-     - 8.663 (100)
-     - 10.48
-     - 59.62
-     - 18.32
-     - 764.8
-     - 1854
+     - 66.49
+     - 12.29
+     - 71.01
+     - 59.86
+     - 0.1091
+     - 0.08752
+     - 139.8
+     - 35.56
+     - 72.85 (50)
+     - 9.328 (100)
+     - 9.893
+     - 56.19
+     - 18.93
+     - 762.3
+     - 1852
    * - sf_cold_1v08
      - sf, -40 C, 1.08 V, MIM typ
-     - 75
-     - 18.14
-     - 62.07
-     - 61.1
-     - 0.05698
-     - 0.04349
-     - 99.75
-     - 39.27
-     - 64.99 (50)
-     - 6.711 (50)
-     - 9.429
-     - 71.55
-     - 17.86
-     - 866.1
-     - 2120
+     - 74.04
+     - 16.95
+     - 63.49
+     - 59.95
+     - 0.05861
+     - 0.04671
+     - 97.07
+     - 38.74
+     - 67.87 (50)
+     - 7.487 (50)
+     - 8.975
+     - 59.61
+     - 18.48
+     - 865.6
+     - 2119
    * - sf_cold_1v32
      - sf, -40 C, 1.32 V, MIM typ
-     - 77.07
-     - 19.9
-     - 63.71
-     - 69.82
-     - 0.05414
-     - 0.0427
-     - 125.2
-     - 39.94
-     - 61.02 (50)
-     - 6.359 (100)
-     - 9.902
-     - 71.08
-     - 12.98
+     - 76.15
+     - 18.73
+     - 65.68
+     - 67.54
+     - 0.05476
+     - 0.04705
+     - 119.4
+     - 39.47
+     - 65.28 (50)
+     - 7.19 (100)
+     - 9.693
+     - 59.18
+     - 13.48
      - 1237
      - 2711
    * - sf_hot_1v08
      - sf, 125 C, 1.08 V, MIM typ
-     - 67.3
-     - 13.35
-     - 66.07
-     - 58.25
-     - 0.1028
-     - 0.07608
-     - 123.5
-     - 36.28
-     - 68.23 (50)
-     - 7.822 (100)
-     - 10.55
-     - 74.87
-     - 22.43
-     - 602.3
-     - 1565
+     - 66.09
+     - 12.39
+     - 67.75
+     - 56.85
+     - 0.1064
+     - 0.0821
+     - 120
+     - 35.73
+     - 70.6 (50)
+     - 8.549 (100)
+     - 9.769
+     - 69.7
+     - 23.13
+     - 596.6
+     - 1559
    * - sf_hot_1v32
      - sf, 125 C, 1.32 V, MIM typ
-     - 69.24
-     - 14.39
-     - 66.32
-     - 64.05
-     - 0.1022
-     - 0.07321
-     - 142.6
-     - 36.85
-     - 66.92 (50)
-     - 7.966 (100)
-     - 11.05
-     - 71.03
-     - 18.61
-     - 808.2
-     - 1958
+     - 68.07
+     - 13.35
+     - 68.41
+     - 62.19
+     - 0.1046
+     - 0.07973
+     - 137.4
+     - 36.33
+     - 69.81 (50)
+     - 8.657 (100)
+     - 10.63
+     - 59.12
+     - 19.11
+     - 807.3
+     - 1959
    * - fs_cold_1v08
      - fs, -40 C, 1.08 V, MIM typ
-     - 74.46
-     - 17.63
-     - 61.63
-     - 58.04
-     - 0.05677
-     - 0.04432
-     - 98.02
-     - 39.14
-     - 67.5 (50)
-     - 7.241 (50)
-     - 9.455
-     - 66.47
-     - 18.49
-     - 960.1
-     - 1958
+     - 73.56
+     - 16.49
+     - 63
+     - 57.62
+     - 0.05816
+     - 0.04718
+     - 95.94
+     - 38.57
+     - 69.69 (50)
+     - 7.99 (50)
+     - 8.801
+     - 56.99
+     - 18.97
+     - 957.6
+     - 1956
    * - fs_cold_1v32
      - fs, -40 C, 1.32 V, MIM typ
-     - 76.7
-     - 19.9
-     - 63.5
-     - 69.45
-     - 0.05489
-     - 0.04345
-     - 122
-     - 39.85
-     - 62.9 (50)
-     - 6.626 (100)
-     - 10.09
-     - 68.72
-     - 13.48
+     - 75.8
+     - 18.65
+     - 65.41
+     - 67.51
+     - 0.05558
+     - 0.04741
+     - 117.2
+     - 39.36
+     - 66.61 (50)
+     - 7.446 (100)
+     - 9.879
+     - 57.58
+     - 13.87
      - 1294
-     - 2593
+     - 2594
    * - fs_hot_1v08
      - fs, 125 C, 1.08 V, MIM typ
-     - 67.21
-     - 13.09
-     - 66.16
-     - 57.44
-     - 0.1049
-     - 0.07812
-     - 123
-     - 36.18
-     - 69.34 (50)
-     - 8.143 (100)
-     - 10.54
-     - 72.59
-     - 22.96
-     - 651.2
-     - 1419
+     - 66.1
+     - 12.16
+     - 67.72
+     - 56.48
+     - 0.1089
+     - 0.08378
+     - 120
+     - 35.62
+     - 71.39 (50)
+     - 8.866 (100)
+     - 9.702
+     - 59.45
+     - 23.6
+     - 644.4
+     - 1410
    * - fs_hot_1v32
      - fs, 125 C, 1.32 V, MIM typ
-     - 69.25
-     - 14.23
-     - 66.61
-     - 64.61
-     - 0.1033
-     - 0.0744
-     - 142
-     - 36.78
-     - 67.94 (50)
-     - 8.173 (100)
-     - 11.26
-     - 60.47
-     - 18.86
-     - 840.2
-     - 1828
+     - 68.15
+     - 13.2
+     - 68.54
+     - 62.94
+     - 0.106
+     - 0.08058
+     - 137.3
+     - 36.26
+     - 70.51 (50)
+     - 8.866 (100)
+     - 10.68
+     - 57.88
+     - 19.48
+     - 838.3
+     - 1827
    * - ff_cold_bcs_1v32
      - ff, -40 C, 1.32 V, MIM bcs
-     - 76.6
-     - 22.27
-     - 60.52
-     - 70.54
-     - 0.05687
-     - 0.04455
-     - 135.5
-     - 41.14
-     - 57.55 (50)
-     - 6.303 (100)
-     - 11.43
-     - 66.63
-     - 11.65
+     - 75.65
+     - 21.03
+     - 62.63
+     - 68.13
+     - 0.05729
+     - 0.04904
+     - 129.2
+     - 40.64
+     - 61.87 (50)
+     - 7.136 (100)
+     - 11.15
+     - 56.53
+     - 12.14
      - 1305
      - 2788
    * - tt_1v08
      - tt, 27 C, 1.08 V, MIM typ
-     - 71.49
-     - 15.6
-     - 63.86
-     - 59.51
-     - 0.07075
-     - 0.05419
-     - 108.3
-     - 37.85
-     - 67.28 (50)
-     - 7.394 (100)
-     - 9.942
-     - 67.03
-     - 20.32
-     - 801.9
-     - 1737
+     - 70.52
+     - 14.53
+     - 65.39
+     - 58.56
+     - 0.07259
+     - 0.05809
+     - 105.6
+     - 37.3
+     - 69.7 (50)
+     - 8.17 (100)
+     - 9.245
+     - 64.04
+     - 20.94
+     - 798.5
+     - 1734
    * - tt_1v32
      - tt, 27 C, 1.32 V, MIM typ
-     - 73.47
-     - 17.14
-     - 64.8
-     - 67.5
-     - 0.07095
-     - 0.05328
-     - 130.4
-     - 38.49
-     - 64.65 (50)
-     - 7.22 (100)
-     - 10.49
-     - 66.24
-     - 15.72
+     - 72.5
+     - 15.99
+     - 66.82
+     - 65.64
+     - 0.07195
+     - 0.05815
+     - 125.3
+     - 38
+     - 67.99 (50)
+     - 7.984 (100)
+     - 10.23
+     - 62.18
+     - 16.17
      - 1082
-     - 2240
+     - 2241

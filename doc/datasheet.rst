@@ -50,47 +50,47 @@ ff with cap bcs, each at -40, 27 and 125 C. The figures are the worst of the nin
      - Status
    * - DC gain
      - at least 60 dB
-     - 67.8 dB
+     - 66.5 dB
      - ff, 125 C
      - met on the schematic
    * - GBW
      - at least 10 MHz
-     - 12.37 MHz
+     - 11.47 MHz
      - ss, 125 C
      - met on the schematic
    * - Phase margin
      - at least 55 deg
-     - 63.3 deg
+     - 64.9 deg
      - ff, -40 C
      - met on the schematic
    * - PSRR at 10 kHz
      - at least 50 dB
-     - 61.4 dB
-     - ss, 125 C
+     - 59.9 dB
+     - ff, 125 C
      - met on the schematic
    * - Lowest output (5 pF and 10 kOhm to 0.6 V)
      - at most 0.15 V
-     - 0.106 V
+     - 0.109 V
      - ff, 125 C
      - met on the schematic
    * - Highest output (5 pF and 10 kOhm to 0.6 V)
      - at least 1.05 V
-     - 1.119 V
+     - 1.113 V
      - ff, 125 C
      - met on the schematic
    * - Quiescent current, IBIAS included
      - at most 150 uA
-     - 144.5 uA
+     - 139.8 uA
      - ff, 125 C
      - met on the schematic
    * - PSRR at 1 MHz (stretch)
      - at least 20 dB
-     - 35.8 dB
+     - 35.2 dB
      - ss, 125 C
      - met on the schematic
    * - Offset sigma over 30 samples (stretch)
      - at most 4 mV
-     - 1.24 mV
+     - 1.15 mV
      - tt, 27 C
      - met on the schematic
 
@@ -115,42 +115,42 @@ load_step --schematic`` on the same day.
      - Status
    * - Slew rate, the lesser of the rising and falling input steps
      - at least 8 V/us
-     - 8.76 V/us
+     - 8.57 V/us
      - ss, -40 C
      - met on the schematic
    * - Settling to 1 % of the droop after a 50 uA load step
      - at most 300 ns
-     - 70.1 ns
-     - ss, 125 C
+     - 61.7 ns
+     - ss, 27 C
      - met on the schematic
    * - Droop for a 50 uA load step
      - at most 30 mV
-     - 20.4 mV
+     - 21.1 mV
      - ss, 125 C
      - met on the schematic
    * - Current that OUT sinks at 0.15 V, inputs steered
      - at least 85 uA
-     - 683 uA
+     - 678 uA
      - ss, 125 C
      - met on the schematic
    * - Current that OUT sources at VDD - 0.15 V (1.05 V), inputs steered
      - at least 85 uA
-     - 1575 uA
+     - 1571 uA
      - ss, 125 C
      - met on the schematic
    * - Phase margin with 50 and 100 uA sourced and sunk
      - at least 55 deg
-     - 62.0 deg
+     - 65.3 deg
      - ff, -40 C, 50 uA sourced
      - met on the schematic
    * - Gain margin at rest and with 50 and 100 uA sourced and sunk
      - at least 6 dB
-     - 7.33 dB
+     - 8.14 dB
      - ff, -40 C, 100 uA sourced
      - met on the schematic
    * - Gain margin as above, with VDD at 1.08 and 1.32 V
      - at least 6 dB
-     - 7.31 dB
+     - 8.09 dB
      - ff, -40 C, 1.32 V, 100 uA sourced
      - met on the schematic
    * - PSRR at 10 kHz with VDD at 1.08 V
@@ -160,9 +160,9 @@ load_step --schematic`` on the same day.
      - met on the schematic
    * - Slew rate with VDD at 1.08 V
      - at least 8 V/us
-     - 8.39 V/us
+     - 7.82 V/us
      - ss, -40 C
-     - met on the schematic
+     - missed on the schematic
 
 Each current row is 45 uA into the 10 kOhm load at the swing end and 40 uA to slew 5 pF at
 8 V/us, the output current budget of finding R11 of the Design review of the RAPT plan.
@@ -171,7 +171,7 @@ OUT is rated for a DC load of up to 100 uA either way, and the two stability row
 follower's loop with that load, because the phase margin at rest does not show the gain margin
 falling while OUT sources. A direct Miller array on the output PMOS gate holds that margin
 (``doc/decisions.rst``). With the routing estimate beside the block the least gain margin is
-6.39 dB and the least loaded phase margin 59.1 deg (``doc/sizing.rst``).
+7.23 dB and the least loaded phase margin 62.9 deg (``doc/sizing.rst``).
 
 Supply range
 ------------
@@ -180,7 +180,9 @@ The rows are specified at 1.2 V. The block shares VDD with sg13g2_stdcell logic,
 libraries in the kit are characterised at 1.08, 1.2 and 1.32 V, and ``doc/crossings.rst``
 gives the figures from 1.08 to 1.32 V at 20 crossings of process, MIM corner and temperature.
 There the swing and drive rows are read from each rail. Every row holds at every crossing, on
-the schematic and with the routing estimate. The rows above at 1.08 and 1.32 V keep the three
-crossing misses of the earlier design (gain margin, psrr_10k and slew) in sign-off at the
-specification's corners. ``doc/sizing.rst`` gives every figure at each of the nine points, and
+the schematic and with the routing estimate, except the slew rate at ss, -40 C and 1.08 V with
+cap wcs (7.82 V/us, and 7.60 V/us with the estimate), where the input step's top lies near the
+end of the input range. The rows above at 1.08 and 1.32 V keep the crossing misses of the
+earlier design and of this one (gain margin, psrr_10k and slew) in sign-off at the
+specification's corners, and ``signoff/pending`` lists the slew miss. ``doc/sizing.rst`` gives every figure at each of the nine points, and
 ``signoff/pending`` lists what is still open.

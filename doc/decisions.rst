@@ -46,8 +46,7 @@ Current budget
 --------------
 
 Every bias branch is meant to carry one 5 uA unit, the PMOS bias diode included, and the tail
-is 4.4 units (22 devices of the PMOS bias mirror against its diode's 5). The plan's budget had
-10 uA in the bias branches. The NMOS output that feeds the PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
+is four units. The plan's budget had 10 uA in the bias branches. The NMOS output that feeds the PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
 run about 35 % high (6.8 uA in the PMOS bias diode at tt, 27 C, ``doc/sizing.rst``). At tt,
 27 C the op-amp draws 115.4 uA (IBIAS included) against the plan's 125 uA.
 
@@ -90,8 +89,8 @@ The plan names no primitive for a single common-gate device, so ``Cascode`` was 
 drawn and signed off in the primitive sweep like the others.
 
 The shield is kept, because it is what holds the supply-rejection row. With the shield removed
-and x joined to the diode-side cascode's drain, the ``psrr`` bench gives 49.0 dB at worst at the
-nine points (ss, 125 C) against 61.4 dB with it, and 46.3 dB against 53.1 dB at 1.08 V
+and x joined to the diode-side cascode's drain, the ``psrr`` bench gives 48.2 dB at worst at the
+nine points (ss, 125 C) against 59.9 dB with it, and 45.6 dB against 53.1 dB at 1.08 V
 (``signoff sim`` of the ``psrr`` bench on the schematic and on a copy without XSH,
 2026-12-25). On the sizes before the output-stage repair the same bypass gave 46.3 dB against
 57.5 dB, from an AC run of the same follower at 10 kHz in a scratch script. A review had found only 1.1 dB for a bypass drawn as drain on source, which
@@ -134,7 +133,7 @@ margin is largest.
 The array's charge adds to the slewing capacitance, and it lowers GBW, so the cascoded array,
 the input pair and the tail were sized with it (below). It also costs supply rejection at
 1 MHz. There the array holds a to OUT instead of letting it follow VDD, so the output PMOS's
-VSG takes part of the ripple, and psrr_1m falls from 47.9 to 35.8 dB at worst (ss, 125 C),
+VSG takes part of the ripple, and psrr_1m falls from 47.9 to 35.2 dB at worst (ss, 125 C),
 against the stretch row's 20 dB. The 10 kHz figure, where the loop gain is high, is not
 affected. Exploratory runs on the earlier sizes, made with a scratch script that is not part of
 the project, gave the trade: a direct array of
@@ -148,22 +147,33 @@ dummy ring.
 Input pair at 0.5 um
 --------------------
 
-The input pair is 17.6 / 0.5 um a side in 4 fingers, half its former length. At 14.6 uA a side
+The input pair is 17.6 / 0.5 um a side in 4 fingers, half its former length. At 13.3 uA a side
 its VSG is lower, so the tail source keeps more headroom with the inputs at 0.5 V, and it adds
 gm, which GBW needed after the direct Miller array. At ss, -40 C and 1.08 V the tail source was
 38.7 mV into triode on the earlier sizes and psrr_10k read 45.3 dB (``doc/crossings.rst``).
 
-The tail is 22 devices of the PMOS bias mirror, two more than before, because the slew rate
-follows the tail current over the sum of both arrays while GBW follows gm. At 20 devices the
-rising step at ss, -40 C, cap wcs and 1.08 V slewed at 7.82 V/us on the schematic and 7.60 V/us
-with the routing estimate, against the 8 V/us row. There the step's top (0.65 V in) lies near
-the end of the input range, the tail source runs into triode as the tail node climbs, and the
-tail current falls during the edge. Smaller arrays (XCC of 7.5 um units, or XCC of 7.6 um with
-XCA of 14 um) and a shorter pair (0.35 and 0.3 um) stayed under 8 V/us with the estimate or took
-the phase margin at rest under 60 deg. Two more tail devices cost 4.7 uA of quiescent current
-at ff, 125 C, which takes it over the 142 uA design target (``doc/sizing.rst``). A wider pair
-(32 / 0.5 um in 8 fingers) at 16 devices gave more headroom and more gain, but its rising slew
-fell to 7.16 V/us at ss, -40 C and 1.2 V.
+The tail stays at 20 devices of the PMOS bias mirror. The slew rate follows the tail current
+over the sum of both arrays while GBW follows gm, and at ss, -40 C, cap wcs and 1.08 V the rising
+step slews at 7.82 V/us on the schematic and 7.60 V/us with the routing estimate, under the
+8 V/us row (``slew_1v08``, listed in ``signoff/pending``). There the step's top (0.65 V in) lies
+near the end of the input range, the tail source runs into triode as the tail node climbs, and
+the tail current falls during the edge. These attempts were run with the benches at the nine
+points and at that crossing, with and without the estimate:
+
+1. 22 tail devices: 8.39 and 8.19 V/us, but Iq rose to 144.5 uA at ff, 125 C, over the 142 uA
+   design target, and 3 of 30 mismatch samples there drew more than 150 uA (154.2 uA at most,
+   ``signoff sim signoff/opamp_ab.toml loop --schematic --corner ff --samples 30 --at temp=125
+   --at iload_ua=0``). With 20 devices the same run gives 148.6 uA at most. The floating PMOS
+   also fell to 43.6 mV of headroom at ss, -40 C while sinking 50 uA, under the 50 mV target.
+2. Smaller arrays (XCC of 7.5 um units, or XCC of 7.6 um with XCA of 14 um): 8.14 and 7.90 V/us,
+   or 8.20 and 7.95 V/us, with the phase margin at rest at 60.3 or 61.3 deg with the estimate.
+3. A shorter pair (17.6 / 0.35 um, 12.4 / 0.35 um and 17.6 / 0.3 um): 7.76 to 7.92 V/us on the
+   schematic, because the tail source still runs out of room.
+4. Wider PMOS bias mirror units (10 / 1 and 10 / 0.8 um) at 20 tail devices: 7.57 and 7.53 V/us
+   on the schematic.
+
+A wider pair (32 / 0.5 um in 8 fingers) at 16 devices gave more headroom and more gain, but its
+rising slew fell to 7.16 V/us at ss, -40 C and 1.2 V.
 
 Floating class-AB PMOS and its stack
 ------------------------------------
@@ -175,16 +185,13 @@ lower device at 9.6 / 0.6 um in 2 fingers). Widening the floating PMOS alone rai
 quiescent current, and the wider upper device takes most of it back. In the exploratory runs
 the two together gained about 1.4 deg of phase margin at rest at ff, -40 C with the routing
 estimate, through a slightly larger quiescent current in the output stage. On the repaired
-sizes the output stage carries 40.7 uA at tt, 27 C, against 33.8 uA before.
+sizes the output stage carries 37.1 uA at tt, 27 C, against 33.8 uA before.
 
-The first repair had widened the floating PMOS to lower its knee while sinking. With the 22
-tail devices the top mirror and the floating pair get less of the sinks' current, so A sits
-lower while sinking, and the floating PMOS keeps 43.6 mV at ss, -40 C with 50 uA sunk and
-1.0 mV with 100 uA, under the 50 mV target (``doc/sizing.rst``). A longer floating PMOS
-(0.8 um) keeps 55.1 mV at 50 uA but takes the phase margin at rest to 57.5 deg with the
-estimate. A wider output NMOS would lower B while sinking, but on an earlier candidate of this
-repair it took the output-side fold cascode to 11.8 mV at ff, 125 C while sourcing 100 uA,
-because the NMOS class-AB stack must then hold B lower at rest.
+The first repair had widened the floating PMOS to lower its knee while sinking, and it keeps
+52.7 mV at ss, -40 C with 50 uA sunk. With 100 uA sunk it is the device nearest its knee
+(``doc/sizing.rst``). A longer floating PMOS or a wider output NMOS, which would lower B while
+sinking, cost phase margin or the output-side fold cascode's headroom (the attempts are in
+``doc/sizing.rst``).
 
 How the sizes were found
 ------------------------

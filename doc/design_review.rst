@@ -60,9 +60,8 @@ work, and medium where a margin or a test was wrong.
      - Every fault runs on the schematic at nine points before its entry is written. The
        ``spec:gain`` entry is written and listed as a miss while uncaught.
      - ``tests/faults/output_nmos_halved.patch`` run on the schematic at nine points of the
-       output-stage repair: the DC gain moved by -0.01 to +0.31 dB, so the ``spec:gain`` entry
-       will stay uncaught (the first repair's runs gave a rise of 0.29 to 0.67 dB at every
-       point, as the finding expected). It is a listed miss in ``tests/test_faults.py``
+       output-stage repair: the DC gain rose by 0.20 to 0.55 dB at every point, as the finding
+       expected, so the ``spec:gain`` entry will stay uncaught. It is a listed miss in ``tests/test_faults.py``
        and in ``signoff/pending``. The ``[[fault]]`` entries wait for the op-amp layout.
    * - R5
      - high
@@ -70,7 +69,7 @@ work, and medium where a margin or a test was wrong.
        translinear loop takes back part of the shared current.
      - The widening factor is taken from a schematic run at nine points, named in the patch.
      - ``tests/faults/class_ab_bias_widened.patch``: both floating devices widened 8 times
-       gave Iq of 172.5 to 265.7 uA at the nine points on the schematic of the output-stage
+       gave Iq of 167.6 to 256.5 uA at the nine points on the schematic of the output-stage
        repair (the first sizing gave 156.7 to 233.9 uA, and 4 times left 139.5 uA at ss/-40 C
        there).
        ``tests/test_faults.py`` holds the 8 times case at ss/-40 C. The ``[[fault]]`` entry
@@ -83,11 +82,10 @@ work, and medium where a margin or a test was wrong.
        drawn in their real fingers; the top of the summing circuit is a single PMOS device.
      - ``rapt opcheck`` at nine points, at rest and sourcing and sinking 50 uA, with the knee
        measured from each device's own output conductance (run recorded in
-       ``doc/sizing.rst``). After the output-stage repair one state misses the 50 mV target:
-       the floating class-AB PMOS keeps 43.6 mV at ss/-40 C while sinking (41.2 mV in the first
-       sizing, 58.4 mV after the first repair), with the attempts recorded there. Every other
-       state keeps 59.5 mV or more. ``tests/test_opcheck.py`` holds ss/-40 C and ss/27 C while
-       sinking.
+       ``doc/sizing.rst``). Every state passes after the output-stage repair: the least margin
+       is 52.0 mV (output-side fold cascode at ff/125 C while sourcing), and the floating
+       class-AB PMOS, which kept 41.2 mV at ss/-40 C while sinking in the first sizing, keeps
+       52.7 mV. ``tests/test_opcheck.py`` holds ss/-40 C and ss/27 C while sinking.
    * - R7
      - medium
      - Two stacked PMOS diodes in one N-well measured 1.057 V at ss/-40 C, leaving 33 mV or
@@ -98,8 +96,8 @@ work, and medium where a margin or a test was wrong.
      - ``rapt opcheck`` at ss/-40 C on the netlist as built, whose PMOS class-AB stack is a
        ``CascodeStack`` with ``split_well``. With VDD lowered by the aggressor's 10 mV
        (``rapt opcheck --corner ss --temp -40 --vdd 1.19``) the floating class-AB PMOS keeps
-       35.8 mV while sinking after the output-stage repair (50.6 mV after the first repair),
-       and every other device keeps 61.1 mV or more.
+       44.7 mV while sinking after the output-stage repair (50.6 mV after the first repair),
+       and every other device keeps 57.7 mV or more.
    * - R8
      - high
      - A compensation array on the diode side of the top mirror cancels the one on the
@@ -111,15 +109,15 @@ work, and medium where a margin or a test was wrong.
        adds a second, direct array from OUT to the output PMOS gate, on purpose plain Miller:
        its right-half-plane zero lies at 335 MHz at tt, 27 C and 280 MHz at ss, -40 C
        (``doc/decisions.rst``), and the test holds it on that gate only. With the cascoded
-       array opened (``tests/faults/miller_cap_open.patch``) the phase margin is 11.1 to
-       15.3 deg at the nine points on the schematic, and ``tests/test_faults.py`` holds it at
+       array opened (``tests/faults/miller_cap_open.patch``) the phase margin is 9.0 to
+       14.2 deg at the nine points on the schematic, and ``tests/test_faults.py`` holds it at
        tt/27 C.
    * - R9
      - medium
      - The GBW budget estimated gm1 / (2 pi Cc) while the row measures the loop gain's unity
        crossing, 0.92 to 0.94 of it.
      - Budget the crossing and size gm1 / Cc 10 % above the row at ss/125 C with cap wcs.
-     - ``doc/sizing.rst``: 12.37 MHz at ss/125 C with cap wcs, 24 % above the row, and
+     - ``doc/sizing.rst``: 11.47 MHz at ss/125 C with cap wcs, 15 % above the row, and
        ``tests/test_analyse.py`` holds both the hand and the simulated crossing 10 % above it.
    * - R10
      - medium
@@ -252,11 +250,11 @@ work, and medium where a margin or a test was wrong.
        class-AB control (``doc/decisions.rst``).
      - ``signoff sim`` of ``loop`` with ``signoff/opamp_ab.toml`` and
        ``signoff/opamp_ab_routed.toml`` (2026-12-25): the least gain margin under load is
-       7.33 dB on the schematic and 6.39 dB with the routing estimate (ff, -40 C, 100 uA
-       sourced), and the least phase margin under load 62.0 and 59.1 deg (``doc/sizing.rst``).
-       At 1.08 and 1.32 V the gain margin is 7.31 dB and 6.30 dB at worst. ``make crossings``:
-       no miss at the 20 crossings, 6.14 dB at worst with the estimate (ss, -40 C, cap bcs,
-       1.2 V). The load's sense is held by the supply current with 100 uA sourced and sunk
+       8.14 dB on the schematic and 7.23 dB with the routing estimate (ff, -40 C, 100 uA
+       sourced), and the least phase margin under load 65.3 and 62.9 deg (``doc/sizing.rst``).
+       At 1.08 and 1.32 V the gain margin is 8.09 dB and 7.14 dB at worst. ``make crossings``:
+       no gain-margin miss at the 20 crossings, 6.98 dB at worst with the estimate (ss, -40 C,
+       cap bcs, 1.2 V, 50 uA sourced). The load's sense is held by the supply current with 100 uA sourced and sunk
        (``tests/test_crossings.py``). Not covered yet: the extracted block.
    * - R18
      - medium
@@ -265,8 +263,8 @@ work, and medium where a margin or a test was wrong.
      - psrr_10k measured at the nine points with and without the shield. The shield is kept,
        and ``doc/decisions.rst`` and ``doc/sizing.rst`` give what it adds now.
      - ``signoff sim`` of the ``psrr`` bench on the schematic and on a copy with XSH removed
-       and x joined to the diode-side cascode's drain (2026-12-25): 49.0 dB at worst without
-       the shield against 61.4 dB with it, and 46.3 against 53.1 dB at 1.08 V, so the locked
+       and x joined to the diode-side cascode's drain (2026-12-25): 48.2 dB at worst without
+       the shield against 59.9 dB with it, and 45.6 against 53.1 dB at 1.08 V, so the locked
        row needs it. The review's 56.4 dB was not reproduced. The same bypass on the first
        repair's sizes gave 46.3 against 57.5 dB in an AC run of the follower. No test holds
        the comparison, and a bypassed shield is not a fault entry.
@@ -282,7 +280,7 @@ work, and medium where a margin or a test was wrong.
      - ``make crossings`` (2026-12-25): psrr_10k was 45.3 dB at ss, -40 C and 1.08 V before the
        output-stage repair, with the tail source of the input pair 38.7 mV inside its triode
        region. The pair at 0.5 um brings it to 53.1 dB, and ``psrr_10k_1v08`` holds it in
-       sign-off (R21). The tail source is still under its knee at ss and 1.08 V (-27.3 mV at
+       sign-off (R21). The tail source is still under its knee at ss and 1.08 V (-22.1 mV at
        27 C, ``doc/sizing.rst``), a listed headroom miss. The table writer's verdicts, worst
        picks and refusals of a missing or garbled run are held by ``tests/test_crossings.py``.
        Not covered yet: the study on the extracted block.
@@ -297,11 +295,12 @@ work, and medium where a margin or a test was wrong.
      - ``signoff/opamp_ab.toml`` holds ``gain_margin_supply`` (1.08 and 1.32 V, every load),
        ``psrr_10k_1v08`` and ``slew_1v08`` for the misses that the study found at tt, at ss
        with cap wcs and at ff with cap bcs. After the repair ``make crossings`` (2026-12-25)
-       finds no miss at any crossing, on the schematic or with the estimate, so no project
-       corner was added. The least margins with the estimate are at crossings no row holds:
-       the phase margin at rest is 55.9 deg at ss, -40 C, cap bcs and 1.08 V, and the gain
-       margin 6.14 dB at ss, -40 C, cap bcs and 1.2 V with 100 uA sourced
-       (``doc/crossings.rst``).
+       finds one miss, the slew rate at ss, -40 C, cap wcs and 1.08 V (7.82 V/us, 7.60 V/us
+       with the estimate), which ``slew_1v08`` judges and ``signoff/pending`` lists. No miss
+       needs sf, fs or the other MIM corner, so no project corner was added. The least margins
+       of the loop with the estimate are at crossings no row holds: the phase margin at rest is
+       57.3 deg at ss, -40 C, cap bcs and 1.08 V, and the gain margin 6.98 dB at ss, -40 C, cap
+       bcs and 1.2 V with 50 uA sourced (``doc/crossings.rst``).
    * - R22
      - medium
      - A row has one limit, so at 1.08 V the swing-high row reads 0.98 to 1.03 V against 1.05 V
@@ -312,16 +311,16 @@ work, and medium where a margin or a test was wrong.
        1.2 V.
      - ``tests/test_swing.py``: the same transfer at 1.08 and 1.32 V moves only the distance
        below VDD, a supply that moves during the sweep fails, and the bench at tt prints
-       VDD less the high end. ``make crossings`` (2026-12-25): the high end is 0.042 to
-       0.084 V below VDD at every crossing.
+       VDD less the high end. ``make crossings`` (2026-12-25): the high end is 0.045 to
+       0.090 V below VDD at every crossing.
    * - R23
      - medium
      - The ``drive`` bench held OUT at a fixed 1.05 V, so at 1.08 V it measured OUT 30 mV below
        VDD and read 297 to 488 uA sourced.
      - ``drive`` holds OUT at 0.15 V and at VDD - 0.15 V, one copy run twice, which is 1.05 V at
        1.2 V, so the nine points read as before (673 and 1561 uA at ss, 125 C on the first
-       repair's sizes, 683 and 1575 uA after the output-stage repair).
+       repair's sizes, 678 and 1571 uA after the output-stage repair).
      - ``tests/test_drive.py`` holds both figures to C dV/dt of a 1 nF load through the same
-       levels, at 1.2 V and at 1.08 V (ss, 125 C after the output-stage repair: 1355 uA sourced
-       by the bench against 1331 uA slewing). ``make crossings`` (2026-12-25): 1419 uA sourced and
-       602 uA sunk at worst after the output-stage repair.
+       levels, at 1.2 V and at 1.08 V (ss, 125 C after the output-stage repair: 1346 uA sourced
+       by the bench against 1320 uA slewing). ``make crossings`` (2026-12-25): 1410 uA sourced and
+       597 uA sunk at worst after the output-stage repair.

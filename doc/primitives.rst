@@ -264,9 +264,9 @@ and the lvs check refuses them (see ``signoff/pending``).
 
 The cascode bench holds each drain at 0.8 V from its rail at the chosen current, with a servo
 on the lower gate that is opened at AC by 1 GOhm and 1 F, and drives 1 A of AC into the drain.
-The fold's middle nodes each take 13.2 uA more from a bench source, close to the 14.6 uA that
-the input pair gives them in the op-amp at tt, 27 C. The deck stops with an error when a servo misses its drain voltage by
-more than 20 mV. The hand figure ``ro_u + ro_l + (gm_u + gmb_u) ro_u ro_l`` from the schematic's
+The fold's middle nodes each take 13.2 uA more from a bench source, close to the 13.3 uA that
+the input pair gives them in the op-amp at tt, 27 C. The deck stops with an error when a servo
+misses its drain voltage by more than 20 mV. The hand figure ``ro_u + ro_l + (gm_u + gmb_u) ro_u ro_l`` from the schematic's
 operating point (``rapt/analysis/cascode.py``, without gmb where the upper device's well is on
 its source) agrees with the extracted fold within 0.1 % at tt, 27 C
 (``tests/test_cascode_bench.py``).

@@ -76,8 +76,8 @@ def test_miller_cap_open_breaks_phase_margin(tmp_path):
     assert figures["phase_margin_deg"] < 55
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: halving the output NMOS moves the DC gain by -0.01 to "
-                                       "+0.31 dB at the nine points, so the gain row cannot catch it")
+@pytest.mark.xfail(strict=True, reason="listed miss: halving the output NMOS raises the DC gain by 0.20 to "
+                                       "0.55 dB at the nine points, so the gain row cannot catch it")
 def test_output_nmos_halved_breaks_gain(tmp_path):
     figures = measure(patched_copy(tmp_path, "output_nmos_halved.patch"), "ff", 125.0)
     print(f"  {figures}")
@@ -88,8 +88,8 @@ def sink_current(copy: Path, corner: str, temperature: float) -> float:
     return float(run_in_copy(copy, DRIVE, corner, str(temperature), str(ROOT / "tests")))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the output NMOS halved, OUT still sinks 341 uA at 0.15 V "
-                                       "at ss, 125 C (683 uA before) against the 85 uA row")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the output NMOS halved, OUT still sinks 339 uA at 0.15 V "
+                                       "at ss, 125 C (678 uA before) against the 85 uA row")
 def test_output_nmos_halved_breaks_sink(tmp_path):
     print("output NMOS halved, at ss, 125 C where the sink current is least")
     current = sink_current(patched_copy(tmp_path, "output_nmos_halved.patch"), "ss", 125.0)

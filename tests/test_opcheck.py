@@ -403,9 +403,6 @@ def test_ss_125_sink_meets_limit(tmp_path):
     assert not below(result)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: after the output-stage repair the floating class-AB PMOS keeps 43.6 mV "
-                          "at ss, -40 C while sinking 50 uA, under the 50 mV design target")
 def test_ss_sinking_meets_limit(tmp_path):
     print("ss, -40 C and 27 C sinking: the floating class-AB PMOS")
     failures = {}

@@ -206,7 +206,7 @@ def main(argv: list[str] | None = None) -> int:
             said = (f"Run with ``signoff sim`` on {run_date(path)} by ``make crossings`` ({label}, "
                     f"``{folder}``). Each cell is the worst value at that crossing, with the load in uA "
                     f"where the row has one. A figure in bold marked miss misses its row, and every other "
-                    f"figure meets it. {len(found)} misses.")
+                    f"figure meets it. {len(found)} {'miss' if len(found) == 1 else 'misses'}.")
             parts.append(table_text(f"The study, {label}", said, crossings, rows, table))
             for miss in found:
                 print(f"{label}: miss {miss}")
