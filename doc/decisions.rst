@@ -93,9 +93,9 @@ and x joined to the diode-side cascode's drain, the ``psrr`` bench gives 48.2 dB
 nine points (ss, 125 C) against 59.9 dB with it, and 45.6 dB against 53.1 dB at 1.08 V
 (``signoff sim`` of the ``psrr`` bench on the schematic and on a copy without XSH,
 2026-12-25). On the sizes before the output-stage repair the same bypass gave 46.3 dB against
-57.5 dB, from an AC run of the same follower at 10 kHz in a scratch script. A review had found only 1.1 dB for a bypass drawn as drain on source, which
-these runs don't reproduce. The shield costs 51 um2 and its own VDS, which is tightest at
-1.08 V (``doc/sizing.rst``).
+57.5 dB, from an AC run of the same follower at 10 kHz in a scratch script. A review had found
+only 1.1 dB for a bypass drawn as drain on source, which these runs don't reproduce. The shield
+costs 51 um2 and its own VDS, which is tightest at 1.08 V (``doc/sizing.rst``).
 
 Short output NMOS
 -----------------
@@ -136,9 +136,9 @@ the input pair and the tail were sized with it (below). It also costs supply rej
 VSG takes part of the ripple, and psrr_1m falls from 47.9 to 35.2 dB at worst (ss, 125 C),
 against the stretch row's 20 dB. The 10 kHz figure, where the loop gain is high, is not
 affected. Exploratory runs on the earlier sizes, made with a scratch script that is not part of
-the project, gave the trade: a direct array of
-10 by 10 um alone raised the least gain margin with 100 uA sourced from 3.85 to 7.82 dB at the
-nine points, and lowered the least GBW at rest from 12.84 to 11.44 MHz. A review had found
+the project, gave the trade: a direct array of 10 by 10 um alone raised the least gain margin
+with 100 uA sourced from 3.85 to 7.82 dB at the nine points, and lowered the least GBW at rest
+from 12.84 to 11.44 MHz. A review had found
 that a larger cascoded array alone (20 units of 8 um) takes that gain margin down to 2.92 dB at
 ss, -40 C, and ideal capacitors from b to OUT (100 fF) or from a to b (200 fF) moved it by less
 than 0.4 dB with the routing estimate. The array's value is not matched to XCC, so it has no
