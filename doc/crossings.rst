@@ -117,15 +117,18 @@ Results
 -------
 
 The runs below are ``make crossings`` on 2026-12-25, after the output-stage repair
-(``doc/decisions.rst``). Every row holds at every crossing, on the schematic and with the routing
-estimate, except the slew rate at ss, -40 C, cap wcs and 1.08 V: 7.82 V/us on the schematic and
-7.60 V/us with the estimate, against 8 V/us. Before the repair the gain margin with 100 uA
-sourced missed at all 20 crossings (3.85 dB at worst on the schematic, 2.77 dB with the
-estimate), and psrr_10k missed at ss, -40 C and 1.08 V (45.3 dB). These misses sat at corners
-of the specification, so ``signoff/opamp_ab.toml`` now judges them there with rows of the
-project's own at 1.08 and 1.32 V (``gain_margin_supply``, ``psrr_10k_1v08`` and ``slew_1v08``),
-and ``signoff/pending`` lists the slew row, which the schematic still misses. No miss needs sf,
-fs or the other MIM corner, so no corner was added to sign-off.
+(``doc/decisions.rst``), and again on 2026-12-26 with the peak drive rows' limits (560 uA sunk and
+1340 uA sourced, ``doc/decisions.rst``), which gave the same figures; the generated table is from
+the second run. Every row holds at every crossing, on the schematic and with the routing estimate,
+except the slew rate at ss, -40 C, cap wcs and 1.08 V: 7.82 V/us on the schematic and 7.60 V/us
+with the estimate, against 8 V/us. The least drive figures are 596.6 uA sunk at sf, 125 C, 1.08 V
+and 1410.0 uA sourced at fs, 125 C, 1.08 V. Before the repair the gain margin with 100 uA sourced
+missed at all 20 crossings (3.85 dB at worst on the schematic, 2.77 dB with the estimate), and
+psrr_10k missed at ss, -40 C and 1.08 V (45.3 dB). These misses sat at corners of the
+specification, so ``signoff/opamp_ab.toml`` now judges them there with rows of the project's own at
+1.08 and 1.32 V (``gain_margin_supply``, ``psrr_10k_1v08`` and ``slew_1v08``), and
+``signoff/pending`` lists the slew row, which the schematic still misses. No miss needs sf, fs or
+the other MIM corner, so no corner was added to sign-off.
 
 Least margins
 ~~~~~~~~~~~~~

@@ -4,7 +4,7 @@
 The study, schematic
 ~~~~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 1 miss.
+Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 1 miss.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build
      - slew (V/us, at least 8)
      - settle (ns, at most 300)
      - droop (mV, at most 30)
-     - sink (uA, at least 85)
-     - source (uA, at least 85)
+     - sink (uA, at least 560)
+     - source (uA, at least 1340)
    * - ss_cold_bcs_1v08
      - ss, -40 C, 1.08 V, MIM bcs
      - 74.08
@@ -370,7 +370,7 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (schematic, ``build
 The study, routed
 ~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 1 miss.
+Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one. A figure in bold marked miss misses its row, and every other figure meets it. 1 miss.
 
 .. list-table::
    :header-rows: 1
@@ -390,8 +390,8 @@ Run with ``signoff sim`` on 2026-12-25 by ``make crossings`` (routed, ``build/st
      - slew (V/us, at least 8)
      - settle (ns, at most 300)
      - droop (mV, at most 30)
-     - sink (uA, at least 85)
-     - source (uA, at least 85)
+     - sink (uA, at least 560)
+     - source (uA, at least 1340)
    * - ss_cold_bcs_1v08
      - ss, -40 C, 1.08 V, MIM bcs
      - 74.08

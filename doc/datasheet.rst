@@ -128,15 +128,15 @@ load_step --schematic`` on the same day.
      - 21.1 mV
      - ss, 125 C
      - met on the schematic
-   * - Current that OUT sinks at 0.15 V, inputs steered
-     - at least 85 uA
-     - 678 uA
-     - ss, 125 C
+   * - Peak current that OUT sinks at 0.15 V, inputs overdriven, VDD at 1.08 and 1.2 V
+     - at least 560 uA
+     - 563 uA
+     - ss, 125 C, 1.08 V
      - met on the schematic
-   * - Current that OUT sources at VDD - 0.15 V (1.05 V), inputs steered
-     - at least 85 uA
-     - 1571 uA
-     - ss, 125 C
+   * - Peak current that OUT sources at VDD - 0.15 V, inputs overdriven, VDD at 1.08 and 1.2 V
+     - at least 1340 uA
+     - 1346 uA
+     - ss, 125 C, 1.08 V
      - met on the schematic
    * - Phase margin with 50 and 100 uA sourced and sunk
      - at least 55 deg
@@ -164,14 +164,27 @@ load_step --schematic`` on the same day.
      - ss, -40 C
      - missed on the schematic
 
-Each current row is 45 uA into the 10 kOhm load at the swing end and 40 uA to slew 5 pF at
-8 V/us, the output current budget of finding R11 of the Design review of the RAPT plan.
+The two current rows give the peak drive: what OUT sinks and sources 0.15 V from its rail while
+the inputs are overdriven (0.2 V apart), so that the output stage gives all that it can. They
+hold only while the inputs are overdriven, and they are not a rated DC load. Each limit is the
+least figure of the nine points at 1.2 and 1.08 V and of the crossings study at 1.08 V, rounded
+down to 10 uA (``signoff sim signoff/opamp_ab.toml drive --schematic --at vdd=1.08,1.2`` and
+``signoff sim signoff/crossings.toml drive --schematic``, 2026-12-26). Both least figures are at
+ss, 125 C and 1.08 V, the slow corner of the logic libraries. Sign-off extracts capacitance
+only, so these DC figures should hold after extraction; the extracted block has not been run
+yet. The output current budget of finding R11
+of the Design review of the RAPT plan, 45 uA into the 10 kOhm load and 40 uA to slew 5 pF at
+8 V/us, lies far below them. A planted fault that halves the output NMOS sinks 281.6 to 582.3 uA
+and fails the sink row at 17 of its 18 points (``signoff sim`` of every bench on a patched copy,
+2026-12-26, ``doc/sizing.rst``); its fault entry in sign-off waits for the layout.
 
 OUT is rated for a DC load of up to 100 uA either way, and the two stability rows judge the
 follower's loop with that load, because the phase margin at rest does not show the gain margin
 falling while OUT sources. A direct Miller array on the output PMOS gate holds that margin
 (``doc/decisions.rst``). With the routing estimate beside the block the least gain margin is
-7.23 dB and the least loaded phase margin 62.9 deg (``doc/sizing.rst``).
+7.23 dB and the least loaded phase margin 62.9 deg (``doc/sizing.rst``). Beyond the rated load
+the gain margin rises: 12.37 dB at worst with 1340 uA sourced on the schematic and 10.94 dB with
+the estimate (``doc/sizing.rst``, 2026-12-26), but no row judges loads above 100 uA.
 
 Supply range
 ------------

@@ -211,11 +211,25 @@ Output drive rows
 
 The specification has no row for the output stage's current capability, and a design review
 finding (R11) showed that no locked row can catch a halved output NMOS. ``signoff/opamp_ab.toml``
-therefore holds two datasheet rows of the project, judged like the locked rows at the nine
-points: OUT must sink at least 85 uA at 0.15 V and source at least 85 uA at VDD - 0.15 V, which is 1.05 V (45 uA into
-10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us). The ``drive`` bench holds OUT with a source
+therefore holds two datasheet rows of the project. The ``drive`` bench holds OUT with a source
 and steers the input pair fully with 0.2 V between the inputs around 0.5 V, so the output stage
 gives all that it can at that voltage.
+
+The rows first asked for 85 uA, 45 uA into 10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us,
+which the block passed eight times over, so the halved output NMOS still passed (R17). They now
+state the peak drive, what the block delivers with its inputs overdriven and OUT 0.15 V from its
+rail: at least 560 uA sunk and 1340 uA sourced. Each limit is the least figure of the nine points
+at 1.2 and 1.08 V and of the crossings study at 1.08 V, rounded down to 10 uA, and the rows are
+judged at 1.08 and 1.2 V. The least figures are at ss, 125 C and 1.08 V, the slow corner of the
+logic libraries, which the study leaves out, so the rows take the nine points at 1.08 V as well.
+No band is taken off beyond the rounding, so the rows say what the block gives, and the halved
+NMOS, which gives about half, fails them for that reason alone (R19).
+
+These currents are not a rated load. The rated DC load is the 100 uA of the stability rows, and
+``doc/sizing.rst`` gives the gain margin from 100 uA up to the source row's 1340 uA, where it
+rises on the repaired design. Sign-off extracts capacitance only, so the rows' figures should not
+move after extraction, and the 3.1 uA and 6.0 uA between the least figures and the limits are
+read on a DC bench that has no mismatch samples.
 
 Rows of a cascode stack
 -----------------------

@@ -188,16 +188,15 @@ work, and medium where a margin or a test was wrong.
      - high
      - Halving the output NMOS raises the DC gain, and a swing fix leaves the halved copy inside
        the swing row, so no planned entry catches it.
-     - Two datasheet rows of the project for the output stage's current capability, judged at
-       the nine points: OUT sinks at least 85 uA at 0.15 V and sources at least 85 uA at 1.05 V
-       (45 uA into 10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us). The halved NMOS gets an
-       entry on the sink row; an uncaught entry stays listed with its figures.
-     - The ``drive`` bench at nine points on the schematic: 673 uA sunk and 1561 uA sourced at
-       the weakest point (ss/125 C), held within 10 % of C dV/dt of a 1 nF load by
-       ``tests/test_drive.py``. The halved output NMOS still sinks 336 to 582 uA, leaves
-       ``swing_low`` at 0.150 V at worst and raises the gain, so no row catches it on the
-       schematic. It is a listed miss in ``tests/test_faults.py`` and ``signoff/pending``,
-       and its ``[[fault]]`` entries wait for the op-amp layout.
+     - Two datasheet rows of the project for the output stage's current capability, first at
+       85 uA (45 uA into 10 kOhm to 0.6 V and 40 uA to slew 5 pF at 8 V/us), now the peak
+       drive rows of R17: at least 560 uA sunk at 0.15 V and 1340 uA sourced at VDD - 0.15 V,
+       judged at 1.08 and 1.2 V. The halved NMOS gets an entry on the sink row.
+     - The ``drive`` bench, held within 10 % of C dV/dt of a 1 nF load by
+       ``tests/test_drive.py``. On the first repair's sizes the halved NMOS still sank 336 to
+       582 uA against the 85 uA row, and no row caught it. Against the peak drive rows it fails
+       the sink row at 17 of 18 points (R17), and its ``[[fault]]`` entry waits for the op-amp
+       layout. The gain rises with the fault, a listed miss in ``tests/test_faults.py``.
    * - R14
      - medium
      - The ring check reports "no closed guard ring" on a capacitor array, which holds no
@@ -256,6 +255,21 @@ work, and medium where a margin or a test was wrong.
        no gain-margin miss at the 20 crossings, 6.98 dB at worst with the estimate (ss, -40 C,
        cap bcs, 1.2 V, 50 uA sourced). The load's sense is held by the supply current with 100 uA sourced and sunk
        (``tests/test_crossings.py``). Not covered yet: the extracted block.
+   * - R17
+     - high
+     - Halving the output NMOS fails no row on the schematic, and sign-off extracts capacitance
+       only, so its DC figures won't move after layout: OUT still sinks 339 to 582 uA at 0.15 V
+       against an 85 uA row.
+     - The peak drive rows state what the block delivers with its inputs overdriven and OUT
+       0.15 V from its rail: at least 560 uA sunk and 1340 uA sourced, the least of the nine
+       points at 1.2 and 1.08 V and of the crossings study at 1.08 V, rounded down to 10 uA,
+       judged at 1.08 and 1.2 V. Both least figures are at ss, 125 C and 1.08 V, the logic
+       libraries' slow corner, which the study leaves out. The design is not weakened.
+     - ``signoff sim`` of every bench on a patched copy (2026-12-26): the halved NMOS sinks
+       281.6 to 582.3 uA and fails the sink row at 17 of 18 points; only ff, -40 C, 1.2 V holds.
+       ``tests/test_faults.py`` holds the patched copy under the row at ss, 125 C, 1.2 V and
+       the clean copy over it at ss, 125 C, 1.08 V. The ``[[fault]]`` entry waits for the
+       op-amp layout. Not covered yet: the extracted block.
    * - R18
      - medium
      - With the shield bypassed, a review found psrr_10k 56.4 dB at worst against 57.5 dB with
@@ -265,9 +279,27 @@ work, and medium where a margin or a test was wrong.
      - ``signoff sim`` of the ``psrr`` bench on the schematic and on a copy with XSH removed
        and x joined to the diode-side cascode's drain (2026-12-25): 48.2 dB at worst without
        the shield against 59.9 dB with it, and 45.6 against 53.1 dB at 1.08 V, so the locked
-       row needs it. The review's 56.4 dB was not reproduced. The same bypass on the first
-       repair's sizes gave 46.3 against 57.5 dB in an AC run of the follower. No test holds
-       the comparison, and a bypassed shield is not a fault entry.
+       row needs it. The same bypass on the first repair's sizes gave 46.3 against 57.5 dB in
+       an AC run of the follower. The review's drop of 1.1 dB is close to what one of the
+       shield's three fingers with its drain on its source costs on the repaired design,
+       58.64 against 59.87 dB (``tests/faults/draw_shield_drain_on_source.patch``,
+       2026-12-26), so the review's bypass was probably that change of its random draw, which
+       leaves the shield working on two fingers. Both readings are patches without a fault
+       entry (``doc/sizing.rst``); the joined one fails psrr_10k.
+   * - R19
+     - high
+     - Drive rows set from the worst figure less a band would offer 1.17 mA sourced, while the
+       follower before the output-stage repair had -0.37 dB of gain margin with 500 uA sourced
+       at ss, -40 C.
+     - The rated DC load stays 100 uA either way, held by the stability rows. The peak drive
+       rows say that they hold only with the inputs overdriven and are not a rated load, and
+       ``doc/sizing.rst`` gives the gain margin from 100 uA up to the source row's 1340 uA.
+     - ``signoff sim`` of ``loop`` with ``--at iload_ua`` from 100 to 1340 uA sourced and 150 to
+       560 uA sunk, with ``signoff/opamp_ab.toml`` and ``signoff/opamp_ab_routed.toml``
+       (2026-12-26): on the repaired design the least gain margin rises from 8.14 dB at 100 uA
+       to 12.37 dB at 1340 uA sourced (7.23 to 10.94 dB with the estimate), and 12.00 dB at
+       1.32 V. A scratch 10 mV step with 1340 uA sourced overshoots by 0.1 % at ff, -40 C and
+       doesn't ring. No row judges loads above 100 uA. Not covered yet: the extracted block.
    * - R20
      - high
      - At 1.08 V the schematic misses a locked row at a slow corner, and a first-stage device

@@ -337,6 +337,73 @@ sourced. The ``gain_margin_supply`` row judges the same loads at 1.08 and 1.32 V
 gain margin is 8.09 dB on the schematic and 7.14 dB with the estimate (ff, -40 C, 1.32 V,
 100 uA sourced).
 
+From the rated load to the peak drive
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The peak drive rows offer 1340 uA sourced and 560 uA sunk, but only with the inputs overdriven,
+so the follower's loop was also run with DC loads beyond the rated 100 uA, up to those figures
+(``signoff sim signoff/opamp_ab.toml loop --schematic --at iload_ua=... --at temp=-40,27,125``
+and the same with ``signoff/opamp_ab_routed.toml``, 2026-12-26). The table gives the least gain
+margin in dB over the nine points at each sourced load; the ``gain_margin_supply`` row's runs
+give it at 1.08 and 1.32 V in the same sweep. Every least figure is at ff, -40 C, except at
+1340 uA and 1.08 V, where it is at ff, 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sourced (uA)
+     - 1.2 V
+     - 1.08 V
+     - 1.32 V
+     - 1.2 V, with the estimate
+     - Phase margin at 1.2 V (deg)
+   * - 100
+     - 8.14
+     - 8.33
+     - 8.09
+     - 7.23
+     - 69.2
+   * - 200
+     - 8.57
+     - 8.88
+     - 8.38
+     - 7.60
+     - 73.4
+   * - 400
+     - 9.64
+     - 10.01
+     - 9.37
+     - 8.52
+     - 76.4
+   * - 600
+     - 10.47
+     - 10.86
+     - 10.16
+     - 9.25
+     - 77.7
+   * - 1000
+     - 11.65
+     - 12.16
+     - 11.30
+     - 10.29
+     - 78.9
+   * - 1340
+     - 12.37
+     - 13.09
+     - 12.00
+     - 10.94
+     - 79.4
+
+The gain margin rises with the sourced load on the repaired design, so the follower stays
+stable up to the source row's figure; these runs don't separate the poles that make it rise.
+Before the repair the same follower had -0.37 dB with 500 uA sourced at ss, -40 C (finding R19
+of the design review). Sunk loads from 150 to 560 uA leave 15.8 dB or more on the schematic and
+14.6 dB or more with the estimate, at every supply. A 10 mV input step on the follower with
+5 pF and 1340 uA sourced overshoots by 0.1 % at ff, -40 C and by 0.0 % at ss, -40 C,
+with no ringing left 0.5 us after the step, against 1.9 % with 100 uA sourced at ff, -40 C
+(a scratch transient deck on the schematic, 2026-12-26, not committed), which agrees with the
+margins' sense. No row judges loads above 100 uA, and the datasheet still rates OUT for 100 uA.
+
 The offset bench (``signoff sim signoff/opamp_ab.toml offset --schematic --samples 30``, run on
 2026-12-25) gave a standard deviation of 1.15 mV over 30 fixed-seed mismatch samples at tt,
 against the stretch row's 4 mV, with single samples from -1.98 to 3.57 mV. It was 1.14 mV
@@ -596,10 +663,16 @@ whose saturation voltage is lower at the same current. The short channel's highe
 keeps node B at rest high enough for the output-side fold cascode at ff, 125 C, where a wide
 device at 0.5 um would have put that cascode in triode.
 
-The output stage sinks 678 uA at 0.15 V and sources 1571 uA at 1.05 V at its weakest point
-(ss, 125 C), against the 85 uA rows (45 uA into the 10 kOhm load and 40 uA to slew 5 pF at
-8 V/us). ``tests/test_drive.py`` compares the bench with C dV/dt of a 1 nF load that slews
-through the same voltages, within 10 % at tt, 27 C and at ss, 125 C.
+The output stage sinks 678 uA at 0.15 V and sources 1571 uA at 1.05 V at its weakest point at
+1.2 V (ss, 125 C). At 1.08 V the same point gives 563.1 uA and 1346.0 uA at VDD - 0.15 V, the
+least of the nine points at both supplies and of the crossings study at 1.08 V (``signoff sim
+signoff/opamp_ab.toml drive --schematic --at vdd=1.08,1.2 --at temp=-40,27,125`` and
+``signoff sim signoff/crossings.toml drive --schematic``, 2026-12-26). The peak drive rows take
+those figures rounded down to 10 uA: at least 560 uA sunk and 1340 uA sourced, judged at 1.08 and
+1.2 V, and they hold only while the inputs are overdriven. The output current budget of finding
+R11, 45 uA into the 10 kOhm load and 40 uA to slew 5 pF at 8 V/us, is far below them.
+``tests/test_drive.py`` compares the bench with C dV/dt of a 1 nF load that slews through the same
+voltages, within 10 % at tt, 27 C and at ss, 125 C.
 
 Hand analysis
 -------------
@@ -722,10 +795,12 @@ dropped for its slew rate (``doc/decisions.rst``).
 Circuit faults on the schematic
 -------------------------------
 
-Each patch in ``tests/faults`` was applied to a copy of the project, and the ``loop``, ``swing``
-and ``drive`` benches were run on the copy's schematic at the nine points (``signoff sim
-signoff/opamp_ab.toml loop swing drive --schematic``, 2026-12-25), which also covers the
-``gain_margin_supply`` row at 1.08 and 1.32 V.
+Each patch in ``tests/faults`` for the op-amp was applied to a copy of the project, and every
+bench of ``signoff/opamp_ab.toml`` was run on the copy's schematic at the nine points
+(``python3 -m rapt.cli build --out build``, then ``signoff sim signoff/opamp_ab.toml loop psrr
+swing load_step drive offset --schematic``). That covers the rows at 1.08 and 1.32 V as well.
+The output NMOS was run again on 2026-12-26 against the peak drive rows; the other two rows are
+from the runs of 2026-12-25 with ``loop swing drive``.
 
 .. list-table::
    :header-rows: 1
@@ -743,15 +818,81 @@ signoff/opamp_ab.toml loop swing drive --schematic``, 2026-12-25), which also co
      - phase margin 9.0 to 14.2 deg; under load 3.2 to 44.4 deg
      - yes, at every point
    * - Output NMOS halved
-     - gain, swing_low, sink
-     - gain up by 0.20 to 0.55 dB; swing_low 0.070 to 0.137 V; sink 339 to 582 uA
-     - no (listed miss)
+     - sink
+     - sink 281.6 to 582.3 uA against 560 uA; gain up by 0.20 to 0.55 dB; swing_low 0.070 to
+       0.137 V
+     - yes, at 17 of the sink row's 18 points
 
 With XCC open, the direct array alone keeps the phase margin positive, where the open array
 used to leave it at -26.7 to -24.1 deg. The gain margin at rest misses only at ss, -40 C
 (5.1 dB), so the phase-margin rows are the ones that catch the fault everywhere.
 
-The halved output NMOS raises the gain, as finding R4 expected, and leaves the output stage
-sinking four times the sink row's 85 uA, so no row catches it. Its least gain margin under load
-is 6.88 dB (6.61 dB at 1.08 or 1.32 V), at ff, -40 C with OUT sourcing. ``signoff/pending`` lists
-it with these figures, and the design is not made weaker to catch it.
+The halved output NMOS raises the gain, as finding R4 expected, and halves what OUT sinks, so
+the peak drive row catches it everywhere but at ff, -40 C and 1.2 V (582.3 uA). No other row
+fails: its least gain margin under load is 6.88 dB (6.61 dB at 1.08 or 1.32 V), at ff, -40 C
+with OUT sourcing. Its ``[[fault]]`` entry waits for the op-amp layout, as the others do.
+
+Survivors of the random draw
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The design review's random draw of 30 single-device changes (seed 20261225, on the schematic
+before the output-stage repair) left changes that failed no row. Each substantive one is now a
+patch in ``tests/faults`` (``draw_*.patch``) against the repaired netlist, run as above on
+2026-12-26. They are a measure of the specification's reach, not gates: they have no
+``[[fault]]`` entry and fail no CI run. ``tests/test_faults.py`` checks that each patch changes
+the netlist lines its name says. The review names seven distinct changes, though it counts
+eight; the record of the draw itself is not in the project, so the eighth was not identified.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Change
+     - Figures that move most at the nine points (unpatched)
+     - Caught
+   * - ``draw_shield_drain_on_source``
+     - one of the shield cascode's three fingers with its drain on xc
+     - psrr_10k 58.64 dB (59.87 dB)
+     - no
+   * - ``draw_nstack_lower_drain_on_source``
+     - one of the NMOS class-AB stack's three lower fingers with its drain on VSS
+     - Iq 146.0 uA at most (139.8 uA)
+     - no
+   * - ``draw_nstack_lower_finger_off``
+     - the same finger with its gate on VSS
+     - Iq 145.9 uA at most
+     - no
+   * - ``draw_nstack_lower_finger_removed``
+     - the same finger taken out
+     - Iq 146.0 uA at most
+     - no
+   * - ``draw_nstack_lower_finger_wide``
+     - the same finger at twice its width
+     - gain margin under load 7.66 dB (8.14 dB); settling 70.5 ns (61.7 ns)
+     - no
+   * - ``draw_pstack_lower_finger_long``
+     - one of the PMOS class-AB stack's two lower fingers at twice its length
+     - Iq 147.5 uA at most (139.8 uA)
+     - no
+   * - ``draw_pstack_upper_finger_wide``
+     - one of the PMOS class-AB stack's six upper fingers at twice its width (one of three
+       when the draw was made)
+     - phase margin 63.8 deg (64.9 deg); settling 68.2 ns (61.7 ns)
+     - no
+   * - ``draw_shield_bypassed``
+     - x joined to xc, a short across the whole shield
+     - psrr_10k 48.17 dB; psrr_10k_1v08 45.61 dB (53.06 dB)
+     - yes, psrr_10k at 2 points and psrr_10k_1v08 at 6
+   * - ``draw_nstack_lower_shorted``
+     - nm joined to VSS, a short across the whole lower device
+     - psrr_10k 31.77 dB; swing_high 0.674 V; droop 64.4 mV; loaded phase margin 40.7 deg
+     - yes, at every point on several rows
+
+A finger with its drain on its source's net carries no current, so the first two rows act as a
+finger taken out; the three changes to the NMOS stack's lower device read alike to within
+0.1 uA. The review calls these changes a bypassed shield and a shorted lower device, so the last
+two patches take that reading too, a short that joins the two nets, and the rows catch both.
+Of the figures that the survivors move, the nearest to its limit is Iq at 147.5 uA against
+150 uA, nominal at ff, 125 C; no mismatch was run on the patched copies. ``signoff/pending``
+lists the seven survivors as ``rapt:draw:NAME`` with these figures. The design is not made
+weaker to catch them.

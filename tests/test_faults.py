@@ -1,13 +1,16 @@
 # Planted faults of the op-amp, applied to a copy
 
+import difflib
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, patched_copy
+from rapt.blocks.opamp_ab import OpampAB
 
 # Runs in the patched copy, so it imports the patched rapt
 MEASURE = """
@@ -39,7 +42,13 @@ from pathlib import Path
 sys.path.append(sys.argv[3])
 from test_drive import bench_figures
 with tempfile.TemporaryDirectory() as folder:
-    print(bench_figures(sys.argv[1], float(sys.argv[2]), 1.2, Path(folder))["sink_ua"])
+    print(bench_figures(sys.argv[1], float(sys.argv[2]), float(sys.argv[4]), Path(folder))["sink_ua"])
+"""
+
+# The block's netlist as the copy writes it
+NETLIST = """
+from rapt.blocks.opamp_ab import OpampAB
+print(OpampAB().subckt(), end="")
 """
 
 
@@ -84,20 +93,88 @@ def test_output_nmos_halved_breaks_gain(tmp_path):
     assert figures["dc_gain_db"] < 60
 
 
-def sink_current(copy: Path, corner: str, temperature: float) -> float:
-    return float(run_in_copy(copy, DRIVE, corner, str(temperature), str(ROOT / "tests")))
+def sink_current(copy: Path, corner: str, temperature: float, supply: float) -> float:
+    return float(run_in_copy(copy, DRIVE, corner, str(temperature), str(ROOT / "tests"), str(supply)))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the output NMOS halved, OUT still sinks 339 uA at 0.15 V "
-                                       "at ss, 125 C (678 uA before) against the 85 uA row")
+def sink_row() -> float:
+    """The sink row's limit in uA, as signoff/opamp_ab.toml gives it."""
+    specs = tomllib.loads((ROOT / "signoff/opamp_ab.toml").read_text())["spec"]
+    return next(spec["min"] for spec in specs if spec["name"] == "sink")
+
+
 def test_output_nmos_halved_breaks_sink(tmp_path):
-    print("output NMOS halved, at ss, 125 C where the sink current is least")
-    current = sink_current(patched_copy(tmp_path, "output_nmos_halved.patch"), "ss", 125.0)
-    print(f"  sink {current:.1f} uA")
-    assert current < 85
+    print("output NMOS halved, at ss, 125 C and 1.2 V, where the sink current is least at 1.2 V")
+    current = sink_current(patched_copy(tmp_path, "output_nmos_halved.patch"), "ss", 125.0, 1.2)
+    print(f"  sink {current:.1f} uA against the {sink_row():g} uA row")
+    assert current < sink_row()
 
 
 def test_clean_copy_sinks_the_row(tmp_path):
-    current = sink_current(patched_copy(tmp_path, None), "ss", 125.0)
-    print(f"clean copy at ss, 125 C: sink {current:.1f} uA")
-    assert current >= 85
+    current = sink_current(patched_copy(tmp_path, None), "ss", 125.0, 1.08)
+    print(f"clean copy at ss, 125 C, 1.08 V, where the sink current is least: sink {current:.1f} uA "
+          f"against the {sink_row():g} uA row")
+    assert current >= sink_row()
+
+
+# The random draw's single-device changes that failed no row, written as patches, and the joined-net
+# reading of two of them. They measure the specification's reach and gate nothing (doc/sizing.rst
+# gives their figures), so these tests hold only that each patch changes the netlist where its name
+# says: the lines it takes out, and the lines it puts in.
+DRAW = {
+    "draw_shield_drain_on_source.patch": (
+        ["XM_1 D G S B sg13_lv_nmos w=3.600u l=0.500u ng=1"],
+        ["XM_1 S G S B sg13_lv_nmos w=3.600u l=0.500u ng=1"]),
+    "draw_shield_bypassed.patch": (
+        ["XFC xc b f1 f2 vbc IBIAS VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2",
+         "XSH x vgn xc VSS cascode_n_w10p8l0p5f3"],
+        ["XFC x b f1 f2 vbc IBIAS VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2",
+         "XSH x vgn x VSS cascode_n_w10p8l0p5f3"]),
+    "draw_nstack_lower_drain_on_source.patch": (
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
+        ["XL1_1 S GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"]),
+    "draw_nstack_lower_shorted.patch": (
+        ["XNS vgn nm vgn nm VSS VSS stack_n_w8p43l0p18f3_w1p7l0p7_x1"],
+        ["XNS vgn VSS vgn VSS VSS VSS stack_n_w8p43l0p18f3_w1p7l0p7_x1"]),
+    "draw_nstack_lower_finger_off.patch": (
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
+        ["XL1_1 M1 S S B sg13_lv_nmos w=2.810u l=0.180u ng=1"]),
+    "draw_nstack_lower_finger_removed.patch": (
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
+        []),
+    "draw_nstack_lower_finger_wide.patch": (
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=5.620u l=0.180u ng=1"]),
+    "draw_pstack_lower_finger_long.patch": (
+        ["XL1_1 M1 GL S B sg13_lv_pmos w=4.800u l=0.600u ng=1"],
+        ["XL1_1 M1 GL S B sg13_lv_pmos w=4.800u l=1.200u ng=1"]),
+    "draw_pstack_upper_finger_wide.patch": (
+        ["XU1_1 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1"],
+        ["XU1_1 D1 GU M1 BU1 sg13_lv_pmos w=11.000u l=0.500u ng=1"]),
+}
+
+
+def netlist_change(before: str, after: str) -> tuple[list[str], list[str]]:
+    """The lines that after takes out of before, and the lines that it puts in, in order."""
+    changes = [line for line in difflib.ndiff(before.splitlines(), after.splitlines()) if line[:2] in ("- ", "+ ")]
+    return [line[2:] for line in changes if line[0] == "-"], [line[2:] for line in changes if line[0] == "+"]
+
+
+@pytest.mark.parametrize("patch", sorted(DRAW))
+def test_draw_patch_changes_its_device(tmp_path, patch):
+    copy = patched_copy(tmp_path, patch)
+    result = subprocess.run([sys.executable, "-c", NETLIST], cwd=copy, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    removed, added = netlist_change(OpampAB().subckt(), result.stdout)
+    print(f"{patch}: out {removed}, in {added}")
+    assert (removed, added) == DRAW[patch]
+
+
+def test_every_draw_patch_is_held():
+    assert sorted(path.name for path in (ROOT / "tests" / "faults").glob("draw_*.patch")) == sorted(DRAW)
+
+
+def test_netlist_change_reads_both_senses():
+    assert netlist_change("a\nb\nc", "a\nB\nc") == (["b"], ["B"])
+    assert netlist_change("a\nb\nc", "a\nc") == (["b"], [])
+    assert netlist_change("a\nc", "a\nb\nc") == ([], ["b"])

@@ -57,5 +57,5 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. The
 | `benches/` | ngspice decks |
 | `views/` | Committed SPICE and LEF views |
 | `signoff/` | Sign-off configurations, the locked limits copy and `signoff/pending` |
-| `tests/` | pytest suites, with inputs in `tests/cases/`, outside files in `tests/fixtures/` and planted faults in `tests/faults/` |
+| `tests/` | pytest suites, with inputs in `tests/cases/`, outside files in `tests/fixtures/` and, in `tests/faults/`, planted faults and, with no fault entry, patches for a random draw's single-device changes |
 | `doc/` | User guide and the design review table |
