@@ -168,15 +168,15 @@ The two current rows give the peak drive: what OUT sinks and sources 0.15 V from
 the inputs are overdriven (0.2 V apart), so that the output stage gives all that it can. They
 hold only while the inputs are overdriven, and they are not a rated DC load. Each limit is the
 least figure of the nine points at 1.2 and 1.08 V and of the crossings study at 1.08 V, rounded
-down to 10 uA (``signoff sim signoff/opamp_ab.toml drive --schematic --at vdd=1.08,1.2`` and
-``signoff sim signoff/crossings.toml drive --schematic``, 2026-12-26). Both least figures are at
-ss, 125 C and 1.08 V, the slow corner of the logic libraries. Sign-off extracts capacitance
-only, so these DC figures should hold after extraction; the extracted block has not been run
-yet. The output current budget of finding R11
-of the Design review of the RAPT plan, 45 uA into the 10 kOhm load and 40 uA to slew 5 pF at
-8 V/us, lies far below them. A planted fault that halves the output NMOS sinks 281.6 to 582.3 uA
-and fails the sink row at 17 of its 18 points (``signoff sim`` of every bench on a patched copy,
-2026-12-26, ``doc/sizing.rst``); its fault entry in sign-off waits for the layout.
+down to 10 uA (``signoff sim signoff/opamp_ab.toml drive --schematic --at vdd=1.08,1.2 --at
+temp=-40,27,125`` and ``signoff sim signoff/crossings.toml drive --schematic``, 2026-12-26).
+Both least figures are at ss, 125 C and 1.08 V, the slow corner of the logic libraries. Sign-off
+extracts capacitance only, so these DC figures should hold after extraction; the extracted block
+has not been run yet. The output current budget of finding R11 of the Design review of the RAPT
+plan, 45 uA into the 10 kOhm load and 40 uA to slew 5 pF at 8 V/us, lies far below them. A
+planted fault that halves the output NMOS sinks 281.6 to 582.3 uA and fails the sink row at 17
+of its 18 points (``signoff sim`` of every bench on a patched copy, 2026-12-26,
+``doc/sizing.rst``); its fault entry in sign-off waits for the layout.
 
 OUT is rated for a DC load of up to 100 uA either way, and the two stability rows judge the
 follower's loop with that load, because the phase margin at rest does not show the gain margin

@@ -222,14 +222,14 @@ rail: at least 560 uA sunk and 1340 uA sourced. Each limit is the least figure o
 at 1.2 and 1.08 V and of the crossings study at 1.08 V, rounded down to 10 uA, and the rows are
 judged at 1.08 and 1.2 V. The least figures are at ss, 125 C and 1.08 V, the slow corner of the
 logic libraries, which the study leaves out, so the rows take the nine points at 1.08 V as well.
-No band is taken off beyond the rounding, so the rows say what the block gives, and the halved
-NMOS, which gives about half, fails them for that reason alone (R19).
+No band is taken off beyond the rounding (R19): the rows say what the block gives, and a halved
+output NMOS, which gives about half, fails the sink row.
 
 These currents are not a rated load. The rated DC load is the 100 uA of the stability rows, and
 ``doc/sizing.rst`` gives the gain margin from 100 uA up to the source row's 1340 uA, where it
 rises on the repaired design. Sign-off extracts capacitance only, so the rows' figures should not
-move after extraction, and the 3.1 uA and 6.0 uA between the least figures and the limits are
-read on a DC bench that has no mismatch samples.
+move after extraction. The least figures lie 3.1 and 6.0 uA over the limits, and the rows have no
+mismatch samples, so sign-off reads them on nominal devices only.
 
 Rows of a cascode stack
 -----------------------
