@@ -52,12 +52,17 @@ print(OpampAB().subckt(), end="")
 """
 
 
-def run_in_copy(copy: Path, script: str, *args: str) -> str:
-    """The last line that a script prints when run in the copy, which imports the copy's rapt."""
+def printed_in_copy(copy: Path, script: str, *args: str) -> str:
+    """All that a script prints when run in the copy, which imports the copy's rapt."""
     result = subprocess.run([sys.executable, "-c", script, *args], cwd=copy, capture_output=True, text=True,
                             timeout=300)
     assert result.returncode == 0, result.stderr
-    return result.stdout.strip().splitlines()[-1]
+    return result.stdout
+
+
+def run_in_copy(copy: Path, script: str, *args: str) -> str:
+    """The last line that a script prints when run in the copy."""
+    return printed_in_copy(copy, script, *args).strip().splitlines()[-1]
 
 
 def measure(copy: Path, corner: str, temperature: float) -> dict[str, float]:
@@ -162,10 +167,7 @@ def netlist_change(before: str, after: str) -> tuple[list[str], list[str]]:
 
 @pytest.mark.parametrize("patch", sorted(DRAW))
 def test_draw_patch_changes_its_device(tmp_path, patch):
-    copy = patched_copy(tmp_path, patch)
-    result = subprocess.run([sys.executable, "-c", NETLIST], cwd=copy, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    removed, added = netlist_change(OpampAB().subckt(), result.stdout)
+    removed, added = netlist_change(OpampAB().subckt(), printed_in_copy(patched_copy(tmp_path, patch), NETLIST))
     print(f"{patch}: out {removed}, in {added}")
     assert (removed, added) == DRAW[patch]
 
