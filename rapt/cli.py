@@ -11,7 +11,9 @@ from rapt.rules.gds import CheckError
 
 def build(args) -> int:
     from rapt.blocks.opamp_ab import OpampAB
-    from rapt.build import SPICE_HEADER, write_all
+    import klayout.db as db
+
+    from rapt.build import LEF_HEADER, SPICE_HEADER, write_all
     from rapt.sweep import SWEEP, by_name
 
     out = Path(args.out)
@@ -20,13 +22,18 @@ def build(args) -> int:
         build_views(primitive, out)
         print(f"built {primitive.name}")
 
-    # Write the op-amp's schematic, and its routing estimate for the benches; its layout is not drawn yet
+    # Write the op-amp's schematic, layout, abstract and routing estimate
     if not args.cells or "opamp_ab" in args.cells:
         amplifier = OpampAB()
-        write_all({out / "blocks" / f"{amplifier.name}.spice": SPICE_HEADER + amplifier.subckt(),
-                   out / "blocks" / f"{amplifier.name}_routing.spice": SPICE_HEADER + amplifier.routing_estimate()},
-                  {})
-        print(f"built {amplifier.name} (schematic only) and its routing estimate")
+        folder = out / "blocks"
+        layout = db.Layout()
+        layout.dbu = 0.001
+        amplifier.draw(layout)
+        write_all({folder / f"{amplifier.name}.spice": SPICE_HEADER + amplifier.subckt(),
+                   folder / f"{amplifier.name}.lef": LEF_HEADER + amplifier.lef(),
+                   folder / f"{amplifier.name}_routing.spice": SPICE_HEADER + amplifier.routing_estimate()},
+                  {folder / f"{amplifier.name}.gds": layout})
+        print(f"built {amplifier.name} and its routing estimate")
     return 0
 
 

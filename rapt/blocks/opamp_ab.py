@@ -2,6 +2,9 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from rapt.layout.lef import macro
 from rapt.primitives.base import Device
 from rapt.primitives.cap_array import CapArray
 from rapt.primitives.cascode import Cascode
@@ -85,6 +88,17 @@ class OpampAB:
             lines.append(f"{name} {' '.join(nets)} {primitive.name}")
         lines.append(f".ends {self.name}")
         return "\n".join(seen.values()) + "\n".join(lines) + "\n"
+
+    def draw(self, layout: db.Layout) -> db.Cell:
+        """The block as one cell, each primitive placed as its own signed-off cell."""
+        from rapt.blocks.opamp_layout import draw_block
+
+        return draw_block(self, layout)
+
+    def lef(self) -> str:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        return macro(layout, self.draw(layout))
 
     def routing_estimate(self, estimate: dict[tuple[str, str], float] | None = None) -> str:
         """The routing estimate as a cell of its own on the block's nets, and its instance beside the

@@ -25,6 +25,8 @@ LAYERS = {
     "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
@@ -34,10 +36,11 @@ LAYERS = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "Vmim": (129, 0),
+    "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
 }
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 # Rules used by the drawing code, in nm, with margin over the kit's minimum
 CONT = 160

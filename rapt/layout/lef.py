@@ -4,7 +4,7 @@ import klayout.db as db
 
 from rapt.layout.canvas import LAYERS, METALS
 
-POWER_PORTS = {"VDD", "VSS"}
+USES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 def _um(value: int) -> str:
@@ -48,7 +48,7 @@ def macro(layout: db.Layout, cell: db.Cell) -> str:
              f"  SIZE {_um(box.width())} BY {_um(box.height())} ;", "  SYMMETRY X Y ;"]
     pin_area = {metal: db.Region() for metal in METALS}
     for name, shapes in ports.items():
-        use = "POWER" if name in POWER_PORTS else "SIGNAL"
+        use = USES.get(name, "SIGNAL")
         lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
         for metal in METALS:
             rects = [b for m, b in shapes if m == metal]
