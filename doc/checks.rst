@@ -4,9 +4,10 @@ Own layout checks
 Besides the kit's DRC, which ``signoff`` runs, the project measures three things in every GDS
 that it builds with its own KLayout Python code in ``rapt/rules/``. The guard-ring check is
 described with the guard ring in ``doc/primitives.rst``. This page covers the other two, the
-latch-up distance of rule LU.b and the spacing beside wide metal lines.
+latch-up distance of rule LU.b and the spacing beside wide metal lines, and at its end the
+ring that a laid-out block must draw around its cells.
 
-Run both on a folder of GDS files:
+Run the LU.b and wide-metal checks on a folder of GDS files:
 
 .. code-block:: sh
 
@@ -183,3 +184,46 @@ The primitives have no Metal1 pair closer than 0.22 um over a run above 1 um, so
 Metal1 line past 0.3 um would leave no neighbour too close. Their least Metal1 spacing over
 such a run is 0.35 um (``pushpull_nw2p0l0p13_pw6p0l0p13f2``, read with KLayout's space check on
 2026-12-25), so the wide-metal fault breaks the Metal2 class instead.
+
+Guard ring of a block
+---------------------
+
+A block such as ``opamp_ab`` places the signed-off primitives as subcells, each inside its own
+guard ring, and draws one substrate ring of its own around all of them in its top cell. That
+ring is p+ Activ under pSD with Metal1 over it and contacts along it, as ``draw_ring`` draws
+it. Run the ring check in block mode on a folder of block GDS files:
+
+.. code-block:: sh
+
+   python3 -m rapt.cli check-rings --block build/blocks
+
+The block is read flat, and every ring in it is judged as a primitive's ring is
+(``doc/primitives.rst``). The block must also hold one substrate ring whose hole contains every
+other Activ, GatPoly and NWell shape of the block. A ring is an Activ shape with exactly one
+hole, and a substrate ring lies in pSD and outside every N-well. An N-well that reaches into
+the block's ring makes it a ring of neither kind, so the block reports that problem and the
+missing block ring as well. Note that an NMOS gate inside the block's ring counts as inside a
+substrate ring, so the check does not ask each NMOS device to have a ring of its own. The
+output has the same form as without ``--block``, and the command ends with
+``guard-ring check failed on N cells`` when any block fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Result
+   * - Every ring is whole and one substrate ring holds the rest of the block
+     - Exit 0, ``NAME: rings whole``
+   * - No substrate ring holds every other Activ, GatPoly and NWell shape
+     - Exit 1, ``NAME: no closed substrate ring around the whole block``
+   * - A ring breaks a rule that also holds without ``--block``, such as a stretch without
+       contacts
+     - Exit 1, the same line as without ``--block`` (``no contact for more than 1000 nm`` for
+       the gap)
+   * - No Activ and no GatPoly, because a block always holds transistors
+     - Exit 1, ``NAME: no Activ and no GatPoly, but a block must hold transistors``
+   * - A missing or empty folder, a missing or garbled GDS, or a GDS with no top cell or with
+       more than one
+     - Exit 2, with the reason on standard error
+
+Until the op-amp's layout is drawn, ``build/blocks`` holds no GDS and the command exits with 2.

@@ -205,6 +205,8 @@ is not closed, is of neither kind, lacks Metal1 along part of its length, or goe
 gate outside every N-well ring. A cell with no Activ and no GatPoly, such as a capacitor
 array, has no transistor and no ring, so the check prints that there is nothing to judge and
 passes it.  The project's LU.b and wide-metal checks run on the same cells (``doc/checks.rst``).
+With ``--block`` the command judges a laid-out block instead, which must also draw one
+substrate ring around all of its cells (see ``doc/checks.rst``).
 
 Characterisation
 ----------------

@@ -34,7 +34,7 @@ def check_rings(args) -> int:
     from rapt.rules.guard_ring import check_folder
 
     failed = 0
-    for name, problems in check_folder(Path(args.folder)).items():
+    for name, problems in check_folder(Path(args.folder), block=args.block).items():
         if problems is None:
             print(f"{name}: no Activ and no GatPoly, so no transistor and no ring to judge")
         elif problems:
@@ -95,6 +95,8 @@ def main(argv: list[str] | None = None) -> int:
     commands.add_parser("opcheck", help="saturation margins of opamp_ab at nine points (see rapt opcheck -h)")
     step = commands.add_parser("check-rings", help="check every guard ring in a folder of GDS files")
     step.add_argument("folder", help="folder of GDS files")
+    step.add_argument("--block", action="store_true",
+                      help="judge each file as a block, which needs one substrate ring around everything")
     step.set_defaults(run=check_rings)
     step = commands.add_parser("check-rules", help="check LU.b and wide-metal spacing in a folder of GDS files")
     step.add_argument("folder", help="folder of GDS files")

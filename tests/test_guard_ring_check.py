@@ -12,7 +12,7 @@ from rapt.primitives.current_mirror import CurrentMirror
 from rapt.primitives.diff_pair import DiffPair
 from rapt.primitives.guard_ring import GuardRing, draw_ring
 from rapt.rules.gds import CheckError
-from rapt.rules.guard_ring import MAX_CONTACT_GAP_NM, check_cell, check_folder, check_gds
+from rapt.rules.guard_ring import MAX_CONTACT_GAP_NM, check_block, check_cell, check_folder, check_gds
 
 
 def erase(layout: db.Layout, cell: db.Cell, number: int, datatype: int, inside=None) -> None:
@@ -159,3 +159,110 @@ def test_gates_left_without_activ_still_fail():
     for child in cell.each_child_cell():
         erase(layout, layout.cell(child), 1, 0)
     assert check_cell(layout, cell) == ["no closed guard ring"]
+
+
+def draw_block(layout: db.Layout, name: str = "block") -> tuple[Canvas, Box]:
+    """Two mirrors as subcells, and a substrate ring of the block's own drawn 1 um clear of both."""
+    nmos = CurrentMirror("n", 2.0, 1.0, (1, 4)).draw(layout)
+    pmos = CurrentMirror("p", 2.0, 1.0, (1, 2)).draw(layout)
+    canvas = Canvas(layout, name)
+    canvas.place(nmos, 0, 0)
+    canvas.place(pmos, 0, nmos.bbox().top + 2600)
+    inner = canvas.bbox().grow(1000)
+    draw_ring(canvas, "substrate", inner, 360, 360)
+    return canvas, inner
+
+
+def test_whole_block_passes():
+    layout = fresh_layout()
+    canvas, _ = draw_block(layout)
+    assert check_block(layout, canvas.cell) == []
+
+
+def test_block_without_outer_ring_fails():
+    print("the mirrors keep their own rings")
+    layout = fresh_layout()
+    canvas, _ = draw_block(layout)
+    erase(layout, canvas.cell, 1, 0)
+    assert check_cell(layout, canvas.cell) == []
+    assert check_block(layout, canvas.cell) == ["no closed substrate ring around the whole block"]
+
+
+def test_outer_ring_without_contacts_fails():
+    layout = fresh_layout()
+    canvas, _ = draw_block(layout)
+    erase(layout, canvas.cell, 6, 0)
+    problems = check_block(layout, canvas.cell)
+    assert problems and all(f"no contact for more than {MAX_CONTACT_GAP_NM} nm" in p for p in problems)
+
+
+def test_primitive_outside_outer_ring_fails():
+    layout = fresh_layout()
+    canvas, inner = draw_block(layout)
+    spare = CurrentMirror("n", 1.0, 1.0, (1, 1)).draw(layout)
+    canvas.place(spare, inner.x1 + 360 + 600, 0)
+    assert check_block(layout, canvas.cell) == ["no closed substrate ring around the whole block"]
+
+
+@pytest.mark.parametrize("overshoot", [0, 5])
+def test_nwell_reaching_the_outer_ring(overshoot: int):
+    print(f"an NWell edge {overshoot} nm past the left side of the hole")
+    layout = fresh_layout()
+    canvas, inner = draw_block(layout)
+    canvas.box("NWell", Box(inner.x0 - overshoot, inner.y0 + 500, inner.x0 + 800, inner.y0 + 1500))
+    problems = check_block(layout, canvas.cell)
+    if overshoot:
+        assert "no closed substrate ring around the whole block" in problems
+    else:
+        assert problems == []
+
+
+@pytest.mark.parametrize("layer", ["Activ", "GatPoly", "NWell"])
+def test_lone_shape_outside_outer_ring_fails(layer: str):
+    print(f"a {layer} box 5 nm left of the outer ring")
+    layout = fresh_layout()
+    canvas, inner = draw_block(layout)
+    outer = inner.grow(360)
+    canvas.box(layer, Box(outer.x0 - 805, inner.y0, outer.x0 - 5, inner.y0 + 800))
+    assert "no closed substrate ring around the whole block" in check_block(layout, canvas.cell)
+
+
+def test_block_without_transistors_fails():
+    layout = fresh_layout()
+    canvas = Canvas(layout, "plates")
+    canvas.box("Metal5", Box(0, 0, 8000, 8000))
+    canvas.box("MIM", Box(600, 600, 7400, 7400))
+    assert check_block(layout, canvas.cell) == ["no Activ and no GatPoly, but a block must hold transistors"]
+
+
+def test_block_command_needs_a_folder(tmp_path: Path, capsys):
+    from rapt.cli import main
+    assert main(["check-rings", "--block", str(tmp_path / "absent")]) == 2
+    assert "no GDS files to check" in capsys.readouterr().err
+
+    print("a garbled file beside a good block")
+    layout = fresh_layout()
+    draw_block(layout)
+    layout.write(str(tmp_path / "good.gds"))
+    (tmp_path / "garbled.gds").write_bytes(b"this is not a GDS stream")
+    assert main(["check-rings", "--block", str(tmp_path)]) == 2
+    assert "garbled.gds: unreadable GDS" in capsys.readouterr().err
+
+
+def test_block_command_reports_each_block(tmp_path: Path, capsys):
+    from rapt.cli import main
+    for name in ("good", "bad"):
+        layout = fresh_layout()
+        canvas, _ = draw_block(layout, name)
+        if name == "bad":
+            erase(layout, canvas.cell, 1, 0)
+        layout.write(str(tmp_path / f"{name}.gds"))
+    assert main(["check-rings", "--block", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert "good.gds: rings whole" in output
+    assert "bad.gds: no closed substrate ring around the whole block" in output
+    assert "guard-ring check failed on 1 cells" in output
+
+    # Check the same files as plain cells, where the mirrors' own rings are enough
+    assert main(["check-rings", str(tmp_path)]) == 0
