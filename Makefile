@@ -24,13 +24,15 @@ update-views: views
 	rm -rf views/spice views/lef
 	mkdir -p views
 	cp -r build/spice build/lef views/
-	cp build/blocks/opamp_ab.spice views/opamp_ab.spice
+	cp build/blocks/opamp_ab.spice build/blocks/opamp_ab.lef views/
 
 check-rings: views
 	$(PYTHON) -m rapt.cli check-rings build/gds
+	$(PYTHON) -m rapt.cli check-rings --block build/blocks
 
 check-rules: views
 	$(PYTHON) -m rapt.cli check-rules build/gds
+	$(PYTHON) -m rapt.cli check-rules build/blocks
 
 signoff: views check-rings check-rules
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

@@ -11,9 +11,11 @@ from rapt.rules.gds import CheckError
 
 def build(args) -> int:
     from rapt.blocks.opamp_ab import OpampAB
+    from rapt.blocks.opamp_layout import draw_block
     import klayout.db as db
 
     from rapt.build import LEF_HEADER, SPICE_HEADER, write_all
+    from rapt.layout.lef import macro
     from rapt.sweep import SWEEP, by_name
 
     out = Path(args.out)
@@ -28,9 +30,12 @@ def build(args) -> int:
         folder = out / "blocks"
         layout = db.Layout()
         layout.dbu = 0.001
-        amplifier.draw(layout)
+        drawing = draw_block(amplifier, layout)
+        cell = drawing.cell
+        for pin, count in drawing.widened.items():
+            print(f"{amplifier.name}: {pin.label} ({pin.net}) has {count} of the {pin.columns} columns it asks for")
         write_all({folder / f"{amplifier.name}.spice": SPICE_HEADER + amplifier.subckt(),
-                   folder / f"{amplifier.name}.lef": LEF_HEADER + amplifier.lef(),
+                   folder / f"{amplifier.name}.lef": LEF_HEADER + macro(layout, cell),
                    folder / f"{amplifier.name}_routing.spice": SPICE_HEADER + amplifier.routing_estimate()},
                   {folder / f"{amplifier.name}.gds": layout})
         print(f"built {amplifier.name} and its routing estimate")

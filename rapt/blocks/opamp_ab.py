@@ -93,7 +93,7 @@ class OpampAB:
         """The block as one cell, each primitive placed as its own signed-off cell."""
         from rapt.blocks.opamp_layout import draw_block
 
-        return draw_block(self, layout)
+        return draw_block(self, layout).cell
 
     def lef(self) -> str:
         layout = db.Layout()

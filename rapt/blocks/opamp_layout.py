@@ -202,7 +202,18 @@ def bottom_plate_tab(canvas: Canvas, router: Router, net: str, band: Box, array:
     return stack_down(router, net, x, band.cy - band.cy % 5)
 
 
-def draw_block(amplifier, layout: db.Layout) -> db.Cell:
+@dataclass
+class BlockDrawing:
+    """What draw_block leaves behind for the tests and the report: the cells, the router and
+    the columns that each heavy pin got."""
+
+    cell: db.Cell
+    placed: dict[str, Placed]
+    router: Router
+    widened: dict[Pin, int]
+
+
+def draw_block(amplifier, layout: db.Layout) -> BlockDrawing:
     canvas = Canvas(layout, amplifier.name)
     placed = place_all(canvas, amplifier)
     cells = list(placed.values())
@@ -307,8 +318,9 @@ def draw_block(amplifier, layout: db.Layout) -> db.Cell:
             y = router.y(j)
             canvas.port(net, "Metal4", Box(outer.x0, y - HALF, outer.x0 + PITCH, y + HALF))
 
-    # Supply pins and rings into their rails
+    # Supply pins and rings into their rails, then more columns where the output current flows
     for net in RAILS:
         for pin in nets.get(net, []) + ring_nets.get(net, []):
             router.to_rail(pin, rails[net])
-    return canvas.finish()
+    widened = router.widen()
+    return BlockDrawing(canvas.finish(), placed, router, widened)

@@ -27,7 +27,8 @@ class Pin:
 
     The column may stand anywhere from x0 to x1 at height y. layer is the metal under the
     column's foot: Metal2 for a primitive's track, Metal1 for a ring side, Metal3 for a
-    landing that the block has already stacked up.
+    landing that the block has already stacked up. A pin that carries a large current asks
+    for more columns, which widen() adds where there is room once every net is connected.
     """
 
     net: str
@@ -51,6 +52,7 @@ class Router:
     rows: dict[int, list[tuple[int, int, str]]] = field(default_factory=dict)
     blocked: dict[str, list[tuple[Box, str]]] = field(default_factory=lambda: {"Metal3": [], "Metal4": []})
     routed: dict[str, list[Box]] = field(default_factory=dict)
+    reached: dict[Pin, tuple[list[int], int, list[int]]] = field(default_factory=dict)
 
     def x(self, k: int) -> int:
         return self.origin_x + k * PITCH
@@ -141,17 +143,41 @@ class Router:
 
     # Searches
 
-    def _pick_columns(self, pin: Pin, to_y: int, near_x: int) -> list[int] | None:
-        """Free columns for a pin from its height to to_y, nearest near_x first."""
+    def _pick_columns(self, pin: Pin, to_y: int, near_x: int, count: int = 1,
+                      used: tuple[int, ...] = ()) -> list[int]:
+        """Up to count free columns for a pin from its height to to_y, nearest near_x first."""
         low, high = min(pin.y, to_y) - HALF, max(pin.y, to_y) + HALF
         candidates = sorted(self.column_range(pin.x0, pin.x1), key=lambda k: (abs(self.x(k) - near_x), k))
         chosen = []
         for k in candidates:
-            if self.column_free(k, low, high, pin.net):
+            if k not in used and self.column_free(k, low, high, pin.net):
                 chosen.append(k)
-                if len(chosen) == pin.columns:
-                    return chosen
-        return None
+                if len(chosen) == count:
+                    break
+        return chosen
+
+    def _reach(self, pin: Pin, ks: list[int], to_y: int, vias: list[int]) -> None:
+        """Draw a pin's columns up or down to to_y, with a via to Metal4 at each of vias."""
+        for k in ks:
+            self.column(pin.net, k, pin.y, to_y)
+            self.foot(pin, k)
+            for y in vias:
+                self.via(pin.net, "Metal3", self.x(k), y)
+        used, _, _ = self.reached.get(pin, ([], to_y, vias))
+        self.reached[pin] = (used + ks, to_y, vias)
+
+    def widen(self) -> dict[Pin, int]:
+        """Give each pin that asks for more columns as many as fit beside its first one;
+        returns the number of columns that each such pin has."""
+        result = {}
+        for pin, (used, to_y, vias) in list(self.reached.items()):
+            if pin.columns > len(used):
+                centre = self.x(used[0])
+                extra = self._pick_columns(pin, to_y, centre, pin.columns - len(used), tuple(used))
+                self._reach(pin, extra, to_y, vias)
+            if pin.columns > 1:
+                result[pin] = len(self.reached[pin][0])
+        return result
 
     def connect(self, net: str, pins: list[Pin], left_edge: bool = False, rows: int = 1) -> int | None:
         """Join pins with columns and, where they don't share a column, a bus of rows.
@@ -191,7 +217,7 @@ class Router:
             picks = []
             for pin in pins:
                 ks = self._pick_columns(pin, far(pin), near_x)
-                if ks is None:
+                if not ks:
                     break
                 picks.append(ks)
             else:
@@ -204,11 +230,7 @@ class Router:
                 self._shape(net, "Metal4", Box(start - HALF, self.y(j) - HALF, max(xs) + HALF,
                                                self.y(bus[-1]) + HALF))
                 for pin, ks in zip(pins, picks):
-                    for k in ks:
-                        self.column(net, k, pin.y, far(pin))
-                        self.foot(pin, k)
-                        for r in bus:
-                            self.via(net, "Metal3", self.x(k), self.y(r))
+                    self._reach(pin, ks, far(pin), [self.y(r) for r in bus])
                 return j
         raise RoutingError(f"{net}: no free bus and columns for {len(pins)} pins")
 
@@ -218,9 +240,6 @@ class Router:
         if rail.y0 <= pin.y <= rail.y1:
             target = pin.y
         ks = self._pick_columns(pin, target, (pin.x0 + pin.x1) // 2)
-        if ks is None:
+        if not ks:
             raise RoutingError(f"{pin.net}: no free column from {pin.label or 'a pin'} to its rail")
-        for k in ks:
-            self.column(pin.net, k, pin.y, target)
-            self.foot(pin, k)
-            self.via(pin.net, "Metal3", self.x(k), target)
+        self._reach(pin, ks, target, [target])
