@@ -14,8 +14,8 @@ Run the LU.b and wide-metal checks on a folder of GDS files:
    make check-rules                                  # on build/gds, after make views
    python3 -m rapt.cli check-rules build/gds         # the same, on any folder
 
-``make`` and ``.ci/run`` call it on every cell of the sweep, and the op-amp's GDS will be
-checked the same way once it is drawn. Each cell is read flat, with its PCells and subcells
+``make`` and ``.ci/run`` call it on every cell of the sweep in ``build/gds`` and on the op-amp
+in ``build/blocks``. Each cell is read flat, with its PCells and subcells
 included, and each check prints at least one line for it. The command exits with 0 when every
 cell passes, with 1 when any cell breaks a rule, and with 2 when a check can't run.
 
@@ -226,4 +226,8 @@ output has the same form as without ``--block``, and the command ends with
        more than one
      - Exit 2, with the reason on standard error
 
-Until the op-amp's layout is drawn, ``build/blocks`` holds no GDS and the command exits with 2.
+``make check-rings`` runs it on ``build/blocks``, where ``opamp_ab.gds`` passes. The planted
+faults ``block_ring_removed`` and ``block_taps_removed`` in ``tests/faults`` take the op-amp's
+own ring out, or its contacts, and sign-off holds the command to fail on each. The LU.b check
+passes the block without its ring, because every NMOS primitive keeps a ring of its own, so
+only this check catches that fault.

@@ -7,8 +7,9 @@ sg13g2_stdcell logic, so it also sees the supply and the process crossings that 
 characterised at. The kit's libraries of sg13g2_stdcell for 1.2 V operation are characterised at
 1.08 V (slow, 125 C), 1.2 V (typical, 25 C) and 1.32 V (fast, -40 C), so the study runs the
 supply from 1.08 to 1.32 V. This page describes the study, how you run it, and what it found on
-the schematic and on the schematic with the routing estimate. The op-amp layout is not drawn
-yet, so nothing on this page is after extraction.
+the schematic and on the schematic with the routing estimate. The op-amp is now laid out
+(``doc/layout.rst``), but the study has not been run on its extracted netlist, so nothing on
+this page is after extraction.
 
 Running the study
 -----------------
@@ -264,8 +265,8 @@ What the study leaves out
   0.5 V at every supply.
 - sf and fs run with the typical MIM only, and the hbt and resistor corners are not varied,
   because the block has neither device.
-- The routing estimate is not an extraction. The study runs again on the extracted block once
-  the layout exists (``rapt:study:crossings`` in ``signoff/pending``).
+- The routing estimate is not an extraction. The study has yet to run on the extracted block
+  (``rapt:study:crossings`` in ``signoff/pending``).
 - ``rapt opcheck`` is not part of ``make crossings``. Its figures above name their commands.
 - The ss crossings with cap bcs carry the least margins and are not judged in sign-off, because
   no corner of the specification pairs ss with cap bcs (``doc/design_review.rst``, R21).

@@ -2,10 +2,11 @@ Datasheet of opamp_ab
 =====================
 
 ``opamp_ab`` is a two-stage op-amp with a class-AB push-pull output for IHP SG13G2 at 1.2 V.
-It drives 5 pF and shares its supply with sg13g2_stdcell logic. The block is sized at schematic
-level and its layout is not drawn yet, so every figure on this page is from the schematic and
-none is signed off. ``signoff run signoff/opamp_ab.toml`` ends in ``SIGNOFF OPEN`` until the
-layout exists and every row holds on its extracted netlist.
+It drives 5 pF and shares its supply with sg13g2_stdcell logic. The block is laid out as one
+cell of 210.56 by 93.14 um (``doc/layout.rst``), and every figure on this page is from its
+extracted netlist unless the row says otherwise. It is not signed off: ``signoff run
+signoff/opamp_ab.toml`` ends in ``SIGNOFF OPEN``, because the slew rate at 1.08 V misses at ss,
+-40 C and two planted-fault entries stay uncaught (``signoff/pending``).
 
 Ports
 -----
@@ -36,63 +37,63 @@ Specification
 -------------
 
 The rows below are the locked specification. Each must hold at tt, at ss with cap wcs and at
-ff with cap bcs, each at -40, 27 and 125 C. The figures are the worst of the nine points from
-``signoff sim signoff/opamp_ab.toml loop psrr swing load_step drive --schematic`` and the
-``offset`` bench, run on 2026-12-25 (``doc/sizing.rst``), because the layout is missing.
+ff with cap bcs, each at -40, 27 and 125 C. The figures are the worst of the nine points on the
+extracted netlist, from ``signoff run signoff/opamp_ab.toml`` on 2026-12-26, with the offset
+from 30 mismatch samples at tt, 27 C (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst on the schematic
+     - Worst after extraction
      - Where
      - Status
    * - DC gain
      - at least 60 dB
      - 66.5 dB
      - ff, 125 C
-     - met on the schematic
+     - met after extraction
    * - GBW
      - at least 10 MHz
      - 11.47 MHz
      - ss, 125 C
-     - met on the schematic
+     - met after extraction
    * - Phase margin
      - at least 55 deg
-     - 64.9 deg
+     - 63.8 deg
      - ff, -40 C
-     - met on the schematic
+     - met after extraction
    * - PSRR at 10 kHz
      - at least 50 dB
      - 59.9 dB
      - ff, 125 C
-     - met on the schematic
+     - met after extraction
    * - Lowest output (5 pF and 10 kOhm to 0.6 V)
      - at most 0.15 V
      - 0.109 V
      - ff, 125 C
-     - met on the schematic
+     - met after extraction
    * - Highest output (5 pF and 10 kOhm to 0.6 V)
      - at least 1.05 V
      - 1.113 V
      - ff, 125 C
-     - met on the schematic
+     - met after extraction
    * - Quiescent current, IBIAS included
      - at most 150 uA
      - 139.8 uA
      - ff, 125 C
-     - met on the schematic
+     - met after extraction
    * - PSRR at 1 MHz (stretch)
      - at least 20 dB
      - 35.2 dB
      - ss, 125 C
-     - met on the schematic
+     - met after extraction
    * - Offset sigma over 30 samples (stretch)
      - at most 4 mV
-     - 1.15 mV
+     - 1.38 mV
      - tt, 27 C
-     - met on the schematic
+     - met after extraction
 
 Datasheet limits of the project
 -------------------------------
@@ -101,68 +102,67 @@ The rows below are datasheet limits of the project. They are not part of the loc
 specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges them like the
 locked rows at the same nine points. The transient rows come from the ``load_step`` bench
 (follower at 0.5 V with 5 pF), and the two current rows from the ``drive`` bench, which holds
-OUT with a source and puts 0.2 V between the inputs. The figures are from the same runs as the
-table above, and the rows at 1.08 and 1.32 V from ``signoff sim signoff/opamp_ab.toml loop psrr
-load_step --schematic`` on the same day.
+OUT with a source and puts 0.2 V between the inputs. The figures are from the same run as the
+table above.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst on the schematic
+     - Worst after extraction
      - Where
      - Status
    * - Slew rate, the lesser of the rising and falling input steps
      - at least 8 V/us
-     - 8.57 V/us
+     - 8.42 V/us
      - ss, -40 C
-     - met on the schematic
+     - met after extraction
    * - Settling to 1 % of the droop after a 50 uA load step
      - at most 300 ns
-     - 61.7 ns
-     - ss, 27 C
-     - met on the schematic
+     - 72.0 ns
+     - ss, 125 C
+     - met after extraction
    * - Droop for a 50 uA load step
      - at most 30 mV
-     - 21.1 mV
+     - 21.5 mV
      - ss, 125 C
-     - met on the schematic
+     - met after extraction
    * - Peak current that OUT sinks at 0.15 V, inputs overdriven, VDD at 1.08 and 1.2 V
      - at least 560 uA
      - 563 uA
      - ss, 125 C, 1.08 V
-     - met on the schematic
+     - met after extraction
    * - Peak current that OUT sources at VDD - 0.15 V, inputs overdriven, VDD at 1.08 and 1.2 V
      - at least 1340 uA
      - 1346 uA
      - ss, 125 C, 1.08 V
-     - met on the schematic
+     - met after extraction
    * - Phase margin with 50 and 100 uA sourced and sunk
      - at least 55 deg
-     - 65.3 deg
+     - 64.2 deg
      - ff, -40 C, 50 uA sourced
-     - met on the schematic
+     - met after extraction
    * - Gain margin at rest and with 50 and 100 uA sourced and sunk
      - at least 6 dB
-     - 8.14 dB
+     - 7.31 dB
      - ff, -40 C, 100 uA sourced
-     - met on the schematic
+     - met after extraction
    * - Gain margin as above, with VDD at 1.08 and 1.32 V
      - at least 6 dB
-     - 8.09 dB
+     - 7.23 dB
      - ff, -40 C, 1.32 V, 100 uA sourced
-     - met on the schematic
+     - met after extraction
    * - PSRR at 10 kHz with VDD at 1.08 V
      - at least 50 dB
      - 53.1 dB
      - ss, -40 C
-     - met on the schematic
+     - met after extraction
    * - Slew rate with VDD at 1.08 V
      - at least 8 V/us
-     - 7.82 V/us
+     - 7.66 V/us (7.82 V/us on the schematic)
      - ss, -40 C
-     - missed on the schematic
+     - missed
 
 The two current rows give the peak drive: what OUT sinks and sources 0.15 V from its rail while
 the inputs are overdriven (0.2 V apart), so that the output stage gives all that it can. They
@@ -171,20 +171,19 @@ least figure of the nine points at 1.2 and 1.08 V and of the crossings study at 
 down to 10 uA (``signoff sim signoff/opamp_ab.toml drive --schematic --at vdd=1.08,1.2 --at
 temp=-40,27,125`` and ``signoff sim signoff/crossings.toml drive --schematic``, 2026-12-26).
 Both least figures are at ss, 125 C and 1.08 V, the slow corner of the logic libraries. Sign-off
-extracts capacitance only, so these DC figures should hold after extraction; the extracted block
-has not been run yet. The output current budget of finding R11 of the Design review of the RAPT
+extracts capacitance only, so these DC figures are the same on the extracted block. The output current budget of finding R11 of the Design review of the RAPT
 plan, 45 uA into the 10 kOhm load and 40 uA to slew 5 pF at 8 V/us, lies far below them. A
 planted fault that halves the output NMOS sinks 281.6 to 582.3 uA and fails the sink row at 17
 of its 18 points (``signoff sim`` of every bench on a patched copy, 2026-12-26,
-``doc/sizing.rst``); its fault entry in sign-off waits for the layout.
+``doc/sizing.rst``), and its fault entry in sign-off catches it on the extracted block.
 
 OUT is rated for a DC load of up to 100 uA either way, and the two stability rows judge the
 follower's loop with that load, because the phase margin at rest does not show the gain margin
 falling while OUT sources. A direct Miller array on the output PMOS gate holds that margin
-(``doc/decisions.rst``). With the routing estimate beside the block the least gain margin is
-7.23 dB and the least loaded phase margin 62.9 deg (``doc/sizing.rst``). Beyond the rated load
-the gain margin rises: 12.37 dB at worst with 1340 uA sourced on the schematic and 10.94 dB with
-the estimate (``doc/sizing.rst``, 2026-12-26), but no row judges loads above 100 uA.
+(``doc/decisions.rst``). After extraction the least gain margin is 7.31 dB and the least loaded
+phase margin 64.2 deg. Beyond the rated load the gain margin rises on the schematic, 12.37 dB at
+worst with 1340 uA sourced, and 10.94 dB with the routing estimate (``doc/sizing.rst``,
+2026-12-26). That was not run on the extracted block, and no row judges loads above 100 uA.
 
 Supply range
 ------------
@@ -195,7 +194,7 @@ gives the figures from 1.08 to 1.32 V at 20 crossings of process, MIM corner and
 There the swing and drive rows are read from each rail. Every row holds at every crossing, on
 the schematic and with the routing estimate, except the slew rate at ss, -40 C and 1.08 V with
 cap wcs (7.82 V/us, and 7.60 V/us with the estimate), where the input step's top lies near the
-end of the input range. The rows above at 1.08 and 1.32 V keep the crossing misses of the
+end of the input range. The study has not been run on the extracted block. The rows above at 1.08 and 1.32 V keep the crossing misses of the
 earlier design and of this one (gain margin, psrr_10k and slew) in sign-off at the
 specification's corners, and ``signoff/pending`` lists the slew miss. ``doc/sizing.rst`` gives every figure at each of the nine points, and
 ``signoff/pending`` lists what is still open.

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 This table follows the findings of the design review of the RAPT plan, R1 to R10, the
-review of the second round of work (R11 onwards), the cases of the second review of the plan
+review of the second round of work (R11 onwards, R12 and R13 with the op-amp layout), the cases of the second review of the plan
 (S1), and the findings of the schematic repair (S2 onwards). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A row that no
 test or run covers yet says so, and names the issue work that will cover it.
@@ -62,7 +62,10 @@ work, and medium where a margin or a test was wrong.
      - ``tests/faults/output_nmos_halved.patch`` run on the schematic at nine points of the
        output-stage repair: the DC gain rose by 0.20 to 0.55 dB at every point, as the finding
        expected, so the ``spec:gain`` entry will stay uncaught. It is a listed miss in ``tests/test_faults.py``
-       and in ``signoff/pending``. The ``[[fault]]`` entries wait for the op-amp layout.
+       and in ``signoff/pending``. After extraction (``signoff run signoff/opamp_ab.toml``,
+       2026-12-26) the ``output_nmos_halved_gain`` entry reads 67.05 dB at worst against
+       66.50 dB unpatched and stays uncaught and listed, while ``output_nmos_halved_sink``
+       catches the fault.
    * - R5
      - high
      - Widening one class-AB device 4 times keeps Iq at 134 to 147 uA, because the other
@@ -73,7 +76,8 @@ work, and medium where a margin or a test was wrong.
        repair (the first sizing gave 156.7 to 233.9 uA, and 4 times left 139.5 uA at ss/-40 C
        there).
        ``tests/test_faults.py`` holds the 8 times case at ss/-40 C. The ``[[fault]]`` entry
-       waits for the op-amp layout.
+       ``class_ab_bias_widened`` catches it after extraction, 167.6 to 256.5 uA at the nine
+       points (``signoff run signoff/opamp_ab.toml``, 2026-12-26).
    * - R6
      - high
      - Headroom rows were judged at the wrong corner and state; a PMOS source and cascode
@@ -195,8 +199,35 @@ work, and medium where a margin or a test was wrong.
      - The ``drive`` bench, held within 10 % of C dV/dt of a 1 nF load by
        ``tests/test_drive.py``. On the first repair's sizes the halved NMOS still sank 336 to
        582 uA against the 85 uA row, and no row caught it. Against the peak drive rows it fails
-       the sink row at 17 of 18 points (R17), and its ``[[fault]]`` entry waits for the op-amp
-       layout. The gain rises with the fault, a listed miss in ``tests/test_faults.py``.
+       the sink row at 17 of 18 points (R17), and its ``[[fault]]`` entry
+       ``output_nmos_halved_sink`` catches it after extraction. The gain rises with the fault,
+       a listed miss in ``tests/test_faults.py`` and in ``signoff/pending``.
+   * - R12
+     - high
+     - Widening the class-AB devices 8 times in a fixed floorplan overlaps neighbours, so
+       extraction shorts nets and the Iq row fails for the wrong reason, and opening the Miller
+       array by renaming a net leaves the drawn array connected if the layout routes by name.
+     - Every cell is placed from the bounding boxes of the cells placed before it, and the
+       block routes the nets and pins of ``instances()``, so a patched copy redraws its layout
+       from the patched sizes and nets (``doc/layout.rst``).
+     - Each circuit-fault copy (class-AB widened, output NMOS halved, XCC opened) passed DRC,
+       LVS against its patched schematic, extraction and the LEF check in ``signoff run
+       signoff/opamp_ab.toml --only drc,lvs,pex,lef`` on 2026-12-26; the widened copy is 25 um
+       wider, and the opened copy's array floats with its landing. ``tests/test_block_layout.py``
+       draws the widened copy and holds every pair of cells 3 um apart.
+   * - R13
+     - medium
+     - A carries the 20-finger output PMOS gate, the top mirror drain and the floating PMOS's
+       N-well, and B the 2-finger output NMOS gate, so matching their capacitances within 10 %
+       would mean loading B, which moves the non-dominant pair where the gain margin is small.
+     - The 10 % match applies to the fold nodes f1 and f2, routed as two columns mirrored
+       about the axis. Nodes a and b are reported with what they do to the gain margin.
+     - Extraction of the block (2026-12-26): f1 49.3 fF and f2 53.7 fF without its branch to
+       the Miller array, 9.1 % apart, read on the copy whose array top plate is on its own net;
+       a 47.8 fF and b 26.8 fF. On the schematic with only these two beside the block the
+       least gain margin under load falls from 8.14 to 7.64 dB, b alone to 7.70 dB and a alone
+       to 8.05 dB; the extracted block reads 7.31 dB (``doc/layout.rst``).
+       ``tests/test_block_layout.py`` holds the two fold columns mirrored about the axis.
    * - R14
      - medium
      - The ring check reports "no closed guard ring" on a capacitor array, which holds no
@@ -254,7 +285,10 @@ work, and medium where a margin or a test was wrong.
        At 1.08 and 1.32 V the gain margin is 8.09 dB and 7.14 dB at worst. ``make crossings``:
        no gain-margin miss at the 20 crossings, 6.98 dB at worst with the estimate (ss, -40 C,
        cap bcs, 1.2 V, 50 uA sourced). The load's sense is held by the supply current with 100 uA sourced and sunk
-       (``tests/test_crossings.py``). Not covered yet: the extracted block.
+       (``tests/test_crossings.py``). After extraction (``signoff run signoff/opamp_ab.toml``,
+       2026-12-26) the least gain margin under load is 7.31 dB (7.23 dB at 1.08 or 1.32 V) and
+       the least phase margin under load 64.24 deg, so both rows hold. Not covered yet: the
+       crossings study on the extracted block.
    * - R17
      - high
      - Halving the output NMOS fails no row on the schematic, and sign-off extracts capacitance
@@ -268,8 +302,9 @@ work, and medium where a margin or a test was wrong.
      - ``signoff sim`` of every bench on a patched copy (2026-12-26): the halved NMOS sinks
        281.6 to 582.3 uA and fails the sink row at 17 of 18 points; only ff, -40 C, 1.2 V holds.
        ``tests/test_faults.py`` holds the patched copy under the row at ss, 125 C, 1.2 V and
-       the clean copy over it at ss, 125 C, 1.08 V. The ``[[fault]]`` entry waits for the
-       op-amp layout. Not covered yet: the extracted block.
+       the clean copy over it at ss, 125 C, 1.08 V. After extraction the entry ``output_nmos_halved_sink`` catches it, 281.6
+       to 582.3 uA at the 18 points with only ff, -40 C, 1.2 V holding, and the clean block
+       sinks 563.1 uA at worst (``signoff run signoff/opamp_ab.toml``, 2026-12-26).
    * - R18
      - medium
      - With the shield bypassed, a review found psrr_10k 56.4 dB at worst against 57.5 dB with
@@ -299,7 +334,8 @@ work, and medium where a margin or a test was wrong.
        (2026-12-26): on the repaired design the least gain margin rises from 8.14 dB at 100 uA
        to 12.37 dB at 1340 uA sourced (7.23 to 10.94 dB with the estimate), and 12.00 dB at
        1.32 V. A scratch 10 mV step with 1340 uA sourced overshoots by 0.1 % at ff, -40 C and
-       doesn't ring. No row judges loads above 100 uA. Not covered yet: the extracted block.
+       doesn't ring. No row judges loads above 100 uA. Not covered yet: loads above 100 uA on
+       the extracted block.
    * - R20
      - high
      - At 1.08 V the schematic misses a locked row at a slow corner, and a first-stage device

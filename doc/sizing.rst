@@ -7,8 +7,9 @@ two Miller arrays: a cascoded array from OUT to the output-side fold node and a 
 from OUT to the output PMOS gate (node A). The diode side of the fold has a second NMOS
 cascode, the shield, between the top mirror's diode (node x) and the fold cascode. This page
 gives the sizes, the currents, and the simulated figures at the nine corner points, each with
-the run that made it. The op-amp is sized at schematic level. Its layout is not drawn yet, so
-no figure here is after extraction. Where a figure is given "with the estimate", the run had
+the run that made it. The op-amp is sized at schematic level, and its layout (``doc/layout.rst``)
+is judged after extraction in the section of that name. Where a figure is given "with the
+estimate", the run had
 the routing estimate of ``rapt/blocks/opamp_ab.py`` beside the block
 (``signoff/opamp_ab_routed.toml``, ``doc/crossings.rst``).
 
@@ -167,6 +168,225 @@ under load (below).
      - 67.7 / 65.4
      - 11.79 / 10.64
      - 139.8
+
+After extraction
+----------------
+
+The table is from ``signoff run signoff/opamp_ab.toml`` on 2026-12-26, which judges every row on
+the netlist that ``signoff`` extracts from the layout, wiring capacitance included and wire
+resistance left out. Every row holds at the nine points but ``slew_1v08`` at ss, -40 C. The
+gain margin is given at rest and, after the slash, the least with 50 or 100 uA sourced or sunk,
+and the slew rate at 1.2 V and, after the slash, at 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - DC gain (dB)
+     - GBW (MHz)
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - Iq (uA)
+     - psrr_10k (dB)
+     - Swing (V)
+     - Slew (V/us)
+   * - tt
+     - -40
+     - 74.9
+     - 18.11
+     - 66.4
+     - 10.29 / 7.48
+     - 107.0
+     - 64.2
+     - 0.055 / 1.153
+     - 9.62 / 8.99
+   * - tt
+     - 27
+     - 71.6
+     - 15.57
+     - 67.9
+     - 10.72 / 8.04
+     - 115.4
+     - 62.9
+     - 0.072 / 1.142
+     - 9.93 / 9.32
+   * - tt
+     - 125
+     - 67.2
+     - 13.00
+     - 69.6
+     - 11.16 / 8.67
+     - 128.5
+     - 60.3
+     - 0.106 / 1.119
+     - 10.30 / 9.78
+   * - ss, cap wcs
+     - -40
+     - 75.6
+     - 16.02
+     - 68.3
+     - 10.19 / 7.74
+     - 97.4
+     - 63.2
+     - 0.054 / 1.155
+     - 8.42 / 7.66
+   * - ss, cap wcs
+     - 27
+     - 72.1
+     - 13.75
+     - 70.0
+     - 10.76 / 8.24
+     - 106.0
+     - 62.1
+     - 0.069 / 1.144
+     - 8.71 / 8.04
+   * - ss, cap wcs
+     - 125
+     - 67.7
+     - 11.47
+     - 71.8
+     - 11.32 / 8.86
+     - 119.1
+     - 60.0
+     - 0.103 / 1.123
+     - 9.06 / 8.54
+   * - ff, cap bcs
+     - -40
+     - 74.7
+     - 20.56
+     - 63.8
+     - 10.42 / 7.31
+     - 117.7
+     - 65.0
+     - 0.057 / 1.151
+     - 11.02 / 10.47
+   * - ff, cap bcs
+     - 27
+     - 71.5
+     - 17.70
+     - 65.2
+     - 10.70 / 7.89
+     - 125.6
+     - 63.4
+     - 0.073 / 1.140
+     - 11.36 / 10.77
+   * - ff, cap bcs
+     - 125
+     - 66.5
+     - 14.88
+     - 66.9
+     - 11.02 / 8.49
+     - 139.8
+     - 59.9
+     - 0.109 / 1.113
+     - 11.91 / 11.38
+
+The worst figure of each row against the schematic's (``signoff sim --schematic``, 2026-12-25
+and 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted
+     - Schematic
+   * - gain
+     - 60 dB
+     - 66.50 dB
+     - 66.5 dB
+   * - gbw
+     - 10 MHz
+     - 11.47 MHz
+     - 11.47 MHz
+   * - phase_margin
+     - 55 deg
+     - 63.77 deg
+     - 64.9 deg
+   * - phase_margin_loaded
+     - 55 deg
+     - 64.24 deg
+     - 65.3 deg
+   * - gain_margin
+     - 6 dB
+     - 7.31 dB
+     - 8.14 dB
+   * - gain_margin_supply
+     - 6 dB
+     - 7.23 dB
+     - 8.09 dB
+   * - iq
+     - 150 uA
+     - 139.78 uA
+     - 139.8 uA
+   * - psrr_10k
+     - 50 dB
+     - 59.87 dB
+     - 59.9 dB
+   * - psrr_10k_1v08
+     - 50 dB
+     - 53.06 dB
+     - 53.1 dB
+   * - swing_low
+     - 0.15 V
+     - 0.109 V
+     - 0.109 V
+   * - swing_high
+     - 1.05 V
+     - 1.113 V
+     - 1.113 V
+   * - slew
+     - 8 V/us
+     - 8.42 V/us
+     - 8.57 V/us
+   * - slew_1v08
+     - 8 V/us
+     - 7.66 V/us, missed
+     - 7.82 V/us, missed
+   * - settle
+     - 300 ns
+     - 72.0 ns
+     - 61.7 ns
+   * - droop
+     - 30 mV
+     - 21.5 mV
+     - 21.1 mV
+   * - sink
+     - 560 uA
+     - 563.1 uA
+     - 563.1 uA
+   * - source
+     - 1340 uA
+     - 1346.0 uA
+     - 1346.0 uA
+   * - offset_sigma (stretch)
+     - 4 mV
+     - 1.38 mV
+     - 1.15 mV
+
+Sign-off extracts capacitance only, so the DC rows (gain, Iq, swing, drive) don't move. The
+extracted node capacitances are in ``doc/layout.rst``. The least gain margin falls by 0.83 dB,
+at ff, -40 C with 100 uA sourced as before. Of that, the 26.8 fF on node b costs about 0.4 dB
+and the 47.8 fF on node a about 0.1 dB, which a schematic run with only those two beside the
+block shows (``doc/layout.rst``). The phase margin at rest falls by 0.6 to 1.1 deg at the nine
+points, and GBW rises by 0.0 to 0.5 %.
+
+The slew rate falls by 1.4 to 2.5 % at the nine points and both supplies, and ``slew_1v08`` misses at ss,
+-40 C by a little more than on the schematic, 7.66 against 7.82 V/us. While the input rises,
+the tail current also charges the tail node, which climbs with the input, and the Miller arrays.
+The extraction adds 77.5 fF to the tail node (14.4 fF of it to vgn, whose track runs beside
+the tail's across the PMOS bias mirror) and 29.7 fF from f2 to OUT, most of it the TopMetal2
+jump over the cascoded array. On the schematic at ss, -40 C and 1.08 V, 77.5 fF from tail to
+ground alone takes the figure from 7.82 to 7.61 V/us, 29.7 fF from f2 to OUT alone to
+7.73 V/us, and 125.7 fF on OUT alone leaves it at 7.82 V/us (``signoff sim load_step
+--schematic --corner ss`` with each capacitance beside the block, 2026-12-26). The three together
+give 7.53 V/us, below the extracted figure, because lumping the tail's capacitance to ground
+overstates the part of it that couples to nodes moving with the tail. The droop grows by 1.9 to
+3.1 %. The settling time grows by 4 to 29 %, to 72.0 ns at worst at ss, 125 C (55.7 ns there on
+the schematic), because the loop is a little less damped, as the gain margin shows, and the
+ringing takes one more swing to stay inside the 1 % band (the same ``load_step`` runs on the
+schematic, 2026-12-26).
 
 Stability under load
 --------------------

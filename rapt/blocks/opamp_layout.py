@@ -312,11 +312,11 @@ def draw_block(amplifier, layout: db.Layout) -> BlockDrawing:
         pins = nets[net] + [p for p in ring_nets.get(net, [])]
         if len(pins) + (net in PORTS_AT_LEFT) < 2:
             continue
-        j = router.connect(net, pins, left_edge=net in PORTS_AT_LEFT,
-                           rows=OUT_ROWS if net == "OUT" else 1)
+        rows = OUT_ROWS if net == "OUT" else 1
+        j = router.connect(net, pins, left_edge=net in PORTS_AT_LEFT, rows=rows)
         if net in PORTS_AT_LEFT:
-            y = router.y(j)
-            canvas.port(net, "Metal4", Box(outer.x0, y - HALF, outer.x0 + PITCH, y + HALF))
+            label = Box(outer.x0, router.y(j) - HALF, outer.x0 + PITCH, router.y(j + rows - 1) + HALF)
+            canvas.port(net, "Metal4", label)
 
     # Supply pins and rings into their rails, then more columns where the output current flows
     for net in RAILS:

@@ -2,7 +2,7 @@
 
 RAPT, the Rail Amplifier Primitive Toolkit, builds analog amplifier blocks for IHP SG13G2 from typed Python primitives. Each primitive writes its own SPICE subcircuit, its GDS (through `klayout.db` and the kit's SG13_dev PCells) and its LEF abstract, so one source gives the schematic, the layout and the abstract. Every device is `sg13_lv_nmos` or `sg13_lv_pmos` at 1.2 V, with `cap_cmim` for compensation.
 
-The first block is `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. Every primitive (guard ring, current mirror, common-centroid differential pair, cascode stack, single cascode device, push-pull pair and capacitor array) is drawn as a sweep of sizes that also holds each primitive of the op-amp at its own sizes, and each cell of the sweep passes the kit's DRC, LVS (the lone rings excepted, see `signoff/pending`), extraction and the LEF check. The op-amp is composed of these cells and sized at schematic level (`doc/sizing.rst`). Its own layout is not drawn yet.
+The first block is `opamp_ab`, a two-stage Miller op-amp with a class-AB push-pull output. Every primitive (guard ring, current mirror, common-centroid differential pair, cascode stack, single cascode device, push-pull pair and capacitor array) is drawn as a sweep of sizes that also holds each primitive of the op-amp at its own sizes, and each cell of the sweep passes the kit's DRC, LVS (the lone rings excepted, see `signoff/pending`), extraction and the LEF check. The op-amp is sized at schematic level (`doc/sizing.rst`) and laid out as one cell that places these cells and routes them (`doc/layout.rst`). Its layout is clean in DRC and LVS, and every row of the specification is judged on its extracted netlist.
 
 Nothing is signed off yet. Both sign-off runs end in `SIGNOFF OPEN`, which means that every item that fails is listed in `signoff/pending`, and that list holds every row, cell, bench and fault that is still missing or unmet.
 
@@ -15,7 +15,7 @@ make          # install, build every view, check the guard rings, sign off
 make test     # run the tests
 ```
 
-`make` installs the Python packages that RAPT imports, writes `build/spice`, `build/gds` and `build/lef` for every primitive of the sweep, runs the project's own guard-ring, latch-up (LU.b) and wide-metal checks, and then runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp_ab.toml`. `make test` builds the views that the tests read, so it can run on its own on a fresh clone.
+`make` installs the Python packages that RAPT imports, writes `build/spice`, `build/gds` and `build/lef` for every primitive of the sweep and `build/blocks` for the op-amp, runs the project's own guard-ring, latch-up (LU.b) and wide-metal checks on both, and then runs `signoff run` on `signoff/primitives.toml` and `signoff/opamp_ab.toml`. `make test` builds the views that the tests read, so it can run on its own on a fresh clone.
 
 The project needs these tools on the machine, where they are found on PATH:
 
@@ -41,17 +41,18 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. The
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/opamp_ab.toml loop --schematic` | Runs the loop bench at the nine corner points on the schematic |
+| `signoff sim signoff/opamp_ab.toml loop` | The same on the netlist extracted from the layout |
 | `signoff sim signoff/opamp_ab_routed.toml loop --schematic` | The same with the routing estimate beside the block in every bench (not run by CI) |
 | `python3 -m rapt.cli analyse opamp_ab --corner ss --temp 125` | Prints the hand analysis of the two-stage model beside an ngspice run, and fails when the DC gain or GBW is off by more than 20 % |
 | `python3 -m rapt.cli opcheck` | Prints the saturation margin of every device at the nine points, at rest and sourcing or sinking 50 uA, and fails below 50 mV (`--vdd`, `--load-ua` and the sf and fs corners for other cases) |
 | `make crossings` | Runs the crossings study, the benches at 20 crossings of process, MIM corner, temperature and a supply of 1.08 to 1.32 V, on the schematic and with the routing estimate, and writes `doc/crossings_table.rst` (`doc/crossings.rst`; not run by CI) |
 
-`doc/datasheet.rst` gives the rows and the worst figures, `doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures at every point, `doc/crossings.rst` the study beyond the nine points, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
+`doc/datasheet.rst` gives the rows and the worst figures, `doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures at every point, `doc/layout.rst` the floorplan, the wiring and the extracted node capacitances, `doc/crossings.rst` the study beyond the nine points, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
 
 | Path | Contents |
 |---|---|
 | `rapt/primitives/` | The primitive dataclasses and their writers |
-| `rapt/layout/` | PCell access, drawing, track routing and the LEF writer |
+| `rapt/layout/` | PCell access, drawing, track routing inside the primitives and between them, and the LEF writer |
 | `rapt/rules/` | The project's own layout checks: guard rings, LU.b distance and spacing beside wide metal (`doc/checks.rst`) |
 | `rapt/study/` | The crossings study's table writer (`doc/crossings.rst`) |
 | `benches/` | ngspice decks |
