@@ -190,9 +190,11 @@ Ports
 Extracted node capacitances
 ---------------------------
 
-The figures are the sum of every capacitor on a net in the netlist that ``signoff`` extracts
-(``build/signoff/opamp_ab/netlists/opamp_ab.spice``, from ``signoff run signoff/opamp_ab.toml``,
-2026-12-26). Device capacitances are in the models and not part of these figures.
+The figures are the sum of every capacitor on a net in the netlist that ``signoff`` extracts,
+printed by ``python3 -m rapt.cli net-caps build/signoff/opamp_ab/netlists/opamp_ab.spice f1 f2
+a b OUT`` after ``signoff run signoff/opamp_ab.toml`` (2026-12-26). ``signoff extract
+signoff/opamp_ab.toml opamp_ab`` writes the same netlist to ``build/extracted`` in a few
+seconds. Device capacitances are in the models and not part of these figures.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +220,12 @@ The figures are the sum of every capacitor on a net in the netlist that ``signof
    * - OUT
      - 125.7
      - 68.9 to VSS, 29.7 to f2, 11.9 to VDD
+
+As a check on the kind of figure, OUT's 68.9 fF to VSS lies 8 % under a hand figure of
+75.1 fF for the two arrays' Metal5 alone, taken as plates over substrate with the area and edge
+capacitance of the kit's Magic extraction rules. The hand figure leaves out the shielding of
+neighbouring shapes and the OUT bus, and ``tests/test_block_extraction.py`` holds the ratio
+between 0.6 and 1.4.
 
 The figure for f2 without its branch is from the extraction of the copy that carries the
 planted fault ``tests/faults/miller_cap_open.patch``, where the array's top plate is on a net

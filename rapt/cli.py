@@ -84,6 +84,18 @@ def check_rules(args) -> int:
     return 0
 
 
+def net_caps(args) -> int:
+    from rapt.analysis.net_caps import NetlistError, report
+
+    try:
+        for line in report(Path(args.netlist), args.nets):
+            print(line)
+    except NetlistError as error:
+        print(f"rapt: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
 
@@ -113,6 +125,10 @@ def main(argv: list[str] | None = None) -> int:
     step = commands.add_parser("check-rules", help="check LU.b and wide-metal spacing in a folder of GDS files")
     step.add_argument("folder", help="folder of GDS files")
     step.set_defaults(run=check_rules)
+    step = commands.add_parser("net-caps", help="wiring capacitance of nets in an extracted netlist")
+    step.add_argument("netlist", help="netlist with capacitor lines, such as signoff's extraction")
+    step.add_argument("nets", nargs="+", help="nets to report")
+    step.set_defaults(run=net_caps)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
