@@ -288,3 +288,24 @@ and 48 % (PMOS) for the first law, 25 % and 35 % for a table in L alone, and 1.4
 for the table in L and IC. Those scripts are not part of the project. The committed
 ``python3 -m rapt.analysis.fit_devices`` prints the table against the same held-out points on
 every run, where the worst errors are +2.8 % (NMOS) and +3.4 % (PMOS).
+
+Block ring, rails and plate connections
+---------------------------------------
+
+The plan builds the op-amp only from the primitives and draws only the routing between them.
+Three parts of the layout go beyond that, and ``doc/layout.rst`` describes them.
+
+The block's own substrate ring is drawn in its top cell by the guard-ring primitive's drawing
+code, not placed as a ``GuardRing`` cell, because its size follows from the floorplan, and a
+ring of every block size can't be a cell of the signed-off sweep. It is the ring that a block
+sharing a die with logic needs against substrate noise, and the ring check of blocks holds it
+(``doc/checks.rst``).
+
+The supply rails are on Metal4 and Metal5 together, above the primitives, which wire only on
+Metal1 and Metal2. Metal5 is also the capacitor arrays' bottom plate, so the rails stop short of
+the capacitor column.
+
+The cascoded Miller array has a ring of dummy units around its active units, whose top plates
+it joins on TopMetal1, so its top plate can't leave the array on TopMetal1. The block lifts it
+to TopMetal2 over the dummy ring and brings it down beside the array. This adds 29.7 fF from f2
+to OUT in parallel with the array, which the extracted figures include.

@@ -1,11 +1,13 @@
 # Extracted capacitance of the op-amp against a hand figure
 
+import shutil
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 from rapt.analysis.net_caps import net_capacitance, read_capacitors
 
 # Metal5 to substrate in the kit's Magic extraction rules (ngspice style), aF per um2 and per um
@@ -50,3 +52,21 @@ def test_fold_nodes_carry_wiring(extracted):
     f2, parts = net_capacitance(extracted, "f2")
     print(f"f1 {f1:.1f} fF, f2 {f2:.1f} fF with {parts['OUT']:.1f} fF of it to OUT")
     assert f2 > f1 > 20
+
+
+def test_fold_nodes_match_without_the_branch_to_the_array(tmp_path):
+    # On the copy whose array top plate is on a net of its own, f2 is drawn as in the design
+    # but without its branch to the array
+    copy = patched_copy(tmp_path, "miller_cap_open.patch")
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    print("building and extracting the copy with the cascoded array's top plate on its own net")
+    for command in ([sys.executable, "-m", "rapt.cli", "build", "opamp_ab", "--out", "build"],
+                    ["signoff", "extract", "signoff/opamp_ab.toml", "opamp_ab"]):
+        result = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
+    capacitors = read_capacitors(copy / "build" / "extracted" / "opamp_ab.spice")
+    f1, _ = net_capacitance(capacitors, "f1")
+    f2, parts = net_capacitance(capacitors, "f2")
+    print(f"f1 {f1:.2f} fF, f2 {f2:.2f} fF without its branch, {100 * abs(f2 - f1) / f1:.1f} % apart")
+    assert "f2_open" not in parts or parts["f2_open"] < 1
+    assert abs(f2 - f1) < 0.1 * min(f1, f2)
