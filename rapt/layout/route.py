@@ -60,26 +60,25 @@ class Router:
     def y(self, j: int) -> int:
         return self.origin_y + j * PITCH
 
+    @staticmethod
+    def _span(origin: int, low: int, high: int) -> range:
+        """Grid indices from origin whose wire lies wholly between low and high."""
+        return range(-((origin - low - HALF) // PITCH), (high - HALF - origin) // PITCH + 1)
+
+    @property
+    def column_span(self) -> range:
+        return self._span(self.origin_x, self.area.x0, self.area.x1)
+
+    @property
+    def row_span(self) -> range:
+        return self._span(self.origin_y, self.area.y0, self.area.y1)
+
     def column_range(self, x0: int, x1: int) -> range:
+        """Columns whose centre lies from x0 to x1, inside the area."""
         first = -((self.origin_x - x0) // PITCH)
         last = (x1 - self.origin_x) // PITCH
-        return range(max(first, self.k_min), min(last, self.k_max) + 1)
-
-    @property
-    def k_min(self) -> int:
-        return -((self.origin_x - self.area.x0 - HALF) // PITCH)
-
-    @property
-    def k_max(self) -> int:
-        return (self.area.x1 - HALF - self.origin_x) // PITCH
-
-    @property
-    def j_min(self) -> int:
-        return -((self.origin_y - self.area.y0 - HALF) // PITCH)
-
-    @property
-    def j_max(self) -> int:
-        return (self.area.y1 - HALF - self.origin_y) // PITCH
+        span = self.column_span
+        return range(max(first, span.start), min(last + 1, span.stop))
 
     # Occupancy
 
@@ -206,7 +205,8 @@ class Router:
         # Otherwise look for a bus near the middle of the pins
         middle = median(p.y for p in pins)
         near_x = sum((p.x0 + p.x1) // 2 for p in pins) // len(pins)
-        starts = sorted(range(self.j_min, self.j_max - rows + 2), key=lambda j: (abs(self.y(j) - middle), j))
+        span = self.row_span
+        starts = sorted(range(span.start, span.stop - rows + 1), key=lambda j: (abs(self.y(j) - middle), j))
         for j in starts:
             bus = range(j, j + rows)
 
