@@ -1050,7 +1050,15 @@ used to leave it at -26.7 to -24.1 deg. The gain margin at rest misses only at s
 The halved output NMOS raises the gain, as finding R4 expected, and halves what OUT sinks, so
 the peak drive row catches it everywhere but at ff, -40 C and 1.2 V (582.3 uA). No other row
 fails: its least gain margin under load is 6.88 dB (6.61 dB at 1.08 or 1.32 V), at ff, -40 C
-with OUT sourcing. Its ``[[fault]]`` entry waits for the op-amp layout, as the others do.
+with OUT sourcing.
+
+Each of the three now has ``[[fault]]`` entries in ``signoff/opamp_ab.toml``, run on the
+extracted layout of its patched copy (``signoff run signoff/opamp_ab.toml``, 2026-12-26). The
+widened class-AB pair fails iq at every point (167.6 to 256.5 uA), the opened array fails
+phase_margin at every point (6.6 to 11.5 deg), and the halved output NMOS fails the sink row
+(281.6 to 582.3 uA). Its entries on swing_low (0.136 V at worst) and gain (67.05 dB at worst)
+stay uncaught and are listed in ``signoff/pending``. ``doc/layout.rst`` records that each
+patched copy is clean in DRC and LVS against its own schematic.
 
 Survivors of the random draw
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
