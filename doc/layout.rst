@@ -15,8 +15,8 @@ with 184 devices and 6 ports, and its extraction holds 702.7 fF of wiring capaci
 Floorplan
 ---------
 
-Every place below is the lower-left corner of the cell's bounding box in the block, in um. The
-code works each place out from the bounding boxes of the cells drawn before it, with 3 um between
+Every place below is the lower-left corner of the cell's bounding box in the block, in um, as
+``python3 -m rapt.cli build`` draws it (2026-12-26). The code works each place out from the bounding boxes of the cells drawn before it, with 3 um between
 the rings of neighbouring cells (6 um between the output stage and the capacitor column), so a
 cell drawn at other sizes moves its neighbours instead of overlapping them. The axis of symmetry
 is the vertical line at x = 64.57 um through the input pair.
