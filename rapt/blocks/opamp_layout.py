@@ -125,11 +125,11 @@ def _merged(layout: db.Layout, cell: db.Cell, layer: str) -> db.Region:
 def cell_pins(layout: db.Layout, item: Placed) -> dict[str, list[tuple[str, Box, Box]]]:
     """Each port of a placed cell as (metal, label box, reach), in block nm.
 
-    The reach of a Metal2 label is the whole track under it, and of a Metal1 label the ring
-    under it."""
+    The reach of a Metal2 label is the whole track under it, and of a Metal1 label the ring's
+    Metal1 loop under it."""
     found: dict[str, list[tuple[str, Box, Box]]] = {}
+    metal1 = _merged(layout, item.cell, "Metal1")
     metal2 = _merged(layout, item.cell, "Metal2")
-    activ = _merged(layout, item.cell, "Activ")
     for port, shapes in label_pins(layout, item.cell).items():
         for metal, label in shapes:
             if metal == "Metal2":
@@ -137,7 +137,7 @@ def cell_pins(layout: db.Layout, item: Placed) -> dict[str, list[tuple[str, Box,
                                         item.cell.bbox().right, label.center().y + HALF))
                 reach = (metal2.interacting(db.Region(label)) & band).bbox()
             elif metal == "Metal1":
-                reach = activ.interacting(db.Region(label)).bbox()
+                reach = metal1.interacting(db.Region(label)).bbox()
             else:
                 reach = label
             found.setdefault(port, []).append((metal, _transformed(item.trans, label),
