@@ -5,7 +5,8 @@ Every bench is a plain ngspice deck in ``benches/`` that instantiates ``opamp_ab
 ``{vdd}`` and takes IBIAS as 5 uA from a source on VDD. ``signoff`` supplies the models, the
 temperature and the netlist, and a bench's post script reads the records that the deck writes
 into its run folder and prints the figures. You can run one bench at the nine corner points with
-``signoff sim signoff/opamp_ab.toml BENCH --schematic``.
+``signoff sim signoff/opamp_ab.toml BENCH``, which simulates the netlist extracted from the
+layout as sign-off does, or with ``--schematic`` added on the schematic.
 
 .. list-table::
    :header-rows: 1
