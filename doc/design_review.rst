@@ -214,7 +214,8 @@ work, and medium where a margin or a test was wrong.
        LVS against its patched schematic, extraction and the LEF check in ``signoff run
        signoff/opamp_ab.toml --only drc,lvs,pex,lef`` on 2026-12-26; the widened copy is 25 um
        wider, and the opened copy's array floats with its landing. ``tests/test_block_layout.py``
-       draws the widened copy and holds every pair of cells 3 um apart.
+       runs DRC and LVS on the three copies again, draws the widened copy and holds every pair
+       of cells 3 um apart.
    * - R13
      - medium
      - A carries the 20-finger output PMOS gate, the top mirror drain and the floating PMOS's

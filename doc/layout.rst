@@ -249,7 +249,7 @@ A planted circuit fault patches the sizes or the nets of ``OpampAB``, and the co
 layout from them. Each of the three circuit-fault copies was built and run through ``signoff run
 signoff/opamp_ab.toml --only drc,lvs,pex,lef`` on 2026-12-26, and each passes DRC and LVS
 against its own patched schematic, so the row that catches it sees the circuit change and not a
-broken layout.
+broken layout. ``tests/test_block_layout.py`` repeats the DRC and LVS runs on every test run.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,14 @@
 # The op-amp's layout
 
+import shutil
+import subprocess
+import sys
 from dataclasses import replace
 from itertools import combinations
 
 import pytest
 
-from conftest import fresh_layout
+from conftest import ROOT, fresh_layout, patched_copy
 from rapt.blocks.opamp_ab import PORTS, OpampAB
 from rapt.blocks.opamp_layout import GAP, draw_block
 from rapt.layout.lef import macro, pins
@@ -74,3 +77,20 @@ def test_lef_marks_the_supplies():
     assert "PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;" in text
     assert "PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;" in text
     assert "USE SIGNAL" in text.split("PIN OUT")[1].split("END OUT")[0]
+
+
+@pytest.mark.parametrize("patch", ["class_ab_bias_widened.patch", "output_nmos_halved.patch",
+                                   "miller_cap_open.patch"])
+def test_circuit_fault_copy_is_clean_in_drc_and_lvs(tmp_path, patch):
+    copy = patched_copy(tmp_path, patch)
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    print(f"building the copy with {patch} and running DRC and LVS on it")
+    build = subprocess.run([sys.executable, "-m", "rapt.cli", "build", "opamp_ab", "--out", "build"], cwd=copy,
+                           capture_output=True, text=True, timeout=300)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["signoff", "run", "signoff/opamp_ab.toml", "--only", "drc,lvs"], cwd=copy,
+                         capture_output=True, text=True, timeout=600)
+    lines = run.stdout.splitlines()
+    print("\n".join(lines[-4:]))
+    assert any(line.startswith("PASS  drc") for line in lines)
+    assert any(line.startswith("PASS  lvs") for line in lines)
