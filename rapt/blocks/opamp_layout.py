@@ -307,9 +307,9 @@ def draw_block(amplifier, layout: db.Layout) -> BlockDrawing:
             nets.setdefault(pin.net, []).append(pin)
 
     # Signal nets, the ports out to the left side, the OUT bus widest
-    order = sorted((n for n in nets if n not in RAILS), key=lambda n: (n != "OUT", -len(nets[n]), n))
-    for net in order:
-        pins = nets[net] + [p for p in ring_nets.get(net, [])]
+    signals = (set(nets) | set(ring_nets)) - set(RAILS)
+    for net in sorted(signals, key=lambda n: (n != "OUT", -len(nets.get(n, [])), n)):
+        pins = nets.get(net, []) + ring_nets.get(net, [])
         if len(pins) + (net in PORTS_AT_LEFT) < 2:
             continue
         rows = OUT_ROWS if net == "OUT" else 1
