@@ -11,7 +11,7 @@ Run the LU.b and wide-metal checks on a folder of GDS files:
 
 .. code-block:: sh
 
-   make check-rules                                  # on build/gds, after make views
+   make check-rules                                  # on build/gds and build/blocks, after make views
    python3 -m rapt.cli check-rules build/gds         # the same, on any folder
 
 ``make`` and ``.ci/run`` call it on every cell of the sweep in ``build/gds`` and on the op-amp
