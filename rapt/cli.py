@@ -10,10 +10,10 @@ from rapt.rules.gds import CheckError
 
 
 def build(args) -> int:
-    from rapt.blocks.opamp_ab import OpampAB
-    from rapt.blocks.opamp_layout import draw_block
     import klayout.db as db
 
+    from rapt.blocks.opamp_ab import OpampAB
+    from rapt.blocks.opamp_layout import draw_block
     from rapt.build import LEF_HEADER, SPICE_HEADER, write_all
     from rapt.layout.lef import macro
     from rapt.sweep import SWEEP, by_name

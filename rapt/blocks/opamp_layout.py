@@ -4,11 +4,12 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from rapt.layout.canvas import LAYERS, Box, Canvas, centred
+from rapt.layout.canvas import Box, Canvas, centred
 from rapt.layout.lef import pins as label_pins
 from rapt.layout.route import HALF, PAD, PITCH, Pin, Router
 from rapt.primitives.cap_array import CapArray
 from rapt.primitives.guard_ring import draw_ring
+from rapt.rules.gds import region
 
 GAP = 3000  # between the rings of neighbouring cells
 CAP_GAP = 6000  # between the output stage and the capacitor column, room for the plate landings
@@ -117,19 +118,14 @@ def place_all(canvas: Canvas, amplifier) -> dict[str, Placed]:
     return placed
 
 
-def _merged(layout: db.Layout, cell: db.Cell, layer: str) -> db.Region:
-    index = layout.find_layer(*LAYERS[layer])
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def cell_pins(layout: db.Layout, item: Placed) -> dict[str, list[tuple[str, Box, Box]]]:
     """Each port of a placed cell as (metal, label box, reach), in block nm.
 
     The reach of a Metal2 label is the whole track under it, and of a Metal1 label the ring's
     Metal1 loop under it."""
     found: dict[str, list[tuple[str, Box, Box]]] = {}
-    metal1 = _merged(layout, item.cell, "Metal1")
-    metal2 = _merged(layout, item.cell, "Metal2")
+    metal1 = region(layout, item.cell, "Metal1")
+    metal2 = region(layout, item.cell, "Metal2")
     for port, shapes in label_pins(layout, item.cell).items():
         for metal, label in shapes:
             if metal == "Metal2":
