@@ -4,24 +4,32 @@
 * iload_ua is a DC load on OUT: positive when OUT sources it, negative when OUT sinks it. It is 0
 * unless a row sets it with at, so the locked rows keep their own runs.
 
+* vout is the output's DC level. A source in series with the feedback path holds OUT there while
+* both inputs stay at 0.5 V, so the feedback factor stays 1 and the input pair stays in its range.
+
 .param iload_ua = 0
+.param vin = 0.5
+.param vout = 0.5
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
-Vinp inp 0 0.5
+Vinp inp 0 {vin}
 Xdut vdd 0 inp inn out ibias opamp_ab
 Cload out 0 5p
 Iload out 0 dc {iload_ua * 1e-6}
 
-* Probe between the output and the inverting input
-Vprobe out inn dc 0 ac 1
+* Level shift and probe between the output and the inverting input
+Vlevel out fb dc {vout - vin}
+Vprobe fb inn dc 0 ac 1
 Iprobe 0 inn dc 0 ac 0
 
 .control
 set num_threads=1
 op
 let iq = -i(vdd) * 1e6
+let out_v = v(out)
 echo "iq_ua = $&iq"
+echo "out_v = $&out_v"
 
 ac dec 40 1 10g
 alter Vprobe acmag=0

@@ -1,4 +1,7 @@
 * opamp_ab supply rejection: unity-gain follower at 0.5 V, 5 pF, square-wave aggressor on VDD
+* iload_ua is a DC load on OUT as in the loop bench, positive when OUT sources it.
+
+.param iload_ua = 0
 
 * Supply shared with sg13g2_stdcell logic, 20 mV peak to peak around {vdd}, 1 ns edges
 Vsupply rail 0 dc {vdd} ac 1
@@ -8,6 +11,7 @@ Ibias vdd ibias 5u
 Vinp inp 0 0.5
 Xdut vdd 0 inp out out ibias opamp_ab
 Cload out 0 5p
+Iload out 0 dc {iload_ua * 1e-6}
 
 * The output moves by tens of microvolts on 0.5 V, which the default reltol cannot resolve.
 * Gear is used because trapezoidal steps ring after every edge and need several periods to settle.
