@@ -37,18 +37,19 @@ check-rules: views
 signoff: views check-rings check-rules
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# Crossings study on the schematic, and with the routing estimate beside it (never run by CI).
-# signoff sim exits 1 when a row misses, which the study records; a run that can't finish leaves a
-# figure out, and the table's writer refuses that.
+# Crossings study on the schematic, on the schematic with the routing estimate beside it, and on the
+# extracted layout (never run by CI). signoff sim exits 1 when a row misses, which the study records;
+# a run that can't finish leaves a figure out, and the table's writer refuses that.
 STUDY_BENCHES = loop psrr swing load_step drive
 STUDY_CORES ?= 4
 crossings: views
-	for config in crossings crossings_routed; do \
-		$(SIGNOFF) sim signoff/$$config.toml $(STUDY_BENCHES) --schematic -j $(STUDY_CORES) --out build/study/$$config; \
+	for config in crossings crossings_routed crossings_extracted; do \
+		case $$config in crossings_extracted) netlist= ;; *) netlist=--schematic ;; esac; \
+		$(SIGNOFF) sim signoff/$$config.toml $(STUDY_BENCHES) $$netlist -j $(STUDY_CORES) --out build/study/$$config; \
 		status=$$?; [ $$status -le 1 ] || exit $$status; \
 	done
 	$(PYTHON) -m rapt.study.crossings --out doc/crossings_table.rst \
-		schematic=build/study/crossings routed=build/study/crossings_routed
+		schematic=build/study/crossings routed=build/study/crossings_routed extracted=build/study/crossings_extracted
 
 # Build the views first, because the op-amp tests read its netlist
 test: $(SETUP) views

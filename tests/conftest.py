@@ -61,3 +61,21 @@ def patched_copy(tmp_path: Path, patch: str | None) -> Path:
         assert text.splitlines()[0].startswith("Deliberate test bug")
         subprocess.run(["patch", "-p1", "--quiet"], input=text, text=True, cwd=copy, check=True)
     return copy
+
+
+def schematic_deck(deck: Path, corner: str, temperature: float, supply: float,
+                   parameters: dict[str, str] | None = None) -> str:
+    """A bench deck on the op-amp's schematic at one point, with its own .param lines set as given."""
+    from rapt.analysis.operating_point import CAP_CORNERS, CORNERS, models_folder
+    from rapt.blocks.opamp_ab import OpampAB
+
+    body = deck.read_text().replace("{vdd}", f"{supply}")
+    for name, value in (parameters or {}).items():
+        line = re.search(rf"^\.param {name} = \S+$", body, re.M)
+        assert line, f"{deck.name} sets no .param {name}"
+        body = body.replace(line.group(0), f".param {name} = {value}")
+    title, rest = body.split("\n", 1)
+    header = [f".lib {models_folder() / 'cornerMOSlv.lib'} {CORNERS[corner]}",
+              f".lib {models_folder() / 'cornerCAP.lib'} {CAP_CORNERS[corner]}",
+              f".temp {temperature}", f".param vdd = {supply}", OpampAB().subckt()]
+    return "\n".join([title, *header, rest])

@@ -130,6 +130,96 @@ def test_command_writes_the_table_and_lists_each_miss(tmp_path):
     assert "2 misses" in table
 
 
+# Rows without a limit, rows of mismatch samples and rows at some crossings only
+
+SAMPLED = STUDY + """
+[[spec]]
+name = "recover"
+figure = "overload.recover_ns"
+unit = "ns"
+stretch = true
+at = {vout = ["0.15", "vdd-0.15"]}
+[[spec]]
+name = "iq_mismatch"
+figure = "loop.iq_ua"
+max = 150
+unit = "uA"
+samples = 3
+corners = ["fast"]
+"""
+
+
+def judged_sampled(tmp_path: Path, values: dict) -> dict:
+    (tmp_path / "study.toml").write_text(SAMPLED)
+    corners, rows = crossings.read_study(tmp_path / "study.toml")
+    run = write_run(tmp_path / "run", values)
+    return crossings.judge(corners, rows, crossings.read_values(run / "spec/values.csv"), "run")
+
+
+def sampled_values(recover: tuple[float, float] = (40.0, 50.0), iq: tuple[float, ...] = (140.0, 145.0, 149.0)) -> dict:
+    values = dict(PASSING)
+    for crossing in ("slow", "fast"):
+        values[("recover", f"{crossing} vout=0.15")] = recover[0]
+        values[("recover", f"{crossing} vout=vdd-0.15")] = recover[1]
+    values.update({("iq_mismatch", f"fast sample {k}"): value for k, value in enumerate(iq, start=1)})
+    return values
+
+
+@pytest.mark.parametrize("low, high, greatest, place", [(40.0, 50.0, 50.0, "vout=vdd-0.15"),
+                                                        (50.0, 40.0, 50.0, "vout=0.15")])
+def test_row_without_a_limit_keeps_the_greatest_and_never_misses(tmp_path, low, high, greatest, place):
+    table = judged_sampled(tmp_path, sampled_values(recover=(low, high)))
+    figure = table[("slow", "recover")]
+    print(f"recover {low} and {high}: {figure}")
+    assert (figure.value, figure.place, figure.passed) == (greatest, place, True)
+
+
+@pytest.mark.parametrize("iq, failed", [((140.0, 150.0, 149.0), 0), ((140.0, 150.01, 149.0), 1),
+                                        ((151.0, 150.5, 120.0), 2)])
+def test_samples_give_the_worst_and_the_count_that_miss(tmp_path, iq, failed):
+    table = judged_sampled(tmp_path, sampled_values(iq=iq))
+    figure = table[("fast", "iq_mismatch")]
+    cell = crossings._cell(crossings.read_study(tmp_path / "study.toml")[1][-1], figure)
+    print(f"samples {iq}: {cell}")
+    assert figure.value == max(iq) and figure.count == 3
+    assert (f"{failed} of 3 miss" in cell) if failed else ("all 3 meet" in cell)
+    assert ("slow", "iq_mismatch") not in table
+
+
+def test_sample_missing_at_its_crossing_fails(tmp_path):
+    values = sampled_values()
+    values.pop(("iq_mismatch", "fast sample 2"))
+    with pytest.raises(StudyError, match="no value of row iq_mismatch at fast sample 2"):
+        judged_sampled(tmp_path, values)
+
+
+def test_row_at_an_unknown_crossing_fails(tmp_path):
+    (tmp_path / "study.toml").write_text(SAMPLED.replace('corners = ["fast"]', 'corners = ["nowhere"]'))
+    with pytest.raises(StudyError, match="nowhere, which is no crossing"):
+        crossings.read_study(tmp_path / "study.toml")
+
+
+def test_row_without_a_limit_must_be_a_stretch_row(tmp_path):
+    (tmp_path / "study.toml").write_text(SAMPLED.replace('stretch = true\n', ''))
+    with pytest.raises(StudyError, match="neither on a stretch row"):
+        crossings.read_study(tmp_path / "study.toml")
+
+
+def test_summary_names_the_misses_of_each_run(tmp_path):
+    (tmp_path / "study.toml").write_text(SAMPLED)
+    first = write_run(tmp_path / "first", sampled_values(iq=(140.0, 151.0, 149.0)))
+    second = write_run(tmp_path / "second", {**sampled_values(), ("droop", "slow"): 31.0})
+    result = subprocess.run(["python3", "-m", "rapt.study.crossings", "--study", str(tmp_path / "study.toml"),
+                             "--out", str(tmp_path / "table.rst"), f"one={first}", f"two={second}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    table = (tmp_path / "table.rst").read_text()
+    summary = table[table.index("Misses by crossing"):table.index("The study, one")]
+    assert "   * - slow\n     - none\n     - droop\n" in summary
+    assert "   * - fast\n     - iq_mismatch\n     - none\n" in summary
+
+
 # Missing and garbled runs
 
 @pytest.mark.parametrize("change, says", [
@@ -189,12 +279,16 @@ def test_run_not_named_fails(tmp_path):
 
 # The study's own configuration
 
-@pytest.mark.parametrize("name", ["crossings", "crossings_routed", "crossings.study"])
+@pytest.mark.parametrize("name", ["crossings", "crossings_routed", "crossings_extracted", "crossings.study"])
 def test_signoff_reads_the_study(name):
     result = subprocess.run(["signoff", "validate", f"signoff/{name}.toml"], cwd=ROOT, capture_output=True,
                             text=True, timeout=120)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
+
+
+# Rows of the study alone, each with the limit of the row it repeats under mismatch or elsewhere
+STUDY_ONLY = {"iq_mismatch": "iq", "gain_margin_mismatch": "gain_margin", "phase_margin_mismatch": "phase_margin"}
 
 
 def test_study_rows_carry_the_specification_limits():
@@ -207,18 +301,20 @@ def test_study_rows_carry_the_specification_limits():
         if row.name == "swing_high_from_vdd":
             # Read from VDD: 1.05 V at 1.2 V is 0.15 V below VDD
             assert row.high == pytest.approx(1.2 - limits["swing_high"][0])
+        elif row.low is None and row.high is None:
+            assert row.stretch, row.name
         else:
-            assert (row.low, row.high) == limits[row.name], row.name
+            assert (row.low, row.high) == limits[STUDY_ONLY.get(row.name, row.name)], row.name
 
 
 def test_study_runs_every_crossing_of_the_plan():
     corners, _ = crossings.read_study(ROOT / crossings.STUDY)
     points = {(c.process, c.temp, c.vdd, c.cap) for c in corners}
-    assert len(points) == len(corners) == 20
+    assert len(points) == len(corners) == 21
     for cap in ("bcs", "wcs"):
         assert {("ss", -40.0, 1.08, cap), ("ss", -40.0, 1.2, cap), ("ff", 125.0, 1.08, cap)} <= points
     assert {("ss", 125.0, 1.2, "bcs"), ("ff", -40.0, 1.2, "wcs"), ("ff", 125.0, 1.2, "wcs"),
-            ("ff", -40.0, 1.32, "bcs"), ("tt", 27.0, 1.08, "typ"), ("tt", 27.0, 1.32, "typ")} <= points
+            ("ff", -40.0, 1.32, "bcs"), ("ff", 125.0, 1.32, "bcs"), ("tt", 27.0, 1.08, "typ"), ("tt", 27.0, 1.32, "typ")} <= points
     for process in ("sf", "fs"):
         for temp in (-40.0, 125.0):
             for vdd in (1.08, 1.32):

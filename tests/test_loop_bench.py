@@ -7,6 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import schematic_deck
+from rapt.analysis.operating_point import run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -55,3 +58,17 @@ def test_loop_bench_without_a_unity_crossing_prints_no_gbw(tmp_path: Path):
     model = (ROOT / "tests/cases/linear_opamp.sp").read_text().replace("G1 VSS n1 INP INN 1m", "G1 VSS n1 INP INN 0.1u")
     printed = run_bench(tmp_path, model)
     assert printed.get("gbw_mhz", "") == ""
+
+
+def test_output_level_source_leaves_the_loop_as_the_follower_at_that_input(tmp_path: Path):
+    print("loop bench at ss, -40 C with 100 uA sourced: OUT held at 0.15 V by the series source, "
+          "against the follower with its input at 0.15 V")
+    figures = {}
+    for label, parameters in [("series source", {"vout": "0.15"}), ("input at 0.15 V", {"vin": "0.15", "vout": "0.15"})]:
+        deck = schematic_deck(ROOT / "benches/loop.sp", "ss", -40, 1.2, {"iload_ua": "100", **parameters})
+        printed = dict(re.findall(r"^(\w+) = (\S*)$", run_ngspice(deck, tmp_path / label.replace(" ", "_")), re.M))
+        figures[label] = {name: float(printed[name]) for name in ("out_v", "gain_margin_db", "phase_margin_deg")}
+        print(f"  {label}: {figures[label]}")
+    for label in figures:
+        assert figures[label]["out_v"] == pytest.approx(0.15, abs=2e-3)
+    assert abs(figures["series source"]["gain_margin_db"] - figures["input at 0.15 V"]["gain_margin_db"]) < 0.5

@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import schematic_deck
+from rapt.analysis.operating_point import run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches/psrr.py"
 
@@ -325,3 +328,12 @@ def test_bench_on_the_schematic_agrees_with_ac():
         print(f"  {temperature} C: {figures}")
         tran, ac = float(figures["psrr_10k_db"]), float(figures["psrr_ac_10k_db"])
         assert abs(tran - ac) < 2, f"at {temperature} C the transient gives {tran} dB and AC {ac} dB"
+
+
+def test_bench_with_a_sunk_load_agrees_with_ac(tmp_path: Path):
+    print("psrr bench on the op-amp schematic at ss, -40 C, 1.08 V with 100 uA sunk")
+    deck = schematic_deck(ROOT / "benches/psrr.sp", "ss", -40, 1.08, {"iload_ua": "-100"})
+    run_ngspice(deck, tmp_path)
+    figures = psrr.measure(tmp_path)
+    print(f"  square wave {figures['psrr_10k_db']:.3f} dB, AC {figures['psrr_ac_10k_db']:.3f} dB")
+    assert abs(figures["psrr_10k_db"] - figures["psrr_ac_10k_db"]) < 0.5
