@@ -388,6 +388,35 @@ the schematic), because the loop is a little less damped, as the gain margin sho
 ringing takes one more swing to stay inside the 1 % band (the same ``load_step`` runs on the
 schematic, 2026-12-26).
 
+The routing estimate against the extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The table sets the routing estimate, which the benches run beside the schematic, against the
+wiring capacitance of the same nets in the extraction. The estimate column is the sum of the
+estimate's entries on the net, so an entry between two of these nets (a, b and f2 to OUT) counts
+on both. The extracted column is the sum of every capacitor on the net as ``net-caps``
+reads it, which is split into the part to VSS and the part to every other net (VDD included).
+The last column is the extracted figure over the estimate. To regenerate the table, run ``make
+views`` and ``signoff extract signoff/opamp_ab.toml opamp_ab``, then ``python3 -m rapt.cli
+net-caps --estimate-table build/extracted/opamp_ab.spice --out doc/routing_table.rst``. A test
+extracts the block afresh and fails while the committed table differs from the one it writes,
+so the table must be regenerated after every change to the layout or to the estimate.
+
+.. include:: routing_table.rst
+
+The estimate's total lies within a factor of 2 of the extraction on every net but vgn, which
+carries 56.4 fF against the estimate's 20 fF, most of it to vbc (17.5 fF) and to the tail
+(14.4 fF). Node f2 comes close, at 1.98 times its estimate. The estimate puts almost all of its
+capacitance to VSS, while the extraction puts most of it between nets. Of the estimate's three
+entries to OUT, 10 fF each, the extraction has 29.7 fF from f2, 5.5 fF from a and 1.9 fF from b.
+
+With 100 uA sourced at ss, -40 C, the gain margin is 8.50 dB on the schematic, 7.68 dB with
+the estimate and 7.76 dB on the extracted block (``signoff sim signoff/opamp_ab.toml loop
+--corner ss --at temp=-40 --at iload_ua=100 -j 1``, which extracts the block, the same with
+``--schematic``, and the same with ``--schematic`` on ``signoff/opamp_ab_routed.toml`` for the
+estimate, 2026-12-26). At this point the estimate is 0.08 dB more pessimistic than the
+extraction.
+
 Stability under load
 --------------------
 

@@ -85,9 +85,23 @@ def check_rules(args) -> int:
 
 
 def net_caps(args) -> int:
-    from rapt.analysis.net_caps import NetlistError, report
+    from rapt.analysis.net_caps import NetlistError, estimate_table, report
 
     try:
+        if args.estimate_table:
+            from rapt.blocks.opamp_ab import ROUTING_ESTIMATE_FF
+
+            if args.nets:
+                raise NetlistError("--estimate-table takes its nets from the routing estimate, so name none")
+            table = estimate_table(Path(args.netlist), ROUTING_ESTIMATE_FF)
+            if args.out:
+                Path(args.out).write_text(table)
+                print(f"wrote {args.out}")
+            else:
+                print(table, end="")
+            return 0
+        if not args.nets or args.out:
+            raise NetlistError("name at least one net, and give --out only with --estimate-table")
         for line in report(Path(args.netlist), args.nets):
             print(line)
     except NetlistError as error:
@@ -127,7 +141,10 @@ def main(argv: list[str] | None = None) -> int:
     step.set_defaults(run=check_rules)
     step = commands.add_parser("net-caps", help="wiring capacitance of nets in an extracted netlist")
     step.add_argument("netlist", help="netlist with capacitor lines, such as signoff's extraction")
-    step.add_argument("nets", nargs="+", help="nets to report")
+    step.add_argument("nets", nargs="*", help="nets to report")
+    step.add_argument("--estimate-table", action="store_true",
+                      help="write opamp_ab's routing estimate beside the extraction as an RST table instead")
+    step.add_argument("--out", help="file for the table (default: print it)")
     step.set_defaults(run=net_caps)
     args = parser.parse_args(argv)
     try:

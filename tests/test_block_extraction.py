@@ -9,11 +9,13 @@ import pytest
 
 from conftest import ROOT, patched_copy
 from rapt.analysis.net_caps import net_capacitance, read_capacitors
+from rapt.cli import main
 
 # Metal5 to substrate in the kit's Magic extraction rules (ngspice style), aF per um2 and per um
 METAL5_AREA = 7.136
 METAL5_EDGE = 27.527
 GDS = ROOT / "build" / "blocks" / "opamp_ab.gds"
+ROUTING_TABLE = ROOT / "doc" / "routing_table.rst"
 
 
 @pytest.fixture(scope="module")
@@ -70,3 +72,21 @@ def test_fold_nodes_match_without_the_branch_to_the_array(tmp_path):
     print(f"f1 {f1:.2f} fF, f2 {f2:.2f} fF without its branch, {100 * abs(f2 - f1) / f1:.1f} % apart")
     assert "f2_open" not in parts or parts["f2_open"] < 1
     assert abs(f2 - f1) < 0.1 * min(f1, f2)
+
+
+def test_committed_routing_table_matches_a_fresh_extraction(tmp_path):
+    if not GDS.is_file():
+        pytest.fail(f"{GDS} is missing; run make views first")
+    print(f"extracting opamp_ab into {tmp_path}")
+    result = subprocess.run(["signoff", "extract", "signoff/opamp_ab.toml", "opamp_ab", "-j", "1",
+                             "--out", str(tmp_path / "log"), "--to", str(tmp_path / "extracted")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # Regenerate the table and hold the committed one to it
+    table = tmp_path / "routing_table.rst"
+    assert main(["net-caps", "--estimate-table", str(tmp_path / "extracted" / "opamp_ab.spice"),
+                 "--out", str(table)]) == 0
+    assert table.read_text() == ROUTING_TABLE.read_text(), (
+        "doc/routing_table.rst is stale; regenerate it from a fresh extraction with "
+        "python3 -m rapt.cli net-caps --estimate-table NETLIST --out doc/routing_table.rst")

@@ -3,7 +3,8 @@
 import pytest
 
 from conftest import ROOT
-from rapt.analysis.net_caps import NetlistError, femtofarads, net_capacitance, read_capacitors, report
+from rapt.analysis.net_caps import (TABLE_HEADER, NetlistError, estimate_table, estimate_totals, femtofarads,
+                                    net_capacitance, read_capacitors, report)
 from rapt.cli import main
 
 CASE = ROOT / "tests" / "cases" / "net_caps.spice"
@@ -60,3 +61,52 @@ def test_command_fails_on_a_missing_netlist_or_net(tmp_path, capsys):
     assert main(["net-caps", str(CASE), "A", "nothing"]) == 2
     assert main(["net-caps", str(CASE), "A"]) == 0
     assert "A: 4.20 fF" in capsys.readouterr().out
+
+
+# Estimate table
+SMALL_ESTIMATE = {("A", "VSS"): 2.0, ("B", "VSS"): 0.5, ("A", "B"): 1.0}
+
+
+def test_estimate_totals_count_an_entry_on_both_its_nets():
+    assert estimate_totals(SMALL_ESTIMATE) == {"A": 3.0, "B": 1.5}
+
+
+def test_estimate_table_of_a_known_netlist():
+    table = estimate_table(CASE, SMALL_ESTIMATE)
+    print(table)
+    rows = ["A", "3.0", "4.2", "3.0", "1.2", "1.40", "B", "1.5", "4.2", "3.0", "1.2", "2.80"]
+    columns = ["Net", "Estimate (fF)", "Extracted (fF)", "To VSS (fF)", "To other nets (fF)", "Extracted / estimate"]
+    cells = columns + rows
+    expected = [TABLE_HEADER, "", ".. list-table::", "   :header-rows: 1", ""]
+    expected += [f"   {'*' if number % 6 == 0 else ' '} - {cell}" for number, cell in enumerate(cells)]
+    assert table == "\n".join(expected) + "\n"
+
+
+def test_estimate_net_missing_from_the_netlist_fails():
+    with pytest.raises(NetlistError, match="net C has no capacitor"):
+        estimate_table(CASE, {**SMALL_ESTIMATE, ("C", "VSS"): 1.0})
+
+
+def test_estimate_table_fails_on_a_garbled_value(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(CASE.read_text().replace("0.003p", "0.003q"))
+    with pytest.raises(NetlistError, match="0.003q"):
+        estimate_table(path, SMALL_ESTIMATE)
+
+
+def test_estimate_table_fails_without_a_capacitor_to_vss(tmp_path):
+    path = tmp_path / "ground.spice"
+    path.write_text(CASE.read_text().replace("VSS", "GND"))
+    with pytest.raises(NetlistError, match="no capacitor to VSS"):
+        estimate_table(path, SMALL_ESTIMATE)
+
+
+def test_table_command_writes_only_a_whole_table(tmp_path, capsys):
+    out = tmp_path / "table.rst"
+    assert main(["net-caps", "--estimate-table", str(CASE), "--out", str(out)]) == 2
+    assert not out.exists()
+    assert "net a has no capacitor" in capsys.readouterr().err
+    assert main(["net-caps", "--estimate-table", str(CASE), "A"]) == 2
+    assert main(["net-caps", str(CASE), "--out", str(out)]) == 2
+    assert main(["net-caps", str(CASE)]) == 2
+    assert not out.exists()

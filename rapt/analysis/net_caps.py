@@ -66,3 +66,37 @@ def report(path: Path, nets: list[str], largest: int = 5) -> list[str]:
         shown = ", ".join(f"{value:.2f} to {other}" for other, value in ranked)
         lines.append(f"{net}: {total:.2f} fF ({shown})")
     return lines
+
+
+# Table of the routing estimate beside an extraction, for the sizing page
+TABLE_HEADER = (".. Written by python3 -m rapt.cli net-caps --estimate-table NETLIST --out doc/routing_table.rst,"
+                " not to be edited by hand")
+
+
+def estimate_totals(estimate: dict[tuple[str, str], float]) -> dict[str, float]:
+    """Each net of a routing estimate but VSS, in the estimate's order, with the sum of its entries in fF."""
+    totals: dict[str, float] = {}
+    for pair, value in estimate.items():
+        for net in pair:
+            if net != "VSS":
+                totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def estimate_table(path: Path, estimate: dict[tuple[str, str], float]) -> str:
+    capacitors = read_capacitors(path)
+
+    # Refuse a netlist whose ground has another name, which would read as 0 fF to VSS
+    if not any("VSS" in (one, other) for one, other, _ in capacitors):
+        raise NetlistError(f"{path}: no capacitor to VSS")
+
+    lines = [TABLE_HEADER, "", ".. list-table::", "   :header-rows: 1", ""]
+    columns = ["Net", "Estimate (fF)", "Extracted (fF)", "To VSS (fF)", "To other nets (fF)", "Extracted / estimate"]
+    lines += [f"   {'*' if number == 0 else ' '} - {column}" for number, column in enumerate(columns)]
+    for net, estimated in estimate_totals(estimate).items():
+        total, parts = net_capacitance(capacitors, net)
+        ground = parts.get("VSS", 0.0)
+        cells = [net, f"{estimated:.1f}", f"{total:.1f}", f"{ground:.1f}", f"{total - ground:.1f}",
+                 f"{total / estimated:.2f}"]
+        lines += [f"   {'*' if number == 0 else ' '} - {cell}" for number, cell in enumerate(cells)]
+    return "\n".join(lines) + "\n"
