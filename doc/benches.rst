@@ -17,11 +17,15 @@ layout as sign-off does, or with ``--schematic`` added on the schematic.
    * - ``loop``
      - Unity-gain follower at 0.5 V with 5 pF, loop gain from a voltage and a current injection
        at the same node (Middlebrook's method, with a Tian probe), and a DC load current
-       ``iload_ua`` on OUT, positive when OUT sources it (0 unless a row sets it)
+       ``iload_ua`` on OUT, positive when OUT sources it (0 unless a row sets it). A DC source
+       in series with the feedback path holds OUT at ``vout`` (0.5 V unless a row sets it, for
+       example ``vdd-0.15``) while both inputs stay at ``vin`` (0.5 V)
      - ``dc_gain_db``, ``gbw_mhz``, ``phase_margin_deg`` at the last unity crossing,
-       ``gain_margin_db``, ``iq_ua`` (IBIAS included, and the load when OUT sources it)
+       ``gain_margin_db``, ``iq_ua`` (IBIAS included, and the load when OUT sources it),
+       ``out_v``
    * - ``psrr``
-     - Follower at 0.5 V with 5 pF, VDD carrying a 20 mV peak-to-peak square wave with 1 ns edges
+     - Follower at 0.5 V with 5 pF, VDD carrying a 20 mV peak-to-peak square wave with 1 ns edges,
+       and the loop bench's DC load ``iload_ua``
      - ``psrr_10k_db`` and ``psrr_1m_db`` from the fundamentals by Fourier analysis over whole
        periods, ``psrr_ac_10k_db`` from an AC run of the same deck
    * - ``swing``
@@ -56,6 +60,18 @@ Every bench names the block ``Xdut`` and ties VSS to ground, because the routing
 the crossings study reaches the block's inner nets through that name (``doc/crossings.rst``).
 The loop bench's load current, the swing bench's distance below VDD and the drive bench's level
 below VDD let the same benches run at another supply and under load in that study.
+
+The loop bench's output level is set by the series source and not by the input, so the input
+pair stays at 0.5 V, inside its range, while OUT sits 0.15 V from either rail. The source is a
+short for the AC injection, so the feedback factor stays 1. A test runs the bench at ss, -40 C
+with 100 uA sourced and OUT at 0.15 V, against the follower with its input at 0.15 V and no
+series source. The gain margins were 7.91 and 7.57 dB (``python3 -m pytest -q -s
+tests/test_loop_bench.py``, run on 2026-12-26), and the test holds them within 0.5 dB. The
+difference comes from the input pair, whose common-mode level differs by 0.35 V.
+
+A second test runs the psrr bench at ss with cap wcs, -40 C and 1.08 V while OUT sinks 100 uA.
+The square-wave figure was 43.90 dB and the AC figure 44.02 dB (``python3 -m pytest -q -s
+tests/test_psrr.py -k sunk``, run on 2026-12-26), and the test holds them within 0.5 dB.
 
 The swing bench carries the specification's 10 kOhm load. Without it the output would supply
 only 3.5 to 5.5 uA at the swing ends, where the load draws about 45 uA.
