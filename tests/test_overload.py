@@ -289,6 +289,28 @@ def test_return_to_another_level_fails(tmp_path):
     assert fails(run_post(tmp_path), "edge at 3.000 us ends at 0.45 V, not at the 0.5 V that it left at 1.000 us")
 
 
+@pytest.mark.parametrize("fraction, passes", [(0.99, True), (1.01, False)])
+def test_return_just_inside_and_past_the_level_it_left(tmp_path, fraction, passes):
+    miss = fraction * overload.RETURN_TOLERANCE * (0.9 - 0.5)
+    print(f"follower input returns {miss * 1e3:.4f} mV above 0.5 V")
+    record = build()
+    record["v(inp)"] = stepped(record["time"], FOLLOWER_EDGES, [0.5, 0.9, 0.5 + miss])
+    write_record(tmp_path, record)
+    result = run_post(tmp_path)
+    if passes:
+        assert figures(result)["recover_follower_ns"] == pytest.approx(recovery_of(10e-9) * 1e9, abs=0.05)
+    else:
+        assert fails(result, "edge at 3.000 us ends at 0.5004 V, not at the 0.5 V that it left")
+
+
+def test_too_few_points_at_the_end_of_the_hold_fail(tmp_path):
+    print("no point between 8.5 us and the last at 11 us")
+    record = build()
+    keep = (record["time"] <= 8.5e-6) | (record["time"] >= END)
+    write_record(tmp_path, {name: values[keep] for name, values in record.items()})
+    assert fails(run_post(tmp_path), "too few points after the follower input 0.900 to 0.500 V at 3.000 us")
+
+
 # Missing and garbled input
 
 def test_missing_record_fails(tmp_path):
