@@ -1,5 +1,6 @@
 * opamp_ab overload recovery: a follower driven past its input range, an inverter driven into both rails
-* The follower is Xdut, so that the crossings study's routing estimate sits on it alone.
+* The follower is Xdut with its output on out, because the crossings study's routing estimate reaches
+* the block by those names. The inverter runs without the estimate.
 
 Vdd vdd 0 {vdd}
 
