@@ -289,6 +289,8 @@ def test_signoff_reads_the_study(name):
 
 # Rows of the study alone, each with the limit of the row it repeats under mismatch or elsewhere
 STUDY_ONLY = {"iq_mismatch": "iq", "gain_margin_mismatch": "gain_margin", "phase_margin_mismatch": "phase_margin"}
+# A phase reversal is a miss at any count
+OWN_LIMITS = {"overload_reversal": (None, 0)}
 
 
 def test_study_rows_carry_the_specification_limits():
@@ -303,6 +305,8 @@ def test_study_rows_carry_the_specification_limits():
             assert row.high == pytest.approx(1.2 - limits["swing_high"][0])
         elif row.low is None and row.high is None:
             assert row.stretch, row.name
+        elif row.name in OWN_LIMITS:
+            assert (row.low, row.high) == OWN_LIMITS[row.name]
         else:
             assert (row.low, row.high) == limits[STUDY_ONLY.get(row.name, row.name)], row.name
 
