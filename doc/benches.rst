@@ -140,3 +140,56 @@ largest of the four edges, a sourcing one at every point, and its reading agrees
 The droop estimate as the peak of abs(Z) times 50 uA reads five times too high, and an ideal
 step without the ramp 78 % high, so the test takes the step response from Z(jw) with the
 deck's ramp.
+
+Start-up
+--------
+
+The ``startup`` bench checks that the follower comes up when power arrives. It uses the same
+unity-gain follower as the other benches (INP at 0.5 V, 5 pF on OUT) and runs two transients in
+one deck, each written to its own record in the run folder.
+
+1. VDD ramps linearly from 0 V to its full level in ``ramp_us`` microseconds, with IBIAS at
+   5 uA throughout. The run starts with every node at 0 V and is recorded until 9 us after the
+   end of the ramp. ``ramp_us`` is 1 unless a row or ``--at`` sets it.
+2. VDD is held at its full level while IBIAS starts at 0 A and steps to 5 uA at 1 us with a
+   10 ns edge. The run starts from the operating point without bias current and is recorded
+   to 7 us.
+
+Both figures use the same settling band, with OUT within 5 mV of INP. Each figure is the time at
+which OUT enters the band for the last time and then stays in it to the end of the record. When
+OUT leaves the band and comes back, the later entry counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured from
+     - Row
+     - Limit
+   * - ``startup_us``
+     - the start of the VDD ramp
+     - ``startup``
+     - 5 us
+   * - ``bias_startup_us``
+     - the start of the IBIAS step
+     - ``startup_bias``
+     - 2 us
+
+Both rows are judged at the nine points at 1.08, 1.2 and 1.32 V. The post script prints no
+figure and fails when OUT is outside its band at the end of a record (it never enters the band,
+or it leaves and does not come back). It also fails when a record stops less than 2 us after the
+row's limit, when VDD does not start from under 1 % of its final level, when IBIAS does not step
+from under 1 % of its final level, and on a missing or garbled record.
+
+On the schematic (``signoff sim signoff/opamp_ab.toml startup --schematic``, run on 2026-12-26)
+``startup_us`` lies between 0.666 and 0.957 us, the slowest at ss, 27 C, 1.08 V, and
+``bias_startup_us`` between 0.103 and 0.164 us, the slowest at ss, -40 C, 1.08 V. Note that
+without IBIAS the op-amp still holds OUT within 0.13 mV of INP at 25 of the 27 points, because its
+devices still conduct a little (0.22 uA from VDD in all at tt, 27 C, 1.2 V). The exceptions
+are ss, -40 C at 1.08 and 1.2 V, where OUT sits 186 and 276 mV above INP. The bias step itself
+throws OUT out of the band by up to 380 mV, so the second figure is mostly the recovery from
+that step.
+
+You can run a slower supply with ``--at ramp_us=100``. At tt, 27 C and 1.2 V, OUT then enters
+its band 72.2 us into the ramp, when VDD has reached 0.87 V, and the figure follows the ramp
+rather than the op-amp. The 5 us limit applies to the 1 us ramp only.
