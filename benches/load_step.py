@@ -33,6 +33,7 @@ class Edge:
     start: int
     before: float
     after: float
+    end: int
 
 
 def progress(text: str) -> None:
@@ -62,7 +63,7 @@ def find_edges(signal: np.ndarray) -> list[Edge]:
         start = k
         while k < len(moving) and moving[k]:
             k += 1
-        edges.append(Edge(start, float(signal[start]), float(signal[k])))
+        edges.append(Edge(start, float(signal[start]), float(signal[k]), k))
     return edges
 
 

@@ -15,6 +15,8 @@ COLUMNS = ["time", "v(inp)", "v(in)", "v(out)", "v(out_inv)"]
 
 # The output has recovered once it stays within this fraction of the edge's output step around its
 # final level, and it has reversed once it moves against the input by this fraction of the input step
+# while the input holds. A kick against the input during the input's own edge is capacitive
+# feedthrough, not a reversal, so it is printed as kick_mv and judged by no row.
 RECOVER_FRACTION = 0.01
 REVERSAL_FRACTION = 0.01
 
@@ -54,6 +56,7 @@ class Response:
     at: float
     before: float
     after: float
+    kick: float
     against: float
     reversed: bool
     recovery: float | None = None
@@ -98,7 +101,7 @@ def setup_edges(setup: Setup, vin: np.ndarray, time: np.ndarray) -> list[Edge]:
 
 
 def largest_against(vout: np.ndarray, first: int, last: int, sense: int) -> float:
-    """Greatest move of the output against the sense of the input edge, from its level at the edge."""
+    """Greatest move of the output against the sense of the input edge, from its level at first."""
     moved = vout[first:last + 1] - vout[first]
     return float(max(0.0, np.max(-sense * moved)))
 
@@ -152,12 +155,15 @@ def responses(record: dict[str, np.ndarray]) -> tuple[list[Response], dict[str, 
             input_step = edge.after - edge.before
             at = f"{setup.name} input {edge.before:.3f} to {edge.after:.3f} V at {time[first] * 1e6:.3f} us"
 
-            # Movement against the input while it holds
-            against = largest_against(vout, first, last, int(np.sign(input_step)) * setup.gain)
-            response = Response(setup.name, float(time[first]), edge.before, edge.after, against,
+            # Movement against the input during its edge, and while it holds
+            sense = int(np.sign(input_step)) * setup.gain
+            kick = largest_against(vout, first, edge.end, sense)
+            against = largest_against(vout, edge.end, last, sense)
+            response = Response(setup.name, float(time[first]), edge.before, edge.after, kick, against,
                                 against > REVERSAL_FRACTION * abs(input_step))
-            text = (f"{at}: output {vout[first]:.4f} V at the edge, largest move against the input "
-                    f"{against * 1e3:.3f} mV (limit {REVERSAL_FRACTION * abs(input_step) * 1e3:.3f} mV)")
+            text = (f"{at}: output {vout[first]:.4f} V at the edge, kick against the input during the edge "
+                    f"{kick * 1e3:.3f} mV, largest move against the input while it holds {against * 1e3:.3f} mV "
+                    f"(limit {REVERSAL_FRACTION * abs(input_step) * 1e3:.3f} mV)")
             if response.reversed:
                 text += ", reversed"
 
@@ -175,6 +181,7 @@ def responses(record: dict[str, np.ndarray]) -> tuple[list[Response], dict[str, 
 def measure(record: dict[str, np.ndarray]) -> dict[str, float]:
     found, figures = responses(record)
     figures["reversals"] = float(sum(response.reversed for response in found))
+    figures["kick_mv"] = max(response.kick for response in found) * 1e3
     return figures
 
 

@@ -94,11 +94,13 @@ def edge_of(setup: str, place: int) -> tuple[str, float, float, int]:
     return "v(out_inv)", INVERTER_EDGES[place], INVERTER_INPUTS[place + 1] - INVERTER_INPUTS[place], -1
 
 
-def kick(record: dict, setup: str, place: int, fraction: float) -> None:
-    """Move the output against the input by a fraction of the reversal limit, 2 ns after the edge."""
+def kick(record: dict, setup: str, place: int, fraction: float, during_edge: bool = False) -> None:
+    """Move the output against the input by a fraction of the reversal limit, 3 ns after the input's
+    edge ends, or 2 ns into the edge."""
     column, at, step, gain = edge_of(setup, place)
     height = fraction * overload.REVERSAL_FRACTION * abs(step)
-    record[column] -= np.sign(step) * gain * height * bump((record["time"] - at) / 2e-9)
+    shape = bump((record["time"] - at) / 2e-9) if during_edge else bump((record["time"] - at - EDGE) / 3e-9)
+    record[column] -= np.sign(step) * gain * height * shape
 
 
 def write_record(folder: Path, record: dict, header: str = HEADER) -> Path:
@@ -131,7 +133,7 @@ def test_clean_recovery_at_known_times(tmp_path, order):
     print(f"drawn op-amp, {order}: time constants {[f'{tau * 1e9:g} ns' for tau in taus.values()]}")
     write_record(tmp_path, build(taus))
     printed = figures(run_post(tmp_path))
-    assert set(printed) == {*RETURNS.values(), "reversals"}
+    assert set(printed) == {*RETURNS.values(), "reversals", "kick_mv"}
     for edge, name in RETURNS.items():
         print(f"  {name}: {printed[name]:.4f} ns, drawn {recovery_of(taus[edge]) * 1e9:.4f} ns")
         assert printed[name] == pytest.approx(recovery_of(taus[edge]) * 1e9, abs=0.05)
@@ -155,6 +157,18 @@ def test_reversal_just_past_and_inside_the_limit(tmp_path, setup, place, fractio
         assert re.search(rf"{setup} input .* at {at * 1e6:.3f} us: .*, reversed", result.stderr)
     for edge, name in RETURNS.items():
         assert printed[name] == pytest.approx(recovery_of(TAUS[edge]) * 1e9, abs=0.05)
+
+
+@pytest.mark.parametrize("setup, place", EDGES)
+def test_kick_during_the_edge_is_printed_and_not_a_reversal(tmp_path, setup, place):
+    print(f"{setup} edge {place + 1}: output kicked against the input by twice the limit while the input moves")
+    record = build()
+    kick(record, setup, place, 2.0, during_edge=True)
+    write_record(tmp_path, record)
+    printed = figures(run_post(tmp_path))
+    limit = overload.REVERSAL_FRACTION * abs(edge_of(setup, place)[2])
+    assert printed["reversals"] == 0
+    assert printed["kick_mv"] == pytest.approx(2 * limit * 1e3, rel=0.02)
 
 
 def test_reversals_on_several_edges_add_up(tmp_path):
@@ -371,9 +385,14 @@ def meas_lines() -> list[str]:
     lines = []
     for k, (output, at, until, sense) in enumerate(DECK_EDGES):
         extreme = "min" if sense > 0 else "max"
+        held = at + EDGE
         lines += [f"meas tran edge{k} find v({output}) at={at}",
-                  f"meas tran extreme{k} {extreme} v({output}) from={at} to={until}",
-                  f"let against{k} = ({-sense}) * (extreme{k} - edge{k})",
+                  f"meas tran kick{k} {extreme} v({output}) from={at} to={held}",
+                  f"let kicked{k} = ({-sense}) * (kick{k} - edge{k})",
+                  f'echo "meas_kick{k} = $&kicked{k}"',
+                  f"meas tran held{k} find v({output}) at={held}",
+                  f"meas tran extreme{k} {extreme} v({output}) from={held} to={until}",
+                  f"let against{k} = ({-sense}) * (extreme{k} - held{k})",
                   f'echo "meas_against{k} = $&against{k}"']
         if k in DECK_RETURNS:
             tail = until - overload.TAIL_FRACTION * (until - at)
@@ -394,11 +413,11 @@ def test_deck_on_the_schematic_agrees_with_meas(tmp_path):
     end = body.index(".endc")
     deck = "\n".join([body[0], *header, *body[1:end], *meas_lines(), *body[end:]]) + "\n"
     measured = {name: float(value) for name, value in MEASURED.findall(run_ngspice(deck, tmp_path))}
-    assert len(measured) == len(DECK_EDGES) + len(DECK_RETURNS), measured
+    assert len(measured) == 2 * len(DECK_EDGES) + len(DECK_RETURNS), measured
 
     # Figures of the post script
     printed = figures(run_post(tmp_path))
-    assert set(printed) == {*DECK_RETURNS.values(), "reversals"}
+    assert set(printed) == {*DECK_RETURNS.values(), "reversals", "kick_mv"}
     assert printed["reversals"] == int(printed["reversals"]) >= 0
     for k, name in DECK_RETURNS.items():
         print(f"  {name}: post script {printed[name]:.3f} ns, meas {measured[f'meas_recovery{k}']:.3f} ns")
@@ -411,4 +430,9 @@ def test_deck_on_the_schematic_agrees_with_meas(tmp_path):
         print(f"  {response.setup} edge at {response.at * 1e6:.3f} us: post script {response.against * 1e3:.4f} mV "
               f"against the input, meas {measured[f'meas_against{k}'] * 1e3:.4f} mV")
         assert response.against == pytest.approx(max(0.0, measured[f"meas_against{k}"]), abs=1e-5)
+        print(f"    kick during the edge: post script {response.kick * 1e3:.4f} mV, "
+              f"meas {measured[f'meas_kick{k}'] * 1e3:.4f} mV")
+        # The post script's edge ends at the first recorded point at the new level, which can lie a step
+        # past the corner where meas stops, while the output is still moving
+        assert response.kick == pytest.approx(max(0.0, measured[f"meas_kick{k}"]), abs=1e-4)
     assert printed["reversals"] == sum(response.reversed for response in found)
