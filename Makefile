@@ -40,7 +40,7 @@ signoff: views check-rings check-rules
 # Crossings study on the schematic, on the schematic with the routing estimate beside it, and on the
 # extracted layout (never run by CI). signoff sim exits 1 when a row misses, which the study records;
 # a run that can't finish leaves a figure out, and the table's writer refuses that.
-STUDY_BENCHES = loop psrr swing load_step drive
+STUDY_BENCHES = loop psrr swing load_step drive startup overload
 STUDY_CORES ?= 4
 crossings: views
 	for config in crossings crossings_routed crossings_extracted; do \
