@@ -6,7 +6,8 @@ It drives 5 pF and shares its supply with sg13g2_stdcell logic. The block is lai
 cell of 210.56 by 93.14 um (``doc/layout.rst``), and every figure on this page is from its
 extracted netlist unless the row says otherwise. It is not signed off: ``signoff run
 signoff/opamp_ab.toml`` ends in ``SIGNOFF OPEN``, because the slew rate at 1.08 V misses at ss,
--40 C and two planted-fault entries stay uncaught (``signoff/pending``).
+-40 C, the supply rejection at 1.08 V misses at ss while OUT sinks its rated load, and two
+planted-fault entries stay uncaught (``signoff/pending``).
 
 Ports
 -----
@@ -103,7 +104,9 @@ specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges 
 locked rows at the same nine points. The transient rows come from the ``load_step`` bench
 (follower at 0.5 V with 5 pF), and the two current rows from the ``drive`` bench, which holds
 OUT with a source and puts 0.2 V between the inputs. The figures are from the same run as the
-table above.
+table above, except the rows across the output range, under load and at start-up, which come
+from ``signoff sim signoff/opamp_ab.toml loop psrr`` and ``signoff sim signoff/opamp_ab.toml
+startup`` on the extracted block (2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +166,37 @@ table above.
      - 7.66 V/us (7.82 V/us on the schematic)
      - ss, -40 C
      - missed
+   * - Phase margin with OUT at 0.15 V and at VDD - 0.15 V, 50 and 100 uA sourced and sunk
+     - at least 55 deg
+     - 63.3 deg
+     - ff, -40 C, OUT at 0.15 V, 50 uA sourced
+     - met after extraction
+   * - Gain margin with OUT at 0.15 V and at VDD - 0.15 V, 50 and 100 uA sourced and sunk
+     - at least 6 dB
+     - 6.70 dB
+     - ff, -40 C, OUT at 0.15 V, 100 uA sourced
+     - met after extraction
+   * - PSRR at 10 kHz with 50 and 100 uA sourced and sunk
+     - at least 50 dB
+     - 53.5 dB
+     - ss, 125 C, 100 uA sunk
+     - met after extraction
+   * - PSRR at 10 kHz with VDD at 1.08 V, 50 and 100 uA sourced and sunk
+     - at least 50 dB
+     - 43.9 dB (43.9 dB on the schematic)
+     - ss, -40 C, 100 uA sunk
+     - missed
+   * - Start-up, from the start of a 1 us VDD ramp until OUT stays within 5 mV of INP, VDD at
+       1.08, 1.2 and 1.32 V
+     - at most 5 us
+     - 0.96 us
+     - ss, 27 C, 1.08 V
+     - met after extraction
+   * - Start-up after IBIAS steps in with VDD held, the same band, VDD at 1.08, 1.2 and 1.32 V
+     - at most 2 us
+     - 0.17 us
+     - ss, -40 C, 1.08 V
+     - met after extraction
 
 The two current rows give the peak drive: what OUT sinks and sources 0.15 V from its rail while
 the inputs are overdriven (0.2 V apart), so that the output stage gives all that it can. They
