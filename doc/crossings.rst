@@ -7,33 +7,36 @@ sg13g2_stdcell logic, so it also sees the supply and the process crossings that 
 characterised at. The kit's libraries of sg13g2_stdcell for 1.2 V operation are characterised at
 1.08 V (slow, 125 C), 1.2 V (typical, 25 C) and 1.32 V (fast, -40 C), so the study runs the
 supply from 1.08 to 1.32 V. This page describes the study, how you run it, and what it found on
-the schematic and on the schematic with the routing estimate. The op-amp is now laid out
-(``doc/layout.rst``), but the study has not been run on its extracted netlist, so nothing on
-this page is after extraction.
+the schematic, on the schematic with the routing estimate, and on the netlist extracted from the
+layout (``doc/layout.rst``).
 
 Running the study
 -----------------
 
-``make crossings`` runs every bench of the study at every crossing, twice. The first run
+``make crossings`` runs every bench of the study at every crossing, three times. The first run
 simulates the schematic (``signoff/crossings.toml``), the second the schematic with the routing
-estimate beside it (``signoff/crossings_routed.toml``). Both include the study itself,
-``signoff/crossings.study.toml``, which holds the crossings, the benches and the rows. The target
-then writes the tables of this page into ``doc/crossings_table.rst`` and prints every miss.
+estimate beside it (``signoff/crossings_routed.toml``), and the third the netlist that
+``signoff sim`` extracts from the layout (``signoff/crossings_extracted.toml``). All three
+include the study itself, ``signoff/crossings.study.toml``, which holds the crossings, the
+benches and the rows. The target then writes the tables of this page into
+``doc/crossings_table.rst`` and prints every miss.
 
 .. code-block:: sh
 
    make crossings                 # 4 cores by default
    make crossings STUDY_CORES=6
 
-On a clean clone with ``STUDY_CORES=6`` the whole target took 5 minutes (2026-12-25). The
-study is never run by CI. ``signoff sim`` exits with 1 when a row misses, which the study
+With ``STUDY_CORES=5`` the whole target took 44 minutes (2026-12-26), most of it in the psrr
+runs under load and the 100 us supply ramps. The study is never run by CI. ``signoff sim`` exits with 1 when a row misses, which the study
 records and the target accepts. A run that can't finish leaves a figure out of
 ``spec/values.csv``, and the table's writer then stops with the row and the crossing that is
 missing. Each run leaves its decks and logs under ``build/study/``.
 
-The benches are the specification's own (``doc/benches.rst``): ``loop`` at rest and with a DC
-load of 50 and 100 uA sourced and sunk, ``psrr``, ``swing``, ``load_step`` and ``drive``. The
-offset bench is not part of the study.
+The benches are those of sign-off (``doc/benches.rst``): ``loop`` at rest, with a DC load of 50
+and 100 uA sourced and sunk, and with OUT held 0.15 V from either rail under those loads,
+``psrr`` at rest and under the same loads, ``swing``, ``load_step``, ``drive`` and ``startup``.
+The study adds ``overload``, which sign-off does not run. The offset bench is not part of the
+study.
 
 Crossings
 ---------
@@ -61,12 +64,15 @@ Crossings
    * - Fast and cold at high supply
      - ff at -40 C and 1.32 V, with cap bcs
      - The fast logic corner
+   * - Fast and hot at high supply
+     - ff at 125 C and 1.32 V, with cap bcs
+     - The greatest standing current in the output stage (finding R24)
    * - Typical
      - tt at 27 C, at 1.08 V and 1.32 V, with typical MIM
      - The supply's ends alone
 
 The crossing ss at -40 C with cap bcs at 1.2 V belongs to the first group and the third, and is
-run once. That makes 20 crossings.
+run once. That makes 21 crossings.
 
 Rows at another supply
 ----------------------
@@ -79,8 +85,20 @@ The swing and drive rows are read from each rail, because a row has one limit an
 swing rows are written for 1.2 V. The lowest output must lie at most 0.15 V above VSS, and the
 highest at most 0.15 V below VDD, which ``swing`` prints as ``high_below_vdd_v``. At 1.2 V that is
 the locked 1.05 V. The ``drive`` bench holds OUT at 0.15 V and at VDD - 0.15 V, which is 1.05 V
-at 1.2 V, so the nine points read as before. The other rows keep their limits at every supply,
-the quiescent current's 150 uA included.
+at 1.2 V, so the nine points read as before, and the loop bench's rows across the output range
+hold OUT at the same two levels. The other rows keep their limits at every supply, the quiescent
+current's 150 uA included.
+
+Three rows are the study's own and run 30 fixed-seed mismatch samples at one crossing each, with
+the limit of the row they repeat: ``iq_mismatch`` at ff, 125 C, cap bcs and 1.32 V, and
+``gain_margin_mismatch`` and ``phase_margin_mismatch`` with 100 uA sourced at ss, -40 C, cap bcs
+and 1.2 V. A table cell of such a row gives the worst sample and how many samples miss. The
+extracted netlist numbers its devices apart from the schematic, so the same seed draws different
+samples there, and the two runs' samples are not the same dice.
+
+A phase reversal in the overload bench is a miss at any count (``overload_reversal``). The
+recovery times, the kick of OUT against its input during an input edge and the start-up time of
+a 100 us supply ramp are printed in rows without a limit, whose cell gives the greatest value.
 
 Routing estimate
 ----------------
@@ -112,24 +130,30 @@ At tt, 27 C, the estimate beside the block gives the same loop figures as the sa
 placed inside a copy of the block (to 1e-4, ``tests/test_crossings.py``). On the repaired
 sizes it lowers the phase margin there from 68.7 to 66.3 deg and the gain margin at rest from
 11.32 to 10.20 dB (``signoff sim`` of ``loop`` with ``signoff/opamp_ab.toml`` and
-``signoff/opamp_ab_routed.toml``, 2026-12-25).
+``signoff/opamp_ab_routed.toml``, 2026-12-25). ``doc/sizing.rst`` sets the estimate net by net
+against the extraction.
 
 Results
 -------
 
-The runs below are ``make crossings`` on 2026-12-25, after the output-stage repair
-(``doc/decisions.rst``), and again on 2026-12-26 with the peak drive rows' limits (560 uA sunk and
-1340 uA sourced, ``doc/decisions.rst``), which gave the same figures; the generated table is from
-the second run. Every row holds at every crossing, on the schematic and with the routing estimate,
-except the slew rate at ss, -40 C, cap wcs and 1.08 V: 7.82 V/us on the schematic and 7.60 V/us
-with the estimate, against 8 V/us. The least drive figures are 596.6 uA sunk at sf, 125 C, 1.08 V
-and 1410.0 uA sourced at fs, 125 C, 1.08 V. Before the repair the gain margin with 100 uA sourced
-missed at all 20 crossings (3.85 dB at worst on the schematic, 2.77 dB with the estimate), and
-psrr_10k missed at ss, -40 C and 1.08 V (45.3 dB). These misses sat at corners of the
-specification, so ``signoff/opamp_ab.toml`` now judges them there with rows of the project's own at
-1.08 and 1.32 V (``gain_margin_supply``, ``psrr_10k_1v08`` and ``slew_1v08``), and
-``signoff/pending`` lists the slew row, which the schematic still misses. No miss needs sf, fs or
-the other MIM corner, so no corner was added to sign-off.
+The runs below are ``make crossings`` on 2026-12-26, on the design of the output-stage repair
+(``doc/decisions.rst``) as laid out. The extracted run holds every row that the two schematic
+runs hold, and misses the same rows at the same crossings:
+
+- ``psrr_10k_loaded`` while OUT sinks at 1.08 V: 43.90 dB with 100 uA and 47.44 dB with 50 uA
+  at ss, -40 C with either MIM corner, and 49.69 dB with 100 uA at fs, 125 C. The three runs agree
+  to 0.01 dB, because wiring capacitance hardly moves a 10 kHz figure.
+- ``iq_mismatch`` at ff, 125 C, cap bcs and 1.32 V: 11 of 30 samples over 150 uA on the
+  extracted layout (158.1 uA at most) and 7 of 30 on the schematic (158.2 uA at most), with
+  148.5 uA nominal.
+- ``slew`` at ss, -40 C, cap wcs and 1.08 V: 7.66 V/us extracted, 7.82 V/us on the schematic
+  and 7.60 V/us with the estimate, the miss that sign-off lists as ``slew_1v08``.
+
+No phase reversal was seen, and every start-up met its row. The sf and fs crossings and the
+other MIM corner add no miss of their own apart from fs, 125 C, 1.08 V, which misses
+``psrr_10k_loaded`` like the ss crossings at 1.08 V. ``signoff/pending`` lists each miss with its
+figures, and ``signoff/opamp_ab.toml`` judges the loaded supply rejection at 1.08 V at the nine
+points, where the ss corner misses it as well.
 
 Least margins
 ~~~~~~~~~~~~~
@@ -139,34 +163,92 @@ Least margins
 
    * - Row
      - Limit
-     - Least on the schematic
-     - Least with the estimate
+     - Schematic
+     - With the estimate
+     - Extracted
      - Where
    * - Gain margin under load
      - at least 6 dB
      - 7.78 dB
      - 6.98 dB
-     - ss, -40 C, cap bcs, 1.2 V, 50 uA sourced
+     - 7.06 dB
+     - ss, -40 C, cap bcs, 1.2 V, 50 uA sourced (100 uA extracted)
+   * - Gain margin, OUT 0.15 V from a rail, under load
+     - at least 6 dB
+     - 7.17 dB
+     - 6.39 dB
+     - 6.50 dB
+     - ss, -40 C, cap bcs, 1.2 V, OUT at 0.15 V, 50 uA sourced
+   * - Gain margin, 30 samples, 100 uA sourced
+     - at least 6 dB
+     - 7.25 dB
+     - 6.39 dB
+     - 6.62 dB
+     - ss, -40 C, cap bcs, 1.2 V
    * - Phase margin at rest
      - at least 55 deg
      - 60.6 deg
      - 57.3 deg
+     - 59.7 deg
      - ss, -40 C, cap bcs, 1.08 V
-   * - psrr_10k
+   * - Phase margin, OUT 0.15 V from a rail, under load
+     - at least 55 deg
+     - 63.7 deg
+     - 60.9 deg
+     - 62.3 deg
+     - ff, -40 C, cap bcs, 1.32 V, OUT at 0.15 V, 50 uA sourced
+   * - psrr_10k at rest
      - at least 50 dB
      - 53.1 dB
      - 53.1 dB
-     - ss, -40 C, 1.08 V, either MIM corner
+     - 53.1 dB
+     - ss, -40 C, cap wcs, 1.08 V
+   * - psrr_10k under load
+     - at least 50 dB
+     - **43.9 dB (miss)**
+     - **43.9 dB (miss)**
+     - **43.9 dB (miss)**
+     - ss, -40 C, 1.08 V, 100 uA sunk, either MIM corner
+   * - Iq, 30 samples
+     - at most 150 uA
+     - **158.2 uA (miss)**
+     - **158.2 uA (miss)**
+     - **158.1 uA (miss)**
+     - ff, 125 C, cap bcs, 1.32 V
    * - Slew rate
      - at least 8 V/us
      - **7.82 V/us (miss)**
      - **7.60 V/us (miss)**
+     - **7.66 V/us (miss)**
      - ss, -40 C, cap wcs, 1.08 V
+   * - Start-up after a 1 us ramp
+     - at most 5 us
+     - 0.95 us
+     - 0.95 us
+     - 0.95 us
+     - ss, -40 C, cap bcs, 1.08 V
+   * - Start-up after the IBIAS step
+     - at most 2 us
+     - 0.16 us
+     - 0.17 us
+     - 0.17 us
+     - ss, -40 C, cap wcs, 1.08 V
+
+The rows without a limit read, on the extracted layout: start-up after a 100 us ramp at
+87.1 us at most (ss, -40 C, 1.08 V, where OUT follows the ramp until VDD is high enough),
+recovery of the follower from 0.9 V in 67.5 ns, of the inverter from VDD in 152.1 ns (both at
+ss, -40 C, cap wcs, 1.08 V) and from VSS in 122.5 ns (ff, 125 C, cap wcs, 1.08 V), and a kick
+against the input during a 5 ns input edge of 6.1 mV at most (ss, -40 C, cap wcs, 1.2 V).
 
 The least margins of the loop sit at ss, -40 C with cap bcs, a pairing that the nine points
 never run: the slow transistors give the most loop gain near the non-dominant pair and the
 small MIM gives the least compensation. The gain margin at rest is 9.45 dB or more on the
-schematic and 8.69 dB or more with the estimate.
+schematic, 8.69 dB or more with the estimate and 9.01 dB or more extracted. With OUT at 0.15 V
+the loop's gain margin falls by 0.6 dB on the extracted layout (6.50 dB against 7.06 dB), which
+is finding R26. Note also that the loop's DC gain there is lower than at 0.5 V: at fs, 125 C and
+1.08 V it reads 52.1 dB with OUT at 0.15 V and 100 uA sunk, against 66.1 dB at rest, because
+the output NMOS leaves saturation. No row judges the gain away from 0.5 V, and the swing rows
+bound the same loss as a 1 % gain error with the 10 kOhm load.
 
 The slew rate at ss, -40 C and 1.08 V is set by the input range. The load step's input rises
 to 0.65 V, near the top of the range at that supply, so the tail source runs into triode as the
@@ -222,11 +304,35 @@ loop damped all the same, so the gain margin no longer follows that current.
 Supply rejection at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-psrr_10k is 53.1 dB at ss, -40 C and 1.08 V, with either MIM corner and with or without the
-estimate, against 63.2 dB at the same corner and 1.2 V. The tail source of the input pair
+At rest, psrr_10k is 53.1 dB at ss, -40 C and 1.08 V, with either MIM corner and in all three
+runs, against 63.2 dB at the same corner and 1.2 V. The tail source of the input pair
 (``xpb.xm10``) is still below its knee there (``rapt opcheck --vdd 1.08``, -16.5 mV at ss,
 -40 C at rest), so the tail current follows VDD in part. The pair at 0.5 um needs less VSG than
 before, which is what lifts the figure from 45.3 dB.
+
+While OUT sinks, the figure falls at every crossing at 1.08 V, by 6 to 7 dB at the hot ones
+(56.5 to 49.7 dB at fs, 125 C with 100 uA) and by 9 dB at ss, -40 C (53.1 to 43.9 dB). At ss,
+-40 C the floating class-AB PMOS (``xab.xp_1``) falls inside its knee while sinking, -76.4 mV
+with 100 uA (``rapt opcheck --corner ss --temp -40 --vdd 1.08 --load-ua 100 --state sink``,
+2026-12-26). That ties node a to node b, and an AC run of the psrr deck on the schematic with a
+1 V supply source shows node a following VDD at 0.43 V/V while sinking 100 uA, against 0.85 V/V
+at rest. Node a is the output PMOS's gate, so that device sees 0.57 V/V of the supply ripple
+between its source and gate while sinking, against 0.15 V/V at rest, and the loop must cancel the
+extra current. The output ripple grows from 2.2 to 6.3 mV/V. At
+fs, 125 C the floating PMOS keeps 102 mV of headroom while sinking, and node a still follows VDD
+at 0.88 V/V against 0.91 V/V at rest, yet the output ripple doubles (1.5 to 3.3 mV/V, AC runs of
+2026-12-26 at 10 kHz). The loop's DC gain there is no lower while sinking (67.1 against
+66.1 dB), so the extra path at the hot crossings is not traced yet. The repair follows in its
+own issue (R25).
+
+Quiescent current at 1.32 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff, 125 C and cap bcs, Iq rises from 139.8 uA at 1.2 V to 148.5 uA at 1.32 V, and mismatch
+spreads it past the 150 uA limit in 11 of 30 extracted samples. ``rapt opcheck`` at rest at both
+supplies (2026-12-26) puts 7.4 uA of the 8.7 uA rise in the output stage, 53.0 uA at 1.2 V and
+60.4 uA at 1.32 V. The class-AB loop sets the output devices' gate voltages and not their drain
+voltages, so their standing current follows VDD through their output conductance (R24).
 
 Headroom
 ~~~~~~~~
@@ -262,11 +368,12 @@ What the study leaves out
 -------------------------
 
 - The offset, noise and common-mode range are not run at the crossings. The inputs stay at
-  0.5 V at every supply.
+  0.5 V at every supply, apart from the overload bench.
 - sf and fs run with the typical MIM only, and the hbt and resistor corners are not varied,
   because the block has neither device.
-- The routing estimate is not an extraction. The study has yet to run on the extracted block
-  (``rapt:study:crossings`` in ``signoff/pending``).
+- Sign-off extracts capacitance only, so the extracted run has no wiring resistance.
+- The routing estimate's run is kept beside the extracted one for comparison. The inverter of
+  the overload bench runs without the estimate, which reaches the block only as ``Xdut``.
 - ``rapt opcheck`` is not part of ``make crossings``. Its figures above name their commands.
 - The ss crossings with cap bcs carry the least margins and are not judged in sign-off, because
   no corner of the specification pairs ss with cap bcs (``doc/design_review.rst``, R21).

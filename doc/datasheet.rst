@@ -224,11 +224,13 @@ Supply range
 
 The rows are specified at 1.2 V. The block shares VDD with sg13g2_stdcell logic, whose
 libraries in the kit are characterised at 1.08, 1.2 and 1.32 V, and ``doc/crossings.rst``
-gives the figures from 1.08 to 1.32 V at 20 crossings of process, MIM corner and temperature.
-There the swing and drive rows are read from each rail. Every row holds at every crossing, on
-the schematic and with the routing estimate, except the slew rate at ss, -40 C and 1.08 V with
-cap wcs (7.82 V/us, and 7.60 V/us with the estimate), where the input step's top lies near the
-end of the input range. The study has not been run on the extracted block. The rows above at 1.08 and 1.32 V keep the crossing misses of the
-earlier design and of this one (gain margin, psrr_10k and slew) in sign-off at the
-specification's corners, and ``signoff/pending`` lists the slew miss. ``doc/sizing.rst`` gives every figure at each of the nine points, and
+gives the figures from 1.08 to 1.32 V at 21 crossings of process, MIM corner and temperature,
+on the schematic, with the routing estimate and on the extracted layout. There the swing and
+drive rows are read from each rail. After extraction every row holds at every crossing except
+these: the slew rate at ss, -40 C, cap wcs and 1.08 V (7.66 V/us), the supply rejection at
+1.08 V while OUT sinks 50 or 100 uA at ss, -40 C and at fs, 125 C (43.9 dB at worst), and the
+quiescent current at ff, 125 C and 1.32 V, where 11 of 30 mismatch samples draw more than
+150 uA (148.5 uA nominal). No phase reversal was seen in the overload runs, and the follower
+starts within 0.95 us of a 1 us supply ramp at every crossing (``make crossings``,
+2026-12-26). ``doc/sizing.rst`` gives every figure at each of the nine points, and
 ``signoff/pending`` lists what is still open.

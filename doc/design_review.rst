@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table follows the findings of the design review of the RAPT plan, R1 to R10, the
-review of the second round of work (R11 onwards, R12 and R13 with the op-amp layout), the cases of the second review of the plan
+review of the second round of work (R11 onwards, R12 and R13 with the op-amp layout, R24 to R26
+from the review of the output-stage repair), the cases of the second review of the plan
 (S1), and the findings of the schematic repair (S2 onwards). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A row that no
 test or run covers yet says so, and names the issue work that will cover it.
@@ -393,3 +394,44 @@ work, and medium where a margin or a test was wrong.
        levels, at 1.2 V and at 1.08 V (ss, 125 C after the output-stage repair: 1346 uA sourced
        by the bench against 1320 uA slewing). ``make crossings`` (2026-12-25): 1410 uA sourced and
        597 uA sunk at worst after the output-stage repair.
+   * - R24
+     - high
+     - At ff, cap bcs, 125 C and 1.32 V the quiescent current is 148.5 uA nominal, and 7 of 30
+       mismatch samples draw more than 150 uA (158.2 uA at most), because the output stage's
+       standing current follows VDD.
+     - None in this issue, which measures it. The study gains the crossing ff, cap bcs, 125 C,
+       1.32 V and the row ``iq_mismatch``, 30 fixed-seed samples there. ``rapt opcheck`` puts
+       7.4 uA of the 8.7 uA rise from 1.2 V in the output stage. The repair follows in its own
+       issue.
+     - ``make crossings`` (2026-12-26): 11 of 30 samples over 150 uA on the extracted layout
+       (158.1 uA at most) and 7 of 30 on the schematic (``doc/crossings.rst``). Listed in
+       ``signoff/pending`` as ``rapt:crossing:ff_hot_bcs_1v32``.
+   * - R25
+     - high
+     - At ss, cap wcs, -40 C and 1.08 V, psrr_10k falls to 47.4 dB with 50 uA sunk and 43.9 dB
+       with 100 uA sunk, because the floating class-AB PMOS falls inside its knee and ties node
+       a to b. The psrr bench had no load.
+     - The psrr bench takes the loop bench's DC load ``iload_ua``. Sign-off judges
+       ``psrr_10k_loaded`` (1.2 V) and ``psrr_10k_1v08_loaded`` (1.08 V) with 50 and 100 uA
+       sourced and sunk at the nine points, and the study judges ``psrr_10k_loaded`` at every
+       crossing. The mend is the repair's.
+     - ``tests/test_psrr.py`` runs the bench with 100 uA sunk at the failing point and holds the
+       square-wave figure to the AC figure within 0.5 dB (43.90 against 44.02 dB).
+       ``signoff sim signoff/opamp_ab.toml loop psrr`` on the extracted layout (2026-12-26):
+       ``psrr_10k_1v08_loaded`` misses at 6 of its points, 43.90 dB at worst, and
+       ``psrr_10k_loaded`` holds (53.5 dB). ``make crossings`` adds fs, 125 C, 1.08 V
+       (49.69 dB). Listed in ``signoff/pending``.
+   * - R26
+     - medium
+     - The loop bench held OUT at 0.5 V, so no row saw the gain margin about 1 dB lower with
+       OUT near the bottom of its swing under a sourced load.
+     - The loop bench takes the output level ``vout``, held by a DC source in series with the
+       feedback path while the inputs stay at 0.5 V. Sign-off judges ``phase_margin_swing``
+       and ``gain_margin_swing`` with OUT at 0.15 V and at VDD - 0.15 V, with 50 and 100 uA
+       sourced and sunk, at the nine points, and the study at every crossing.
+     - ``tests/test_loop_bench.py`` holds the bench at OUT 0.15 V to the follower with its
+       input at 0.15 V within 0.5 dB of gain margin (7.91 against 7.57 dB at ss, -40 C, 100 uA
+       sourced). On the extracted layout the least gain margin is 6.70 dB at the nine points
+       (ff, -40 C, OUT at 0.15 V, 100 uA sourced; ``signoff sim``, 2026-12-26) and 6.50 dB at
+       the crossings (ss, -40 C, cap bcs, 1.2 V, 50 uA sourced; ``make crossings``), so the rows
+       hold. Buying the margin back is the repair's.

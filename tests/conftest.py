@@ -76,6 +76,6 @@ def schematic_deck(deck: Path, corner: str, temperature: float, supply: float,
         body = body.replace(line.group(0), f".param {name} = {value}")
     title, rest = body.split("\n", 1)
     header = [f".lib {models_folder() / 'cornerMOSlv.lib'} {CORNERS[corner]}",
-              f".lib {models_folder() / 'cornerCAP.lib'} {CAP_CORNERS[corner]}",
+              f".lib {models_folder() / 'cornerCAP.lib'} {CAP_CORNERS.get(corner, 'cap_typ')}",
               f".temp {temperature}", f".param vdd = {supply}", OpampAB().subckt()]
     return "\n".join([title, *header, rest])
