@@ -312,6 +312,10 @@ are ss, -40 C at 1.08 and 1.2 V, where OUT sits 186 and 276 mV above INP. The bi
 throws OUT out of the band by up to 380 mV, so the second figure is mostly the recovery from
 that step.
 
+Without IBIAS the operating point of the second case has nearly no current to set it, and
+ngspice reaches it only by its transient fallback, which ``signoff run`` reports in a note. The
+second case holds that state for 1 us before the step, and its figure is timed from the step.
+
 You can run a slower supply with ``--at ramp_us=100``. At tt, 27 C and 1.2 V, OUT then enters
 its band 72.2 us into the ramp, when VDD has reached 0.87 V, and the figure follows the ramp
 rather than the op-amp. The 5 us limit applies to the 1 us ramp only.
