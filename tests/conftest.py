@@ -52,6 +52,18 @@ def printed_figures(result: subprocess.CompletedProcess) -> dict[str, float]:
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
 
 
+def reported_figures(result: subprocess.CompletedProcess) -> dict[str, float]:
+    """The figures of a post script's run, after its progress lines."""
+    print(result.stderr)
+    return printed_figures(result)
+
+
+def refused(result: subprocess.CompletedProcess, words: str) -> bool:
+    """Whether a post script failed, saying the words, and printed no figure."""
+    print(result.stderr)
+    return result.returncode != 0 and words in result.stderr and " = " not in result.stdout
+
+
 def patched_copy(tmp_path: Path, patch: str | None) -> Path:
     """A copy of rapt under tmp_path, with a planted fault from tests/faults applied if one is named."""
     copy = tmp_path / "copy"

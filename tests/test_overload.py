@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 import conftest
-from conftest import printed_figures
+from conftest import refused, reported_figures
 from rapt.analysis.operating_point import CAP_CORNERS, CORNERS, models_folder, run_ngspice
 from rapt.blocks.opamp_ab import OpampAB
 
@@ -114,16 +114,6 @@ def run_post(folder: Path | None) -> subprocess.CompletedProcess:
     return conftest.run_post(SCRIPT, folder)
 
 
-def figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    print(result.stderr)
-    return printed_figures(result)
-
-
-def fails(result: subprocess.CompletedProcess, words: str) -> bool:
-    print(f"  {result.stderr.strip().splitlines()[-1] if result.stderr.strip() else '(no message)'}")
-    return result.returncode != 0 and words in result.stderr and " = " not in result.stdout
-
-
 # Known responses
 
 @pytest.mark.parametrize("order", ["follower fastest", "follower slowest"])
@@ -132,7 +122,7 @@ def test_clean_recovery_at_known_times(tmp_path, order):
                                                       ("inverter", 3): 20e-9}
     print(f"drawn op-amp, {order}: time constants {[f'{tau * 1e9:g} ns' for tau in taus.values()]}")
     write_record(tmp_path, build(taus))
-    printed = figures(run_post(tmp_path))
+    printed = reported_figures(run_post(tmp_path))
     assert set(printed) == {*RETURNS.values(), "reversals", "kick_mv"}
     for edge, name in RETURNS.items():
         print(f"  {name}: {printed[name]:.4f} ns, drawn {recovery_of(taus[edge]) * 1e9:.4f} ns")
@@ -149,7 +139,7 @@ def test_reversal_just_past_and_inside_the_limit(tmp_path, setup, place, fractio
     kick(record, setup, place, fraction)
     write_record(tmp_path, record)
     result = run_post(tmp_path)
-    printed = figures(result)
+    printed = reported_figures(result)
     assert printed["reversals"] == counted
     assert result.stderr.count("reversed") == counted
     if counted:
@@ -165,7 +155,7 @@ def test_kick_during_the_edge_is_printed_and_not_a_reversal(tmp_path, setup, pla
     record = build()
     kick(record, setup, place, 2.0, during_edge=True)
     write_record(tmp_path, record)
-    printed = figures(run_post(tmp_path))
+    printed = reported_figures(run_post(tmp_path))
     limit = overload.REVERSAL_FRACTION * abs(edge_of(setup, place)[2])
     assert printed["reversals"] == 0
     assert printed["kick_mv"] == pytest.approx(2 * limit * 1e3, rel=0.02)
@@ -176,7 +166,7 @@ def test_reversals_on_several_edges_add_up(tmp_path):
     for setup, place in [("follower", 1), ("inverter", 0), ("inverter", 3)]:
         kick(record, setup, place, 3.0)
     write_record(tmp_path, record)
-    assert figures(run_post(tmp_path))["reversals"] == 3
+    assert reported_figures(run_post(tmp_path))["reversals"] == 3
 
 
 def test_largest_move_against_the_input_per_edge():
@@ -206,7 +196,7 @@ def test_late_excursion_just_inside_and_outside_the_band(tmp_path, edge, fractio
     plateau = (record["time"] >= at + 1e-6) & (record["time"] <= at + 1.2e-6)
     record[column][plateau] = final + fraction * overload.RECOVER_FRACTION * step
     write_record(tmp_path, record)
-    printed = figures(run_post(tmp_path))
+    printed = reported_figures(run_post(tmp_path))
     expected = recovery_of(TAUS[edge]) * 1e9 if fraction < 1 else 1200.0
     print(f"  {printed[name]:.4f} ns, expected {expected:.4f} ns")
     assert printed[name] == pytest.approx(expected, abs=0.05)
@@ -227,22 +217,22 @@ def test_drift_at_the_end_of_the_hold_just_inside_and_past_the_band(tmp_path, fr
         band = overload.RECOVER_FRACTION
         shift = fraction * band / 2
         expected = DELAY - TAUS[("inverter", 3)] * math.log(band - (1 - band) * shift)
-        assert figures(result)["recover_from_vss_ns"] == pytest.approx(expected * 1e9, abs=0.05)
+        assert reported_figures(result)["recover_from_vss_ns"] == pytest.approx(expected * 1e9, abs=0.05)
     else:
-        assert fails(result, "never recovers after the inverter input 1.200 to 0.600 V at 8.000 us: it still moves")
+        assert refused(result, "never recovers after the inverter input 1.200 to 0.600 V at 8.000 us: it still moves")
 
 
 def test_output_still_moving_at_the_end_of_the_hold_fails(tmp_path):
     record = build({("inverter", 3): 1e-6})
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "never recovers after the inverter input 1.200 to 0.600 V at 8.000 us")
+    assert refused(run_post(tmp_path), "never recovers after the inverter input 1.200 to 0.600 V at 8.000 us")
 
 
 def test_record_cut_short_in_the_last_hold_fails(tmp_path):
     record = build()
     keep = record["time"] <= 8.1e-6
     write_record(tmp_path, {name: values[keep] for name, values in record.items()})
-    assert fails(run_post(tmp_path), "never recovers after the inverter input 1.200 to 0.600 V at 8.000 us")
+    assert refused(run_post(tmp_path), "never recovers after the inverter input 1.200 to 0.600 V at 8.000 us")
 
 
 @pytest.mark.parametrize("follow, passes", [(0.51, True), (0.49, False)])
@@ -254,16 +244,16 @@ def test_return_just_inside_and_past_driving_the_output(tmp_path, follow, passes
     write_record(tmp_path, record)
     result = run_post(tmp_path)
     if passes:
-        assert figures(result)["recover_follower_ns"] == pytest.approx(recovery_of(10e-9) * 1e9, abs=0.05)
+        assert reported_figures(result)["recover_follower_ns"] == pytest.approx(recovery_of(10e-9) * 1e9, abs=0.05)
     else:
-        assert fails(result, "so the edge does not drive it")
+        assert refused(result, "so the edge does not drive it")
 
 
 def test_output_stuck_at_the_rail_fails(tmp_path):
     record = build()
     record["v(out_inv)"][record["time"] > 6.1e-6] = 0.004
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "the output moves")
+    assert refused(run_post(tmp_path), "the output moves")
 
 
 # Records without the deck's edges
@@ -272,35 +262,35 @@ def test_follower_that_never_returns_fails(tmp_path):
     record = build()
     record["v(inp)"][record["time"] > 1.1e-6] = 0.9
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "the follower's input steps up, where the deck steps it up, down")
+    assert refused(run_post(tmp_path), "the follower's input steps up, where the deck steps it up, down")
 
 
 def test_inverter_without_the_low_rail_fails(tmp_path):
     record = build()
     record["v(in)"][record["time"] > 5e-6] = 0.6
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "the inverter's input steps down, up, where the deck steps it down, up, up, down")
+    assert refused(run_post(tmp_path), "the inverter's input steps down, up, where the deck steps it down, up, up, down")
 
 
 def test_inverter_driven_to_the_rails_in_the_other_order_fails(tmp_path):
     record = build()
     record["v(in)"] = SUPPLY - record["v(in)"]
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "the inverter's input steps up, down, down, up")
+    assert refused(run_post(tmp_path), "the inverter's input steps up, down, down, up")
 
 
 def test_flat_input_fails(tmp_path):
     record = build()
     record["v(inp)"][:] = 0.5
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "the follower's input steps nowhere")
+    assert refused(run_post(tmp_path), "the follower's input steps nowhere")
 
 
 def test_return_to_another_level_fails(tmp_path):
     record = build()
     record["v(inp)"] = stepped(record["time"], FOLLOWER_EDGES, [0.5, 0.9, 0.45])
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "edge at 3.000 us ends at 0.45 V, not at the 0.5 V that it left at 1.000 us")
+    assert refused(run_post(tmp_path), "edge at 3.000 us ends at 0.45 V, not at the 0.5 V that it left at 1.000 us")
 
 
 @pytest.mark.parametrize("fraction, passes", [(0.99, True), (1.01, False)])
@@ -312,9 +302,9 @@ def test_return_just_inside_and_past_the_level_it_left(tmp_path, fraction, passe
     write_record(tmp_path, record)
     result = run_post(tmp_path)
     if passes:
-        assert figures(result)["recover_follower_ns"] == pytest.approx(recovery_of(10e-9) * 1e9, abs=0.05)
+        assert reported_figures(result)["recover_follower_ns"] == pytest.approx(recovery_of(10e-9) * 1e9, abs=0.05)
     else:
-        assert fails(result, "edge at 3.000 us ends at 0.5004 V, not at the 0.5 V that it left")
+        assert refused(result, "edge at 3.000 us ends at 0.5004 V, not at the 0.5 V that it left")
 
 
 def test_too_few_points_at_the_end_of_the_hold_fail(tmp_path):
@@ -322,17 +312,17 @@ def test_too_few_points_at_the_end_of_the_hold_fail(tmp_path):
     record = build()
     keep = (record["time"] <= 8.5e-6) | (record["time"] >= END)
     write_record(tmp_path, {name: values[keep] for name, values in record.items()})
-    assert fails(run_post(tmp_path), "too few points after the follower input 0.900 to 0.500 V at 3.000 us")
+    assert refused(run_post(tmp_path), "too few points after the follower input 0.900 to 0.500 V at 3.000 us")
 
 
 # Missing and garbled input
 
 def test_missing_record_fails(tmp_path):
-    assert fails(run_post(tmp_path), "overload.dat: no such file")
+    assert refused(run_post(tmp_path), "overload.dat: no such file")
 
 
 def test_unset_run_folder_fails():
-    assert fails(run_post(None), "SIGNOFF_DIR")
+    assert refused(run_post(None), "SIGNOFF_DIR")
 
 
 @pytest.mark.parametrize("garble", ["1e-6 0.5 0.6 0.5", "1e-6 0.5 0.6 0.5 x", "1e-6 0.5 0.6 nan 0.6", ""])
@@ -341,25 +331,25 @@ def test_garbled_line_fails(tmp_path, garble):
     lines = path.read_text().splitlines()
     lines[5000] = garble
     path.write_text("\n".join(lines) + "\n")
-    assert fails(run_post(tmp_path), "line 5001")
+    assert refused(run_post(tmp_path), "line 5001")
 
 
 def test_last_line_cut_part_way_fails(tmp_path):
     path = write_record(tmp_path, build())
     path.write_text(path.read_text()[:-30])
-    assert fails(run_post(tmp_path), "the last line ends without a newline")
+    assert refused(run_post(tmp_path), "the last line ends without a newline")
 
 
 def test_wrong_columns_fail(tmp_path):
     write_record(tmp_path, build(), header="time v(inp) v(in) v(out_inv) v(out)")
-    assert fails(run_post(tmp_path), "line 1 must name the columns")
+    assert refused(run_post(tmp_path), "line 1 must name the columns")
 
 
 def test_time_running_backwards_fails(tmp_path):
     record = build()
     record["time"][3000] = record["time"][2998]
     write_record(tmp_path, record)
-    assert fails(run_post(tmp_path), "time runs backwards at line 3002")
+    assert refused(run_post(tmp_path), "time runs backwards at line 3002")
 
 
 def test_repeated_time_passes(tmp_path):
@@ -368,7 +358,7 @@ def test_repeated_time_passes(tmp_path):
     k = int(round(FOLLOWER_EDGES[1] / STEP))
     record["time"][k + 1] = record["time"][k]
     write_record(tmp_path, record)
-    assert figures(run_post(tmp_path))["recover_follower_ns"] == pytest.approx(recovery_of(10e-9) * 1e9, abs=0.05)
+    assert reported_figures(run_post(tmp_path))["recover_follower_ns"] == pytest.approx(recovery_of(10e-9) * 1e9, abs=0.05)
 
 
 # The deck on the schematic
@@ -416,7 +406,7 @@ def test_deck_on_the_schematic_agrees_with_meas(tmp_path):
     assert len(measured) == 2 * len(DECK_EDGES) + len(DECK_RETURNS), measured
 
     # Figures of the post script
-    printed = figures(run_post(tmp_path))
+    printed = reported_figures(run_post(tmp_path))
     assert set(printed) == {*DECK_RETURNS.values(), "reversals", "kick_mv"}
     assert printed["reversals"] == int(printed["reversals"]) >= 0
     for k, name in DECK_RETURNS.items():

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import conftest
-from conftest import printed_figures
+from conftest import refused, reported_figures
 from rapt.analysis.operating_point import CAP_CORNERS, CORNERS, models_folder, run_ngspice
 from rapt.blocks.opamp_ab import OpampAB
 
@@ -86,20 +86,10 @@ def run_post(folder: Path | None) -> subprocess.CompletedProcess:
     return conftest.run_post(SCRIPT, folder)
 
 
-def figures(result: subprocess.CompletedProcess) -> dict[str, float]:
-    print(result.stderr)
-    return printed_figures(result)
-
-
-def fails(result: subprocess.CompletedProcess, words: str) -> bool:
-    print(result.stderr)
-    return result.returncode != 0 and words in result.stderr and " = " not in result.stdout
-
-
 # Known settling
 
 def test_both_figures_are_reported(tmp_path):
-    printed = figures(run_post(write_records(tmp_path)))
+    printed = reported_figures(run_post(write_records(tmp_path)))
     assert set(printed) == {"startup_us", "bias_startup_us"}
     assert printed["startup_us"] == pytest.approx(0.9, abs=1e-6)
     assert printed["bias_startup_us"] == pytest.approx(0.3, abs=1e-6)
@@ -109,7 +99,7 @@ def test_both_figures_are_reported(tmp_path):
 @pytest.mark.parametrize("side", [1, -1])
 def test_ramp_settling_just_inside_and_past_the_deadline(tmp_path, entry, side):
     print(f"OUT enters its band from {'above' if side > 0 else 'below'} at {entry * 1e6:g} us")
-    printed = figures(run_post(write_records(tmp_path, ramp=ramp_record(entry, side))))
+    printed = reported_figures(run_post(write_records(tmp_path, ramp=ramp_record(entry, side))))
     assert printed["startup_us"] == pytest.approx(entry * 1e6, abs=1e-6)
     assert (printed["startup_us"] < 5) == (entry < 5e-6)
 
@@ -117,14 +107,14 @@ def test_ramp_settling_just_inside_and_past_the_deadline(tmp_path, entry, side):
 @pytest.mark.parametrize("entry", [2.99e-6, 3.01e-6])
 def test_bias_settling_just_inside_and_past_the_deadline(tmp_path, entry):
     print(f"OUT enters its band {(entry - BIAS_AT) * 1e6:g} us after the IBIAS step")
-    printed = figures(run_post(write_records(tmp_path, bias=bias_record(entry))))
+    printed = reported_figures(run_post(write_records(tmp_path, bias=bias_record(entry))))
     assert printed["bias_startup_us"] == pytest.approx((entry - BIAS_AT) * 1e6, abs=1e-6)
     assert (printed["bias_startup_us"] < 2) == (entry < 3e-6)
 
 
 def test_bias_step_is_timed_from_the_record(tmp_path):
     print("IBIAS steps at 1.5 us, OUT enters its band at 2.2 us")
-    printed = figures(run_post(write_records(tmp_path, bias=bias_record(2.2e-6, step_at=1.5e-6))))
+    printed = reported_figures(run_post(write_records(tmp_path, bias=bias_record(2.2e-6, step_at=1.5e-6))))
     assert printed["bias_startup_us"] == pytest.approx(0.7, abs=1e-6)
 
 
@@ -132,7 +122,7 @@ def test_output_in_its_band_through_the_bias_step_reads_zero(tmp_path):
     bias = bias_record()
     bias["v(out)"][:] = 0.5 + FINAL
     result = run_post(write_records(tmp_path, bias=bias))
-    assert figures(result)["bias_startup_us"] == 0.0
+    assert reported_figures(result)["bias_startup_us"] == 0.0
     assert "bias: OUT stays in its band through the whole record" in result.stderr
 
 
@@ -145,14 +135,14 @@ def test_output_leaving_and_coming_back_gives_the_later_entry(tmp_path, side, he
     ramp["v(out)"] += bump(ramp["time"], 3e-6, 3.5e-6, 4.5e-6, height)
     edge = BAND - FINAL if height > 0 else BAND + FINAL
     later = 4.5e-6 - edge / abs(height) * 1e-6
-    assert figures(run_post(write_records(tmp_path, ramp=ramp)))["startup_us"] == pytest.approx(later * 1e6, abs=1e-6)
+    assert reported_figures(run_post(write_records(tmp_path, ramp=ramp)))["startup_us"] == pytest.approx(later * 1e6, abs=1e-6)
 
 
 def test_later_excursion_in_the_bias_record_gives_the_later_entry(tmp_path):
     bias = bias_record(1.3e-6)
     bias["v(out)"] += bump(bias["time"], 2e-6, 2.2e-6, 2.6e-6, -20e-3)
     later = 2.6e-6 - (BAND + FINAL) / 20e-3 * 0.4e-6
-    printed = figures(run_post(write_records(tmp_path, bias=bias)))
+    printed = reported_figures(run_post(write_records(tmp_path, bias=bias)))
     assert printed["bias_startup_us"] == pytest.approx((later - BIAS_AT) * 1e6, abs=1e-6)
 
 
@@ -165,7 +155,7 @@ def test_output_leaving_for_good_fails(tmp_path, record, level):
     ramp, bias = ramp_record(), bias_record()
     target = ramp if record == "ramp" else bias
     target["v(out)"] = np.where(target["time"] < 5.999e-6, target["v(out)"], level)
-    assert fails(run_post(write_records(tmp_path, ramp, bias)), f"OUT leaves its band of 5 mV at 6.0000 us in the "
+    assert refused(run_post(write_records(tmp_path, ramp, bias)), f"OUT leaves its band of 5 mV at 6.0000 us in the "
                  f"{record} record and never comes back")
 
 
@@ -176,7 +166,7 @@ def test_output_never_entering_fails(tmp_path, record, level):
     ramp, bias = ramp_record(), bias_record()
     target = ramp if record == "ramp" else bias
     target["v(out)"] = np.where(target["time"] > 0, level, 0.0)
-    assert fails(run_post(write_records(tmp_path, ramp, bias)), f"OUT never enters its band of 5 mV in the {record}")
+    assert refused(run_post(write_records(tmp_path, ramp, bias)), f"OUT never enters its band of 5 mV in the {record}")
 
 
 @pytest.mark.parametrize("record", ["ramp", "bias"])
@@ -190,11 +180,11 @@ def test_output_just_inside_and_past_the_band_at_the_end(tmp_path, record, end_m
                                 np.interp(target["time"], [end - 1e-6, end], [0.5 + FINAL, 0.5 + end_mv * 1e-3]))
     result = run_post(write_records(tmp_path, ramp, bias))
     if abs(end_mv) < 5:
-        printed = figures(result)
+        printed = reported_figures(result)
         assert printed["startup_us"] == pytest.approx(0.9, abs=1e-6)
         assert printed["bias_startup_us"] == pytest.approx(0.3, abs=1e-6)
     else:
-        assert fails(result, f"in the {record} record and never comes back, ending {end_mv:+.4g} mV from INP")
+        assert refused(result, f"in the {record} record and never comes back, ending {end_mv:+.4g} mV from INP")
 
 
 # Stimulus and record length
@@ -204,9 +194,9 @@ def test_ramp_record_just_past_and_short_of_the_hold(tmp_path, end, passes):
     print(f"ramp record to {end * 1e6:g} us, against 5 us and 2 us held")
     result = run_post(write_records(tmp_path, ramp=ramp_record(end=end)))
     if passes:
-        assert figures(result)["startup_us"] == pytest.approx(0.9, abs=1e-6)
+        assert reported_figures(result)["startup_us"] == pytest.approx(0.9, abs=1e-6)
     else:
-        assert fails(result, "the ramp record ends at 6.9900 us, short of 7.0000 us, 2 us past the deadline of 5 us")
+        assert refused(result, "the ramp record ends at 6.9900 us, short of 7.0000 us, 2 us past the deadline of 5 us")
 
 
 @pytest.mark.parametrize("end, passes", [(5.01e-6, True), (4.99e-6, False)])
@@ -214,9 +204,9 @@ def test_bias_record_just_past_and_short_of_the_hold(tmp_path, end, passes):
     print(f"bias record to {end * 1e6:g} us, against the step at 1 us, 2 us and 2 us held")
     result = run_post(write_records(tmp_path, bias=bias_record(end=end)))
     if passes:
-        assert figures(result)["bias_startup_us"] == pytest.approx(0.3, abs=1e-6)
+        assert reported_figures(result)["bias_startup_us"] == pytest.approx(0.3, abs=1e-6)
     else:
-        assert fails(result, "the bias record ends at 4.9900 us, short of 5.0000 us")
+        assert refused(result, "the bias record ends at 4.9900 us, short of 5.0000 us")
 
 
 @pytest.mark.parametrize("fraction, passes", [(0.0099, True), (0.0101, False)])
@@ -224,9 +214,9 @@ def test_vdd_just_under_and_past_off_at_the_start(tmp_path, fraction, passes):
     print(f"VDD starts at {fraction:.2%} of its final level")
     result = run_post(write_records(tmp_path, ramp=ramp_record(vdd_start=fraction * SUPPLY)))
     if passes:
-        assert figures(result)["startup_us"] == pytest.approx(0.9, abs=1e-6)
+        assert reported_figures(result)["startup_us"] == pytest.approx(0.9, abs=1e-6)
     else:
-        assert fails(result, "so the record does not start from VDD off")
+        assert refused(result, "so the record does not start from VDD off")
 
 
 @pytest.mark.parametrize("damage, words", [
@@ -244,13 +234,13 @@ def test_bias_current_without_a_clean_step_fails(tmp_path, damage, words):
         current[:] = 0.0
     else:
         current[(bias["time"] > 2e-6) & (bias["time"] < 2.1e-6)] = 0.0
-    assert fails(run_post(write_records(tmp_path, bias=bias)), words)
+    assert refused(run_post(write_records(tmp_path, bias=bias)), words)
 
 
 def test_vdd_ending_at_zero_fails(tmp_path):
     ramp = ramp_record()
     ramp["v(vdd)"][:] = 0.0
-    assert fails(run_post(write_records(tmp_path, ramp=ramp)), "VDD ends at 0 V")
+    assert refused(run_post(write_records(tmp_path, ramp=ramp)), "VDD ends at 0 V")
 
 
 # Missing and garbled input
@@ -258,11 +248,11 @@ def test_vdd_ending_at_zero_fails(tmp_path):
 @pytest.mark.parametrize("name", ["startup_ramp.dat", "startup_bias.dat"])
 def test_missing_record_fails(tmp_path, name):
     (write_records(tmp_path) / name).unlink()
-    assert fails(run_post(tmp_path), f"{name}: no such file")
+    assert refused(run_post(tmp_path), f"{name}: no such file")
 
 
 def test_unset_run_folder_fails():
-    assert fails(run_post(None), "SIGNOFF_DIR")
+    assert refused(run_post(None), "SIGNOFF_DIR")
 
 
 @pytest.mark.parametrize("name", ["startup_ramp.dat", "startup_bias.dat"])
@@ -272,7 +262,7 @@ def test_garbled_line_fails(tmp_path, name, garble):
     lines = path.read_text().splitlines()
     lines[1999] = garble
     path.write_text("\n".join(lines) + "\n")
-    assert fails(run_post(tmp_path), f"{name}: line 2000")
+    assert refused(run_post(tmp_path), f"{name}: line 2000")
 
 
 @pytest.mark.parametrize("name, header", [("startup_ramp.dat", "time v(vdd) v(out) v(inp)"),
@@ -281,7 +271,7 @@ def test_wrong_columns_fail(tmp_path, name, header):
     path = write_records(tmp_path) / name
     lines = path.read_text().splitlines()
     path.write_text("\n".join([header] + lines[1:]) + "\n")
-    assert fails(run_post(tmp_path), f"{name}: line 1 must name the columns")
+    assert refused(run_post(tmp_path), f"{name}: line 1 must name the columns")
 
 
 @pytest.mark.parametrize("name", ["startup_ramp.dat", "startup_bias.dat"])
@@ -290,13 +280,13 @@ def test_time_running_backwards_fails(tmp_path, name):
     lines = path.read_text().splitlines()
     lines[1500], lines[1501] = lines[1501], lines[1500]
     path.write_text("\n".join(lines) + "\n")
-    assert fails(run_post(tmp_path), f"{name}: time does not rise")
+    assert refused(run_post(tmp_path), f"{name}: time does not rise")
 
 
 def test_record_cut_part_way_through_its_last_line_fails(tmp_path):
     path = write_records(tmp_path) / "startup_bias.dat"
     path.write_text(path.read_text()[:-20])
-    assert fails(run_post(tmp_path), "the last line ends without a newline")
+    assert refused(run_post(tmp_path), "the last line ends without a newline")
 
 
 # Bench on the op-amp
@@ -337,7 +327,7 @@ def test_bench_on_the_schematic_agrees_with_meas(tmp_path):
     measured = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", output, re.M)
                 if name in ("ramp_upper", "ramp_lower", "bias_entry")}
     assert len(measured) == 3, output[-2000:]
-    printed = figures(run_post(tmp_path))
+    printed = reported_figures(run_post(tmp_path))
 
     # Compare the later of the two last crossings, and the bias entry from the deck's step at 1 us
     ramp_entry = max(measured["ramp_upper"], measured["ramp_lower"])
