@@ -156,6 +156,18 @@ DRAW = {
     "draw_pstack_upper_finger_wide.patch": (
         ["XU1_1 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1"],
         ["XU1_1 D1 GU M1 BU1 sg13_lv_pmos w=11.000u l=0.500u ng=1"]),
+    "draw_pstack_upper_finger_long.patch": (
+        ["XU1_1 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=0.500u ng=1"],
+        ["XU1_1 D1 GU M1 BU1 sg13_lv_pmos w=5.500u l=1.000u ng=1"]),
+    "draw_miller_direct_half.patch": (
+        ["XC1 PLUS MINUS cap_cmim w=15.500u l=15.500u"],
+        ["XC1 PLUS MINUS cap_cmim w=7.750u l=15.500u"]),
+    "draw_class_ab_pmos_finger_open.patch": (
+        ["XP_1 DP GP SP BP sg13_lv_pmos w=5.720u l=0.600u ng=1"],
+        ["XP_1 DOPEN GP SP BP sg13_lv_pmos w=5.720u l=0.600u ng=1"]),
+    "draw_shield_finger_removed.patch": (
+        ["XM_1 D G S B sg13_lv_nmos w=3.600u l=0.500u ng=1"],
+        []),
 }
 
 
