@@ -122,10 +122,10 @@ def test_clean_copy_sinks_the_row(tmp_path):
     assert current >= sink_row()
 
 
-# The random draw's single-device changes that failed no row, written as patches, and the joined-net
-# reading of two of them. They measure the specification's reach and gate nothing (doc/sizing.rst
-# gives their figures), so these tests hold only that each patch changes the netlist where its name
-# says: the lines it takes out, and the lines it puts in.
+# The random draws' single-device changes that failed no row when drawn, written as patches, and the
+# joined-net reading of two of them. They measure the specification's reach and gate nothing (each
+# patch's header gives its figures), so these tests hold only that each patch changes the netlist
+# where its name says: the lines it takes out, and the lines it puts in.
 DRAW = {
     "draw_shield_drain_on_source.patch": (
         ["XM_1 D G S B sg13_lv_nmos w=3.600u l=0.500u ng=1"],
