@@ -1153,3 +1153,64 @@ Of the figures that the survivors move, the nearest to its limit is Iq at 147.5 
 150 uA, nominal at ff, 125 C; no mismatch was run on the patched copies. ``signoff/pending``
 lists the seven survivors as ``rapt:draw:NAME`` with these figures. The design is not made
 weaker to catch them.
+
+The design review's second draw (seed 20261226, on the repaired schematic, every bench but
+offset at the nine points) left six changes to the circuit that no row caught. Three are changes
+of the first draw and keep its patches. The other four have patches of their own. Each was run
+on a patched copy of the schematic and on the extracted netlist of the unpatched layout with the
+same device edited by ``python3 -m rapt.study.draw``, because the layout is drawn from the
+primitives and does not follow a change to one finger. The edited netlist keeps the wiring as
+drawn. The unedited extracted netlist run this way gives the same 117 loop figures at tt as
+``signoff sim`` on the layout. The figures below are ``signoff sim`` of every bench but offset,
+run on 2026-12-26, with the unpatched figure of the same netlist in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Change
+     - Schematic
+     - Extracted
+     - Caught
+   * - ``draw_miller_direct_half``
+     - the direct Miller array XCA at half its width
+     - gain_margin_swing 5.75 dB (7.48 dB) at 3 of 72 points
+     - gain_margin 5.51 dB (7.31 dB), gain_margin_supply 5.39 dB (7.23 dB), gain_margin_swing
+       4.88 dB (6.70 dB), at 17 points in all
+     - yes
+   * - ``draw_class_ab_pmos_finger_open``
+     - one of the four fingers of the floating class-AB PMOS with its drain open
+     - phase margin 61.40 deg (64.86 deg), psrr_10k_loaded 52.16 dB (53.54 dB)
+     - phase margin 60.23 deg (63.77 deg), psrr_10k_loaded 52.16 dB (53.55 dB)
+     - no
+   * - ``draw_shield_drain_on_source``
+     - one of the shield cascode's three fingers with its drain on xc
+     - psrr_10k 58.64 dB (59.87 dB)
+     - psrr_10k 58.64 dB (59.87 dB)
+     - no
+   * - ``draw_shield_finger_removed``
+     - one of the shield cascode's three fingers taken out
+     - psrr_10k 58.64 dB (59.87 dB)
+     - psrr_10k 58.64 dB (59.87 dB)
+     - no
+   * - ``draw_nstack_lower_drain_on_source``
+     - one of the NMOS class-AB stack's three lower fingers with its drain on VSS
+     - Iq 146.0 uA (139.8 uA)
+     - Iq 146.0 uA (139.8 uA)
+     - no
+   * - ``draw_pstack_upper_finger_wide``
+     - one of the PMOS class-AB stack's six upper fingers at twice its width
+     - phase margin 63.80 deg (64.86 deg)
+     - gain_margin_swing 6.63 dB (6.70 dB), phase margin 62.68 deg (63.77 deg)
+     - no
+   * - ``draw_pstack_upper_finger_long``
+     - one of the PMOS class-AB stack's six upper fingers at twice its length
+     - Iq 141.1 uA (139.8 uA)
+     - Iq 141.1 uA (139.8 uA)
+     - no
+
+The half-width direct array is caught by the stability rows, and after extraction by three of
+them. The open finger of the floating PMOS adds two points to the miss of
+``psrr_10k_1v08_loaded`` (tt and ff at 125 C, 49.3 and 49.0 dB), a row that the unpatched block
+already misses, so it counts as a survivor. ``signoff/pending`` lists each survivor as
+``rapt:draw:NAME``.
