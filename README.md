@@ -45,7 +45,9 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. The
 | `signoff sim signoff/opamp_ab_routed.toml loop --schematic` | The same with the routing estimate beside the block in every bench (not run by CI) |
 | `python3 -m rapt.cli analyse opamp_ab --corner ss --temp 125` | Prints the hand analysis of the two-stage model beside an ngspice run, and fails when the DC gain or GBW is off by more than 20 % |
 | `python3 -m rapt.cli opcheck` | Prints the saturation margin of every device at the nine points, at rest and sourcing or sinking 50 uA, and fails below 50 mV (`--vdd`, `--load-ua` and the sf and fs corners for other cases) |
-| `make crossings` | Runs the crossings study, the benches at 20 crossings of process, MIM corner, temperature and a supply of 1.08 to 1.32 V, on the schematic and with the routing estimate, and writes `doc/crossings_table.rst` (`doc/crossings.rst`; not run by CI) |
+| `make crossings` | Runs the crossings study, the benches at 21 crossings of process, MIM corner, temperature and a supply of 1.08 to 1.32 V, on the schematic, with the routing estimate and on the extracted layout, and writes `doc/crossings_table.rst` (`doc/crossings.rst`; about 45 minutes on 5 cores, not run by CI) |
+| `python3 -m rapt.cli net-caps --estimate-table build/extracted/opamp_ab.spice --out doc/routing_table.rst` | Rewrites the table of the routing estimate beside the extraction, after `signoff extract signoff/opamp_ab.toml opamp_ab` (`doc/sizing.rst`) |
+| `python3 -m rapt.study.draw NETLIST CHANGE --out FILE` | Applies one single-device change of the random draws to an extracted netlist (`doc/sizing.rst`) |
 
 `doc/datasheet.rst` gives the rows and the worst figures, `doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures at every point, `doc/layout.rst` the floorplan, the wiring and the extracted node capacitances, `doc/crossings.rst` the study beyond the nine points, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
 
@@ -54,7 +56,7 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. The
 | `rapt/primitives/` | The primitive dataclasses and their writers |
 | `rapt/layout/` | PCell access, drawing, track routing inside the primitives and between them, and the LEF writer |
 | `rapt/rules/` | The project's own layout checks: guard rings, LU.b distance and spacing beside wide metal (`doc/checks.rst`) |
-| `rapt/study/` | The crossings study's table writer (`doc/crossings.rst`) |
+| `rapt/study/` | The crossings study's table writer (`doc/crossings.rst`) and the draw's netlist edits |
 | `benches/` | ngspice decks |
 | `views/` | Committed SPICE and LEF views |
 | `signoff/` | Sign-off configurations, the locked limits copy and `signoff/pending` |
