@@ -75,10 +75,10 @@ E8 e8 0 d8 dp 100
 R8 e8 gl8 1g
 C8 gl8 0 1
 
-* stack_n_w8p43l0p18f3_w1p7l0p7_x1 (NMOS class-AB stack), 6.8 uA
-X9 d9 m91 gu9 gl9 0 0 stack_n_w8p43l0p18f3_w1p7l0p7_x1
+* stack_n_w8p85l0p18f3_w1p6l0p7_x1 (NMOS class-AB stack), 6.3 uA
+X9 d9 m91 gu9 gl9 0 0 stack_n_w8p85l0p18f3_w1p6l0p7_x1
 Vu9 gu9 0 0.83
-I9 vdd d9 dc 6.8u ac 1
+I9 vdd d9 dc 6.3u ac 1
 E9 e9 0 d9 dn 100
 R9 e9 gl9 1g
 C9 gl9 0 1
@@ -115,13 +115,29 @@ E13 e13 0 d13 dn 100
 R13 e13 g13 1g
 C13 g13 0 1
 
+* cascode_n_w4p0l1p0 (IBIAS input cascode), 5 uA over 60 kOhm
+X14 d14 g14 s14 0 cascode_n_w4p0l1p0
+Rs14 s14 0 60k
+I14 vdd d14 dc 5u ac 1
+E14 e14 0 d14 dn 100
+R14 e14 g14 1g
+C14 g14 0 1
+
+* cascode_n_w8p0l1p0 (cascode of the PMOS bias diode's feed), 5 uA over 60 kOhm
+X15 d15 g15 s15 0 cascode_n_w8p0l1p0
+Rs15 s15 0 60k
+I15 vdd d15 dc 5u ac 1
+E15 e15 0 d15 dn 100
+R15 e15 g15 1g
+C15 g15 0 1
+
 .control
 set num_threads=1
 op
 
 * Stop with an error when a servo misses its drain voltage. This happens when ngspice falls back to
 * a transient operating point, because the 1 F capacitors then hold the gates near 0 V.
-foreach node d1 d2 d6 d7 d9 d10 d13
+foreach node d1 d2 d6 d7 d9 d10 d13 d14 d15
   if abs(v($node) - v(dn)) > 0.02
     echo "error: servo missed the drain voltage at $node"
     quit 1
@@ -161,9 +177,13 @@ let r10 = mag(v(d10)) / 1e6
 let r11 = mag(v(d11)) / 1e6
 let r12 = mag(v(d12)) / 1e6
 let r13 = mag(v(d13)) / 1e6
+let r14 = mag(v(d14)) / 1e6
+let r15 = mag(v(d15)) / 1e6
 echo "cascode_rout_mohm = $&r10"
 echo "cascode_rout_mohm = $&r11"
 echo "cascode_rout_mohm = $&r12"
 echo "cascode_rout_mohm = $&r13"
+echo "cascode_rout_mohm = $&r14"
+echo "cascode_rout_mohm = $&r15"
 .endc
 .end

@@ -52,9 +52,9 @@ V7o1 n7e1 n7o1 0
 E7o2 n7e2 0 n7in 0 1
 V7o2 n7e2 n7o2 0
 
-* mirror_p_l1p0_w7p13_r5x20x5x5 (the op-amp's PMOS bias mirror)
-I8 p8in 0 25u
-X8 p8in p8o1 p8o2 p8o3 vdd vdd mirror_p_l1p0_w7p13_r5x20x5x5
+* mirror_p_l1p0_w7p13_r4x21x5x5 (the op-amp's PMOS bias mirror)
+I8 p8in 0 20u
+X8 p8in p8o1 p8o2 p8o3 vdd vdd mirror_p_l1p0_w7p13_r4x21x5x5
 E8o1 p8e1 0 p8in 0 1
 V8o1 p8o1 p8e1 0
 E8o2 p8e2 0 p8in 0 1
@@ -82,7 +82,7 @@ let e7 = (i(V5o2) / 10u - 1) * 100
 let e8 = (i(V6o1) / 20u - 1) * 100
 let e9 = (i(V7o1) / 10u - 1) * 100
 let e10 = (i(V7o2) / 10u - 1) * 100
-let e11 = (i(V8o1) / 100u - 1) * 100
+let e11 = (i(V8o1) / 105u - 1) * 100
 let e12 = (i(V8o2) / 25u - 1) * 100
 let e13 = (i(V8o3) / 25u - 1) * 100
 let e14 = (i(V9o1) / 20u - 1) * 100

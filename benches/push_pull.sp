@@ -84,8 +84,8 @@ Cp4 cp4 0 1
 Dp4a cp4 vdd clamp
 Dp4b 0 cp4 clamp
 
-* pushpull_nw5p58l0p18f2_pw88p0l0p4f22, 50 uA
-X5 o5 gn5 sn5 0 o5 gp5 sp5 vdd pushpull_nw5p58l0p18f2_pw88p0l0p4f22
+* pushpull_nw5p86l0p18f2_pw88p0l0p4f22, 50 uA
+X5 o5 gn5 sn5 0 o5 gp5 sp5 vdd pushpull_nw5p86l0p18f2_pw88p0l0p4f22
 Vsn5 sn5 0 0
 Vsp5 vdd sp5 0
 L5 o5 mid 1e9

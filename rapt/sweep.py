@@ -51,6 +51,8 @@ CASCODES = (
     Cascode("p", Device(8.0, 1.0, 2)),
     Cascode("p", Device(3.0, 0.3)),
     AMPLIFIER.shield,
+    AMPLIFIER.ibias_cascode,
+    AMPLIFIER.pb_cascode,
 )
 
 PUSH_PULLS = (

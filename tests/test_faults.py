@@ -139,8 +139,8 @@ DRAW = {
         ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
         ["XL1_1 S GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"]),
     "draw_nstack_lower_shorted.patch": (
-        ["XNS vgn nm vgn nm VSS VSS stack_n_w8p43l0p18f3_w1p7l0p7_x1"],
-        ["XNS vgn VSS vgn VSS VSS VSS stack_n_w8p43l0p18f3_w1p7l0p7_x1"]),
+        ["XNS vgn nm vgn nm VSS VSS stack_n_w8p85l0p18f3_w1p6l0p7_x1"],
+        ["XNS vgn VSS vgn VSS VSS VSS stack_n_w8p85l0p18f3_w1p6l0p7_x1"]),
     "draw_nstack_lower_finger_off.patch": (
         ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
         ["XL1_1 M1 S S B sg13_lv_nmos w=2.810u l=0.180u ng=1"]),

@@ -27,7 +27,7 @@ from rapt.sweep import AMPLIFIER, PUSH_PULLS, by_name
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "push_pull"
-OUTPUT_STAGE = "pushpull_nw5p58l0p18f2_pw88p0l0p4f22"
+OUTPUT_STAGE = "pushpull_nw5p86l0p18f2_pw88p0l0p4f22"
 PAPER = DeviceModel(slope_factor=1.5, kprime=200e-6,
                     early=EarlyTable((0.25, 1.0), (0.25, 4.0), ((0.5, 2.0), (2.0, 8.0))))
 PAPER_MODELS = {"n": PAPER, "p": PAPER}

@@ -34,34 +34,40 @@ class OpampAB:
     """The op-amp as placed primitives; each field is one primitive and its sizes."""
 
     bias_n: CurrentMirror = CurrentMirror("n", 8.0, 2.0, (2, 2, 2))
-    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (5, 20, 5, 5))
+    ibias_cascode: Cascode = Cascode("n", Device(4.0, 1.0))
+    pb_cascode: Cascode = Cascode("n", Device(8.0, 1.0))
+    bias_p: CurrentMirror = CurrentMirror("p", 7.13, 1.0, (4, 21, 5, 5))
     cascode_bias: CascodeStack = CascodeStack("n", Device(1.5, 0.7), Device(5.25, 0.5))
     pair: DiffPair = DiffPair("p", 17.6, 0.5, 4)
     fold: CascodeStack = CascodeStack("n", Device(80.0, 2.0, 10), Device(27.0, 0.5, 4), count=2)
     shield: Cascode = Cascode("n", Device(10.8, 0.5, 3))
     top: CurrentMirror = CurrentMirror("p", 8.6, 1.5, (4, 4))
     stack_p: CascodeStack = CascodeStack("p", Device(9.6, 0.6, 2), Device(33.0, 0.5, 6), split_well=True)
-    stack_n: CascodeStack = CascodeStack("n", Device(8.43, 0.18, 3), Device(1.7, 0.7))
+    stack_n: CascodeStack = CascodeStack("n", Device(8.85, 0.18, 3), Device(1.6, 0.7))
     class_ab: PushPullPair = PushPullPair(Device(4.91, 0.4), Device(22.88, 0.6, 4))
-    output: PushPullPair = PushPullPair(Device(5.58, 0.18, 2), Device(88.0, 0.4, 22))
+    output: PushPullPair = PushPullPair(Device(5.86, 0.18, 2), Device(88.0, 0.4, 22))
     miller: CapArray = CapArray(7.7, 7.7, 4, 5)
     miller_a: CapArray = CapArray(15.5, 15.5, 1, 1, dummy_ring=False)
     name: str = field(default="opamp_ab")
 
     def primitives(self) -> list:
-        return [self.bias_n, self.bias_p, self.cascode_bias, self.pair, self.fold, self.shield, self.top,
+        return [self.bias_n, self.ibias_cascode, self.pb_cascode, self.bias_p, self.cascode_bias, self.pair, self.fold, self.shield, self.top,
                 self.stack_p, self.stack_n, self.class_ab, self.output, self.miller, self.miller_a]
 
     def instances(self) -> list[tuple[str, object, list[str]]]:
         """Each placed primitive with the block's nets on its ports, in port order."""
         return [
-            # Bias: 5 uA units from IBIAS, NMOS outputs to the P stack and the PMOS diode
-            ("XNB", self.bias_n, ["IBIAS", "vgp", "pb", "VSS", "VSS"]),
+            # Bias: 5 uA units from IBIAS, NMOS outputs to the P stack and the PMOS diode. IBIAS
+            # enters through a diode-connected cascode, whose gate cascodes the output to the PMOS
+            # diode, so the PMOS bias currents don't follow VDD through that output's drain.
+            ("XIC", self.ibias_cascode, ["IBIAS", "IBIAS", "ib", "VSS"]),
+            ("XNB", self.bias_n, ["ib", "vgp", "pbc", "VSS", "VSS"]),
+            ("XNC", self.pb_cascode, ["pb", "IBIAS", "pbc", "VSS"]),
             ("XPB", self.bias_p, ["pb", "tail", "vgn", "vbc", "VDD", "VDD"]),
             ("XCB", self.cascode_bias, ["vbc", "cbm", "vbc", "vbc", "VSS", "VSS"]),
             # Input pair folded into the NMOS cascodes, PMOS mirror on top
             ("XIN", self.pair, ["INN", "INP", "f1", "f2", "tail", "tail"]),
-            ("XFC", self.fold, ["xc", "b", "f1", "f2", "vbc", "IBIAS", "VSS", "VSS"]),
+            ("XFC", self.fold, ["xc", "b", "f1", "f2", "vbc", "ib", "VSS", "VSS"]),
             # Second cascode on the diode side, so that x, which follows VDD, stays off f1
             ("XSH", self.shield, ["x", "vgn", "xc", "VSS"]),
             ("XTOP", self.top, ["x", "a", "VDD", "VDD"]),

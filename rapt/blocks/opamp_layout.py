@@ -87,7 +87,8 @@ def place_all(canvas: Canvas, amplifier) -> dict[str, Placed]:
     # Core column on the axis: fold sinks (turned over, so f1 and f2 face the pair), input pair,
     # top mirror, and the bias mirror across the top of the left half
     core = max(size(n)[0] for n in ("XFC", "XIN", "XTOP"))
-    bias_left = max(size("XNB")[0], size("XCB")[0] + GAP + size("XSH")[0])
+    bias_left = max(size("XNB")[0], size("XCB")[0] + GAP + size("XSH")[0],
+                    size("XIC")[0] + GAP + size("XNC")[0])
     left = max(bias_left + GAP + core, size("XPB")[0])
     axis = left - core // 2
     fold = put("XFC", axis - size("XFC")[0] // 2, 0, mirror=True)
@@ -95,10 +96,14 @@ def place_all(canvas: Canvas, amplifier) -> dict[str, Placed]:
     top = put("XTOP", axis - size("XTOP")[0] // 2, pair.y1 + GAP)
     put("XPB", left - size("XPB")[0], top.y1 + GAP)
 
-    # Bias cells left of the core, the shield cascode beside the fold cascodes' diode side
+    # Bias cells left of the core, the shield cascode beside the fold cascodes' diode side, and
+    # the bias cascodes above them
     nbias = put("XNB", 0, 0)
-    put("XCB", 0, nbias.y1 + GAP)
-    put("XSH", size("XCB")[0] + GAP, nbias.y1 + GAP)
+    cascode_bias = put("XCB", 0, nbias.y1 + GAP)
+    shield = put("XSH", size("XCB")[0] + GAP, nbias.y1 + GAP)
+    row = max(cascode_bias.y1, shield.y1) + GAP
+    put("XIC", 0, row)
+    put("XNC", size("XIC")[0] + GAP, row)
 
     # Class-AB control right of the core, PMOS stack at the top
     x = left + GAP
