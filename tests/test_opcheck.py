@@ -200,17 +200,19 @@ def test_opamp_devices():
                  for _, primitive, _ in OpampAB().instances())
     assert len(devices) == placed
 
-    # Diodes: the mirrors' diode units, both class-AB stacks and the cascode bias's upper device
+    # Diodes: the mirrors' diode units, both class-AB stacks, the cascode bias's upper device and
+    # the cascode on IBIAS
     amplifier = OpampAB()
     diodes = (sum(mirror.ratios[0] for mirror in (amplifier.bias_n, amplifier.bias_p, amplifier.top))
               + sum(stack.lower.fingers + stack.upper.fingers for stack in (amplifier.stack_p, amplifier.stack_n))
-              + amplifier.cascode_bias.upper.fingers)
+              + amplifier.cascode_bias.upper.fingers + amplifier.ibias_cascode.unit.fingers)
     assert counts == {JUDGED: placed - diodes - 11, DIODE: diodes, TRIODE: 1, DUMMY: 10}
     sink = by_path["xfc.xl2_1"]
-    assert (sink.drain, sink.gate, sink.source, sink.w, sink.l) == ("f2", "ibias", "vss", "8.000u", "2.000u")
+    assert (sink.drain, sink.gate, sink.source, sink.w, sink.l) == ("f2", "ib", "vss", "8.000u", "2.000u")
     floating = by_path["xab.xp_1"]
     assert (floating.drain, floating.gate, floating.source) == ("b", "vgp", "a")
     assert kinds["xcb.xl1"] == TRIODE and kinds["xcb.xu1"] == DIODE and kinds["xnb.xm2"] == DIODE
+    assert kinds["xic.xm"] == DIODE and kinds["xnc.xm"] == JUDGED
     assert kinds["xin.xm1"] == DUMMY
 
 

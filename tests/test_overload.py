@@ -376,8 +376,10 @@ def meas_lines() -> list[str]:
     for k, (output, at, until, sense) in enumerate(DECK_EDGES):
         extreme = "min" if sense > 0 else "max"
         held = at + EDGE
+        # meas leaves out a point that lies exactly at its end, so the kick's window runs 1 ps past the
+        # input's corner, which the record holds as a point of its own
         lines += [f"meas tran edge{k} find v({output}) at={at}",
-                  f"meas tran kick{k} {extreme} v({output}) from={at} to={held}",
+                  f"meas tran kick{k} {extreme} v({output}) from={at} to={held + 1e-12}",
                   f"let kicked{k} = ({-sense}) * (kick{k} - edge{k})",
                   f'echo "meas_kick{k} = $&kicked{k}"',
                   f"meas tran held{k} find v({output}) at={held}",
@@ -422,7 +424,5 @@ def test_deck_on_the_schematic_agrees_with_meas(tmp_path):
         assert response.against == pytest.approx(max(0.0, measured[f"meas_against{k}"]), abs=1e-5)
         print(f"    kick during the edge: post script {response.kick * 1e3:.4f} mV, "
               f"meas {measured[f'meas_kick{k}'] * 1e3:.4f} mV")
-        # The post script's edge ends at the first recorded point at the new level, which can lie a step
-        # past the corner where meas stops, while the output is still moving
         assert response.kick == pytest.approx(max(0.0, measured[f"meas_kick{k}"]), abs=1e-4)
     assert printed["reversals"] == sum(response.reversed for response in found)

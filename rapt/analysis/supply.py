@@ -21,8 +21,9 @@ class SupplyEstimate:
     """dVout/dVDD of the follower at DC, with each node's and each current's share per volt of VDD.
 
     The PMOS bias diode (pb) and the PMOS class-AB stack (vgp) hang from VDD, and the NMOS
-    sources that feed them take more current as they rise, so the PMOS bias currents grow and
-    vgp falls a little behind VDD. The tail's extra current lowers the current of the top
+    sources that feed them take more current as they rise, so vgp falls a little behind VDD and
+    the PMOS bias currents grow. The source under pb sits below a cascode, which passes on only
+    its gds over its gm of pb's rise, so that growth is small. The tail's extra current lowers the current of the top
     mirror's diode, so x rises a little more than VDD, while a follows vgp and falls behind. The
     top mirror's output sees its VSD grow by more than its diode's and gives the difference as
     extra current into a. A smaller part is the difference between the fold nodes: x and vgn
@@ -67,6 +68,7 @@ def device_groups(amplifier) -> dict[str, list[str]]:
         "vgn_feed": device_paths(amplifier, "XPB", drain="OUT2"),
         "vgp_sink": device_paths(amplifier, "XNB", drain="OUT1"),
         "pb_sink": device_paths(amplifier, "XNB", drain="OUT2"),
+        "pb_cascode": device_paths(amplifier, "XNC"),
         "diode": device_paths(amplifier, "XTOP", drain="IN"),
         "mirror": device_paths(amplifier, "XTOP", drain="OUT1"),
         "stack_p_low": device_paths(amplifier, "XPS", drain="M1"),
@@ -93,8 +95,9 @@ def estimate(amplifier, points: dict) -> SupplyEstimate:
     def stack(low, high):
         return 1 / total(low, "gm") + 1 / total(high, "gm")
 
-    # Growth of the PMOS bias currents: the NMOS source under pb takes more as pb follows VDD
-    diode_growth = total("pb_sink", "gds")
+    # Growth of the PMOS bias currents: the NMOS source under pb takes more as its drain rises,
+    # which the cascode between them passes on only as its gds over its gm
+    diode_growth = total("pb_sink", "gds") * _feedthrough(points, groups["pb_cascode"])
     tail_rise = total("tail", "gds") + diode_growth * total("tail", "id") / total("bias_diode", "id")
     vgn_feed = total("vgn_feed", "gds") + diode_growth * total("vgn_feed", "id") / total("bias_diode", "id")
 

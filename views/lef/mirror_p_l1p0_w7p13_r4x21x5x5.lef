@@ -1,8 +1,8 @@
 # Written by python3 -m rapt.cli build from rapt/; change the source, not this file
-MACRO mirror_p_l1p0_w7p13_r5x20x5x5
+MACRO mirror_p_l1p0_w7p13_r4x21x5x5
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  FOREIGN mirror_p_l1p0_w7p13_r5x20x5x5 0 0 ;
+  FOREIGN mirror_p_l1p0_w7p13_r4x21x5x5 0 0 ;
   SIZE 88.135 BY 15.330 ;
   SYMMETRY X Y ;
   PIN B
@@ -138,78 +138,78 @@ MACRO mirror_p_l1p0_w7p13_r5x20x5x5
       RECT 82.730 1.815 82.890 11.980 ;
       RECT 85.010 1.815 85.170 11.980 ;
       RECT 86.390 1.815 86.550 11.980 ;
-      RECT 15.645 2.125 15.935 2.415 ;
-      RECT 31.605 2.125 31.895 2.415 ;
+      RECT 13.365 2.125 13.655 2.415 ;
+      RECT 29.325 2.125 29.615 2.415 ;
       RECT 47.565 2.125 47.855 2.415 ;
       RECT 63.525 2.125 63.815 2.415 ;
       RECT 79.485 2.125 79.775 2.415 ;
-      RECT 15.710 2.415 15.870 11.980 ;
-      RECT 31.670 2.415 31.830 11.980 ;
+      RECT 13.430 2.415 13.590 11.980 ;
+      RECT 29.390 2.415 29.550 11.980 ;
       RECT 47.630 2.415 47.790 11.980 ;
       RECT 63.590 2.415 63.750 11.980 ;
       RECT 79.550 2.415 79.710 11.980 ;
-      RECT 13.365 2.725 13.655 3.015 ;
-      RECT 29.325 2.725 29.615 3.015 ;
+      RECT 11.085 2.725 11.375 3.015 ;
+      RECT 27.045 2.725 27.335 3.015 ;
       RECT 45.285 2.725 45.575 3.015 ;
       RECT 61.245 2.725 61.535 3.015 ;
       RECT 77.205 2.725 77.495 3.015 ;
-      RECT 13.430 3.015 13.590 11.980 ;
-      RECT 29.390 3.015 29.550 11.980 ;
+      RECT 11.150 3.015 11.310 11.980 ;
+      RECT 27.110 3.015 27.270 11.980 ;
       RECT 45.350 3.015 45.510 11.980 ;
       RECT 61.310 3.015 61.470 11.980 ;
       RECT 77.270 3.015 77.430 11.980 ;
       RECT 6.525 3.325 6.815 3.615 ;
       RECT 8.805 3.325 9.095 3.615 ;
-      RECT 17.925 3.325 18.215 3.615 ;
+      RECT 15.645 3.325 15.935 3.615 ;
       RECT 20.205 3.325 20.495 3.615 ;
       RECT 22.485 3.325 22.775 3.615 ;
       RECT 24.765 3.325 25.055 3.615 ;
+      RECT 31.605 3.325 31.895 3.615 ;
       RECT 33.885 3.325 34.175 3.615 ;
-      RECT 36.165 3.325 36.455 3.615 ;
       RECT 38.445 3.325 38.735 3.615 ;
       RECT 40.725 3.325 41.015 3.615 ;
+      RECT 43.005 3.325 43.295 3.615 ;
       RECT 49.845 3.325 50.135 3.615 ;
       RECT 52.125 3.325 52.415 3.615 ;
-      RECT 54.405 3.325 54.695 3.615 ;
       RECT 56.685 3.325 56.975 3.615 ;
+      RECT 58.965 3.325 59.255 3.615 ;
       RECT 65.805 3.325 66.095 3.615 ;
       RECT 68.085 3.325 68.375 3.615 ;
       RECT 70.365 3.325 70.655 3.615 ;
-      RECT 72.645 3.325 72.935 3.615 ;
+      RECT 74.925 3.325 75.215 3.615 ;
       RECT 81.765 3.325 82.055 3.615 ;
       RECT 84.045 3.325 84.335 3.615 ;
       RECT 6.590 3.615 6.750 11.980 ;
       RECT 8.870 3.615 9.030 11.980 ;
-      RECT 17.990 3.615 18.150 11.980 ;
+      RECT 15.710 3.615 15.870 11.980 ;
       RECT 20.270 3.615 20.430 11.980 ;
       RECT 22.550 3.615 22.710 11.980 ;
       RECT 24.830 3.615 24.990 11.980 ;
+      RECT 31.670 3.615 31.830 11.980 ;
       RECT 33.950 3.615 34.110 11.980 ;
-      RECT 36.230 3.615 36.390 11.980 ;
       RECT 38.510 3.615 38.670 11.980 ;
       RECT 40.790 3.615 40.950 11.980 ;
+      RECT 43.070 3.615 43.230 11.980 ;
       RECT 49.910 3.615 50.070 11.980 ;
       RECT 52.190 3.615 52.350 11.980 ;
-      RECT 54.470 3.615 54.630 11.980 ;
       RECT 56.750 3.615 56.910 11.980 ;
+      RECT 59.030 3.615 59.190 11.980 ;
       RECT 65.870 3.615 66.030 11.980 ;
       RECT 68.150 3.615 68.310 11.980 ;
       RECT 70.430 3.615 70.590 11.980 ;
-      RECT 72.710 3.615 72.870 11.980 ;
+      RECT 74.990 3.615 75.150 11.980 ;
       RECT 81.830 3.615 81.990 11.980 ;
       RECT 84.110 3.615 84.270 11.980 ;
       RECT 2.115 3.925 2.405 4.215 ;
-      RECT 11.085 3.925 11.375 4.215 ;
-      RECT 27.045 3.925 27.335 4.215 ;
-      RECT 43.005 3.925 43.295 4.215 ;
-      RECT 58.965 3.925 59.255 4.215 ;
-      RECT 74.925 3.925 75.215 4.215 ;
+      RECT 17.925 3.925 18.215 4.215 ;
+      RECT 36.165 3.925 36.455 4.215 ;
+      RECT 54.405 3.925 54.695 4.215 ;
+      RECT 72.645 3.925 72.935 4.215 ;
       RECT 2.180 4.215 2.340 12.915 ;
-      RECT 11.150 4.215 11.310 11.980 ;
-      RECT 27.110 4.215 27.270 11.980 ;
-      RECT 43.070 4.215 43.230 11.980 ;
-      RECT 59.030 4.215 59.190 11.980 ;
-      RECT 74.990 4.215 75.150 11.980 ;
+      RECT 17.990 4.215 18.150 11.980 ;
+      RECT 36.230 4.215 36.390 11.980 ;
+      RECT 54.470 4.215 54.630 11.980 ;
+      RECT 72.710 4.215 72.870 11.980 ;
       RECT 3.570 12.170 3.830 13.515 ;
       RECT 5.850 12.170 6.110 12.915 ;
       RECT 8.130 12.170 8.390 12.915 ;
@@ -296,4 +296,4 @@ MACRO mirror_p_l1p0_w7p13_r5x20x5x5
       RECT 0.910 12.910 86.765 13.210 ;
       RECT 0.910 13.510 86.765 13.810 ;
   END
-END mirror_p_l1p0_w7p13_r5x20x5x5
+END mirror_p_l1p0_w7p13_r4x21x5x5
