@@ -45,10 +45,145 @@ about 0.17 V at tt, 27 C, near its ``vdss`` of 0.16 V.
 Current budget
 --------------
 
-Every bias branch is meant to carry one 5 uA unit, the PMOS bias diode included, and the tail
-is four units. The plan's budget had 10 uA in the bias branches. The NMOS output that feeds the PMOS bias diode sits at a higher drain voltage than the IBIAS diode, so the PMOS bias currents
-run about 35 % high (6.8 uA in the PMOS bias diode at tt, 27 C, ``doc/sizing.rst``). At tt,
-27 C the op-amp draws 115.4 uA (IBIAS included) against the plan's 125 uA.
+The NMOS bias branches carry one 5 uA unit each. The PMOS bias diode takes its 5 uA through the
+cascode described below and has four units, so each unit of the PMOS bias mirror is meant to
+carry 1.25 uA, the tail 21 units (26.3 uA) and the NMOS class-AB stack and the cascode bias five
+units each. The plan's budget had 10 uA in the bias branches. At tt, 27 C the op-amp draws
+114.0 uA (IBIAS included) against the plan's 125 uA (``doc/sizing.rst``).
+
+Cascoded feed of the PMOS bias diode
+------------------------------------
+
+IBIAS enters the block through a diode-connected NMOS cascode (XIC, 4 / 1 um) stacked on the
+NMOS bias diode, whose gate is now the net ``ib``. The NMOS output that feeds the PMOS bias
+diode (pb) reaches it through a second cascode (XNC, 8 / 1 um) whose gate is on IBIAS. The
+fold sinks, whose gates were on IBIAS, are on ``ib``. This is a change of the plan's bias
+network, which has a plain NMOS mirror under the PMOS bias diode.
+
+Before the change that NMOS output had its drain on pb, VDD less a PMOS VSG, so its drain sat
+0.5 to 0.6 V above the NMOS diode's and rose with VDD. The NMOS Early voltage of this kit is
+small, so every PMOS bias current ran 8 to 50 % over its unit and grew with VDD, and the tail's
+growth lowers the floating current, which raises the output stage's standing current (finding
+R28 of the next-release plan). Together they put the quiescent current at ff, cap bcs, 125 C
+and 1.32 V at 148.5 uA nominal, and mismatch took it past 150 uA (finding R24). The cascode
+holds the NMOS output's drain near the diode's and off VDD. Its gate is IBIAS itself, so the
+bias network still starts from IBIAS alone and has no state without current. XIC is narrower
+than XNC, so the output's drain sits a few tens of mV above the diode's and keeps its own
+headroom at ff, 125 C.
+
+``rapt opcheck --state rest --out FILE`` at three supplies gives these figures before the change
+(the design of 2026-12-26 before this repair) and after it (2026-12-26). The unit current is the
+PMOS bias diode's, and the pin voltage is the sum of the two diodes' VDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - PMOS bias unit, before / after
+     - Output stage current, before / after
+     - IBIAS pin, before / after
+   * - ss, -40 C, 1.08 V
+     - 1.21 / 1.19 uA
+     - 16.9 / 20.3 uA
+     - 0.32 / 0.73 V
+   * - tt, 27 C, 1.2 V
+     - 1.35 / 1.30 uA
+     - 37.1 / 38.1 uA
+     - 0.24 / 0.57 V
+   * - ff, 125 C, 1.2 V
+     - 1.45 / 1.37 uA
+     - 53.0 / 51.3 uA
+     - 0.13 / 0.36 V
+   * - ff, 125 C, 1.32 V
+     - 1.49 / 1.38 uA
+     - 60.4 / 56.1 uA
+     - 0.13 / 0.36 V
+
+The unit was 1.0 uA by design before the change and is 1.25 uA after it. The PMOS bias currents
+now move by 0.7 % from 1.2 to 1.32 V at ff, 125 C, against 3.3 % before, and the output stage's
+rise over the same step falls from 7.4 to 4.8 uA. The cost is the IBIAS pin, which sits up to
+0.73 V above VSS (ss, -40 C), so the source that feeds IBIAS from VDD must work with 0.35 V
+across it at 1.08 V. The two cascodes add 101 um2 of cells to the bias column.
+
+The first sizing with the cascodes kept 22 tail units. It held every row on the schematic, but
+``rapt opcheck --load-ua 50`` (2026-12-26) put the floating class-AB PMOS at 42.9 mV of headroom at
+ss, -40 C while sinking, under the 50 mV design target, because the larger tail at the slow
+corners leaves less floating current and more standing current in the output stage. With 21 tail
+units the floating PMOS keeps 47.6 mV, and with 20 units 52.1 mV, but then the output-side fold
+cascode falls to 49.9 mV at ff, 125 C while sourcing 50 uA and GBW to 11.2 MHz at ss, 125 C. The
+design keeps 21 units and moves node b with the output NMOS (5.86 / 0.18 um, from 5.58) and the
+NMOS class-AB stack (lower device 8.85 / 0.18 um, from 8.43, upper 1.6 / 0.7 um, from 1.7), which
+lowers b while OUT sinks and raises it while OUT sources. Its least margins at 50 uA are 51.0 mV
+(fold sink at ff, 125 C, sourcing) and 51.7 mV (floating PMOS at ss, -40 C, sinking). These sizes
+were chosen with exploratory runs of a scratch script that is not part of the project, and every
+figure of the chosen design is from the committed benches and commands (``doc/sizing.rst``).
+
+Supply rejection at 1.08 V while OUT sinks
+------------------------------------------
+
+``psrr_10k_1v08_loaded`` asks for 50 dB at 10 kHz with VDD at 1.08 V and a DC load of 50 or
+100 uA either way. After the bias repair it misses at three points, all at ss with cap wcs while
+OUT sinks: 45.21 dB at -40 C with 100 uA, 48.58 dB at 27 C with 100 uA and 48.68 dB at -40 C with
+50 uA, on the schematic and on the extracted block alike (``signoff run`` and ``signoff sim
+--schematic`` of 2026-12-26). Before the repair it missed at six points, 43.90 dB at worst, and at
+fs, 125 C in the crossings study.
+
+The mechanism is finding R25. At 1.08 V the supply must hold the output PMOS's VSG at its least
+current, the floating PMOS's VDS and the output NMOS's VGS while it sinks the load. At ss,
+-40 C with 100 uA sunk that leaves the floating PMOS 43 mV against a knee of 120 mV (``rapt
+opcheck --vdd 1.08 --load-ua 100``), so it ties node a to node b, and a no longer follows VDD.
+The top mirror's output device then sees the ripple across its VSD and feeds the difference into
+a, which the loop can only cancel through the input pair, so the output error is that current
+over gm1. The tail source, 27 mV into its knee at 1.08 V, adds its own share. Exploratory AC runs
+of the follower before the repair, made with a scratch script that is not part of the project,
+put an ideal output device in place of the top mirror's output (59.1 dB instead of 44.0 dB) or an
+ideal source in place of the tail (50.1 dB), so the top mirror's share is the larger.
+
+Keeping the floating PMOS out of triode there needs node b below about 0.50 V at ss, -40 C and
+1.08 V with 100 uA sunk, and the fold sink and its cascode need b above about 0.33 V at ff,
+125 C while OUT sources 50 uA (their knees of 135 and 90 mV, each with 50 mV over it). Across
+those two states the output NMOS's VGS spans about 0.39 V, 0.61 V at 105 uA against 0.22 V at
+5 uA, and the span stays between 0.37 and 0.39 V for every channel length from 0.18 to 1 um at
+the same W/L (exploratory operating points of single devices), against a window of 0.17 V. No
+size of the output NMOS gives both, so with the fold cascode on node b the floating PMOS can't be
+kept saturated at that point. The other way, a smaller error over gm1, is held by stability: the
+error current scales with the cascode current over the top mirror's Early voltage, and the
+cascode current against gm1 is what sets the gain margin of the cascoded Miller loop.
+
+Three attempts, each one change on the repaired design, were run with ``signoff sim
+signoff/opamp_ab.toml loop psrr --schematic`` and ``rapt opcheck --load-ua 50`` on a copy
+(2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst ``psrr_10k_1v08_loaded``
+     - What else it costs
+   * - Output NMOS and the NMOS class-AB stack's lower device twice as wide (11.72 / 0.18 um
+       in 4 fingers, 17.7 / 0.18 um in 6), which lowers b while OUT sinks
+     - 48.61 dB (ss, -40 C, 100 uA sunk)
+     - The output-side fold cascode keeps 20.6 mV at ff, 125 C while sourcing 50 uA, and the
+       diode-side cascode and both sinks fall under 50 mV there too, because the stack also
+       sets vgn, the shield's gate
+   * - The input pair twice as wide (35.2 / 0.5 um in 8 fingers), which raises gm1
+     - 51.09 dB, met
+     - ``gain_margin`` 5.86 dB and ``gain_margin_supply`` 5.71 dB with 50 uA sourced at ss,
+       -40 C, ``gain_margin_swing`` 5.16 dB and ``phase_margin_swing`` 53.9 deg with OUT at
+       0.15 V, all on the schematic, before extraction takes 0.7 to 0.8 dB more
+   * - The top mirror at 10 / 3 um a unit, which lowers its output conductance
+     - 46.95 dB
+     - GBW 9.99 MHz at ss, 125 C, under the locked 10 MHz, from the mirror's pole at x, and
+       the top mirror keeps 35.6 mV at ff, 125 C while sinking
+
+The second attempt meets the row only by trading the gain margin that the stability rows hold.
+Holding that margin with the wider pair needs a larger cascode current or more compensation,
+and each costs the slew rate or the quiescent current that the bias repair won back. The row
+stays out of reach of this topology and is listed in ``signoff/pending`` with its best figure,
+45.21 dB. The ways out are structural: a level shift between the fold cascode and the output
+NMOS's gate, so that node b and the fold no longer share one voltage, or a cascode on the top
+mirror's output where a leaves it room, which finding R30 of the next-release plan rules out at
+ff, 125 C.
 
 Loop gain at the non-dominant pair
 ----------------------------------
@@ -101,10 +236,10 @@ Short output NMOS
 -----------------
 
 The plan keeps NMOS devices in the signal path long (1 um or more) or cascoded. The output NMOS
-is 5.58 / 0.18 um. The low swing at 125 C needs a low saturation voltage at 60 to 75 uA, so
+is 5.86 / 0.18 um. The low swing at 125 C needs a low saturation voltage at 60 to 75 uA, so
 the device must be wide for its length, and at 0.5 um such a device puts node B at rest too low
 for the output-side fold cascode at ff, 125 C. The higher threshold of the 0.18 um channel keeps
-B up. The NMOS class-AB stack's lower device has the same length (8.43 / 0.18 um), so the
+B up. The NMOS class-AB stack's lower device has the same length (8.85 / 0.18 um), so the
 class-AB loop tracks the output NMOS over process and temperature. The short channel costs
 second-stage gain, which the longer top mirror (8.6 / 1.5 um units) makes up in the first stage
 (``doc/sizing.rst``).
@@ -152,13 +287,16 @@ its VSG is lower, so the tail source keeps more headroom with the inputs at 0.5 
 gm, which GBW needed after the direct Miller array. At ss, -40 C and 1.08 V the tail source was
 38.7 mV into triode on the earlier sizes and psrr_10k read 45.3 dB (``doc/crossings.rst``).
 
-The tail stays at 20 devices of the PMOS bias mirror. The slew rate follows the tail current
-over the sum of both arrays while GBW follows gm, and at ss, -40 C, cap wcs and 1.08 V the rising
-step slews at 7.82 V/us on the schematic and 7.60 V/us with the routing estimate, under the
-8 V/us row (``slew_1v08``, listed in ``signoff/pending``). There the step's top (0.65 V in) lies
-near the end of the input range, the tail source runs into triode as the tail node climbs, and
-the tail current falls during the edge. These attempts were run with the benches at the nine
-points and at that crossing, with and without the estimate:
+Before the bias repair the tail was 20 devices of the PMOS bias mirror. The slew rate follows
+the tail current over the sum of both arrays while GBW follows gm, and at ss, -40 C, cap wcs and
+1.08 V the rising step slewed at 7.82 V/us on the schematic and 7.66 V/us extracted, under the
+8 V/us row (``slew_1v08``). There the step's top (0.65 V in) lies near the end of the input
+range, the tail source runs into triode as the tail node climbs, and the tail current falls
+during the edge. The bias repair holds the PMOS bias currents at their unit over corners and
+supply, where they had run lowest at ss, -40 C and 1.08 V, and the row is now met: 8.42 V/us on
+the schematic and 8.33 V/us extracted there (``signoff run``, 2026-12-26). These attempts were
+run before the repair, with the benches at the nine points and at that crossing, with and
+without the estimate:
 
 1. 22 tail devices: 8.39 and 8.19 V/us, but Iq rose to 144.5 uA at ff, 125 C, over the 142 uA
    design target, and 3 of 30 mismatch samples there drew more than 150 uA (154.2 uA at most,
@@ -184,11 +322,12 @@ class-AB stack's upper device is twice as wide as before (33 / 0.5 um in 6 finge
 lower device at 9.6 / 0.6 um in 2 fingers). Widening the floating PMOS alone raises the
 quiescent current, and the wider upper device takes most of it back. In the exploratory runs
 the two together gained about 1.4 deg of phase margin at rest at ff, -40 C with the routing
-estimate, through a slightly larger quiescent current in the output stage. On the repaired
-sizes the output stage carries 37.1 uA at tt, 27 C, against 33.8 uA before.
+estimate, through a slightly larger quiescent current in the output stage. On the output-stage
+repair's sizes the output stage carried 37.1 uA at tt, 27 C, against 33.8 uA before, and it
+carries 38.1 uA after the bias repair.
 
 The first repair had widened the floating PMOS to lower its knee while sinking, and it keeps
-52.7 mV at ss, -40 C with 50 uA sunk. With 100 uA sunk it is the device nearest its knee
+51.7 mV at ss, -40 C with 50 uA sunk after the bias repair. With 100 uA sunk it is the device nearest its knee
 (``doc/sizing.rst``). A longer floating PMOS or a wider output NMOS, which would lower B while
 sinking, cost phase margin or the output-side fold cascode's headroom (the attempts are in
 ``doc/sizing.rst``).
@@ -201,8 +340,11 @@ unit counts) whose cost was the shortfall against the design targets in ``doc/si
 with the ``loop``, ``swing`` and an AC form of the ``psrr`` bench and ``rapt opcheck`` at the
 nine points. The output-stage repair came from about 60 hand-chosen variants, each run with the
 same benches, the ``load_step`` bench and ``rapt opcheck`` at the nine points, with and without
-the routing estimate, and with the loop under 50 and 100 uA of load. Both scripts were tools
-for one sizing each and are not part of the project. Every figure in the docs comes from the
+the routing estimate, and with the loop under 50 and 100 uA of load. The bias repair came from
+a few dozen variants of a scratch script that ran AC and operating points of the follower at the
+nine points and at 1.08 and 1.32 V, including supply splits and parts replaced by ideal elements
+to find where the ripple and the quiescent current come from. These scripts were tools for one
+sizing each and are not part of the project. Every figure in the docs comes from the
 committed benches and commands, run on the sizes that ``rapt/blocks/opamp_ab.py`` holds, except
 where a paragraph names an exploratory run.
 

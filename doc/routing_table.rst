@@ -29,43 +29,43 @@
      - 1.23
    * - f2
      - 50.0
-     - 98.8
+     - 98.9
      - 22.3
      - 76.6
      - 1.98
    * - x
      - 30.0
-     - 40.0
-     - 4.2
-     - 35.8
-     - 1.33
+     - 40.2
+     - 4.7
+     - 35.5
+     - 1.34
    * - xc
      - 20.0
-     - 28.3
-     - 3.3
-     - 25.0
-     - 1.42
+     - 28.2
+     - 3.6
+     - 24.6
+     - 1.41
    * - vgn
      - 20.0
      - 56.4
-     - 8.2
+     - 8.3
      - 48.2
      - 2.82
    * - vgp
      - 20.0
      - 33.5
-     - 9.6
-     - 23.9
-     - 1.68
+     - 9.7
+     - 23.8
+     - 1.67
    * - OUT
      - 90.0
-     - 125.7
-     - 68.9
-     - 56.8
+     - 125.8
+     - 69.1
+     - 56.6
      - 1.40
    * - tail
      - 60.0
-     - 77.5
+     - 78.6
      - 1.5
-     - 76.0
-     - 1.29
+     - 77.1
+     - 1.31
