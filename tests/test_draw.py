@@ -26,9 +26,9 @@ X4 a OUT cap_cmim l=15.5u w=15.5u
 X5 b vgn a VSS sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=4.91u l=0.4u pre_layout=0
 X6 b vgp a a sg13_lv_pmos ad=1.0868p pd=6.1u as=1.9448p ps=12.12u w=5.72u l=0.6u pre_layout=0
 X7 a vgp b a sg13_lv_pmos ad=1.0868p pd=6.1u as=1.0868p ps=6.1u w=5.72u l=0.6u pre_layout=0
-X8 nm nm VSS VSS sg13_lv_nmos ad=0.9554p pd=6.3u as=0.5339p ps=3.19u w=2.81u l=0.18u pre_layout=0
-X9 VSS nm nm VSS sg13_lv_nmos ad=0.5339p pd=3.19u as=0.5339p ps=3.19u w=2.81u l=0.18u pre_layout=0
-X10 vgn vgn nm VSS sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1.7u l=0.7u pre_layout=0
+X8 nm nm VSS VSS sg13_lv_nmos ad=1.003p pd=6.58u as=0.5605p ps=3.33u w=2.95u l=0.18u pre_layout=0
+X9 VSS nm nm VSS sg13_lv_nmos ad=0.5605p pd=3.33u as=0.5605p ps=3.33u w=2.95u l=0.18u pre_layout=0
+X10 vgn vgn nm VSS sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1.6u l=0.7u pre_layout=0
 X11 pm vgp vgp pm sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.5u pre_layout=0
 X12 vgp vgp pm VDD sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.5u pre_layout=0
 X13 vgp vgp pm pm sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.5u pre_layout=0
@@ -48,8 +48,8 @@ EXPECTED = {
     "draw_shield_finger_removed": (
         "X0 x vgn xc VSS sg13_lv_nmos ad=0.684p pd=3.98u as=1.224p ps=7.88u w=3.6u l=0.5u pre_layout=0", None),
     "draw_nstack_lower_drain_on_source": (
-        "X8 nm nm VSS VSS sg13_lv_nmos ad=0.9554p pd=6.3u as=0.5339p ps=3.19u w=2.81u l=0.18u pre_layout=0",
-        "X8 VSS nm VSS VSS sg13_lv_nmos ad=0.9554p pd=6.3u as=0.5339p ps=3.19u w=2.81u l=0.18u pre_layout=0"),
+        "X8 nm nm VSS VSS sg13_lv_nmos ad=1.003p pd=6.58u as=0.5605p ps=3.33u w=2.95u l=0.18u pre_layout=0",
+        "X8 VSS nm VSS VSS sg13_lv_nmos ad=1.003p pd=6.58u as=0.5605p ps=3.33u w=2.95u l=0.18u pre_layout=0"),
     "draw_pstack_upper_finger_wide": (
         "X11 pm vgp vgp pm sg13_lv_pmos ad=1.045p pd=5.88u as=1.045p ps=5.88u w=5.5u l=0.5u pre_layout=0",
         "X11 pm vgp vgp pm sg13_lv_pmos ad=2.09e-12 pd=5.88u as=2.09e-12 ps=5.88u w=11u l=0.5u pre_layout=0"),

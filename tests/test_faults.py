@@ -90,8 +90,8 @@ def test_miller_cap_open_breaks_phase_margin(tmp_path):
     assert figures["phase_margin_deg"] < 55
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: halving the output NMOS raises the DC gain by 0.20 to "
-                                       "0.55 dB at the nine points, so the gain row cannot catch it")
+@pytest.mark.xfail(strict=True, reason="listed miss: halving the output NMOS raises the DC gain by 0.16 to "
+                                       "0.61 dB at the nine points, so the gain row cannot catch it")
 def test_output_nmos_halved_breaks_gain(tmp_path):
     figures = measure(patched_copy(tmp_path, "output_nmos_halved.patch"), "ff", 125.0)
     print(f"  {figures}")
@@ -131,25 +131,25 @@ DRAW = {
         ["XM_1 D G S B sg13_lv_nmos w=3.600u l=0.500u ng=1"],
         ["XM_1 S G S B sg13_lv_nmos w=3.600u l=0.500u ng=1"]),
     "draw_shield_bypassed.patch": (
-        ["XFC xc b f1 f2 vbc IBIAS VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2",
+        ["XFC xc b f1 f2 vbc ib VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2",
          "XSH x vgn xc VSS cascode_n_w10p8l0p5f3"],
-        ["XFC x b f1 f2 vbc IBIAS VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2",
+        ["XFC x b f1 f2 vbc ib VSS VSS stack_n_w80p0l2p0f10_w27p0l0p5f4_x2",
          "XSH x vgn x VSS cascode_n_w10p8l0p5f3"]),
     "draw_nstack_lower_drain_on_source.patch": (
-        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
-        ["XL1_1 S GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"]),
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.950u l=0.180u ng=1"],
+        ["XL1_1 S GL S B sg13_lv_nmos w=2.950u l=0.180u ng=1"]),
     "draw_nstack_lower_shorted.patch": (
         ["XNS vgn nm vgn nm VSS VSS stack_n_w8p85l0p18f3_w1p6l0p7_x1"],
         ["XNS vgn VSS vgn VSS VSS VSS stack_n_w8p85l0p18f3_w1p6l0p7_x1"]),
     "draw_nstack_lower_finger_off.patch": (
-        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
-        ["XL1_1 M1 S S B sg13_lv_nmos w=2.810u l=0.180u ng=1"]),
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.950u l=0.180u ng=1"],
+        ["XL1_1 M1 S S B sg13_lv_nmos w=2.950u l=0.180u ng=1"]),
     "draw_nstack_lower_finger_removed.patch": (
-        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.950u l=0.180u ng=1"],
         []),
     "draw_nstack_lower_finger_wide.patch": (
-        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.810u l=0.180u ng=1"],
-        ["XL1_1 M1 GL S B sg13_lv_nmos w=5.620u l=0.180u ng=1"]),
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=2.950u l=0.180u ng=1"],
+        ["XL1_1 M1 GL S B sg13_lv_nmos w=5.900u l=0.180u ng=1"]),
     "draw_pstack_lower_finger_long.patch": (
         ["XL1_1 M1 GL S B sg13_lv_pmos w=4.800u l=0.600u ng=1"],
         ["XL1_1 M1 GL S B sg13_lv_pmos w=4.800u l=1.200u ng=1"]),

@@ -60,7 +60,7 @@ CHANGES = {
         Selector("sg13_lv_nmos", ("x", "xc"), 3.6, 0.5, gate="vgn", bulk="VSS"), "remove"),
     "draw_nstack_lower_drain_on_source": Change(
         "one lower finger of the NMOS class-AB stack (XNS) with its drain on its source's net",
-        Selector("sg13_lv_nmos", ("nm", "VSS"), 2.81, 0.18, gate="nm", bulk="VSS"), "move", net="nm", to="VSS"),
+        Selector("sg13_lv_nmos", ("nm", "VSS"), 2.95, 0.18, gate="nm", bulk="VSS"), "move", net="nm", to="VSS"),
     "draw_pstack_upper_finger_wide": Change(
         "one upper finger of the PMOS class-AB stack (XPS) at twice its width",
         Selector("sg13_lv_pmos", ("vgp", "pm"), 5.5, 0.5, gate="vgp", bulk="pm"), "scale_w", factor=2.0),
