@@ -92,7 +92,7 @@ Second readings of the bench figures
 
 Four figures that sign-off judges from the benches are also read by a second method in the
 tests, at tt and 27 C (``python3 -m pytest -q -s tests/test_load_step.py tests/test_swing.py
-tests/test_drive.py``, run on 2026-12-25). The tests fail when a reading leaves its tolerance.
+tests/test_drive.py``, run on 2026-12-26). The tests fail when a reading leaves its tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -103,39 +103,39 @@ tests/test_drive.py``, run on 2026-12-25). The tests fail when a reading leaves 
      - Tolerance
      - Difference
    * - Slew, falling input step
-     - I_tail / Cc by hand, with I_tail (26.57 uA) from an operating point of the follower and
-       Cc (2.166 pF, both Miller arrays) from the kit's cmim densities: 12.27 V/us
-     - 13.59 V/us
+     - I_tail / Cc by hand, with I_tail (26.80 uA) from an operating point of the follower and
+       Cc (2.166 pF, both Miller arrays) from the kit's cmim densities: 12.37 V/us
+     - 14.40 V/us
      - 20 %
-     - -9.7 %
+     - -14.1 %
    * - Slew, rising input step (``slew_v_per_us``)
-     - the same 12.27 V/us
-     - 10.13 V/us
+     - the same 12.37 V/us
+     - 9.97 V/us
      - 20 %
-     - +21.1 %, a listed miss
+     - +24.0 %, a listed miss
    * - Droop, the two sourcing load edges
      - Step response of the closed-loop output impedance Z(jw) of the follower at rest, from an
-       AC run with 1 A into OUT, for the deck's 50 uA step with its 10 ns ramp: 14.63 mV
-     - 16.21 and 16.03 mV
+       AC run with 1 A into OUT, for the deck's 50 uA step with its 10 ns ramp: 14.36 mV
+     - 15.93 and 15.77 mV
      - 30 %
-     - -9.8 % and -8.8 %
+     - -9.8 % and -8.9 %
    * - Droop, the two sinking load edges
-     - the same 14.63 mV
-     - 10.61 mV on the first edge
+     - the same 14.36 mV
+     - 10.50 mV on the first edge
      - 30 %
-     - +37.9 %, a listed miss at -40, 27 and 125 C
+     - +36.9 %, a listed miss at -40, 27 and 125 C
    * - ``out_low_v`` and ``out_high_v``
      - Outputs at which the 1 Hz AC gain of the swing circuit, from an operating point at each
-       input, reaches 1 % error (operating points found by bisection): 0.07168 and 1.14200 V
-     - 0.07167 and 1.14200 V
+       input, reaches 1 % error (operating points found by bisection): 0.07032 and 1.14243 V
+     - 0.07031 and 1.14240 V
      - 10 mV
-     - 0.011 mV and 0.002 mV
+     - 0.014 mV and 0.028 mV
    * - ``sink_ua`` and ``source_ua``
      - C dV/dt of two open-loop copies with the bench's inputs, each slewing a 1 nF load through
        0.15 V (falling) or VDD - 0.15 V (rising)
      - the output held at 0.15 V or VDD - 0.15 V by a source
      - 10 %
-     - 0.8 to 1.9 % at tt, 27 C and ss, 125 C at 1.2 V, and at ss, 125 C at 1.08 V
+     - 0.9 to 1.9 % at tt, 27 C and ss, 125 C at 1.2 V, and at ss, 125 C at 1.08 V
 
 The rising step is slower than I_tail / Cc because the tail node must climb with OUT. On the
 first sizing, device currents of a transient with the bench's stimulus showed the tail's gate
@@ -148,8 +148,8 @@ in ``tests/test_load_step.py`` as a listed miss.
 
 The sinking load edges droop less than the ramp through Z(jw) at rest predicts. The output
 NMOS takes the whole 50 uA step, and its gm grows with its current, which an impedance taken at
-rest does not show. After the output-stage repair the ramp reads 22 to 47 % above the first
-sinking edge at -40, 27 and 125 C, and the case stays in ``tests/test_load_step.py`` as a listed
+rest does not show. After the bias repair the ramp reads 22 to 46 % above the first sinking
+edge at -40, 27 and 125 C, and the case stays in ``tests/test_load_step.py`` as a listed
 miss at all three. The ``droop`` figure is the
 largest of the four edges, a sourcing one at every point, and its reading agrees within 13 %.
 

@@ -454,7 +454,7 @@ def check_droops(run: dict, temperature: float, sourcing: bool) -> None:
 
 SINKING_MISS = pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason="listed miss: the ramp through Z(j w) at rest reads 22 to 47 % above the sinking edges' droop at "
+    reason="listed miss: the ramp through Z(j w) at rest reads 22 to 46 % above the sinking edges' droop at "
            "-40, 27 and 125 C, because the output NMOS takes the whole 50 uA step and its gm grows with its "
            "current, which the impedance at rest does not show")
 
@@ -467,7 +467,7 @@ def test_sinking_droop_against_impedance_at_rest(bench_runs, temperature):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: the rising edge, which the bench reports, is held back by the tail, "
-                          "whose node must climb with OUT, so I_tail / Cc reads 21 to 23 % high there")
+                          "whose node must climb with OUT, so I_tail / Cc reads 24 to 26 % high there")
 @pytest.mark.parametrize("temperature", TEMPERATURES)
 def test_lesser_slew_against_tail_over_cc(bench_runs, temperature):
     run = bench_runs[temperature]
