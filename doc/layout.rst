@@ -10,13 +10,13 @@ around everything and the port labels. ``python3 -m rapt.cli build`` writes
 
 The block is 210.56 by 93.14 um, 19 611 um2 (``opamp_ab.area_um2`` of ``signoff run
 signoff/opamp_ab.toml``, 2026-12-26). It is clean in the kit's DRC, matches its schematic in LVS
-with 184 devices and 6 ports, and its extraction holds 702.7 fF of wiring capacitance.
+with 186 devices and 6 ports, and its extraction holds 720.2 fF of wiring capacitance.
 
 Floorplan
 ---------
 
 Every place below is the lower-left corner of the cell's bounding box in the block, in um, as
-``python3 -m rapt.cli build`` draws it (2026-12-26). The code works each place out from the bounding boxes of the cells drawn before it, with 3 um between
+``python3 -m rapt.cli build`` draws it (2026-12-26, after the bias repair). The code works each place out from the bounding boxes of the cells drawn before it, with 3 um between
 the rings of neighbouring cells (6 um between the output stage and the capacitor column), so a
 cell drawn at other sizes moves its neighbours instead of overlapping them. The axis of symmetry
 is the vertical line at x = 64.57 um through the input pair.
@@ -69,6 +69,16 @@ is the vertical line at x = 64.57 um through the input pair.
      - as drawn
      - Left of the core beside the fold cascodes' diode side, between x at the top mirror and
        xc at the fold.
+   * - XIC
+     - cascode diode on IBIAS
+     - (2.36, 38.73)
+     - as drawn
+     - Above the cascode bias, with the IBIAS port beside it on the left side.
+   * - XNC
+     - cascode of the PMOS bias diode's feed
+     - (9.79, 38.73)
+     - as drawn
+     - Beside XIC, whose gate line it shares, below the PMOS bias mirror's diode.
    * - XNS
      - NMOS class-AB stack
      - (93.50, 2.36)
@@ -144,7 +154,7 @@ fold's f2 track.
    * - OUT to both arrays
      - Each array's Metal5 bottom-plate band runs out past its left side and down to Metal3.
 
-The output stage's peak current (1346 uA sourced at least, the ``source`` row) enters the VDD
+The output stage's peak current (1352 uA sourced at least, the ``source`` row) enters the VDD
 rail through eight Metal3 columns of 0.3 um, about 0.56 mA per um of width, and leaves through
 an OUT bus 2.1 um wide, about 0.64 mA per um. The kit's current-density limits are in its
 process specification, a PDF that could not be turned into text on this machine, so these
@@ -182,7 +192,7 @@ Ports
      - left side, 40.3 and 39.7 um up
    * - IBIAS
      - Metal4
-     - left side, 15.1 um up
+     - left side, 46.3 um up
    * - OUT
      - Metal4
      - left side, 10.9 to 13.0 um up
@@ -191,8 +201,9 @@ Extracted node capacitances
 ---------------------------
 
 The figures are the sum of every capacitor on a net in the netlist that ``signoff`` extracts,
-printed by ``python3 -m rapt.cli net-caps build/signoff/opamp_ab/netlists/opamp_ab.spice f1 f2
-a b OUT`` after ``signoff run signoff/opamp_ab.toml`` (2026-12-26). ``signoff extract
+printed by ``python3 -m rapt.cli net-caps build/extracted/opamp_ab.spice f1 f2 a b OUT`` after
+``signoff extract signoff/opamp_ab.toml opamp_ab`` (2026-12-26, after the bias repair), except
+the row of f2 without its branch, which is from before it. ``signoff extract
 signoff/opamp_ab.toml opamp_ab`` writes the same netlist to ``build/extracted`` in a few
 seconds. Device capacitances are in the models and not part of these figures.
 
@@ -218,10 +229,10 @@ seconds. Device capacitances are in the models and not part of these figures.
      - 26.8
      - 7.8 to xc, 7.3 to VSS, 4.4 to a
    * - OUT
-     - 125.7
-     - 68.9 to VSS, 29.7 to f2, 11.9 to VDD
+     - 125.8
+     - 69.1 to VSS, 29.7 to f2, 11.8 to VDD
 
-As a check on the kind of figure, OUT's 68.9 fF to VSS lies 8 % under a hand figure of
+As a check on the kind of figure, OUT's 69.1 fF to VSS lies 8 % under a hand figure of
 75.1 fF for the two arrays' Metal5 alone, taken as plates over substrate with the area and edge
 capacitance of the kit's Magic extraction rules. The hand figure leaves out the shielding of
 neighbouring shapes and the OUT bus, and ``tests/test_block_extraction.py`` holds the ratio
@@ -235,21 +246,26 @@ the pair's f2 track lies between its f1 and tail tracks and the fold's f2 track 
 cascodes' drain track, and not from the block's two columns, which are mirror images.
 
 Nodes a and b are no matched pair. To see what they cost, the schematic's loop bench was run at
-the nine points with only their extracted capacitances beside the block, each lumped to ground
-(``signoff sim`` of ``loop`` with ``--schematic`` and a routing estimate of a 47.8 fF and b
-26.8 fF, 2026-12-26). The least gain margin under load, at ff, -40 C with 100 uA sourced, is
-8.14 dB on the schematic, 8.05 dB with a alone, 7.70 dB with b alone, 7.64 dB with both, and
-7.31 dB on the extracted block. So b, which sets the non-dominant pair's second pole while OUT
-sources, costs about 0.4 dB and a about 0.1 dB, and the rest of the wiring another 0.3 dB.
+the nine points before the bias repair with only their extracted capacitances beside the block,
+each lumped to ground (``signoff sim`` of ``loop`` with ``--schematic`` and a routing estimate of
+a 47.8 fF and b 26.8 fF, 2026-12-26). The least gain margin under load, at ff, -40 C with 100 uA
+sourced, was 8.14 dB on the schematic, 8.05 dB with a alone, 7.70 dB with b alone, 7.64 dB with
+both, and 7.31 dB on the extracted block. So b, which sets the non-dominant pair's second pole
+while OUT sources, costs about 0.4 dB and a about 0.1 dB, and the rest of the wiring another
+0.3 dB. The bias repair left both nodes' wiring as it was (47.8 and 26.8 fF), and the least gain
+margin under load now falls from 8.19 dB on the schematic to 7.39 dB extracted
+(``doc/sizing.rst``). These split runs were not repeated.
 
 Circuit faults on the layout
 ----------------------------
 
 A planted circuit fault patches the sizes or the nets of ``OpampAB``, and the copy rebuilds its
 layout from them. Each of the three circuit-fault copies was built and run through ``signoff run
-signoff/opamp_ab.toml --only drc,lvs,pex,lef`` on 2026-12-26, and each passes DRC and LVS
-against its own patched schematic, so the row that catches it sees the circuit change and not a
-broken layout. ``tests/test_block_layout.py`` repeats the DRC and LVS runs on every test run.
+signoff/opamp_ab.toml --only drc,lvs,pex,lef`` on 2026-12-26, before the bias repair, and each
+passes DRC and LVS against its own patched schematic, so the row that catches it sees the circuit
+change and not a broken layout. The table is from those runs. ``tests/test_block_layout.py``
+repeats the DRC and LVS runs of the patches as they now stand on every test run, and they pass on
+the repaired design.
 
 .. list-table::
    :header-rows: 1
