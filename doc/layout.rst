@@ -57,7 +57,7 @@ is the vertical line at x = 64.57 um through the input pair.
      - NMOS bias mirror
      - (2.36, 2.36)
      - as drawn
-     - Bottom left, near VSS and the IBIAS port.
+     - Bottom left, near VSS, below the cascode on IBIAS.
    * - XCB
      - cascode bias stack
      - (2.36, 20.54)

@@ -23,13 +23,13 @@ class SupplyEstimate:
     The PMOS bias diode (pb) and the PMOS class-AB stack (vgp) hang from VDD, and the NMOS
     sources that feed them take more current as they rise, so vgp falls a little behind VDD and
     the PMOS bias currents grow. The source under pb sits below a cascode, which passes on only
-    its gds over its gm of pb's rise, so that growth is small. The tail's extra current lowers the current of the top
-    mirror's diode, so x rises a little more than VDD, while a follows vgp and falls behind. The
-    top mirror's output sees its VSD grow by more than its diode's and gives the difference as
-    extra current into a. A smaller part is the difference between the fold nodes: x and vgn
-    move f1 through the shield and the diode-side cascode, b moves f2 through the output-side
-    cascode, and the sinks turn the difference into current. The loop cancels the sum with the
-    input pair, so the output moves by the sum over gm1."""
+    its gds over its gm of pb's rise, so that growth is small. The tail's extra current lowers
+    the current of the top mirror's diode, so x rises a little more than VDD, while a follows
+    vgp and falls behind. The top mirror's output sees its VSD grow by more than its diode's and
+    gives the difference as extra current into a. A smaller part is the difference between the
+    fold nodes: x and vgn move f1 through the shield and the diode-side cascode, b moves f2
+    through the output-side cascode, and the sinks turn the difference into current. The loop
+    cancels the sum with the input pair, so the output moves by the sum over gm1."""
 
     tail_rise: float
     x_rise: float

@@ -51,8 +51,9 @@ class OpampAB:
     name: str = field(default="opamp_ab")
 
     def primitives(self) -> list:
-        return [self.bias_n, self.ibias_cascode, self.pb_cascode, self.bias_p, self.cascode_bias, self.pair, self.fold, self.shield, self.top,
-                self.stack_p, self.stack_n, self.class_ab, self.output, self.miller, self.miller_a]
+        return [self.bias_n, self.ibias_cascode, self.pb_cascode, self.bias_p, self.cascode_bias, self.pair,
+                self.fold, self.shield, self.top, self.stack_p, self.stack_n, self.class_ab, self.output,
+                self.miller, self.miller_a]
 
     def instances(self) -> list[tuple[str, object, list[str]]]:
         """Each placed primitive with the block's nets on its ports, in port order."""

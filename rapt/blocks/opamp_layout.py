@@ -84,8 +84,8 @@ def place_all(canvas: Canvas, amplifier) -> dict[str, Placed]:
         placed[name] = Placed(name, primitive, nets, cell, trans, box)
         return box
 
-    # Core column on the axis: fold sinks (turned over, so f1 and f2 face the pair), input pair,
-    # top mirror, and the bias mirror across the top of the left half
+    # Core column on the axis: fold sinks (turned over, so f1 and f2 face the pair), input pair
+    # and top mirror
     core = max(size(n)[0] for n in ("XFC", "XIN", "XTOP"))
     bias_left = max(size("XNB")[0], size("XCB")[0] + GAP + size("XSH")[0],
                     size("XIC")[0] + GAP + size("XNC")[0])
@@ -94,7 +94,6 @@ def place_all(canvas: Canvas, amplifier) -> dict[str, Placed]:
     fold = put("XFC", axis - size("XFC")[0] // 2, 0, mirror=True)
     pair = put("XIN", axis - size("XIN")[0] // 2, fold.y1 + GAP)
     top = put("XTOP", axis - size("XTOP")[0] // 2, pair.y1 + GAP)
-    put("XPB", left - size("XPB")[0], top.y1 + GAP)
 
     # Bias cells left of the core, the shield cascode beside the fold cascodes' diode side, and
     # the bias cascodes above them
@@ -102,8 +101,11 @@ def place_all(canvas: Canvas, amplifier) -> dict[str, Placed]:
     cascode_bias = put("XCB", 0, nbias.y1 + GAP)
     shield = put("XSH", size("XCB")[0] + GAP, nbias.y1 + GAP)
     row = max(cascode_bias.y1, shield.y1) + GAP
-    put("XIC", 0, row)
-    put("XNC", size("XIC")[0] + GAP, row)
+    input_cascode = put("XIC", 0, row)
+    feed_cascode = put("XNC", size("XIC")[0] + GAP, row)
+
+    # PMOS bias mirror above both the core and the bias column
+    put("XPB", left - size("XPB")[0], max(top.y1, input_cascode.y1, feed_cascode.y1) + GAP)
 
     # Class-AB control right of the core, PMOS stack at the top
     x = left + GAP
