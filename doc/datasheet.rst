@@ -5,8 +5,8 @@ Datasheet of opamp_ab
 It drives 5 pF and shares its supply with sg13g2_stdcell logic. The block is laid out as one
 cell of 210.56 by 93.14 um (``doc/layout.rst``), and every figure on this page is from its
 extracted netlist unless the row says otherwise. It is not signed off: ``signoff run
-signoff/opamp_ab.toml`` ends in ``SIGNOFF OPEN``, because the slew rate at 1.08 V misses at ss,
--40 C, the supply rejection at 1.08 V misses at ss while OUT sinks its rated load, and two
+signoff/opamp_ab.toml`` ends in ``SIGNOFF OPEN``, because the supply rejection at 1.08 V misses
+at ss while OUT sinks its rated load, a row that is out of reach of this topology, and two
 planted-fault entries stay uncaught (``signoff/pending``).
 
 Ports
@@ -32,14 +32,17 @@ Ports
      - Drives 5 pF, rated for a DC load of up to 100 uA sourced or sunk
    * - IBIAS
      - input
-     - 5 uA reference current into the block, from a source on VDD
+     - 5 uA reference current into the block, from a source on VDD. The pin sits 0.36 to 0.73 V
+       above VSS (ff, 125 C to ss, -40 C), so the source must work with 0.35 V across it at
+       1.08 V
 
 Specification
 -------------
 
 The rows below are the locked specification. Each must hold at tt, at ss with cap wcs and at
 ff with cap bcs, each at -40, 27 and 125 C. The figures are the worst of the nine points on the
-extracted netlist, from ``signoff run signoff/opamp_ab.toml`` on 2026-12-26, with the offset
+extracted netlist, from ``signoff run signoff/opamp_ab.toml`` on 2026-12-26 after the bias
+repair (``doc/decisions.rst``), with the offset
 from 30 mismatch samples at tt, 27 C (``doc/sizing.rst``).
 
 .. list-table::
@@ -52,22 +55,22 @@ from 30 mismatch samples at tt, 27 C (``doc/sizing.rst``).
      - Status
    * - DC gain
      - at least 60 dB
-     - 66.5 dB
+     - 65.9 dB
      - ff, 125 C
      - met after extraction
    * - GBW
      - at least 10 MHz
-     - 11.47 MHz
+     - 11.69 MHz
      - ss, 125 C
      - met after extraction
    * - Phase margin
      - at least 55 deg
-     - 63.8 deg
+     - 64.4 deg
      - ff, -40 C
      - met after extraction
    * - PSRR at 10 kHz
      - at least 50 dB
-     - 59.9 dB
+     - 67.0 dB
      - ff, 125 C
      - met after extraction
    * - Lowest output (5 pF and 10 kOhm to 0.6 V)
@@ -77,22 +80,22 @@ from 30 mismatch samples at tt, 27 C (``doc/sizing.rst``).
      - met after extraction
    * - Highest output (5 pF and 10 kOhm to 0.6 V)
      - at least 1.05 V
-     - 1.113 V
+     - 1.110 V
      - ff, 125 C
      - met after extraction
    * - Quiescent current, IBIAS included
      - at most 150 uA
-     - 139.8 uA
+     - 134.7 uA
      - ff, 125 C
      - met after extraction
    * - PSRR at 1 MHz (stretch)
      - at least 20 dB
-     - 35.2 dB
+     - 36.2 dB
      - ss, 125 C
      - met after extraction
    * - Offset sigma over 30 samples (stretch)
      - at most 4 mV
-     - 1.38 mV
+     - 1.23 mV
      - tt, 27 C
      - met after extraction
 
@@ -104,9 +107,7 @@ specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges 
 locked rows at the same nine points. The transient rows come from the ``load_step`` bench
 (follower at 0.5 V with 5 pF), and the two current rows from the ``drive`` bench, which holds
 OUT with a source and puts 0.2 V between the inputs. The figures are from the same run as the
-table above, except the rows across the output range, under load and at start-up, which come
-from ``signoff sim signoff/opamp_ab.toml loop psrr`` and ``signoff sim signoff/opamp_ab.toml
-startup`` on the extracted block (2026-12-26).
+table above.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +119,7 @@ startup`` on the extracted block (2026-12-26).
      - Status
    * - Slew rate, the lesser of the rising and falling input steps
      - at least 8 V/us
-     - 8.42 V/us
+     - 8.57 V/us
      - ss, -40 C
      - met after extraction
    * - Settling to 1 % of the droop after a 50 uA load step
@@ -128,73 +129,73 @@ startup`` on the extracted block (2026-12-26).
      - met after extraction
    * - Droop for a 50 uA load step
      - at most 30 mV
-     - 21.5 mV
+     - 20.9 mV
      - ss, 125 C
      - met after extraction
    * - Peak current that OUT sinks at 0.15 V, inputs overdriven, VDD at 1.08 and 1.2 V
      - at least 560 uA
-     - 563 uA
+     - 599 uA
      - ss, 125 C, 1.08 V
      - met after extraction
    * - Peak current that OUT sources at VDD - 0.15 V, inputs overdriven, VDD at 1.08 and 1.2 V
      - at least 1340 uA
-     - 1346 uA
+     - 1353 uA
      - ss, 125 C, 1.08 V
      - met after extraction
    * - Phase margin with 50 and 100 uA sourced and sunk
      - at least 55 deg
-     - 64.2 deg
+     - 65.0 deg
      - ff, -40 C, 50 uA sourced
      - met after extraction
    * - Gain margin at rest and with 50 and 100 uA sourced and sunk
      - at least 6 dB
-     - 7.31 dB
-     - ff, -40 C, 100 uA sourced
+     - 7.39 dB
+     - tt, -40 C, 100 uA sourced
      - met after extraction
    * - Gain margin as above, with VDD at 1.08 and 1.32 V
      - at least 6 dB
-     - 7.23 dB
-     - ff, -40 C, 1.32 V, 100 uA sourced
+     - 7.37 dB
+     - ff, -40 C, 1.08 V, 100 uA sourced
      - met after extraction
    * - PSRR at 10 kHz with VDD at 1.08 V
      - at least 50 dB
-     - 53.1 dB
+     - 54.5 dB
      - ss, -40 C
      - met after extraction
    * - Slew rate with VDD at 1.08 V
      - at least 8 V/us
-     - 7.66 V/us (7.82 V/us on the schematic)
+     - 8.33 V/us
      - ss, -40 C
-     - missed
+     - met after extraction
    * - Phase margin with OUT at 0.15 V and at VDD - 0.15 V, 50 and 100 uA sourced and sunk
      - at least 55 deg
-     - 63.3 deg
+     - 64.1 deg
      - ff, -40 C, OUT at 0.15 V, 50 uA sourced
      - met after extraction
    * - Gain margin with OUT at 0.15 V and at VDD - 0.15 V, 50 and 100 uA sourced and sunk
      - at least 6 dB
-     - 6.70 dB
-     - ff, -40 C, OUT at 0.15 V, 100 uA sourced
+     - 6.77 dB
+     - tt, -40 C, OUT at 0.15 V, 100 uA sourced
      - met after extraction
    * - PSRR at 10 kHz with 50 and 100 uA sourced and sunk
      - at least 50 dB
-     - 53.5 dB
-     - ss, 125 C, 100 uA sunk
+     - 59.0 dB
+     - ff, 125 C, 100 uA sunk
      - met after extraction
    * - PSRR at 10 kHz with VDD at 1.08 V, 50 and 100 uA sourced and sunk
      - at least 50 dB
-     - 43.9 dB (43.9 dB on the schematic)
+     - 45.2 dB (45.2 dB on the schematic)
      - ss, -40 C, 100 uA sunk
-     - missed
+     - missed, out of reach (``doc/decisions.rst``)
    * - Start-up, from the start of a 1 us VDD ramp until OUT stays within 5 mV of INP, VDD at
        1.08, 1.2 and 1.32 V
      - at most 5 us
-     - 0.96 us
+     - 0.95 us
      - ss, 27 C, 1.08 V
      - met after extraction
    * - Start-up after IBIAS steps in with VDD held, the same band, VDD at 1.08, 1.2 and 1.32 V
      - at most 2 us
-     - 0.17 us
+     - 0.19 us
      - ss, -40 C, 1.08 V
      - met after extraction
 
@@ -207,17 +208,18 @@ temp=-40,27,125`` and ``signoff sim signoff/crossings.toml drive --schematic``, 
 Both least figures are at ss, 125 C and 1.08 V, the slow corner of the logic libraries. Sign-off
 extracts capacitance only, so these DC figures are the same on the extracted block. The output current budget of finding R11 of the Design review of the RAPT
 plan, 45 uA into the 10 kOhm load and 40 uA to slew 5 pF at 8 V/us, lies far below them. A
-planted fault that halves the output NMOS sinks 281.6 to 582.3 uA and fails the sink row at 17
+planted fault that halves the output NMOS sinks 299.3 to 613.2 uA and fails the sink row at 16
 of its 18 points (``signoff sim`` of every bench on a patched copy, 2026-12-26,
 ``doc/sizing.rst``), and its fault entry in sign-off catches it on the extracted block.
 
 OUT is rated for a DC load of up to 100 uA either way, and the two stability rows judge the
 follower's loop with that load, because the phase margin at rest does not show the gain margin
 falling while OUT sources. A direct Miller array on the output PMOS gate holds that margin
-(``doc/decisions.rst``). After extraction the least gain margin is 7.31 dB and the least loaded
-phase margin 64.2 deg. Beyond the rated load the gain margin rises on the schematic, 12.37 dB at
-worst with 1340 uA sourced, and 10.94 dB with the routing estimate (``doc/sizing.rst``,
-2026-12-26). That was not run on the extracted block, and no row judges loads above 100 uA.
+(``doc/decisions.rst``). After extraction the least gain margin is 7.39 dB and the least loaded
+phase margin 65.0 deg. Beyond the rated load the gain margin rose on the schematic of the design
+before the bias repair, 12.37 dB at worst with 1340 uA sourced, and 10.94 dB with the routing
+estimate (``doc/sizing.rst``, 2026-12-26). That was not run on the present sizes or on the
+extracted block, and no row judges loads above 100 uA.
 
 Supply range
 ------------
