@@ -1127,52 +1127,58 @@ Circuit faults on the schematic
 -------------------------------
 
 Each patch in ``tests/faults`` for the op-amp was applied to a copy of the project, and every
-bench of ``signoff/opamp_ab.toml`` was run on the copy's schematic at the nine points
-(``python3 -m rapt.cli build --out build``, then ``signoff sim signoff/opamp_ab.toml loop psrr
-swing load_step drive offset --schematic``). That covers the rows at 1.08 and 1.32 V as well.
-The output NMOS was run again on 2026-12-26 against the peak drive rows; the other two rows are
-from the runs of 2026-12-25 with ``loop swing drive``.
+bench of ``signoff/opamp_ab.toml`` that its header names was run on the copy's schematic at the
+nine points (``python3 -m rapt.cli build --out build``, then ``signoff sim signoff/opamp_ab.toml
+... --schematic -j 3``, 2026-12-26, on the repaired design). Each patch's header gives the
+command and the figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Row meant to catch it
-     - Figures at the nine points
+     - Figures at the nine points (unpatched)
      - Caught
    * - Both floating class-AB devices widened 8 times
      - iq
-     - Iq 167.6 to 256.5 uA
+     - Iq 171.0 to 251.3 uA (99.2 to 134.7 uA)
      - yes, at every point
    * - Cascoded Miller array (XCC) opened, XCA kept
      - phase_margin
-     - phase margin 9.0 to 14.2 deg; under load 3.2 to 44.4 deg
+     - phase margin 10.0 to 14.7 deg (65.4 to 72.4 deg), and under 55 deg at every loaded point
      - yes, at every point
    * - Output NMOS halved
      - sink
-     - sink 281.6 to 582.3 uA against 560 uA; gain up by 0.20 to 0.55 dB; swing_low 0.070 to
-       0.137 V
-     - yes, at 17 of the sink row's 18 points
+     - sink 299.3 to 613.2 uA against 560 uA (598.6 to 1226.3 uA); gain 66.5 to 76.4 dB (65.9 to
+       76.1 dB); swing_low 0.069 to 0.136 V (0.052 to 0.109 V)
+     - yes, at 16 of the sink row's 18 points
 
-With XCC open, the direct array alone keeps the phase margin positive, where the open array
-used to leave it at -26.7 to -24.1 deg. The gain margin at rest misses only at ss, -40 C
-(5.1 dB), so the phase-margin rows are the ones that catch the fault everywhere.
+With XCC open, the direct array alone keeps the phase margin positive. The gain margin at rest
+stays above 6 dB, and the phase-margin rows are the ones that catch the fault everywhere.
 
 The halved output NMOS raises the gain, as finding R4 expected, and halves what OUT sinks, so
-the peak drive row catches it everywhere but at ff, -40 C and 1.2 V (582.3 uA). No other row
-fails: its least gain margin under load is 6.88 dB (6.61 dB at 1.08 or 1.32 V), at ff, -40 C
-with OUT sourcing.
+the peak drive row catches it everywhere but at tt and ff, -40 C and 1.2 V. It also takes
+``psrr_10k_1v08_loaded`` to 41.37 dB (45.21 dB unpatched). No other row fails: its least gain
+margin under load is 6.85 dB (8.19 dB unpatched), at -40 C with OUT sourcing.
 
-Each of the three now has ``[[fault]]`` entries in ``signoff/opamp_ab.toml``, run on the
-extracted layout of its patched copy (``signoff run signoff/opamp_ab.toml``, 2026-12-26). The
-widened class-AB pair fails iq at every point (167.6 to 256.5 uA), the opened array fails
-phase_margin at every point (6.6 to 11.5 deg), and the halved output NMOS fails the sink row
-(281.6 to 582.3 uA). Its entries on swing_low (0.136 V at worst) and gain (67.05 dB at worst)
-stay uncaught and are listed in ``signoff/pending``. ``doc/layout.rst`` records that each
-patched copy is clean in DRC and LVS against its own schematic.
+Each of the three has ``[[fault]]`` entries in ``signoff/opamp_ab.toml``, run on the extracted
+layout of its patched copy (``signoff run signoff/opamp_ab.toml``, 2026-12-26). The widened
+class-AB pair fails iq at every point (171.0 to 251.3 uA), the opened array fails phase_margin at
+every point (6.8 to 11.9 deg), and the halved output NMOS fails the sink row at 16 of its 18
+points (299.3 to 613.2 uA). Its entries on swing_low (0.136 V at worst) and gain (66.54 dB at
+worst, 65.93 dB unpatched) stay uncaught and are listed in ``signoff/pending``.
+``doc/layout.rst`` records that each patched copy
+is clean in DRC and LVS against its own schematic.
 
 Survivors of the random draw
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The tables of this subsection are from the design before the bias repair. On the repaired design
+the loop bench, and for the three shield patches the psrr bench at rest, was rerun on each
+patched copy (2026-12-26), and every survivor below still fails no row; ``draw_miller_direct_half``,
+``draw_shield_bypassed`` and ``draw_nstack_lower_shorted`` are still caught. Each patch's header
+gives the new figures, and ``signoff/pending`` lists the survivors with them. The other benches
+and the edited extracted netlists were not rerun.
 
 The design review's random draw of 30 single-device changes (seed 20261225, on the schematic
 before the output-stage repair) left changes that failed no row. Each substantive one is now a
