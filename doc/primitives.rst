@@ -125,7 +125,9 @@ Cascode
 
 ``Cascode(device, unit)`` is one common-gate device of ``unit.fingers`` fingers in one guard
 ring, with the ports D, G, S and B. The op-amp stacks it on the diode-side fold cascode to keep
-the top mirror's diode, which follows VDD, off the fold node (``doc/decisions.rst``).
+the top mirror's diode, which follows VDD, off the fold node, and uses two more in its bias
+network, a diode-connected one on IBIAS and one on the feed of the PMOS bias diode
+(``doc/decisions.rst``).
 
 Push-pull pair
 --------------
@@ -216,7 +218,7 @@ Characterisation
 sweep holds every primitive of ``opamp_ab`` at its own sizes, so the block places only cells
 that passed DRC, LVS, extraction and LEF on their own. Its run ends in ``SIGNOFF OPEN``,
 because the lvs check refuses the lone rings (see below). The figures below are from
-``signoff run signoff/primitives.toml`` run on 2026-12-25
+``signoff run signoff/primitives.toml`` run on 2026-12-26
 (``build/signoff/primitives/spec/table.md``).
 
 .. list-table::
