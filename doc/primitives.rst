@@ -280,8 +280,9 @@ output at mid-supply through 1 GH, so at 1 kHz the stage is open and both gates 
 AC. A pair whose currents or output miss their set values prints a gain of 0, which fails the
 row. The hand gain ``(gm_n + gm_p) / (gds_n + gds_p)`` takes gm from gm/ID at the inversion
 level and gds from an Early voltage (``rapt/analysis/devices.py``), so it never uses the pair's
-own operating point. After extraction at tt, 27 C it is 42.3 V/V against 37.6 V/V on the
-op-amp's output stage (+12.4 %) and 57.7 against 55.9 V/V on
+own operating point. After extraction at tt, 27 C it is 42.0 V/V against 37.3 V/V on the
+op-amp's output stage (+12.7 %, ``python3 -m pytest -s tests/test_push_pull.py``, 2026-12-26)
+and 57.7 against 55.9 V/V on
 ``pushpull_nw4p0l1p0f2_pw12p0l1p0f3`` (+3.1 %), both within the 20 % of
 ``tests/test_push_pull.py``. On the schematic the five pairs lie between +1.8 % and +17.4 %,
 the largest on the 0.13 um pair, where gm from the 1 um fit reads high.
