@@ -65,13 +65,15 @@ The loop bench's output level is set by the series source and not by the input, 
 pair stays at 0.5 V, inside its range, while OUT sits 0.15 V from either rail. The source is a
 short for the AC injection, so the feedback factor stays 1. A test runs the bench at ss, -40 C
 with 100 uA sourced and OUT at 0.15 V, against the follower with its input at 0.15 V and no
-series source. The gain margins were 7.91 and 7.57 dB (``python3 -m pytest -q -s
-tests/test_loop_bench.py``, run on 2026-12-26), and the test holds them within 0.5 dB. The
+series source. The gain margins were 7.58 and 7.25 dB (``python3 -m pytest -q -s
+tests/test_loop_bench.py``, run on 2026-12-26 after the bias repair), and the test holds them
+within 0.5 dB. The
 difference comes from the input pair, whose common-mode level differs by 0.35 V.
 
 A second test runs the psrr bench at ss with cap wcs, -40 C and 1.08 V while OUT sinks 100 uA.
-The square-wave figure was 43.90 dB and the AC figure 44.02 dB (``python3 -m pytest -q -s
-tests/test_psrr.py -k sunk``, run on 2026-12-26), and the test holds them within 0.5 dB.
+The square-wave figure was 45.21 dB and the AC figure 45.36 dB (``python3 -m pytest -q -s
+tests/test_psrr.py -k sunk``, run on 2026-12-26 after the bias repair), and the test holds them
+within 0.5 dB.
 
 The swing bench carries the specification's 10 kOhm load. Without it the output would supply
 only 3.5 to 5.5 uA at the swing ends, where the load draws about 45 uA.

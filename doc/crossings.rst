@@ -26,8 +26,9 @@ benches and the rows. The target then writes the tables of this page into
    make crossings                 # 4 cores by default
    make crossings STUDY_CORES=6
 
-With ``STUDY_CORES=5`` the whole target took 44 minutes (2026-12-26), most of it in the psrr
-runs under load and the 100 us supply ramps. The study is never run by CI. ``signoff sim`` exits with 1 when a row misses, which the study
+With ``STUDY_CORES=5`` on an otherwise idle machine the whole target took 44 minutes on the
+design before the bias repair (2026-12-26), most of it in the psrr runs under load and the
+100 us supply ramps. The study is never run by CI. ``signoff sim`` exits with 1 when a row misses, which the study
 records and the target accepts. A run that can't finish leaves a figure out of
 ``spec/values.csv``, and the table's writer then stops with the row and the crossing that is
 missing. Each run leaves its decks and logs under ``build/study/``.
@@ -136,24 +137,26 @@ against the extraction.
 Results
 -------
 
-The runs below are ``make crossings`` on 2026-12-26, on the design of the output-stage repair
-(``doc/decisions.rst``) as laid out. The extracted run holds every row that the two schematic
-runs hold, and misses the same rows at the same crossings:
+The runs below are ``make crossings`` on 2026-12-26, on the design of the bias repair
+(``doc/decisions.rst``) as laid out. The schematic run was made with the same command as the
+target's first run, and the target's other two runs and its table writer were then run on its
+output. The extracted run holds every row that the two schematic runs hold, and misses the same
+row at the same crossings:
 
-- ``psrr_10k_loaded`` while OUT sinks at 1.08 V: 43.90 dB with 100 uA and 47.44 dB with 50 uA
-  at ss, -40 C with either MIM corner, and 49.69 dB with 100 uA at fs, 125 C. The three runs agree
-  to 0.01 dB, because wiring capacitance hardly moves a 10 kHz figure.
-- ``iq_mismatch`` at ff, 125 C, cap bcs and 1.32 V: 11 of 30 samples over 150 uA on the
-  extracted layout (158.1 uA at most) and 7 of 30 on the schematic (158.2 uA at most), with
-  148.5 uA nominal.
-- ``slew`` at ss, -40 C, cap wcs and 1.08 V: 7.66 V/us extracted, 7.82 V/us on the schematic
-  and 7.60 V/us with the estimate, the miss that sign-off lists as ``slew_1v08``.
+- ``psrr_10k_loaded`` while OUT sinks at 1.08 V: 45.20 dB with 100 uA and 48.68 dB with 50 uA
+  at ss, -40 C with either MIM corner. The three runs agree to 0.01 dB, because wiring
+  capacitance hardly moves a 10 kHz figure. This is the miss of ``psrr_10k_1v08_loaded`` at the
+  nine points, which is out of reach of this topology (``doc/decisions.rst``).
+
+The bias repair mended the other misses of the study before it. ``iq_mismatch`` at ff, 125 C,
+cap bcs and 1.32 V holds in all 30 samples, 145.4 uA at most on the extracted layout and 145.5 uA
+on the schematic, with 139.9 uA nominal, where 11 of 30 extracted samples drew more than 150 uA
+before (158.1 uA at most, 148.5 uA nominal). The slew rate at ss, -40 C, cap wcs and 1.08 V is
+8.33 V/us extracted, 8.42 V/us on the schematic and 8.23 V/us with the estimate (7.66, 7.82 and
+7.60 V/us before), and ``psrr_10k_loaded`` at fs, 125 C and 1.08 V holds (49.69 dB before).
 
 No phase reversal was seen, and every start-up met its row. The sf and fs crossings and the
-other MIM corner add no miss of their own apart from fs, 125 C, 1.08 V, which misses
-``psrr_10k_loaded`` like the ss crossings at 1.08 V. ``signoff/pending`` lists each miss with its
-figures, and ``signoff/opamp_ab.toml`` judges the loaded supply rejection at 1.08 V at the nine
-points, where the ss corner misses it as well.
+other MIM corner add no miss of their own. ``signoff/pending`` lists the miss with its figures.
 
 Least margins
 ~~~~~~~~~~~~~
@@ -169,57 +172,57 @@ Least margins
      - Where
    * - Gain margin under load
      - at least 6 dB
-     - 7.78 dB
-     - 6.98 dB
-     - 7.06 dB
-     - ss, -40 C, cap bcs, 1.2 V, 50 uA sourced (100 uA extracted)
+     - 7.55 dB
+     - 6.68 dB
+     - 6.74 dB
+     - ss, -40 C, cap bcs, 1.2 V, 100 uA sourced
    * - Gain margin, OUT 0.15 V from a rail, under load
      - at least 6 dB
-     - 7.17 dB
-     - 6.39 dB
-     - 6.50 dB
-     - ss, -40 C, cap bcs, 1.2 V, OUT at 0.15 V, 50 uA sourced
+     - 6.89 dB
+     - 6.06 dB
+     - 6.16 dB
+     - ss, -40 C, cap bcs, 1.2 V, OUT at 0.15 V, 100 uA sourced (50 uA on the schematic)
    * - Gain margin, 30 samples, 100 uA sourced
      - at least 6 dB
-     - 7.25 dB
-     - 6.39 dB
-     - 6.62 dB
+     - 7.03 dB
+     - 6.16 dB
+     - 6.24 dB
      - ss, -40 C, cap bcs, 1.2 V
    * - Phase margin at rest
      - at least 55 deg
-     - 60.6 deg
-     - 57.3 deg
-     - 59.7 deg
+     - 59.9 deg
+     - 56.6 deg
+     - 58.7 deg
      - ss, -40 C, cap bcs, 1.08 V
    * - Phase margin, OUT 0.15 V from a rail, under load
      - at least 55 deg
-     - 63.7 deg
-     - 60.9 deg
-     - 62.3 deg
-     - ff, -40 C, cap bcs, 1.32 V, OUT at 0.15 V, 50 uA sourced
+     - 64.4 deg
+     - 61.6 deg
+     - 63.1 deg
+     - ss, -40 C, cap bcs, 1.2 V, OUT at 0.15 V, 50 uA sourced
    * - psrr_10k at rest
      - at least 50 dB
-     - 53.1 dB
-     - 53.1 dB
-     - 53.1 dB
+     - 54.5 dB
+     - 54.5 dB
+     - 54.5 dB
      - ss, -40 C, cap wcs, 1.08 V
    * - psrr_10k under load
      - at least 50 dB
-     - **43.9 dB (miss)**
-     - **43.9 dB (miss)**
-     - **43.9 dB (miss)**
+     - **45.2 dB (miss)**
+     - **45.2 dB (miss)**
+     - **45.2 dB (miss)**
      - ss, -40 C, 1.08 V, 100 uA sunk, either MIM corner
    * - Iq, 30 samples
      - at most 150 uA
-     - **158.2 uA (miss)**
-     - **158.2 uA (miss)**
-     - **158.1 uA (miss)**
+     - 145.5 uA
+     - 145.5 uA
+     - 145.4 uA
      - ff, 125 C, cap bcs, 1.32 V
    * - Slew rate
      - at least 8 V/us
-     - **7.82 V/us (miss)**
-     - **7.60 V/us (miss)**
-     - **7.66 V/us (miss)**
+     - 8.42 V/us
+     - 8.23 V/us
+     - 8.33 V/us
      - ss, -40 C, cap wcs, 1.08 V
    * - Start-up after a 1 us ramp
      - at most 5 us
@@ -229,39 +232,35 @@ Least margins
      - ss, -40 C, cap bcs, 1.08 V
    * - Start-up after the IBIAS step
      - at most 2 us
-     - 0.16 us
-     - 0.17 us
-     - 0.17 us
+     - 0.18 us
+     - 0.19 us
+     - 0.19 us
      - ss, -40 C, cap wcs, 1.08 V
 
 The rows without a limit read, on the extracted layout: start-up after a 100 us ramp at
-87.1 us at most (ss, -40 C, 1.08 V, where OUT follows the ramp until VDD is high enough),
-recovery of the follower from 0.9 V in 67.5 ns, of the inverter from VDD in 152.1 ns (both at
-ss, -40 C, cap wcs, 1.08 V) and from VSS in 122.5 ns (ff, 125 C, cap wcs, 1.08 V), and a kick
-against the input during a 5 ns input edge of 6.1 mV at most (ss, -40 C, cap wcs, 1.2 V).
+87.0 us at most (ss, -40 C, 1.08 V, where OUT follows the ramp until VDD is high enough),
+recovery of the follower from 0.9 V in 61.5 ns, of the inverter from VDD in 144.3 ns and from
+VSS in 125.1 ns, and a kick against the input during a 5 ns input edge of 6.2 mV at most (the
+crossing of each is in the tables below).
 
 The least margins of the loop sit at ss, -40 C with cap bcs, a pairing that the nine points
 never run: the slow transistors give the most loop gain near the non-dominant pair and the
-small MIM gives the least compensation. The gain margin at rest is 9.45 dB or more on the
-schematic, 8.69 dB or more with the estimate and 9.01 dB or more extracted. With OUT at 0.15 V
-the loop's gain margin falls by 0.6 dB on the extracted layout (6.50 dB against 7.06 dB), which
-is finding R26. Note also that the loop's DC gain there is lower than at 0.5 V: at fs, 125 C and
-1.08 V it reads 52.1 dB with OUT at 0.15 V and 100 uA sunk, against 66.1 dB at rest, because
-the output NMOS leaves saturation. No row judges the gain away from 0.5 V, and the swing rows
-bound the same loss as a 1 % gain error with the 10 kOhm load.
-
-The slew rate at ss, -40 C and 1.08 V is set by the input range. The load step's input rises
-to 0.65 V, near the top of the range at that supply, so the tail source runs into triode as the
-tail node climbs and the tail current falls during the edge. The falling edge there slews at
-11.4 V/us. ``doc/decisions.rst`` gives the attempts, and why the design keeps the tail that
-misses by 0.2 to 0.4 V/us.
+small MIM gives the least compensation. The bias repair holds the tail current there at its
+unit, where it had run about 5 % lower, so gm1 and the loop gain near the non-dominant pair are
+a little higher, and the least gain margins there are 0.3 to 0.4 dB lower than before the
+repair: 6.74 dB under load (7.06 dB before) and 6.16 dB with OUT at 0.15 V (6.50 dB before) on the
+extracted layout. The gain margin at rest is 8.61 dB or more extracted, at ss, -40 C, cap bcs and
+1.08 V (9.01 dB or more before). Note also that the loop's DC gain away from 0.5 V is lower than
+at 0.5 V, because the output NMOS leaves saturation with OUT at 0.15 V under a sunk load. No row judges the gain away from 0.5 V, and the swing rows bound the
+same loss as a 1 % gain error with the 10 kOhm load.
 
 Gain margin while OUT sources
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Sourcing starves the output NMOS and the floating class-AB PMOS. Runs of ``rapt opcheck`` with
 ``--load-ua 100`` (``python3 -m rapt.cli opcheck --corner C --temp T --vdd V --load-ua 100
---out FILE``, 2026-12-25) give these drain currents, each a finger, on the repaired sizes:
+--out FILE``, 2026-12-25) gave these drain currents, each a finger, on the sizes of the
+output-stage repair, before the bias repair. They were not repeated on the present sizes.
 
 .. list-table::
    :header-rows: 1
@@ -304,41 +303,40 @@ loop damped all the same, so the gain margin no longer follows that current.
 Supply rejection at 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At rest, psrr_10k is 53.1 dB at ss, -40 C and 1.08 V, with either MIM corner and in all three
-runs, against 63.2 dB at the same corner and 1.2 V. The tail source of the input pair
-(``xpb.xm10``) is still below its knee there (``rapt opcheck --vdd 1.08``, -16.5 mV at ss,
--40 C at rest), so the tail current follows VDD in part. The pair at 0.5 um needs less VSG than
-before, which is what lifts the figure from 45.3 dB.
+At rest, psrr_10k is 54.5 dB at ss, -40 C and 1.08 V, with either MIM corner and in all three
+runs, against 70.0 dB at the same corner and 1.2 V. The tail source of the input pair is below
+its knee there (``rapt opcheck --vdd 1.08``, -26.3 mV at ss, -40 C at rest), so the tail current
+follows VDD in part.
 
-While OUT sinks, the figure falls at every crossing at 1.08 V, by 6 to 7 dB at the hot ones
-(56.5 to 49.7 dB at fs, 125 C with 100 uA) and by 9 dB at ss, -40 C (53.1 to 43.9 dB). At ss,
--40 C the floating class-AB PMOS (``xab.xp_1``) falls inside its knee while sinking, -76.4 mV
-with 100 uA (``rapt opcheck --corner ss --temp -40 --vdd 1.08 --load-ua 100 --state sink``,
-2026-12-26). That ties node a to node b, and an AC run of the psrr deck on the schematic with a
-1 V supply source shows node a following VDD at 0.43 V/V while sinking 100 uA, against 0.85 V/V
-at rest. Node a is the output PMOS's gate, so that device sees 0.57 V/V of the supply ripple
-between its source and gate while sinking, against 0.15 V/V at rest, and the loop must cancel the
-extra current. The output ripple grows from 2.2 to 6.3 mV/V. At
-fs, 125 C the floating PMOS keeps 102 mV of headroom while sinking, and node a still follows VDD
-at 0.88 V/V against 0.91 V/V at rest, yet the output ripple doubles (1.5 to 3.3 mV/V, AC runs of
-2026-12-26 at 10 kHz). The loop's DC gain there is no lower while sinking (67.1 against
-66.1 dB), so the extra path at the hot crossings is not traced yet. The repair follows in its
-own issue (R25).
+While OUT sinks, the figure falls at every crossing at 1.08 V, most at ss, -40 C (54.5 to
+45.2 dB with 100 uA). There the floating class-AB PMOS (``xab.xp_1``) is in triode while sinking,
+-77.5 mV with 100 uA (``rapt opcheck --corner ss --temp -40 --vdd 1.08 --load-ua 100 --state
+sink``, 2026-12-26), which ties node a to node b, so the output PMOS's gate no longer follows VDD
+and the top mirror's output sees the ripple across its drain. Before the bias repair the hot
+crossings at 1.08 V lost 6 to 7 dB while sinking and fs, 125 C missed at 49.69 dB. The repair took
+the PMOS bias currents off VDD, and fs, 125 C now reads 54.0 dB or more while sinking. The
+mechanism, why the cold miss is out of reach and the three attempts are in
+``doc/decisions.rst`` (finding R25).
 
 Quiescent current at 1.32 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff, 125 C and cap bcs, Iq rises from 139.8 uA at 1.2 V to 148.5 uA at 1.32 V, and mismatch
-spreads it past the 150 uA limit in 11 of 30 extracted samples. ``rapt opcheck`` at rest at both
-supplies (2026-12-26) puts 7.4 uA of the 8.7 uA rise in the output stage, 53.0 uA at 1.2 V and
-60.4 uA at 1.32 V. The class-AB loop sets the output devices' gate voltages and not their drain
-voltages, so their standing current follows VDD through their output conductance (R24).
+At ff, 125 C and cap bcs, Iq rises from 134.7 uA at 1.2 V to 139.9 uA at 1.32 V, and 30 mismatch
+samples there draw 136.5 to 145.4 uA on the extracted layout. ``rapt opcheck`` at rest at both
+supplies (2026-12-26) puts 4.8 uA of the rise in the output stage, 51.3 uA at 1.2 V and 56.1 uA
+at 1.32 V. Before the bias repair the rise was 8.7 uA, 7.4 uA of it in the output stage, because
+the PMOS bias currents, the tail's among them, followed VDD through the drain of the NMOS output
+that feeds the PMOS bias diode, and the tail's growth lowered the floating current, which raises
+the output stage's standing current (finding R24). The rest of the output stage's rise comes from
+its own output conductance, because the class-AB loop sets its gate voltages and not its drain
+voltages.
 
 Headroom
 ~~~~~~~~
 
-``rapt opcheck`` at 1.08 and 1.32 V with 100 uA (the runs above, and ``--vdd 1.08`` at the
-nine points, ``doc/sizing.rst``) misses the 50 mV design target at these crossings:
+``rapt opcheck`` at 1.08 V and with 100 uA (``--vdd 1.08``, ``--load-ua 100`` and both at the
+nine points, and ``--corner sf --corner fs --vdd 1.08 --load-ua 100``, 2026-12-26) misses the
+50 mV design target at these crossings:
 
 .. list-table::
    :header-rows: 1
@@ -347,22 +345,25 @@ nine points, ``doc/sizing.rst``) misses the 50 mV design target at these crossin
      - Device and state
      - Least margin
    * - ss and tt at 1.08 V
-     - tail source ``xpb.xm10``, every state; floating PMOS ``xab.xp_1`` while sinking
-     - -22.2 mV (ss, 27 C); -76.4 mV (ss, -40 C, 100 uA sunk)
+     - tail source (the tail devices of ``xpb``), every state; floating PMOS ``xab.xp_1`` while
+       sinking
+     - -27.0 mV (ss, 27 C); -77.5 mV (ss, -40 C, 100 uA sunk)
    * - fs at 1.08 V
-     - tail source ``xpb.xm10``, every state
-     - -2.5 mV (-40 C) and 8.1 mV (125 C)
+     - tail source, every state
+     - -5.6 mV (-40 C) and 6.0 mV (125 C)
    * - sf at 1.08 V
-     - tail source at -40 C at rest (42.8 mV); floating PMOS at -40 C
-     - -18.5 mV (floating PMOS, -40 C, 100 uA sunk)
+     - tail source at rest (39.5 mV); floating PMOS at -40 C
+     - -18.3 mV (floating PMOS, -40 C, 100 uA sunk)
    * - ss, -40 C and 27 C, 1.2 V (points of the nine)
      - floating PMOS ``xab.xp_1`` while sinking 100 uA
-     - 4.0 mV (-40 C) and 37.8 mV (27 C)
+     - 9.8 mV (-40 C) and 39.4 mV (27 C)
    * - ff, 125 C, 1.2 V (a point of the nine)
      - output-side fold cascode ``xfc.xu2_1`` while sourcing 100 uA
-     - 39.3 mV
+     - 39.1 mV
 
-At 1.32 V every state at sf, fs, tt and ff keeps 61.2 mV or more.
+At 1.32 V with 100 uA (``--corner sf --corner fs --corner tt --corner ff --vdd 1.32 --load-ua
+100``) every state keeps 50 mV or more but the output-side fold cascode at ff, 125 C while
+sourcing, 45.8 mV, as at 1.2 V.
 
 What the study leaves out
 -------------------------

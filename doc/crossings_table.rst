@@ -18,9 +18,9 @@ Each column is one run of the study, as in the tables below it. A stretch row's 
      - psrr_10k_loaded
      - psrr_10k_loaded
    * - ss_cold_wcs_1v08
-     - psrr_10k_loaded, slew
-     - psrr_10k_loaded, slew
-     - psrr_10k_loaded, slew
+     - psrr_10k_loaded
+     - psrr_10k_loaded
+     - psrr_10k_loaded
    * - ss_cold_bcs_1v20
      - none
      - none
@@ -74,17 +74,17 @@ Each column is one run of the study, as in the tables below it. A stretch row's 
      - none
      - none
    * - fs_hot_1v08
-     - psrr_10k_loaded
-     - psrr_10k_loaded
-     - psrr_10k_loaded
+     - none
+     - none
+     - none
    * - fs_hot_1v32
      - none
      - none
      - none
    * - ff_hot_bcs_1v32
-     - iq_mismatch
-     - iq_mismatch
-     - iq_mismatch
+     - none
+     - none
+     - none
    * - ff_cold_bcs_1v32
      - none
      - none
@@ -101,7 +101,7 @@ Each column is one run of the study, as in the tables below it. A stretch row's 
 The study, schematic
 ~~~~~~~~~~~~~~~~~~~~
 
-Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one, and the greatest where the row has no limit. A figure in bold marked miss misses its row, and every other figure meets it. A row of mismatch samples gives its worst sample and how many miss. 5 misses.
+Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (schematic, ``build/study/crossings``). Each cell is the worst value at that crossing, with the load in uA where the row has one, and the greatest where the row has no limit. A figure in bold marked miss misses its row, and every other figure meets it. A row of mismatch samples gives its worst sample and how many miss. 2 misses.
 
 .. list-table::
    :header-rows: 1
@@ -139,2034 +139,2034 @@ Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (schematic, ``build
      - overload_kick (stretch) (mV, no limit)
    * - ss_cold_bcs_1v08
      - ss, -40 C, 1.08 V, MIM bcs
-     - 74.08
-     - 17.4
-     - 60.62
-     - 53.07
-     - 0.06987
-     - 0.04618
-     - 86.94
-     - 40.09
-     - 69.09 (50)
-     - 8.329 (50)
-     - 68.61 (iload_ua=50 vout=vdd-0.15)
-     - 7.831 (iload_ua=50 vout=0.15)
-     - **43.9 (-100) miss**
-     - 9.37
-     - 57.11
-     - 19.55
-     - 809.6
-     - 1885
-     - not run
-     - not run
-     - not run
-     - 0.948
-     - 0.1582
-     - 87.11 (ramp_us=100)
-     - 0
-     - 57.58
-     - 123.3
-     - 87.01
-     - 3.33
-   * - ss_cold_wcs_1v08
-     - ss, -40 C, 1.08 V, MIM wcs
-     - 74.08
-     - 14.57
-     - 67.24
-     - 53.06
-     - 0.06987
-     - 0.04618
-     - 86.94
-     - 37.94
-     - 74.81 (50)
-     - 8.816 (50)
-     - 74.24 (iload_ua=50 vout=vdd-0.15)
-     - 8.255 (iload_ua=50 vout=0.15)
-     - **43.9 (-100) miss**
-     - **7.821 miss**
-     - 55.63
-     - 19.61
-     - 809.6
-     - 1885
-     - not run
-     - not run
-     - not run
-     - 0.946
-     - 0.1645
-     - 87.13 (ramp_us=100)
-     - 0
-     - 67.37
-     - 153.5
-     - 112
-     - 3.328
-   * - ss_cold_bcs_1v20
-     - ss, -40 C, 1.2 V, MIM bcs
-     - 75.56
-     - 19.11
-     - 63.04
-     - 63.25
-     - 0.05417
-     - 0.04522
-     - 97.37
-     - 40.21
-     - 66.5 (50)
-     - 7.784 (50)
-     - 65.81 (iload_ua=50 vout=0.15)
-     - 7.17 (iload_ua=50 vout=0.15)
-     - 57.07 (-100)
-     - 10.25
-     - 55.22
-     - 15.93
-     - 1014
-     - 2237
-     - not run
-     - 7.248 (iload_ua=100 sample 12), all 30 meet
-     - 70 (iload_ua=100 sample 20), all 30 meet
-     - 0.8491
-     - 0.15
-     - 78.41 (ramp_us=100)
-     - 0
-     - 50.18
-     - 95.99
-     - 87.12
-     - 5.678
-   * - ss_cold_wcs_1v20
-     - ss, -40 C, 1.2 V, MIM wcs
-     - 75.56
-     - 15.99
-     - 69.16
-     - 63.25
-     - 0.05417
-     - 0.04522
-     - 97.37
-     - 38.31
-     - 72.64 (50)
-     - 8.385 (50)
-     - 72.18 (iload_ua=50 vout=vdd-0.15)
-     - 7.733 (iload_ua=50 vout=0.15)
-     - 57.07 (-100)
-     - 8.566
-     - 56.44
-     - 16.04
-     - 1014
-     - 2237
-     - not run
-     - not run
-     - not run
-     - 0.8466
-     - 0.1557
-     - 78.42 (ramp_us=100)
-     - 0
-     - 60.99
-     - 120.6
-     - 110.7
-     - 6.788
-   * - ff_hot_bcs_1v08
-     - ff, 125 C, 1.08 V, MIM bcs
-     - 65.3
-     - 14.28
-     - 67.38
-     - 57.01
-     - 0.1108
-     - 0.09025
-     - 131
-     - 37.45
-     - 69.35 (50)
-     - 9.322 (100)
-     - 68.53 (iload_ua=50 vout=0.15)
-     - 8.657 (iload_ua=100 vout=0.15)
-     - 50.71 (-100)
-     - 11.67
-     - 54.35
-     - 18.89
-     - 666.1
-     - 1642
-     - not run
-     - not run
-     - not run
-     - 0.7995
-     - 0.1148
-     - 73.33 (ramp_us=100)
-     - 0
-     - 43.42
-     - 106.1
-     - 96.12
-     - 4.319
-   * - ff_hot_wcs_1v08
-     - ff, 125 C, 1.08 V, MIM wcs
-     - 65.3
-     - 11.94
-     - 72.64
-     - 57.01
-     - 0.1108
-     - 0.09025
-     - 131
-     - 35.61
-     - 74.69 (50)
-     - 10.06 (100)
-     - 74.08 (iload_ua=50 vout=0.15)
-     - 9.36 (iload_ua=100 vout=0.15)
-     - 50.7 (-100)
-     - 9.716
-     - 50.19
-     - 18.87
-     - 666.1
-     - 1642
-     - not run
-     - not run
-     - not run
-     - 0.8239
-     - 0.1244
-     - 73.35 (ramp_us=100)
-     - 0
-     - 59.65
-     - 133.8
-     - 123.2
-     - 5.645
-   * - ss_hot_bcs_1v20
-     - ss, 125 C, 1.2 V, MIM bcs
-     - 67.73
-     - 13.74
-     - 67.07
-     - 60.02
-     - 0.1031
-     - 0.07675
-     - 119.1
-     - 37.1
-     - 69.57 (50)
-     - 8.93 (100)
-     - 68.65 (iload_ua=50 vout=0.15)
-     - 8.244 (iload_ua=100 vout=0.15)
-     - 53.55 (-100)
-     - 11.13
-     - 57.19
-     - 21.09
-     - 678.1
-     - 1571
-     - not run
-     - not run
-     - not run
-     - 0.8151
-     - 0.1363
-     - 72.47 (ramp_us=100)
-     - 0
-     - 43.91
-     - 116.5
-     - 105.7
-     - 4.576
-   * - ff_cold_wcs_1v20
-     - ff, -40 C, 1.2 V, MIM wcs
-     - 74.74
-     - 17.18
-     - 70.46
-     - 65.04
-     - 0.05657
-     - 0.04884
-     - 117.7
-     - 38.94
-     - 71.4 (50)
-     - 8.842 (100)
-     - 70.88 (iload_ua=50 vout=0.15)
-     - 8.17 (iload_ua=100 vout=0.15)
-     - 59.61 (-100)
-     - 9.289
-     - 45.29
-     - 12.06
-     - 1165
-     - 2522
-     - not run
-     - not run
-     - not run
-     - 0.7801
-     - 0.1142
-     - 70.48 (ramp_us=100)
-     - 0
-     - 47.06
-     - 107.1
-     - 100.7
-     - 4.951
-   * - ff_hot_wcs_1v20
-     - ff, 125 C, 1.2 V, MIM wcs
-     - 66.49
-     - 12.41
-     - 72.9
-     - 59.86
-     - 0.1091
-     - 0.08753
-     - 139.8
-     - 35.95
-     - 74.45 (50)
-     - 10.17 (100)
-     - 73.86 (iload_ua=50 vout=0.15)
-     - 9.442 (iload_ua=100 vout=0.15)
-     - 53.69 (-100)
-     - 10.16
-     - 48.87
-     - 17.1
-     - 762.3
-     - 1852
-     - not run
-     - not run
-     - not run
-     - 0.7507
-     - 0.1217
-     - 66.02 (ramp_us=100)
-     - 0
-     - 54.94
-     - 133.6
-     - 122.9
-     - 3.669
-   * - sf_cold_1v08
-     - sf, -40 C, 1.08 V, MIM typ
-     - 74.04
-     - 17.13
-     - 66.3
-     - 59.95
-     - 0.05861
-     - 0.04671
-     - 97.07
-     - 39.16
-     - 69.78 (50)
-     - 8.251 (50)
-     - 69.3 (iload_ua=50 vout=0.15)
-     - 7.628 (iload_ua=50 vout=0.15)
-     - 53.83 (-100)
-     - 9.249
-     - 55.38
-     - 16.42
-     - 865.6
-     - 2119
-     - not run
-     - not run
-     - not run
-     - 0.8673
-     - 0.1284
-     - 80.99 (ramp_us=100)
-     - 0
-     - 57.47
-     - 100.8
-     - 92.92
-     - 5.706
-   * - sf_cold_1v32
-     - sf, -40 C, 1.32 V, MIM typ
-     - 76.15
-     - 18.87
-     - 68.28
-     - 67.54
-     - 0.05476
-     - 0.04704
-     - 119.4
-     - 39.91
-     - 67.61 (50)
-     - 8.129 (100)
-     - 66.95 (iload_ua=50 vout=0.15)
-     - 7.436 (iload_ua=100 vout=0.15)
-     - 62.07 (-100)
-     - 9.898
-     - 54.26
-     - 11.46
-     - 1237
-     - 2711
-     - not run
-     - not run
-     - not run
-     - 0.7047
-     - 0.1421
-     - 66.27 (ramp_us=100)
-     - 0
-     - 39.07
-     - 100.1
-     - 84.9
-     - 2.821
-   * - sf_hot_1v08
-     - sf, 125 C, 1.08 V, MIM typ
-     - 66.09
-     - 12.53
-     - 70.02
-     - 56.85
-     - 0.1064
-     - 0.0821
-     - 120
-     - 36.14
-     - 72.38 (50)
-     - 9.38 (100)
-     - 71.62 (iload_ua=50 vout=0.15)
-     - 8.67 (iload_ua=100 vout=0.15)
-     - 50.87 (-100)
-     - 10.06
-     - 56.35
-     - 20.88
-     - 596.6
-     - 1559
-     - not run
-     - not run
-     - not run
-     - 0.8359
-     - 0.1381
-     - 75.11 (ramp_us=100)
-     - 0
-     - 56.3
-     - 125.4
-     - 115.2
-     - 5.626
-   * - sf_hot_1v32
-     - sf, 125 C, 1.32 V, MIM typ
-     - 68.07
-     - 13.5
-     - 70.6
-     - 62.2
-     - 0.1046
-     - 0.07973
-     - 137.4
-     - 36.75
-     - 71.74 (50)
-     - 9.582 (100)
-     - 71.02 (iload_ua=50 vout=0.15)
-     - 8.82 (iload_ua=100 vout=0.15)
-     - 56.3 (-100)
-     - 10.91
-     - 54.45
-     - 17.07
-     - 807.3
-     - 1959
-     - not run
-     - not run
-     - not run
-     - 0.6981
-     - 0.1327
-     - 61.46 (ramp_us=100)
-     - 0
-     - 49.42
-     - 125.9
-     - 115.2
-     - 1.56
-   * - fs_cold_1v08
-     - fs, -40 C, 1.08 V, MIM typ
-     - 73.56
-     - 16.69
-     - 65.71
-     - 57.62
-     - 0.05816
-     - 0.04718
-     - 95.94
-     - 38.98
-     - 71.39 (50)
-     - 8.692 (50)
-     - 71 (iload_ua=50 vout=vdd-0.15)
-     - 8.111 (iload_ua=50 vout=0.15)
-     - 51.46 (-100)
-     - 9.086
-     - 52.9
-     - 16.96
-     - 957.6
-     - 1956
-     - not run
-     - not run
-     - not run
-     - 0.9382
-     - 0.125
-     - 84.47 (ramp_us=100)
-     - 0
-     - 57.49
-     - 117.9
-     - 94.15
-     - 4.096
-   * - fs_cold_1v32
-     - fs, -40 C, 1.32 V, MIM typ
-     - 75.8
-     - 18.81
-     - 68
-     - 67.51
-     - 0.05558
-     - 0.04741
-     - 117.2
-     - 39.8
-     - 68.76 (50)
-     - 8.327 (100)
-     - 68.09 (iload_ua=50 vout=0.15)
-     - 7.664 (iload_ua=100 vout=0.15)
-     - 61.41 (-100)
+     - 74.97
+     - 18.63
+     - 59.87
+     - 54.51
+     - 0.06523
+     - 0.04396
+     - 90.36
+     - 41.86
+     - 67.32 (50)
+     - 7.858 (50)
+     - 66.9 (iload_ua=50 vout=0.15)
+     - 7.269 (iload_ua=50 vout=0.15)
+     - **45.2 (-100) miss**
      - 10.09
-     - 52.91
-     - 12.01
-     - 1294
-     - 2594
-     - not run
-     - not run
-     - not run
-     - 0.7615
-     - 0.1189
-     - 69.13 (ramp_us=100)
-     - 0
-     - 39.33
-     - 102.3
-     - 95.67
-     - 4.032
-   * - fs_hot_1v08
-     - fs, 125 C, 1.08 V, MIM typ
-     - 66.1
-     - 12.32
-     - 69.9
-     - 56.48
-     - 0.1089
-     - 0.08378
-     - 120
-     - 36.03
-     - 73.06 (50)
-     - 9.638 (100)
-     - 72.35 (iload_ua=50 vout=0.15)
-     - 8.979 (iload_ua=100 vout=0.15)
-     - **49.69 (-100) miss**
-     - 9.994
-     - 54.64
-     - 21.42
-     - 644.4
-     - 1410
-     - not run
-     - not run
-     - not run
-     - 0.8844
-     - 0.1272
-     - 78.14 (ramp_us=100)
-     - 0
-     - 65
-     - 130.5
-     - 116.4
-     - 5.378
-   * - fs_hot_1v32
-     - fs, 125 C, 1.32 V, MIM typ
-     - 68.15
-     - 13.36
-     - 70.68
-     - 62.94
-     - 0.106
-     - 0.08058
-     - 137.3
-     - 36.68
-     - 72.33 (50)
-     - 9.743 (100)
-     - 71.61 (iload_ua=50 vout=0.15)
-     - 9.01 (iload_ua=100 vout=0.15)
-     - 56.28 (-100)
-     - 10.98
-     - 53.01
-     - 17.5
-     - 838.3
-     - 1827
-     - not run
-     - not run
-     - not run
-     - 0.7388
-     - 0.122
-     - 63.95 (ramp_us=100)
-     - 0
-     - 48.43
-     - 127.3
-     - 115.8
-     - 2.465
-   * - ff_hot_bcs_1v32
-     - ff, 125 C, 1.32 V, MIM bcs
-     - 67.45
-     - 15.31
-     - 67.87
-     - 62.19
-     - 0.1083
-     - 0.08576
-     - 148.5
-     - 38.04
-     - 68.83 (50)
-     - 9.522 (100)
-     - 68.1 (iload_ua=50 vout=0.15)
-     - 8.793 (iload_ua=100 vout=0.15)
-     - 56.06 (-100)
-     - 12.6
-     - 52.52
-     - 15.69
-     - 845.8
-     - 2037
-     - **158.2 (sample 20), 7 of 30 miss miss**
-     - not run
-     - not run
-     - 0.6657
-     - 0.1101
-     - 60.01 (ramp_us=100)
-     - 0
-     - 39.64
-     - 107.3
-     - 96.58
-     - 1.046
-   * - ff_cold_bcs_1v32
-     - ff, -40 C, 1.32 V, MIM bcs
-     - 75.65
-     - 21.23
-     - 65.39
-     - 68.14
-     - 0.05729
-     - 0.04904
-     - 129.2
-     - 41.13
-     - 64.4 (50)
-     - 8.083 (100)
-     - 63.7 (iload_ua=50 vout=0.15)
-     - 7.409 (iload_ua=100 vout=0.15)
-     - 62.57 (-100)
-     - 11.42
-     - 45.22
-     - 10.26
-     - 1305
-     - 2788
-     - not run
-     - not run
-     - not run
-     - 0.7056
-     - 0.1026
-     - 64.06 (ramp_us=100)
-     - 0
-     - 32.59
-     - 85.89
-     - 71.52
-     - 1.799
-   * - tt_1v08
-     - tt, 27 C, 1.08 V, MIM typ
-     - 70.52
-     - 14.7
-     - 67.89
-     - 58.56
-     - 0.07259
-     - 0.05809
-     - 105.6
-     - 37.71
-     - 71.48 (50)
-     - 8.955 (100)
-     - 70.85 (iload_ua=50 vout=0.15)
-     - 8.308 (iload_ua=50 vout=0.15)
-     - 52.51 (-100)
-     - 9.537
-     - 58.65
-     - 18.81
-     - 798.5
-     - 1734
-     - not run
-     - not run
-     - not run
-     - 0.9059
-     - 0.132
-     - 80.25 (ramp_us=100)
-     - 0
-     - 63.55
-     - 115
-     - 102.2
-     - 5.305
-   * - tt_1v32
-     - tt, 27 C, 1.32 V, MIM typ
-     - 72.5
-     - 16.16
-     - 69.2
-     - 65.64
-     - 0.07195
-     - 0.05815
-     - 125.3
-     - 38.42
-     - 70.04 (50)
-     - 8.874 (100)
-     - 69.31 (iload_ua=50 vout=0.15)
-     - 8.145 (iload_ua=100 vout=0.15)
-     - 59.62 (-100)
-     - 10.47
-     - 49.86
-     - 14.19
-     - 1082
-     - 2241
-     - not run
-     - not run
-     - not run
-     - 0.7462
-     - 0.1268
-     - 65.68 (ramp_us=100)
-     - 0
-     - 42.65
-     - 111.7
-     - 103.4
-     - 2.938
-
-The study, routed
-~~~~~~~~~~~~~~~~~
-
-Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one, and the greatest where the row has no limit. A figure in bold marked miss misses its row, and every other figure meets it. A row of mismatch samples gives its worst sample and how many miss. 5 misses.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Corner
-     - gain (dB, at least 60)
-     - gbw (MHz, at least 10)
-     - phase_margin (deg, at least 55)
-     - psrr_10k (dB, at least 50)
-     - swing_low (V, at most 0.15)
-     - swing_high_from_vdd (V, at most 0.15)
-     - iq (uA, at most 150)
-     - psrr_1m (stretch) (dB, at least 20)
-     - phase_margin_loaded (deg, at least 55)
-     - gain_margin (dB, at least 6)
-     - phase_margin_swing (deg, at least 55)
-     - gain_margin_swing (dB, at least 6)
-     - psrr_10k_loaded (dB, at least 50)
-     - slew (V/us, at least 8)
-     - settle (ns, at most 300)
-     - droop (mV, at most 30)
-     - sink (uA, at least 560)
-     - source (uA, at least 1340)
-     - iq_mismatch (uA, at most 150)
-     - gain_margin_mismatch (dB, at least 6)
-     - phase_margin_mismatch (deg, at least 55)
-     - startup (us, at most 5)
-     - startup_bias (us, at most 2)
-     - startup_slow_ramp (stretch) (us, no limit)
-     - overload_reversal (edges, at most 0)
-     - recover_follower (stretch) (ns, no limit)
-     - recover_from_vdd (stretch) (ns, no limit)
-     - recover_from_vss (stretch) (ns, no limit)
-     - overload_kick (stretch) (mV, no limit)
-   * - ss_cold_bcs_1v08
-     - ss, -40 C, 1.08 V, MIM bcs
-     - 74.08
-     - 17.11
-     - 57.33
-     - 53.07
-     - 0.06987
-     - 0.04618
-     - 86.94
-     - 39.66
-     - 67.2 (50)
-     - 7.625 (50)
-     - 66.8 (iload_ua=50 vout=vdd-0.15)
-     - 7.117 (iload_ua=50 vout=0.15)
-     - **43.9 (-100) miss**
-     - 9.054
-     - 63.91
-     - 21.88
-     - 809.6
-     - 1885
-     - not run
-     - not run
-     - not run
-     - 0.9491
-     - 0.1651
-     - 87.11 (ramp_us=100)
-     - 0
-     - 57.27
-     - 123.3
-     - 87.01
-     - 3.28
-   * - ss_cold_wcs_1v08
-     - ss, -40 C, 1.08 V, MIM wcs
-     - 74.08
-     - 14.41
-     - 64.57
-     - 53.06
-     - 0.06987
-     - 0.04618
-     - 86.94
-     - 37.6
-     - 73.34 (50)
-     - 8.143 (50)
-     - 72.18 (iload_ua=-50 vout=0.15)
-     - 7.603 (iload_ua=50 vout=0.15)
-     - **43.9 (-100) miss**
-     - **7.6 miss**
-     - 60.12
-     - 21.74
-     - 809.6
-     - 1885
-     - not run
-     - not run
-     - not run
-     - 0.9466
-     - 0.1701
-     - 87.13 (ramp_us=100)
-     - 0
-     - 66.49
-     - 153.5
-     - 112
-     - 3.279
-   * - ss_cold_bcs_1v20
-     - ss, -40 C, 1.2 V, MIM bcs
-     - 75.56
-     - 18.88
-     - 59.84
-     - 63.25
-     - 0.05417
-     - 0.04522
-     - 97.37
-     - 39.72
-     - 64.22 (50)
-     - 6.984 (50)
-     - 63.32 (iload_ua=50 vout=0.15)
-     - 6.385 (iload_ua=50 vout=0.15)
-     - 57.07 (-100)
-     - 9.937
-     - 59.56
-     - 18.09
-     - 1014
-     - 2237
-     - not run
-     - 6.387 (iload_ua=100 sample 12), all 30 meet
-     - 68.14 (iload_ua=100 sample 20), all 30 meet
-     - 0.8503
-     - 0.1555
-     - 78.41 (ramp_us=100)
-     - 0
-     - 49.67
-     - 96.01
-     - 87.12
-     - 6.697
-   * - ss_cold_wcs_1v20
-     - ss, -40 C, 1.2 V, MIM wcs
-     - 75.56
-     - 15.85
-     - 66.62
-     - 63.24
-     - 0.05417
-     - 0.04522
-     - 97.37
-     - 37.92
-     - 70.88 (50)
-     - 7.626 (50)
-     - 70.36 (iload_ua=50 vout=0.15)
-     - 6.985 (iload_ua=50 vout=0.15)
-     - 57.07 (-100)
-     - 8.352
-     - 60.23
-     - 17.99
-     - 1014
-     - 2237
-     - not run
-     - not run
-     - not run
-     - 0.8473
-     - 0.1586
-     - 78.42 (ramp_us=100)
-     - 0
-     - 60.09
-     - 120.6
-     - 110.7
-     - 7.601
-   * - ff_hot_bcs_1v08
-     - ff, 125 C, 1.08 V, MIM bcs
-     - 65.3
-     - 14.08
-     - 65.02
-     - 57.01
-     - 0.1108
-     - 0.09025
-     - 131
-     - 36.98
-     - 67.39 (50)
-     - 8.482 (100)
-     - 66.4 (iload_ua=50 vout=0.15)
-     - 7.847 (iload_ua=100 vout=0.15)
-     - 50.71 (-100)
-     - 11.29
-     - 58.64
-     - 21.02
-     - 666.1
-     - 1642
-     - not run
-     - not run
-     - not run
-     - 0.7996
-     - 0.1139
-     - 73.33 (ramp_us=100)
-     - 0
-     - 42.54
-     - 106.1
-     - 96.12
-     - 5.409
-   * - ff_hot_wcs_1v08
-     - ff, 125 C, 1.08 V, MIM wcs
-     - 65.3
-     - 11.81
-     - 70.74
-     - 57
-     - 0.1108
-     - 0.09025
-     - 131
-     - 35.23
-     - 73.14 (50)
-     - 9.269 (100)
-     - 72.42 (iload_ua=50 vout=0.15)
-     - 8.571 (iload_ua=100 vout=0.15)
-     - 50.7 (-100)
-     - 9.452
-     - 57.26
-     - 20.78
-     - 666.1
-     - 1642
-     - not run
-     - not run
-     - not run
-     - 0.8249
-     - 0.1238
-     - 73.35 (ramp_us=100)
-     - 0
-     - 58.16
-     - 133.8
-     - 123.2
-     - 6.863
-   * - ss_hot_bcs_1v20
-     - ss, 125 C, 1.2 V, MIM bcs
-     - 67.73
-     - 13.55
-     - 64.49
-     - 60.01
-     - 0.1031
-     - 0.07674
-     - 119.1
-     - 36.63
-     - 67.51 (50)
-     - 8.075 (100)
-     - 66.4 (iload_ua=50 vout=0.15)
-     - 7.416 (iload_ua=100 vout=0.15)
-     - 53.55 (-100)
-     - 10.78
-     - 71.19
-     - 23.5
-     - 678.1
-     - 1571
-     - not run
-     - not run
-     - not run
-     - 0.8149
-     - 0.135
-     - 72.47 (ramp_us=100)
-     - 0
-     - 42.6
-     - 116.5
-     - 105.7
-     - 5.854
-   * - ff_cold_wcs_1v20
-     - ff, -40 C, 1.2 V, MIM wcs
-     - 74.74
-     - 17.04
-     - 68.22
-     - 65.04
-     - 0.05657
-     - 0.04884
-     - 117.7
-     - 38.54
-     - 69.57 (50)
-     - 7.994 (100)
-     - 68.88 (iload_ua=50 vout=0.15)
-     - 7.31 (iload_ua=100 vout=0.15)
-     - 59.61 (-100)
-     - 9.113
      - 57.06
-     - 13.8
-     - 1165
-     - 2522
+     - 17.99
+     - 857.7
+     - 1888
      - not run
      - not run
      - not run
-     - 0.7806
-     - 0.1143
-     - 70.48 (ramp_us=100)
+     - 0.949
+     - 0.1765
+     - 86.98 (ramp_us=100)
      - 0
-     - 45.95
-     - 107.1
-     - 100.7
-     - 5.923
-   * - ff_hot_wcs_1v20
-     - ff, 125 C, 1.2 V, MIM wcs
-     - 66.49
-     - 12.29
-     - 71.01
-     - 59.86
-     - 0.1091
-     - 0.08752
-     - 139.8
-     - 35.56
-     - 72.85 (50)
-     - 9.328 (100)
-     - 72.14 (iload_ua=50 vout=0.15)
-     - 8.609 (iload_ua=100 vout=0.15)
-     - 53.69 (-100)
-     - 9.893
-     - 56.19
-     - 18.93
-     - 762.3
-     - 1852
-     - not run
-     - not run
-     - not run
-     - 0.7519
-     - 0.1211
-     - 66.03 (ramp_us=100)
-     - 0
-     - 53.37
-     - 133.6
-     - 122.9
-     - 4.809
-   * - sf_cold_1v08
-     - sf, -40 C, 1.08 V, MIM typ
-     - 74.04
-     - 16.95
-     - 63.49
-     - 59.95
-     - 0.05861
-     - 0.04671
-     - 97.07
-     - 38.74
-     - 67.87 (50)
-     - 7.487 (50)
-     - 67.24 (iload_ua=50 vout=0.15)
-     - 6.886 (iload_ua=50 vout=0.15)
-     - 53.83 (-100)
-     - 8.975
-     - 59.61
-     - 18.48
-     - 865.6
-     - 2119
-     - not run
-     - not run
-     - not run
-     - 0.8685
-     - 0.1325
-     - 80.99 (ramp_us=100)
-     - 0
-     - 56.81
-     - 100.7
-     - 92.92
-     - 5.958
-   * - sf_cold_1v32
-     - sf, -40 C, 1.32 V, MIM typ
-     - 76.15
-     - 18.73
-     - 65.68
-     - 67.54
-     - 0.05476
-     - 0.04705
-     - 119.4
-     - 39.47
-     - 65.28 (50)
-     - 7.19 (100)
-     - 64.36 (iload_ua=50 vout=0.15)
-     - 6.519 (iload_ua=100 vout=0.15)
-     - 62.07 (-100)
-     - 9.693
-     - 59.18
-     - 13.48
-     - 1237
-     - 2711
-     - not run
-     - not run
-     - not run
-     - 0.7064
-     - 0.141
-     - 66.27 (ramp_us=100)
-     - 0
-     - 38.04
-     - 100.1
-     - 84.91
-     - 3.917
-   * - sf_hot_1v08
-     - sf, 125 C, 1.08 V, MIM typ
-     - 66.09
-     - 12.39
-     - 67.75
-     - 56.85
-     - 0.1064
-     - 0.0821
-     - 120
-     - 35.73
-     - 70.6 (50)
-     - 8.549 (100)
-     - 69.68 (iload_ua=50 vout=0.15)
-     - 7.869 (iload_ua=100 vout=0.15)
-     - 50.87 (-100)
-     - 9.769
-     - 69.7
-     - 23.13
-     - 596.6
-     - 1559
-     - not run
-     - not run
-     - not run
-     - 0.836
-     - 0.1371
-     - 75.11 (ramp_us=100)
-     - 0
-     - 54.76
-     - 125.4
-     - 115.2
-     - 6.635
-   * - sf_hot_1v32
-     - sf, 125 C, 1.32 V, MIM typ
-     - 68.07
-     - 13.35
-     - 68.41
-     - 62.19
-     - 0.1046
-     - 0.07973
-     - 137.4
-     - 36.33
-     - 69.81 (50)
-     - 8.657 (100)
-     - 68.94 (iload_ua=50 vout=0.15)
-     - 7.922 (iload_ua=100 vout=0.15)
-     - 56.3 (-100)
-     - 10.63
-     - 59.12
-     - 19.11
-     - 807.3
-     - 1959
-     - not run
-     - not run
-     - not run
-     - 0.698
-     - 0.132
-     - 61.46 (ramp_us=100)
-     - 0
-     - 47.26
-     - 125.9
-     - 115.2
-     - 2.707
-   * - fs_cold_1v08
-     - fs, -40 C, 1.08 V, MIM typ
-     - 73.56
-     - 16.49
-     - 63
-     - 57.62
-     - 0.05816
-     - 0.04718
-     - 95.94
-     - 38.57
-     - 69.69 (50)
-     - 7.99 (50)
-     - 69.21 (iload_ua=50 vout=0.15)
-     - 7.405 (iload_ua=50 vout=0.15)
-     - 51.46 (-100)
-     - 8.801
-     - 56.99
-     - 18.97
-     - 957.6
-     - 1956
-     - not run
-     - not run
-     - not run
-     - 0.9386
-     - 0.1263
-     - 84.47 (ramp_us=100)
-     - 0
-     - 56.83
-     - 117.9
-     - 94.15
-     - 4.114
-   * - fs_cold_1v32
-     - fs, -40 C, 1.32 V, MIM typ
-     - 75.8
-     - 18.65
-     - 65.41
-     - 67.51
-     - 0.05558
-     - 0.04741
-     - 117.2
-     - 39.36
-     - 66.61 (50)
-     - 7.446 (100)
-     - 65.71 (iload_ua=50 vout=0.15)
-     - 6.775 (iload_ua=100 vout=0.15)
-     - 61.41 (-100)
-     - 9.879
-     - 57.58
-     - 13.87
-     - 1294
-     - 2594
-     - not run
-     - not run
-     - not run
-     - 0.7619
-     - 0.1199
-     - 69.13 (ramp_us=100)
-     - 0
-     - 38.27
-     - 102.4
-     - 95.67
-     - 5.045
-   * - fs_hot_1v08
-     - fs, 125 C, 1.08 V, MIM typ
-     - 66.1
-     - 12.16
-     - 67.72
-     - 56.48
-     - 0.1089
-     - 0.08378
-     - 120
-     - 35.62
-     - 71.39 (50)
-     - 8.866 (100)
-     - 70.55 (iload_ua=50 vout=0.15)
-     - 8.202 (iload_ua=100 vout=0.15)
-     - **49.69 (-100) miss**
-     - 9.702
-     - 59.45
-     - 23.6
-     - 644.4
-     - 1410
-     - not run
-     - not run
-     - not run
-     - 0.8846
-     - 0.1264
-     - 78.14 (ramp_us=100)
-     - 0
-     - 63.72
-     - 130.4
-     - 116.4
-     - 5.807
-   * - fs_hot_1v32
-     - fs, 125 C, 1.32 V, MIM typ
-     - 68.15
-     - 13.2
-     - 68.54
-     - 62.94
-     - 0.106
-     - 0.08058
-     - 137.3
-     - 36.26
-     - 70.51 (50)
-     - 8.866 (100)
-     - 69.65 (iload_ua=50 vout=0.15)
-     - 8.144 (iload_ua=100 vout=0.15)
-     - 56.28 (-100)
-     - 10.68
-     - 57.88
-     - 19.48
-     - 838.3
-     - 1827
-     - not run
-     - not run
-     - not run
-     - 0.7388
-     - 0.1213
-     - 63.95 (ramp_us=100)
-     - 0
-     - 46.28
-     - 127.3
-     - 115.8
-     - 3.583
-   * - ff_hot_bcs_1v32
-     - ff, 125 C, 1.32 V, MIM bcs
-     - 67.45
-     - 15.11
-     - 65.55
-     - 62.19
-     - 0.1083
-     - 0.08576
-     - 148.5
-     - 37.57
-     - 66.74 (50)
-     - 8.577 (100)
-     - 65.85 (iload_ua=50 vout=0.15)
-     - 7.889 (iload_ua=100 vout=0.15)
-     - 56.06 (-100)
-     - 12.24
-     - 56.78
-     - 17.64
-     - 845.8
-     - 2037
-     - **158.2 (sample 20), 7 of 30 miss miss**
-     - not run
-     - not run
-     - 0.6654
-     - 0.1094
-     - 60.01 (ramp_us=100)
-     - 0
-     - 38.13
-     - 107.3
-     - 96.59
-     - 1.943
-   * - ff_cold_bcs_1v32
-     - ff, -40 C, 1.32 V, MIM bcs
-     - 75.65
-     - 21.03
-     - 62.63
-     - 68.13
-     - 0.05729
-     - 0.04904
-     - 129.2
-     - 40.64
-     - 61.87 (50)
-     - 7.136 (100)
-     - 60.88 (iload_ua=50 vout=0.15)
-     - 6.461 (iload_ua=100 vout=0.15)
-     - 62.57 (-100)
-     - 11.15
-     - 56.53
-     - 12.14
-     - 1305
-     - 2788
-     - not run
-     - not run
-     - not run
-     - 0.7063
-     - 0.1073
-     - 64.06 (ramp_us=100)
-     - 0
-     - 31.8
-     - 85.89
-     - 71.53
-     - 2.74
-   * - tt_1v08
-     - tt, 27 C, 1.08 V, MIM typ
-     - 70.52
-     - 14.53
-     - 65.39
-     - 58.56
-     - 0.07259
-     - 0.05809
-     - 105.6
-     - 37.3
-     - 69.7 (50)
-     - 8.17 (100)
-     - 68.92 (iload_ua=50 vout=0.15)
-     - 7.546 (iload_ua=100 vout=0.15)
-     - 52.51 (-100)
-     - 9.245
-     - 64.04
-     - 20.94
-     - 798.5
-     - 1734
-     - not run
-     - not run
-     - not run
-     - 0.9062
-     - 0.131
-     - 80.25 (ramp_us=100)
-     - 0
-     - 62.74
-     - 115
-     - 102.2
-     - 5.558
-   * - tt_1v32
-     - tt, 27 C, 1.32 V, MIM typ
-     - 72.5
-     - 15.99
-     - 66.82
-     - 65.64
-     - 0.07195
-     - 0.05815
-     - 125.3
-     - 38
-     - 67.99 (50)
-     - 7.984 (100)
-     - 67.06 (iload_ua=50 vout=0.15)
-     - 7.252 (iload_ua=100 vout=0.15)
-     - 59.62 (-100)
-     - 10.23
-     - 62.18
-     - 16.17
-     - 1082
-     - 2241
-     - not run
-     - not run
-     - not run
-     - 0.7459
-     - 0.1267
-     - 65.68 (ramp_us=100)
-     - 0
-     - 41.18
-     - 111.7
-     - 103.3
-     - 3.998
-
-The study, extracted
-~~~~~~~~~~~~~~~~~~~~
-
-Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (extracted, ``build/study/crossings_extracted``). Each cell is the worst value at that crossing, with the load in uA where the row has one, and the greatest where the row has no limit. A figure in bold marked miss misses its row, and every other figure meets it. A row of mismatch samples gives its worst sample and how many miss. 5 misses.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Corner
-     - gain (dB, at least 60)
-     - gbw (MHz, at least 10)
-     - phase_margin (deg, at least 55)
-     - psrr_10k (dB, at least 50)
-     - swing_low (V, at most 0.15)
-     - swing_high_from_vdd (V, at most 0.15)
-     - iq (uA, at most 150)
-     - psrr_1m (stretch) (dB, at least 20)
-     - phase_margin_loaded (deg, at least 55)
-     - gain_margin (dB, at least 6)
-     - phase_margin_swing (deg, at least 55)
-     - gain_margin_swing (dB, at least 6)
-     - psrr_10k_loaded (dB, at least 50)
-     - slew (V/us, at least 8)
-     - settle (ns, at most 300)
-     - droop (mV, at most 30)
-     - sink (uA, at least 560)
-     - source (uA, at least 1340)
-     - iq_mismatch (uA, at most 150)
-     - gain_margin_mismatch (dB, at least 6)
-     - phase_margin_mismatch (deg, at least 55)
-     - startup (us, at most 5)
-     - startup_bias (us, at most 2)
-     - startup_slow_ramp (stretch) (us, no limit)
-     - overload_reversal (edges, at most 0)
-     - recover_follower (stretch) (ns, no limit)
-     - recover_from_vdd (stretch) (ns, no limit)
-     - recover_from_vss (stretch) (ns, no limit)
-     - overload_kick (stretch) (mV, no limit)
-   * - ss_cold_bcs_1v08
-     - ss, -40 C, 1.08 V, MIM bcs
-     - 74.08
-     - 17.39
-     - 59.68
-     - 53.07
-     - 0.06987
-     - 0.04618
-     - 86.94
-     - 40
-     - 68.57 (50)
-     - 7.574 (50)
-     - 68.14 (iload_ua=50 vout=vdd-0.15)
-     - 7.096 (iload_ua=50 vout=0.15)
-     - **43.9 (-100) miss**
-     - 9.132
-     - 60.51
-     - 20.04
-     - 809.6
-     - 1885
-     - not run
-     - not run
-     - not run
-     - 0.9471
-     - 0.1597
-     - 87.11 (ramp_us=100)
-     - 0
-     - 57.77
-     - 121.8
-     - 86.39
-     - 2.564
+     - 52.46
+     - 116.8
+     - 80.63
+     - 3.375
    * - ss_cold_wcs_1v08
      - ss, -40 C, 1.08 V, MIM wcs
-     - 74.08
-     - 14.57
-     - 66.52
-     - 53.06
-     - 0.06987
-     - 0.04618
-     - 86.94
-     - 37.87
-     - 74.49 (50)
-     - 8.123 (50)
-     - 73.81 (iload_ua=-50 vout=0.15)
-     - 7.589 (iload_ua=50 vout=0.15)
-     - **43.9 (-100) miss**
-     - **7.661 miss**
-     - 57.98
-     - 20.05
-     - 809.6
-     - 1885
+     - 74.97
+     - 15.65
+     - 66.74
+     - 54.51
+     - 0.06523
+     - 0.04396
+     - 90.36
+     - 39.55
+     - 73.59 (50)
+     - 8.39 (50)
+     - 73.07 (iload_ua=50 vout=vdd-0.15)
+     - 7.756 (iload_ua=50 vout=0.15)
+     - **45.21 (-100) miss**
+     - 8.419
+     - 56.52
+     - 18.08
+     - 857.7
+     - 1888
      - not run
      - not run
      - not run
-     - 0.9448
-     - 0.1655
-     - 87.13 (ramp_us=100)
+     - 0.9468
+     - 0.1832
+     - 86.99 (ramp_us=100)
      - 0
-     - 67.48
-     - 152.1
-     - 111.2
-     - 2.591
+     - 61.43
+     - 145.8
+     - 104.9
+     - 3.378
    * - ss_cold_bcs_1v20
      - ss, -40 C, 1.2 V, MIM bcs
-     - 75.56
-     - 19.15
-     - 61.93
-     - 63.25
-     - 0.05417
-     - 0.04522
-     - 97.37
-     - 40.1
-     - 65.63 (50)
-     - 7.058 (100)
-     - 64.83 (iload_ua=50 vout=0.15)
-     - 6.504 (iload_ua=50 vout=0.15)
-     - 57.07 (-100)
-     - 10.03
-     - 57.98
-     - 16.4
-     - 1014
+     - 76.09
+     - 19.83
+     - 62.43
+     - 69.97
+     - 0.05225
+     - 0.04359
+     - 99.19
+     - 41.21
+     - 65.2 (50)
+     - 7.55 (100)
+     - 64.39 (iload_ua=50 vout=0.15)
+     - 6.891 (iload_ua=50 vout=0.15)
+     - 61.95 (-100)
+     - 10.39
+     - 56.09
+     - 15.09
+     - 1069
      - 2237
      - not run
-     - 6.621 (iload_ua=100 sample 21), all 30 meet
-     - 69.42 (iload_ua=100 sample 22), all 30 meet
-     - 0.8481
-     - 0.1524
-     - 78.41 (ramp_us=100)
+     - 7.032 (iload_ua=100 sample 24), all 30 meet
+     - 68.91 (iload_ua=100 sample 24), all 30 meet
+     - 0.8504
+     - 0.1714
+     - 78.29 (ramp_us=100)
      - 0
-     - 50.3
-     - 93.64
-     - 86.49
-     - 4.973
+     - 45.56
+     - 91.65
+     - 79.25
+     - 5.679
    * - ss_cold_wcs_1v20
      - ss, -40 C, 1.2 V, MIM wcs
-     - 75.56
-     - 16.02
-     - 68.35
-     - 63.25
-     - 0.05417
-     - 0.04522
-     - 97.37
-     - 38.23
-     - 72.11 (50)
-     - 7.741 (50)
-     - 71.64 (iload_ua=50 vout=0.15)
-     - 7.104 (iload_ua=50 vout=0.15)
-     - 57.07 (-100)
-     - 8.425
-     - 58.94
-     - 16.45
-     - 1014
+     - 76.09
+     - 16.64
+     - 68.64
+     - 69.96
+     - 0.05225
+     - 0.04359
+     - 99.19
+     - 39.39
+     - 71.62 (50)
+     - 8.192 (50)
+     - 71.13 (iload_ua=50 vout=0.15)
+     - 7.501 (iload_ua=50 vout=0.15)
+     - 61.95 (-100)
+     - 8.657
+     - 57.11
+     - 15.21
+     - 1069
      - 2237
      - not run
      - not run
      - not run
-     - 0.8452
-     - 0.1572
-     - 78.42 (ramp_us=100)
+     - 0.8474
+     - 0.1791
+     - 78.3 (ramp_us=100)
      - 0
-     - 61.03
-     - 118.5
-     - 110.1
-     - 6.122
+     - 55.68
+     - 115.6
+     - 107.6
+     - 6.831
    * - ff_hot_bcs_1v08
      - ff, 125 C, 1.08 V, MIM bcs
-     - 65.3
-     - 14.31
-     - 66.61
-     - 57.02
-     - 0.1108
-     - 0.09023
-     - 131
-     - 37.36
-     - 68.7 (50)
-     - 8.436 (100)
-     - 67.81 (iload_ua=50 vout=0.15)
-     - 7.808 (iload_ua=100 vout=0.15)
-     - 50.71 (-100)
-     - 11.38
-     - 57.42
-     - 19.29
-     - 666.1
+     - 65.24
+     - 14.29
+     - 67.55
+     - 63.84
+     - 0.1095
+     - 0.09005
+     - 129.2
+     - 38.28
+     - 69.45 (50)
+     - 9.336 (100)
+     - 68.63 (iload_ua=50 vout=0.15)
+     - 8.648 (iload_ua=100 vout=0.15)
+     - 55.9 (-100)
+     - 11.39
+     - 54.26
+     - 18.68
+     - 701.5
      - 1642
      - not run
      - not run
      - not run
-     - 0.8003
-     - 0.1162
-     - 73.33 (ramp_us=100)
+     - 0.7927
+     - 0.1317
+     - 72.63 (ramp_us=100)
      - 0
-     - 43.57
-     - 103.5
-     - 95.43
-     - 3.851
+     - 41.6
+     - 106.2
+     - 95.92
+     - 4.251
    * - ff_hot_wcs_1v08
      - ff, 125 C, 1.08 V, MIM wcs
-     - 65.3
+     - 65.24
      - 11.95
-     - 72.09
-     - 57.01
-     - 0.1108
-     - 0.09023
-     - 131
-     - 35.53
-     - 74.28 (50)
-     - 9.209 (100)
-     - 73.61 (iload_ua=50 vout=0.15)
-     - 8.557 (iload_ua=100 vout=0.15)
-     - 50.71 (-100)
-     - 9.514
-     - 56.11
-     - 19.19
-     - 666.1
+     - 72.8
+     - 63.81
+     - 0.1095
+     - 0.09005
+     - 129.2
+     - 36.5
+     - 74.79 (50)
+     - 10.07 (100)
+     - 74.19 (iload_ua=50 vout=0.15)
+     - 9.353 (iload_ua=100 vout=0.15)
+     - 55.9 (-100)
+     - 9.486
+     - 50.2
+     - 18.66
+     - 701.5
      - 1642
      - not run
      - not run
      - not run
-     - 0.8251
-     - 0.1257
-     - 73.35 (ramp_us=100)
+     - 0.8141
+     - 0.1423
+     - 72.65 (ramp_us=100)
      - 0
-     - 60.13
-     - 131.9
-     - 122.5
-     - 5.172
+     - 56.92
+     - 133.9
+     - 122.9
+     - 5.566
    * - ss_hot_bcs_1v20
      - ss, 125 C, 1.2 V, MIM bcs
-     - 67.74
-     - 13.75
-     - 66.19
-     - 60.02
-     - 0.1031
-     - 0.07674
-     - 119.1
-     - 36.99
-     - 68.85 (50)
-     - 8.085 (100)
-     - 67.84 (iload_ua=50 vout=0.15)
-     - 7.442 (iload_ua=100 vout=0.15)
-     - 53.55 (-100)
-     - 10.84
-     - 70.25
-     - 21.56
-     - 678.1
-     - 1571
+     - 67.99
+     - 13.98
+     - 66.95
+     - 67.55
+     - 0.1008
+     - 0.07541
+     - 119.3
+     - 38.04
+     - 69.28 (50)
+     - 8.859 (100)
+     - 68.34 (iload_ua=50 vout=0.15)
+     - 8.133 (iload_ua=100 vout=0.15)
+     - 59.29 (-100)
+     - 11.12
+     - 57.26
+     - 20.53
+     - 716
+     - 1573
      - not run
      - not run
      - not run
-     - 0.8152
-     - 0.1385
-     - 72.47 (ramp_us=100)
+     - 0.8096
+     - 0.1578
+     - 72.02 (ramp_us=100)
      - 0
-     - 43.72
-     - 114.2
-     - 105.1
-     - 4.221
+     - 41.01
+     - 114.4
+     - 103.7
+     - 4.607
    * - ff_cold_wcs_1v20
      - ff, -40 C, 1.2 V, MIM wcs
-     - 74.74
-     - 17.26
-     - 69.68
-     - 65.04
-     - 0.05657
-     - 0.04884
-     - 117.7
-     - 38.85
-     - 70.74 (50)
-     - 8.063 (100)
-     - 70.15 (iload_ua=50 vout=0.15)
-     - 7.424 (iload_ua=100 vout=0.15)
-     - 59.61 (-100)
-     - 9.193
-     - 56.06
-     - 12.4
-     - 1165
+     - 74.49
+     - 16.91
+     - 70.93
+     - 71.73
+     - 0.05568
+     - 0.04942
+     - 114
+     - 39.53
+     - 71.92 (50)
+     - 8.945 (100)
+     - 71.43 (iload_ua=50 vout=0.15)
+     - 8.26 (iload_ua=100 vout=0.15)
+     - 64.62 (-100)
+     - 9.073
+     - 44.9
+     - 12.13
+     - 1226
      - 2522
      - not run
      - not run
      - not run
-     - 0.7796
-     - 0.1173
-     - 70.48 (ramp_us=100)
+     - 0.78
+     - 0.1382
+     - 70.3 (ramp_us=100)
      - 0
-     - 47.24
-     - 104.7
-     - 100.7
-     - 4.421
+     - 45.66
+     - 109.1
+     - 102.1
+     - 4.906
    * - ff_hot_wcs_1v20
      - ff, 125 C, 1.2 V, MIM wcs
-     - 66.5
-     - 12.44
-     - 72.3
-     - 59.86
+     - 65.92
+     - 12.1
+     - 73.45
+     - 66.92
      - 0.1091
-     - 0.0875
-     - 139.8
-     - 35.87
-     - 73.96 (50)
-     - 9.308 (100)
-     - 73.31 (iload_ua=50 vout=0.15)
-     - 8.624 (iload_ua=100 vout=0.15)
-     - 53.69 (-100)
-     - 9.965
-     - 55.16
-     - 17.41
-     - 762.3
-     - 1852
+     - 0.08968
+     - 134.7
+     - 36.57
+     - 75 (50)
+     - 10.29 (100)
+     - 74.41 (iload_ua=50 vout=0.15)
+     - 9.552 (iload_ua=100 vout=0.15)
+     - 59 (-100)
+     - 9.617
+     - 49.19
+     - 17.29
+     - 800.6
+     - 1850
      - not run
      - not run
      - not run
-     - 0.7521
-     - 0.123
-     - 66.02 (ramp_us=100)
+     - 0.7407
+     - 0.1413
+     - 65.39 (ramp_us=100)
      - 0
-     - 55.38
-     - 131.8
-     - 122.5
-     - 3.644
+     - 54.03
+     - 137
+     - 125.6
+     - 3.535
    * - sf_cold_1v08
      - sf, -40 C, 1.08 V, MIM typ
-     - 74.04
-     - 17.16
-     - 65.46
-     - 59.95
-     - 0.05861
-     - 0.04671
-     - 97.07
-     - 39.08
-     - 69.21 (50)
-     - 7.578 (50)
-     - 68.66 (iload_ua=50 vout=0.15)
-     - 6.986 (iload_ua=50 vout=0.15)
-     - 53.83 (-100)
-     - 9.066
-     - 58.14
-     - 16.83
-     - 865.6
-     - 2119
+     - 74.66
+     - 17.93
+     - 65.6
+     - 65.51
+     - 0.05611
+     - 0.04476
+     - 99.31
+     - 40.33
+     - 68.48 (50)
+     - 7.972 (50)
+     - 67.87 (iload_ua=50 vout=0.15)
+     - 7.306 (iload_ua=50 vout=0.15)
+     - 57.97 (-100)
+     - 9.486
+     - 56.39
+     - 15.48
+     - 913.3
+     - 2120
      - not run
      - not run
      - not run
-     - 0.8659
-     - 0.1421
-     - 80.99 (ramp_us=100)
+     - 0.8679
+     - 0.1536
+     - 80.85 (ramp_us=100)
      - 0
-     - 57.66
-     - 98.28
-     - 92.51
-     - 4.966
+     - 52.11
+     - 95.26
+     - 89.35
+     - 5.741
    * - sf_cold_1v32
      - sf, -40 C, 1.32 V, MIM typ
-     - 76.15
-     - 19
-     - 67.18
-     - 67.53
-     - 0.05476
-     - 0.04704
-     - 119.4
-     - 39.81
-     - 66.52 (50)
-     - 7.321 (100)
-     - 65.74 (iload_ua=50 vout=0.15)
-     - 6.676 (iload_ua=100 vout=0.15)
-     - 62.08 (-100)
-     - 9.739
-     - 57.86
-     - 11.82
-     - 1237
+     - 75.87
+     - 18.53
+     - 68.88
+     - 74.5
+     - 0.05388
+     - 0.0479
+     - 115.2
+     - 40.41
+     - 68.41 (50)
+     - 8.287 (100)
+     - 67.79 (iload_ua=50 vout=0.15)
+     - 7.585 (iload_ua=100 vout=0.15)
+     - 67.33 (-100)
+     - 9.677
+     - 52.88
+     - 11.55
+     - 1304
      - 2711
      - not run
      - not run
      - not run
      - 0.7028
-     - 0.1308
-     - 66.27 (ramp_us=100)
+     - 0.138
+     - 66.16 (ramp_us=100)
      - 0
-     - 38.9
-     - 97.49
-     - 82.99
-     - 2.785
+     - 38.14
+     - 102.5
+     - 95
+     - 2.76
    * - sf_hot_1v08
      - sf, 125 C, 1.08 V, MIM typ
-     - 66.09
-     - 12.55
-     - 69.34
-     - 56.85
-     - 0.1064
-     - 0.08209
-     - 120
-     - 36.06
-     - 71.87 (50)
-     - 8.546 (100)
-     - 71.04 (iload_ua=50 vout=0.15)
-     - 7.883 (iload_ua=100 vout=0.15)
-     - 50.87 (-100)
-     - 9.829
-     - 69.73
-     - 21.26
-     - 596.6
-     - 1559
+     - 66.46
+     - 12.83
+     - 69.81
+     - 63.63
+     - 0.1037
+     - 0.08008
+     - 120.6
+     - 37.22
+     - 72.05 (50)
+     - 9.285 (100)
+     - 71.28 (iload_ua=50 vout=0.15)
+     - 8.536 (iload_ua=100 vout=0.15)
+     - 56.23 (-100)
+     - 10.12
+     - 56.6
+     - 20.24
+     - 631
+     - 1562
      - not run
      - not run
      - not run
-     - 0.8366
-     - 0.1399
-     - 75.1 (ramp_us=100)
+     - 0.8276
+     - 0.1581
+     - 74.52 (ramp_us=100)
      - 0
-     - 56.48
-     - 123.4
-     - 114.5
-     - 5.052
+     - 52.22
+     - 122.6
+     - 112.6
+     - 5.598
    * - sf_hot_1v32
      - sf, 125 C, 1.32 V, MIM typ
-     - 68.07
-     - 13.55
-     - 69.8
-     - 62.2
-     - 0.1046
-     - 0.07972
-     - 137.4
-     - 36.66
-     - 71.03 (50)
-     - 8.694 (100)
-     - 70.24 (iload_ua=50 vout=0.15)
-     - 7.994 (iload_ua=100 vout=0.15)
-     - 56.3 (-100)
-     - 10.72
-     - 58.1
-     - 17.46
-     - 807.3
-     - 1959
+     - 67.49
+     - 13.11
+     - 71.34
+     - 69.48
+     - 0.1041
+     - 0.0818
+     - 132
+     - 37.3
+     - 72.51 (50)
+     - 9.731 (100)
+     - 71.81 (iload_ua=50 vout=0.15)
+     - 8.963 (iload_ua=100 vout=0.15)
+     - 61.94 (-100)
+     - 10.36
+     - 53.49
+     - 17.31
+     - 848.5
+     - 1958
      - not run
      - not run
      - not run
-     - 0.699
-     - 0.1347
-     - 61.46 (ramp_us=100)
+     - 0.6897
+     - 0.1563
+     - 60.98 (ramp_us=100)
      - 0
-     - 49.31
-     - 123.9
-     - 115.1
-     - 1.919
+     - 49.43
+     - 129.7
+     - 118.2
+     - 1.486
    * - fs_cold_1v08
      - fs, -40 C, 1.08 V, MIM typ
-     - 73.56
-     - 16.7
-     - 64.95
-     - 57.62
-     - 0.05816
-     - 0.04718
-     - 95.94
-     - 38.89
-     - 70.96 (50)
-     - 8.007 (50)
-     - 70.54 (iload_ua=50 vout=0.15)
-     - 7.436 (iload_ua=50 vout=0.15)
-     - 51.46 (-100)
-     - 8.879
-     - 55.82
-     - 17.37
-     - 957.6
-     - 1956
+     - 74.15
+     - 17.46
+     - 65.28
+     - 61.21
+     - 0.05591
+     - 0.04551
+     - 97.82
+     - 40.2
+     - 70.43 (50)
+     - 8.412 (50)
+     - 69.97 (iload_ua=50 vout=0.15)
+     - 7.778 (iload_ua=50 vout=0.15)
+     - 54.2 (-100)
+     - 9.417
+     - 53.75
+     - 16.05
+     - 1012
+     - 1958
      - not run
      - not run
      - not run
-     - 0.9376
-     - 0.1289
-     - 84.47 (ramp_us=100)
+     - 0.9384
+     - 0.1437
+     - 84.29 (ramp_us=100)
      - 0
-     - 57.64
-     - 115.8
-     - 93.34
-     - 3.374
+     - 53.22
+     - 113.3
+     - 90.29
+     - 4.125
    * - fs_cold_1v32
      - fs, -40 C, 1.32 V, MIM typ
-     - 75.8
-     - 18.91
-     - 66.97
-     - 67.51
-     - 0.05559
-     - 0.04741
-     - 117.2
-     - 39.71
-     - 67.85 (50)
-     - 7.532 (100)
-     - 67.06 (iload_ua=50 vout=0.15)
-     - 6.901 (iload_ua=100 vout=0.15)
-     - 61.41 (-100)
-     - 9.953
-     - 56.39
-     - 12.4
-     - 1294
+     - 75.48
+     - 18.42
+     - 68.63
+     - 74.86
+     - 0.05475
+     - 0.04825
+     - 112.8
+     - 40.3
+     - 69.54 (50)
+     - 8.477 (100)
+     - 68.89 (iload_ua=50 vout=0.15)
+     - 7.799 (iload_ua=100 vout=0.15)
+     - 66.6 (-100)
+     - 9.831
+     - 52.2
+     - 12.15
+     - 1363
      - 2594
      - not run
      - not run
      - not run
-     - 0.7609
-     - 0.1227
-     - 69.13 (ramp_us=100)
+     - 0.762
+     - 0.1439
+     - 68.98 (ramp_us=100)
      - 0
-     - 39.22
-     - 99.73
-     - 93.59
-     - 3.693
+     - 38.4
+     - 105
+     - 97.68
+     - 3.965
    * - fs_hot_1v08
      - fs, 125 C, 1.08 V, MIM typ
-     - 66.1
-     - 12.32
-     - 69.26
-     - 56.49
-     - 0.1089
-     - 0.08377
-     - 120
-     - 35.93
-     - 72.6 (50)
-     - 8.79 (100)
-     - 71.82 (iload_ua=50 vout=0.15)
-     - 8.168 (iload_ua=100 vout=0.15)
-     - **49.69 (-100) miss**
-     - 9.751
-     - 66.58
-     - 21.83
-     - 644.4
-     - 1410
+     - 66.43
+     - 12.6
+     - 69.79
+     - 62.3
+     - 0.1062
+     - 0.08181
+     - 120.4
+     - 37.09
+     - 72.78 (50)
+     - 9.537 (100)
+     - 72.05 (iload_ua=50 vout=0.15)
+     - 8.837 (iload_ua=100 vout=0.15)
+     - 54.2 (-100)
+     - 10.05
+     - 55.01
+     - 20.77
+     - 681.1
+     - 1414
      - not run
      - not run
      - not run
-     - 0.8852
-     - 0.1288
-     - 78.14 (ramp_us=100)
+     - 0.878
+     - 0.1443
+     - 77.56 (ramp_us=100)
      - 0
-     - 65.17
-     - 128.5
-     - 115.6
-     - 4.79
+     - 60.94
+     - 127.7
+     - 113.8
+     - 5.345
    * - fs_hot_1v32
      - fs, 125 C, 1.32 V, MIM typ
-     - 68.15
-     - 13.39
-     - 69.92
-     - 62.94
-     - 0.106
-     - 0.08057
-     - 137.3
-     - 36.59
-     - 71.68 (50)
-     - 8.871 (100)
-     - 70.9 (iload_ua=50 vout=0.15)
-     - 8.184 (iload_ua=100 vout=0.15)
-     - 56.28 (-100)
-     - 10.75
-     - 56.93
-     - 17.9
-     - 838.3
-     - 1827
+     - 67.53
+     - 12.97
+     - 71.35
+     - 70.72
+     - 0.1059
+     - 0.08274
+     - 131.7
+     - 37.21
+     - 73.04 (50)
+     - 9.888 (100)
+     - 72.34 (iload_ua=50 vout=0.15)
+     - 9.143 (iload_ua=100 vout=0.15)
+     - 61.94 (-100)
+     - 10.35
+     - 51.8
+     - 17.76
+     - 880.5
+     - 1825
      - not run
      - not run
      - not run
-     - 0.7398
-     - 0.1237
-     - 63.95 (ramp_us=100)
+     - 0.7322
+     - 0.1426
+     - 63.47 (ramp_us=100)
      - 0
-     - 48.22
-     - 125.3
-     - 115.4
-     - 2.621
+     - 48.33
+     - 131.2
+     - 118.8
+     - 2.381
    * - ff_hot_bcs_1v32
      - ff, 125 C, 1.32 V, MIM bcs
-     - 67.47
-     - 15.38
-     - 66.95
-     - 62.19
-     - 0.1083
-     - 0.08574
-     - 148.5
-     - 37.94
-     - 67.96 (50)
-     - 8.581 (100)
-     - 67.18 (iload_ua=50 vout=0.15)
-     - 7.921 (iload_ua=100 vout=0.15)
-     - 56.06 (-100)
-     - 12.36
-     - 55.9
-     - 16.07
-     - 845.8
-     - 2037
-     - **158.1 (sample 19), 11 of 30 miss miss**
+     - 66.43
+     - 14.59
+     - 69.04
+     - 69.18
+     - 0.1091
+     - 0.0899
+     - 139.9
+     - 38.36
+     - 70.05 (50)
+     - 9.737 (100)
+     - 69.34 (iload_ua=50 vout=0.15)
+     - 9.019 (iload_ua=100 vout=0.15)
+     - 61.23 (-100)
+     - 11.67
+     - 51.63
+     - 16.21
+     - 887.6
+     - 2034
+     - 145.5 (sample 2), all 30 meet
      - not run
      - not run
-     - 0.6664
-     - 0.1116
-     - 60.01 (ramp_us=100)
+     - 0.6594
+     - 0.1302
+     - 59.43 (ramp_us=100)
      - 0
-     - 39.25
-     - 104.7
-     - 96.97
-     - 1.375
+     - 41.08
+     - 112.7
+     - 101.2
+     - 0.9971
    * - ff_cold_bcs_1v32
      - ff, -40 C, 1.32 V, MIM bcs
-     - 75.65
-     - 21.39
-     - 64.13
-     - 68.13
-     - 0.05729
-     - 0.04904
-     - 129.2
-     - 41.03
-     - 63.1 (50)
-     - 7.235 (100)
-     - 62.26 (iload_ua=50 vout=0.15)
-     - 6.598 (iload_ua=100 vout=0.15)
-     - 62.57 (-100)
-     - 11.21
-     - 55.29
-     - 10.6
-     - 1305
+     - 74.97
+     - 20.36
+     - 66.72
+     - 74.81
+     - 0.05654
+     - 0.05113
+     - 121.2
+     - 41.35
+     - 66.14 (50)
+     - 8.407 (100)
+     - 65.44 (iload_ua=50 vout=0.15)
+     - 7.72 (iload_ua=100 vout=0.15)
+     - 67.51 (-100)
+     - 10.98
+     - 44.36
+     - 10.66
+     - 1374
      - 2788
      - not run
      - not run
      - not run
-     - 0.7049
-     - 0.1026
-     - 64.06 (ramp_us=100)
+     - 0.7061
+     - 0.1303
+     - 63.9 (ramp_us=100)
      - 0
-     - 32.46
-     - 83.36
-     - 82.86
-     - 1.873
+     - 33.24
+     - 90.46
+     - 76.54
+     - 1.726
    * - tt_1v08
      - tt, 27 C, 1.08 V, MIM typ
-     - 70.52
-     - 14.72
-     - 67.15
-     - 58.56
-     - 0.07259
-     - 0.05809
-     - 105.6
-     - 37.62
-     - 70.98 (50)
-     - 8.17 (100)
-     - 70.28 (iload_ua=50 vout=0.15)
-     - 7.552 (iload_ua=100 vout=0.15)
-     - 52.51 (-100)
-     - 9.316
-     - 62.85
-     - 19.22
-     - 798.5
-     - 1734
+     - 71.06
+     - 15.28
+     - 67.45
+     - 64.12
+     - 0.07033
+     - 0.05614
+     - 107.3
+     - 38.85
+     - 70.71 (50)
+     - 8.72 (100)
+     - 70.01 (iload_ua=50 vout=0.15)
+     - 8.042 (iload_ua=100 vout=0.15)
+     - 56.8 (-100)
+     - 9.78
+     - 59.5
+     - 17.95
+     - 844.3
+     - 1737
      - not run
      - not run
      - not run
-     - 0.9057
-     - 0.1347
-     - 80.25 (ramp_us=100)
+     - 0.9019
+     - 0.149
+     - 79.96 (ramp_us=100)
      - 0
-     - 63.71
-     - 112.8
-     - 101.4
-     - 4.644
+     - 58.56
+     - 110.6
+     - 98.5
+     - 5.324
    * - tt_1v32
      - tt, 27 C, 1.32 V, MIM typ
-     - 72.5
-     - 16.23
-     - 68.28
-     - 65.65
-     - 0.07195
-     - 0.05815
-     - 125.3
-     - 38.33
-     - 69.21 (50)
-     - 8.047 (100)
-     - 68.38 (iload_ua=50 vout=0.15)
-     - 7.361 (iload_ua=100 vout=0.15)
-     - 59.62 (-100)
-     - 10.32
-     - 61.11
-     - 14.6
-     - 1082
+     - 72.11
+     - 15.79
+     - 69.86
+     - 73.33
+     - 0.07105
+     - 0.05927
+     - 120.7
+     - 38.95
+     - 70.77 (50)
+     - 9.018 (100)
+     - 70.06 (iload_ua=50 vout=0.15)
+     - 8.277 (iload_ua=100 vout=0.15)
+     - 65.23 (-100)
+     - 10.1
+     - 49.33
+     - 14.35
+     - 1139
      - 2241
      - not run
      - not run
      - not run
-     - 0.7457
-     - 0.1296
-     - 65.67 (ramp_us=100)
+     - 0.7439
+     - 0.1464
+     - 65.43 (ramp_us=100)
      - 0
-     - 42.38
-     - 109.3
+     - 41.9
+     - 114.7
+     - 105.3
+     - 2.841
+
+The study, routed
+~~~~~~~~~~~~~~~~~
+
+Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (routed, ``build/study/crossings_routed``). Each cell is the worst value at that crossing, with the load in uA where the row has one, and the greatest where the row has no limit. A figure in bold marked miss misses its row, and every other figure meets it. A row of mismatch samples gives its worst sample and how many miss. 2 misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - gain (dB, at least 60)
+     - gbw (MHz, at least 10)
+     - phase_margin (deg, at least 55)
+     - psrr_10k (dB, at least 50)
+     - swing_low (V, at most 0.15)
+     - swing_high_from_vdd (V, at most 0.15)
+     - iq (uA, at most 150)
+     - psrr_1m (stretch) (dB, at least 20)
+     - phase_margin_loaded (deg, at least 55)
+     - gain_margin (dB, at least 6)
+     - phase_margin_swing (deg, at least 55)
+     - gain_margin_swing (dB, at least 6)
+     - psrr_10k_loaded (dB, at least 50)
+     - slew (V/us, at least 8)
+     - settle (ns, at most 300)
+     - droop (mV, at most 30)
+     - sink (uA, at least 560)
+     - source (uA, at least 1340)
+     - iq_mismatch (uA, at most 150)
+     - gain_margin_mismatch (dB, at least 6)
+     - phase_margin_mismatch (deg, at least 55)
+     - startup (us, at most 5)
+     - startup_bias (us, at most 2)
+     - startup_slow_ramp (stretch) (us, no limit)
+     - overload_reversal (edges, at most 0)
+     - recover_follower (stretch) (ns, no limit)
+     - recover_from_vdd (stretch) (ns, no limit)
+     - recover_from_vss (stretch) (ns, no limit)
+     - overload_kick (stretch) (mV, no limit)
+   * - ss_cold_bcs_1v08
+     - ss, -40 C, 1.08 V, MIM bcs
+     - 74.97
+     - 18.33
+     - 56.56
+     - 54.51
+     - 0.06523
+     - 0.04396
+     - 90.36
+     - 41.39
+     - 65.15 (50)
+     - 7.123 (50)
+     - 64.57 (iload_ua=50 vout=0.15)
+     - 6.541 (iload_ua=50 vout=0.15)
+     - **45.2 (-100) miss**
+     - 9.813
+     - 66.67
+     - 20.19
+     - 857.7
+     - 1888
+     - not run
+     - not run
+     - not run
+     - 0.9501
+     - 0.1835
+     - 86.98 (ramp_us=100)
+     - 0
+     - 52.3
+     - 116.8
+     - 80.63
+     - 3.328
+   * - ss_cold_wcs_1v08
+     - ss, -40 C, 1.08 V, MIM wcs
+     - 74.97
+     - 15.48
+     - 64.03
+     - 54.51
+     - 0.06523
+     - 0.04396
+     - 90.36
+     - 39.18
+     - 71.91 (50)
+     - 7.695 (50)
+     - 70.88 (iload_ua=-50 vout=0.15)
+     - 7.068 (iload_ua=50 vout=0.15)
+     - **45.2 (-100) miss**
+     - 8.23
+     - 60.44
+     - 20.08
+     - 857.7
+     - 1888
+     - not run
+     - not run
+     - not run
+     - 0.9474
+     - 0.19
+     - 87 (ramp_us=100)
+     - 0
+     - 60.63
+     - 145.8
+     - 104.9
+     - 3.326
+   * - ss_cold_bcs_1v20
+     - ss, -40 C, 1.2 V, MIM bcs
+     - 76.09
+     - 19.61
+     - 59.19
+     - 69.97
+     - 0.05225
+     - 0.04359
+     - 99.19
+     - 40.67
+     - 62.72 (50)
+     - 6.682 (100)
+     - 61.64 (iload_ua=50 vout=0.15)
+     - 6.055 (iload_ua=100 vout=0.15)
+     - 61.95 (-100)
+     - 10.13
+     - 68.96
+     - 17.16
+     - 1069
+     - 2237
+     - not run
+     - 6.16 (iload_ua=100 sample 24), all 30 meet
+     - 66.84 (iload_ua=100 sample 24), all 30 meet
+     - 0.8515
+     - 0.178
+     - 78.29 (ramp_us=100)
+     - 0
+     - 45.15
+     - 91.67
+     - 79.23
+     - 6.718
+   * - ss_cold_wcs_1v20
+     - ss, -40 C, 1.2 V, MIM wcs
+     - 76.09
+     - 16.51
+     - 66.06
+     - 69.95
+     - 0.05225
+     - 0.04359
+     - 99.19
+     - 38.95
+     - 69.72 (50)
+     - 7.401 (100)
+     - 69.06 (iload_ua=50 vout=0.15)
+     - 6.719 (iload_ua=50 vout=0.15)
+     - 61.94 (-100)
+     - 8.488
+     - 60.92
+     - 17.09
+     - 1069
+     - 2237
+     - not run
+     - not run
+     - not run
+     - 0.8483
+     - 0.1852
+     - 78.3 (ramp_us=100)
+     - 0
+     - 54.8
+     - 115.6
+     - 107.6
+     - 7.686
+   * - ff_hot_bcs_1v08
+     - ff, 125 C, 1.08 V, MIM bcs
+     - 65.24
+     - 14.09
+     - 65.22
+     - 63.83
+     - 0.1095
+     - 0.09005
+     - 129.2
+     - 37.75
+     - 67.49 (50)
+     - 8.495 (100)
+     - 66.51 (iload_ua=50 vout=0.15)
+     - 7.836 (iload_ua=100 vout=0.15)
+     - 55.9 (-100)
+     - 11.03
+     - 58.53
+     - 20.8
+     - 701.5
+     - 1642
+     - not run
+     - not run
+     - not run
+     - 0.7931
+     - 0.1304
+     - 72.63 (ramp_us=100)
+     - 0
+     - 40.83
+     - 106.2
+     - 95.92
+     - 5.387
+   * - ff_hot_wcs_1v08
+     - ff, 125 C, 1.08 V, MIM wcs
+     - 65.24
+     - 11.81
+     - 70.92
+     - 63.8
+     - 0.1095
+     - 0.09005
+     - 129.2
+     - 36.06
+     - 73.25 (50)
+     - 9.285 (100)
+     - 72.53 (iload_ua=50 vout=0.15)
+     - 8.562 (iload_ua=100 vout=0.15)
+     - 55.9 (-100)
+     - 9.233
+     - 57.1
+     - 20.55
+     - 701.5
+     - 1642
+     - not run
+     - not run
+     - not run
+     - 0.8149
+     - 0.1416
+     - 72.65 (ramp_us=100)
+     - 0
+     - 55.47
+     - 133.9
+     - 122.9
+     - 6.805
+   * - ss_hot_bcs_1v20
+     - ss, 125 C, 1.2 V, MIM bcs
+     - 67.99
+     - 13.79
+     - 64.37
+     - 67.53
+     - 0.1008
+     - 0.07541
+     - 119.3
+     - 37.52
+     - 67.17 (50)
+     - 7.994 (100)
+     - 66.03 (iload_ua=50 vout=0.15)
+     - 7.303 (iload_ua=100 vout=0.15)
+     - 59.29 (-100)
+     - 10.77
+     - 71.53
+     - 22.86
+     - 716
+     - 1573
+     - not run
+     - not run
+     - not run
+     - 0.8098
+     - 0.1563
+     - 72.02 (ramp_us=100)
+     - 0
+     - 39.98
+     - 114.4
      - 103.7
-     - 2.882
+     - 5.784
+   * - ff_cold_wcs_1v20
+     - ff, -40 C, 1.2 V, MIM wcs
+     - 74.49
+     - 16.76
+     - 68.75
+     - 71.73
+     - 0.05568
+     - 0.04942
+     - 114
+     - 39.09
+     - 70.14 (50)
+     - 8.102 (100)
+     - 69.48 (iload_ua=50 vout=0.15)
+     - 7.407 (iload_ua=100 vout=0.15)
+     - 64.61 (-100)
+     - 8.861
+     - 56.58
+     - 13.85
+     - 1226
+     - 2522
+     - not run
+     - not run
+     - not run
+     - 0.7804
+     - 0.1363
+     - 70.3 (ramp_us=100)
+     - 0
+     - 44.63
+     - 109.1
+     - 102.1
+     - 5.908
+   * - ff_hot_wcs_1v20
+     - ff, 125 C, 1.2 V, MIM wcs
+     - 65.92
+     - 11.96
+     - 71.62
+     - 66.9
+     - 0.1091
+     - 0.08968
+     - 134.7
+     - 36.14
+     - 73.45 (50)
+     - 9.46 (100)
+     - 72.75 (iload_ua=50 vout=0.15)
+     - 8.733 (iload_ua=100 vout=0.15)
+     - 59.01 (-100)
+     - 9.359
+     - 55.3
+     - 19.12
+     - 800.6
+     - 1850
+     - not run
+     - not run
+     - not run
+     - 0.7415
+     - 0.1407
+     - 65.39 (ramp_us=100)
+     - 0
+     - 52.55
+     - 137
+     - 125.6
+     - 4.708
+   * - sf_cold_1v08
+     - sf, -40 C, 1.08 V, MIM typ
+     - 74.66
+     - 17.75
+     - 62.77
+     - 65.51
+     - 0.05611
+     - 0.04476
+     - 99.31
+     - 39.84
+     - 66.38 (50)
+     - 7.175 (100)
+     - 65.58 (iload_ua=50 vout=0.15)
+     - 6.527 (iload_ua=50 vout=0.15)
+     - 57.97 (-100)
+     - 9.259
+     - 60.5
+     - 17.45
+     - 913.3
+     - 2120
+     - not run
+     - not run
+     - not run
+     - 0.8691
+     - 0.1541
+     - 80.86 (ramp_us=100)
+     - 0
+     - 51.52
+     - 95.27
+     - 89.35
+     - 6.023
+   * - sf_cold_1v32
+     - sf, -40 C, 1.32 V, MIM typ
+     - 75.87
+     - 18.37
+     - 66.36
+     - 74.51
+     - 0.05388
+     - 0.0479
+     - 115.2
+     - 39.92
+     - 66.21 (50)
+     - 7.367 (100)
+     - 65.34 (iload_ua=50 vout=0.15)
+     - 6.673 (iload_ua=100 vout=0.15)
+     - 67.32 (-100)
+     - 9.483
+     - 58.43
+     - 13.54
+     - 1304
+     - 2711
+     - not run
+     - not run
+     - not run
+     - 0.7048
+     - 0.1496
+     - 66.16 (ramp_us=100)
+     - 0
+     - 37.2
+     - 102.5
+     - 95
+     - 3.849
+   * - sf_hot_1v08
+     - sf, 125 C, 1.08 V, MIM typ
+     - 66.46
+     - 12.68
+     - 67.55
+     - 63.62
+     - 0.1037
+     - 0.08007
+     - 120.6
+     - 36.74
+     - 70.2 (50)
+     - 8.441 (100)
+     - 69.27 (iload_ua=50 vout=0.15)
+     - 7.727 (iload_ua=100 vout=0.15)
+     - 56.23 (-100)
+     - 9.832
+     - 70.32
+     - 22.43
+     - 631
+     - 1562
+     - not run
+     - not run
+     - not run
+     - 0.8278
+     - 0.1569
+     - 74.53 (ramp_us=100)
+     - 0
+     - 50.84
+     - 122.6
+     - 112.6
+     - 6.637
+   * - sf_hot_1v32
+     - sf, 125 C, 1.32 V, MIM typ
+     - 67.49
+     - 12.96
+     - 69.22
+     - 69.45
+     - 0.1041
+     - 0.0818
+     - 132
+     - 36.83
+     - 70.69 (50)
+     - 8.828 (100)
+     - 69.83 (iload_ua=50 vout=0.15)
+     - 8.075 (iload_ua=100 vout=0.15)
+     - 61.94 (-100)
+     - 10.07
+     - 58.51
+     - 19.34
+     - 848.5
+     - 1958
+     - not run
+     - not run
+     - not run
+     - 0.6895
+     - 0.1556
+     - 60.99 (ramp_us=100)
+     - 0
+     - 47.44
+     - 129.7
+     - 118.2
+     - 2.632
+   * - fs_cold_1v08
+     - fs, -40 C, 1.08 V, MIM typ
+     - 74.15
+     - 17.26
+     - 62.55
+     - 61.21
+     - 0.05591
+     - 0.04551
+     - 97.82
+     - 39.73
+     - 68.59 (50)
+     - 7.689 (50)
+     - 67.98 (iload_ua=50 vout=0.15)
+     - 7.044 (iload_ua=50 vout=0.15)
+     - 54.2 (-100)
+     - 9.148
+     - 57.79
+     - 17.98
+     - 1012
+     - 1958
+     - not run
+     - not run
+     - not run
+     - 0.9388
+     - 0.1437
+     - 84.3 (ramp_us=100)
+     - 0
+     - 52.72
+     - 113.3
+     - 90.29
+     - 4.145
+   * - fs_cold_1v32
+     - fs, -40 C, 1.32 V, MIM typ
+     - 75.48
+     - 18.25
+     - 66.12
+     - 74.87
+     - 0.05476
+     - 0.04825
+     - 112.8
+     - 39.82
+     - 67.5 (50)
+     - 7.606 (100)
+     - 66.63 (iload_ua=50 vout=0.15)
+     - 6.929 (iload_ua=100 vout=0.15)
+     - 66.6 (-100)
+     - 9.587
+     - 56.89
+     - 13.98
+     - 1363
+     - 2594
+     - not run
+     - not run
+     - not run
+     - 0.7624
+     - 0.142
+     - 68.98 (ramp_us=100)
+     - 0
+     - 37.33
+     - 105
+     - 97.68
+     - 4.986
+   * - fs_hot_1v08
+     - fs, 125 C, 1.08 V, MIM typ
+     - 66.43
+     - 12.44
+     - 67.59
+     - 62.29
+     - 0.1062
+     - 0.08181
+     - 120.4
+     - 36.63
+     - 71.05 (50)
+     - 8.753 (100)
+     - 70.19 (iload_ua=50 vout=0.15)
+     - 8.047 (iload_ua=100 vout=0.15)
+     - 54.2 (-100)
+     - 9.767
+     - 59.6
+     - 22.9
+     - 681.1
+     - 1414
+     - not run
+     - not run
+     - not run
+     - 0.8784
+     - 0.1432
+     - 77.56 (ramp_us=100)
+     - 0
+     - 59.81
+     - 127.7
+     - 113.8
+     - 5.78
+   * - fs_hot_1v32
+     - fs, 125 C, 1.32 V, MIM typ
+     - 67.53
+     - 12.81
+     - 69.29
+     - 70.68
+     - 0.1059
+     - 0.08274
+     - 131.7
+     - 36.73
+     - 71.29 (50)
+     - 9.024 (100)
+     - 70.45 (iload_ua=50 vout=0.15)
+     - 8.297 (iload_ua=100 vout=0.15)
+     - 61.94 (-100)
+     - 10.05
+     - 57.3
+     - 19.77
+     - 880.5
+     - 1825
+     - not run
+     - not run
+     - not run
+     - 0.7323
+     - 0.1418
+     - 63.47 (ramp_us=100)
+     - 0
+     - 46.34
+     - 131.2
+     - 118.8
+     - 3.475
+   * - ff_hot_bcs_1v32
+     - ff, 125 C, 1.32 V, MIM bcs
+     - 66.43
+     - 14.4
+     - 66.82
+     - 69.17
+     - 0.1091
+     - 0.0899
+     - 139.9
+     - 37.84
+     - 68.12 (50)
+     - 8.831 (100)
+     - 67.23 (iload_ua=50 vout=0.15)
+     - 8.14 (iload_ua=100 vout=0.15)
+     - 61.23 (-100)
+     - 11.3
+     - 56.14
+     - 18.2
+     - 887.6
+     - 2034
+     - 145.5 (sample 2), all 30 meet
+     - not run
+     - not run
+     - 0.6595
+     - 0.1292
+     - 59.43 (ramp_us=100)
+     - 0
+     - 39.6
+     - 112.7
+     - 101.2
+     - 1.888
+   * - ff_cold_bcs_1v32
+     - ff, -40 C, 1.32 V, MIM bcs
+     - 74.97
+     - 20.15
+     - 64.1
+     - 74.8
+     - 0.05654
+     - 0.05113
+     - 121.2
+     - 40.82
+     - 63.85 (50)
+     - 7.467 (100)
+     - 62.89 (iload_ua=50 vout=0.15)
+     - 6.805 (iload_ua=100 vout=0.15)
+     - 67.51 (-100)
+     - 10.68
+     - 54.96
+     - 12.55
+     - 1374
+     - 2788
+     - not run
+     - not run
+     - not run
+     - 0.7068
+     - 0.1298
+     - 63.9 (ramp_us=100)
+     - 0
+     - 32.44
+     - 90.41
+     - 76.6
+     - 2.595
+   * - tt_1v08
+     - tt, 27 C, 1.08 V, MIM typ
+     - 71.06
+     - 15.1
+     - 64.93
+     - 64.12
+     - 0.07033
+     - 0.05614
+     - 107.3
+     - 38.39
+     - 68.81 (50)
+     - 7.92 (100)
+     - 67.94 (iload_ua=50 vout=0.15)
+     - 7.233 (iload_ua=100 vout=0.15)
+     - 56.8 (-100)
+     - 9.498
+     - 64.66
+     - 20
+     - 844.3
+     - 1737
+     - not run
+     - not run
+     - not run
+     - 0.9025
+     - 0.1485
+     - 79.96 (ramp_us=100)
+     - 0
+     - 57.91
+     - 110.6
+     - 98.5
+     - 5.574
+   * - tt_1v32
+     - tt, 27 C, 1.32 V, MIM typ
+     - 72.11
+     - 15.62
+     - 67.54
+     - 73.31
+     - 0.07105
+     - 0.05927
+     - 120.7
+     - 38.47
+     - 68.81 (50)
+     - 8.139 (100)
+     - 67.88 (iload_ua=50 vout=0.15)
+     - 7.398 (iload_ua=100 vout=0.15)
+     - 65.23 (-100)
+     - 9.824
+     - 61.31
+     - 16.31
+     - 1139
+     - 2241
+     - not run
+     - not run
+     - not run
+     - 0.7439
+     - 0.1469
+     - 65.43 (ramp_us=100)
+     - 0
+     - 40.59
+     - 114.7
+     - 105.3
+     - 3.898
+
+The study, extracted
+~~~~~~~~~~~~~~~~~~~~
+
+Run with ``signoff sim`` on 2026-12-26 by ``make crossings`` (extracted, ``build/study/crossings_extracted``). Each cell is the worst value at that crossing, with the load in uA where the row has one, and the greatest where the row has no limit. A figure in bold marked miss misses its row, and every other figure meets it. A row of mismatch samples gives its worst sample and how many miss. 2 misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - gain (dB, at least 60)
+     - gbw (MHz, at least 10)
+     - phase_margin (deg, at least 55)
+     - psrr_10k (dB, at least 50)
+     - swing_low (V, at most 0.15)
+     - swing_high_from_vdd (V, at most 0.15)
+     - iq (uA, at most 150)
+     - psrr_1m (stretch) (dB, at least 20)
+     - phase_margin_loaded (deg, at least 55)
+     - gain_margin (dB, at least 6)
+     - phase_margin_swing (deg, at least 55)
+     - gain_margin_swing (dB, at least 6)
+     - psrr_10k_loaded (dB, at least 50)
+     - slew (V/us, at least 8)
+     - settle (ns, at most 300)
+     - droop (mV, at most 30)
+     - sink (uA, at least 560)
+     - source (uA, at least 1340)
+     - iq_mismatch (uA, at most 150)
+     - gain_margin_mismatch (dB, at least 6)
+     - phase_margin_mismatch (deg, at least 55)
+     - startup (us, at most 5)
+     - startup_bias (us, at most 2)
+     - startup_slow_ramp (stretch) (us, no limit)
+     - overload_reversal (edges, at most 0)
+     - recover_follower (stretch) (ns, no limit)
+     - recover_from_vdd (stretch) (ns, no limit)
+     - recover_from_vss (stretch) (ns, no limit)
+     - overload_kick (stretch) (mV, no limit)
+   * - ss_cold_bcs_1v08
+     - ss, -40 C, 1.08 V, MIM bcs
+     - 74.97
+     - 18.68
+     - 58.72
+     - 54.51
+     - 0.06523
+     - 0.04396
+     - 90.36
+     - 41.8
+     - 66.51 (50)
+     - 7.067 (50)
+     - 66.02 (iload_ua=50 vout=0.15)
+     - 6.51 (iload_ua=50 vout=0.15)
+     - **45.2 (-100) miss**
+     - 9.936
+     - 65.96
+     - 18.48
+     - 857.7
+     - 1888
+     - not run
+     - not run
+     - not run
+     - 0.948
+     - 0.1787
+     - 86.98 (ramp_us=100)
+     - 0
+     - 52.65
+     - 115.4
+     - 76.79
+     - 2.621
+   * - ss_cold_wcs_1v08
+     - ss, -40 C, 1.08 V, MIM wcs
+     - 74.97
+     - 15.69
+     - 65.88
+     - 54.51
+     - 0.06523
+     - 0.04396
+     - 90.36
+     - 39.5
+     - 73.1 (50)
+     - 7.662 (50)
+     - 72.56 (iload_ua=-50 vout=0.15)
+     - 7.04 (iload_ua=50 vout=0.15)
+     - **45.21 (-100) miss**
+     - 8.327
+     - 58.98
+     - 18.52
+     - 857.7
+     - 1888
+     - not run
+     - not run
+     - not run
+     - 0.9455
+     - 0.1854
+     - 86.99 (ramp_us=100)
+     - 0
+     - 61.48
+     - 144.3
+     - 104.6
+     - 2.657
+   * - ss_cold_bcs_1v20
+     - ss, -40 C, 1.2 V, MIM bcs
+     - 76.09
+     - 19.92
+     - 61.18
+     - 69.97
+     - 0.05225
+     - 0.04359
+     - 99.19
+     - 41.13
+     - 64.11 (50)
+     - 6.744 (100)
+     - 63.14 (iload_ua=50 vout=0.15)
+     - 6.162 (iload_ua=100 vout=0.15)
+     - 61.95 (-100)
+     - 10.24
+     - 67.21
+     - 15.57
+     - 1069
+     - 2237
+     - not run
+     - 6.24 (iload_ua=100 sample 9), all 30 meet
+     - 68.04 (iload_ua=100 sample 30), all 30 meet
+     - 0.8493
+     - 0.175
+     - 78.28 (ramp_us=100)
+     - 0
+     - 45.69
+     - 89.25
+     - 72.43
+     - 5.01
+   * - ss_cold_wcs_1v20
+     - ss, -40 C, 1.2 V, MIM wcs
+     - 76.09
+     - 16.71
+     - 67.73
+     - 69.96
+     - 0.05225
+     - 0.04359
+     - 99.19
+     - 39.33
+     - 70.94 (50)
+     - 7.482 (100)
+     - 70.38 (iload_ua=50 vout=0.15)
+     - 6.854 (iload_ua=100 vout=0.15)
+     - 61.95 (-100)
+     - 8.569
+     - 59.67
+     - 15.63
+     - 1069
+     - 2237
+     - not run
+     - not run
+     - not run
+     - 0.8461
+     - 0.1825
+     - 78.3 (ramp_us=100)
+     - 0
+     - 55.75
+     - 113.4
+     - 107.7
+     - 6.185
+   * - ff_hot_bcs_1v08
+     - ff, 125 C, 1.08 V, MIM bcs
+     - 65.24
+     - 14.32
+     - 66.79
+     - 63.84
+     - 0.1095
+     - 0.09002
+     - 129.2
+     - 38.2
+     - 68.81 (50)
+     - 8.434 (100)
+     - 67.91 (iload_ua=50 vout=0.15)
+     - 7.784 (iload_ua=100 vout=0.15)
+     - 55.91 (-100)
+     - 11.1
+     - 57.4
+     - 19.08
+     - 701.5
+     - 1642
+     - not run
+     - not run
+     - not run
+     - 0.7933
+     - 0.1325
+     - 72.62 (ramp_us=100)
+     - 0
+     - 41.77
+     - 103.6
+     - 95.26
+     - 3.801
+   * - ff_hot_wcs_1v08
+     - ff, 125 C, 1.08 V, MIM wcs
+     - 65.24
+     - 11.96
+     - 72.27
+     - 63.81
+     - 0.1095
+     - 0.09002
+     - 129.2
+     - 36.43
+     - 74.39 (50)
+     - 9.21 (100)
+     - 73.73 (iload_ua=50 vout=0.15)
+     - 8.534 (iload_ua=100 vout=0.15)
+     - 55.9 (-100)
+     - 9.29
+     - 56.04
+     - 18.97
+     - 701.5
+     - 1642
+     - not run
+     - not run
+     - not run
+     - 0.8149
+     - 0.143
+     - 72.65 (ramp_us=100)
+     - 0
+     - 57.43
+     - 132
+     - 122.3
+     - 5.119
+   * - ss_hot_bcs_1v20
+     - ss, 125 C, 1.2 V, MIM bcs
+     - 67.99
+     - 14.01
+     - 66.04
+     - 67.56
+     - 0.1008
+     - 0.0754
+     - 119.3
+     - 37.96
+     - 68.5 (50)
+     - 7.995 (100)
+     - 67.47 (iload_ua=50 vout=0.15)
+     - 7.315 (iload_ua=100 vout=0.15)
+     - 59.29 (-100)
+     - 10.84
+     - 70.57
+     - 20.99
+     - 716
+     - 1573
+     - not run
+     - not run
+     - not run
+     - 0.8095
+     - 0.1591
+     - 72.02 (ramp_us=100)
+     - 0
+     - 40.92
+     - 112
+     - 103.3
+     - 4.158
+   * - ff_cold_wcs_1v20
+     - ff, -40 C, 1.2 V, MIM wcs
+     - 74.49
+     - 16.98
+     - 70.22
+     - 71.73
+     - 0.05568
+     - 0.04941
+     - 114
+     - 39.47
+     - 71.35 (50)
+     - 8.163 (100)
+     - 70.78 (iload_ua=50 vout=0.15)
+     - 7.503 (iload_ua=100 vout=0.15)
+     - 64.62 (-100)
+     - 8.955
+     - 55.58
+     - 12.45
+     - 1226
+     - 2522
+     - not run
+     - not run
+     - not run
+     - 0.7793
+     - 0.1397
+     - 70.3 (ramp_us=100)
+     - 0
+     - 45.93
+     - 106.7
+     - 102
+     - 4.436
+   * - ff_hot_wcs_1v20
+     - ff, 125 C, 1.2 V, MIM wcs
+     - 65.93
+     - 12.12
+     - 72.93
+     - 66.92
+     - 0.1091
+     - 0.08966
+     - 134.7
+     - 36.51
+     - 74.59 (50)
+     - 9.421 (100)
+     - 73.95 (iload_ua=50 vout=0.15)
+     - 8.722 (iload_ua=100 vout=0.15)
+     - 59 (-100)
+     - 9.411
+     - 53.81
+     - 17.6
+     - 800.6
+     - 1850
+     - not run
+     - not run
+     - not run
+     - 0.7416
+     - 0.1422
+     - 65.39 (ramp_us=100)
+     - 0
+     - 54.46
+     - 135.1
+     - 125.1
+     - 3.596
+   * - sf_cold_1v08
+     - sf, -40 C, 1.08 V, MIM typ
+     - 74.66
+     - 18.01
+     - 64.63
+     - 65.51
+     - 0.05611
+     - 0.04476
+     - 99.31
+     - 40.26
+     - 67.71 (50)
+     - 7.229 (100)
+     - 67.01 (iload_ua=50 vout=0.15)
+     - 6.633 (iload_ua=50 vout=0.15)
+     - 57.97 (-100)
+     - 9.37
+     - 59.05
+     - 15.88
+     - 913.3
+     - 2120
+     - not run
+     - not run
+     - not run
+     - 0.8664
+     - 0.1577
+     - 80.85 (ramp_us=100)
+     - 0
+     - 52.31
+     - 92.58
+     - 88.83
+     - 5.004
+   * - sf_cold_1v32
+     - sf, -40 C, 1.32 V, MIM typ
+     - 75.88
+     - 18.63
+     - 67.9
+     - 74.49
+     - 0.05388
+     - 0.0479
+     - 115.2
+     - 40.33
+     - 67.49 (50)
+     - 7.47 (100)
+     - 66.76 (iload_ua=50 vout=0.15)
+     - 6.815 (iload_ua=100 vout=0.15)
+     - 67.33 (-100)
+     - 9.57
+     - 57.18
+     - 11.89
+     - 1304
+     - 2711
+     - not run
+     - not run
+     - not run
+     - 0.7007
+     - 0.1546
+     - 66.16 (ramp_us=100)
+     - 0
+     - 38.14
+     - 99.96
+     - 85.89
+     - 2.728
+   * - sf_hot_1v08
+     - sf, 125 C, 1.08 V, MIM typ
+     - 66.46
+     - 12.86
+     - 69.09
+     - 63.63
+     - 0.1037
+     - 0.08006
+     - 120.6
+     - 37.15
+     - 71.49 (50)
+     - 8.432 (100)
+     - 70.63 (iload_ua=50 vout=0.15)
+     - 7.728 (iload_ua=100 vout=0.15)
+     - 56.23 (-100)
+     - 9.898
+     - 70.06
+     - 20.63
+     - 631
+     - 1562
+     - not run
+     - not run
+     - not run
+     - 0.828
+     - 0.1592
+     - 74.52 (ramp_us=100)
+     - 0
+     - 52.29
+     - 120.5
+     - 111.9
+     - 5.025
+   * - sf_hot_1v32
+     - sf, 125 C, 1.32 V, MIM typ
+     - 67.5
+     - 13.15
+     - 70.64
+     - 69.48
+     - 0.1041
+     - 0.08178
+     - 132
+     - 37.22
+     - 71.91 (50)
+     - 8.838 (100)
+     - 71.14 (iload_ua=50 vout=0.15)
+     - 8.127 (iload_ua=100 vout=0.15)
+     - 61.93 (-100)
+     - 10.13
+     - 57.52
+     - 17.68
+     - 848.5
+     - 1958
+     - not run
+     - not run
+     - not run
+     - 0.6901
+     - 0.1577
+     - 60.98 (ramp_us=100)
+     - 0
+     - 49.38
+     - 127.7
+     - 117.9
+     - 1.895
+   * - fs_cold_1v08
+     - fs, -40 C, 1.08 V, MIM typ
+     - 74.15
+     - 17.51
+     - 64.42
+     - 61.21
+     - 0.05591
+     - 0.04551
+     - 97.82
+     - 40.12
+     - 69.85 (50)
+     - 7.698 (50)
+     - 69.33 (iload_ua=50 vout=0.15)
+     - 7.086 (iload_ua=50 vout=0.15)
+     - 54.2 (-100)
+     - 9.251
+     - 56.61
+     - 16.45
+     - 1012
+     - 1958
+     - not run
+     - not run
+     - not run
+     - 0.9377
+     - 0.146
+     - 84.29 (ramp_us=100)
+     - 0
+     - 53.37
+     - 111.2
+     - 90.14
+     - 3.416
+   * - fs_cold_1v32
+     - fs, -40 C, 1.32 V, MIM typ
+     - 75.48
+     - 18.5
+     - 67.71
+     - 74.86
+     - 0.05476
+     - 0.04825
+     - 112.8
+     - 40.23
+     - 68.75 (50)
+     - 7.678 (100)
+     - 68 (iload_ua=50 vout=0.15)
+     - 7.023 (iload_ua=100 vout=0.15)
+     - 66.6 (-100)
+     - 9.679
+     - 55.77
+     - 12.53
+     - 1363
+     - 2594
+     - not run
+     - not run
+     - not run
+     - 0.7613
+     - 0.1455
+     - 68.98 (ramp_us=100)
+     - 0
+     - 38.31
+     - 102.4
+     - 97.58
+     - 3.638
+   * - fs_hot_1v08
+     - fs, 125 C, 1.08 V, MIM typ
+     - 66.43
+     - 12.61
+     - 69.12
+     - 62.3
+     - 0.1062
+     - 0.08181
+     - 120.4
+     - 37.01
+     - 72.28 (50)
+     - 8.672 (100)
+     - 71.48 (iload_ua=50 vout=0.15)
+     - 8.012 (iload_ua=100 vout=0.15)
+     - 54.2 (-100)
+     - 9.82
+     - 67.89
+     - 21.18
+     - 681.1
+     - 1414
+     - not run
+     - not run
+     - not run
+     - 0.8786
+     - 0.1453
+     - 77.56 (ramp_us=100)
+     - 0
+     - 61.12
+     - 125.6
+     - 113
+     - 4.75
+   * - fs_hot_1v32
+     - fs, 125 C, 1.32 V, MIM typ
+     - 67.53
+     - 12.99
+     - 70.69
+     - 70.73
+     - 0.1059
+     - 0.08273
+     - 131.7
+     - 37.13
+     - 72.49 (50)
+     - 9.01 (100)
+     - 71.73 (iload_ua=50 vout=0.15)
+     - 8.307 (iload_ua=100 vout=0.15)
+     - 61.94 (-100)
+     - 10.1
+     - 56.37
+     - 18.14
+     - 880.5
+     - 1825
+     - not run
+     - not run
+     - not run
+     - 0.733
+     - 0.1438
+     - 63.47 (ramp_us=100)
+     - 0
+     - 48.24
+     - 129.2
+     - 118.4
+     - 2.524
+   * - ff_hot_bcs_1v32
+     - ff, 125 C, 1.32 V, MIM bcs
+     - 66.44
+     - 14.63
+     - 68.29
+     - 69.18
+     - 0.1091
+     - 0.08988
+     - 139.9
+     - 38.28
+     - 69.38 (50)
+     - 8.803 (100)
+     - 68.6 (iload_ua=50 vout=0.15)
+     - 8.145 (iload_ua=100 vout=0.15)
+     - 61.23 (-100)
+     - 11.36
+     - 55.27
+     - 16.58
+     - 887.6
+     - 2034
+     - 145.4 (sample 26), all 30 meet
+     - not run
+     - not run
+     - 0.66
+     - 0.1312
+     - 59.43 (ramp_us=100)
+     - 0
+     - 40.81
+     - 110.3
+     - 101
+     - 1.312
+   * - ff_cold_bcs_1v32
+     - ff, -40 C, 1.32 V, MIM bcs
+     - 74.98
+     - 20.47
+     - 65.7
+     - 74.78
+     - 0.05654
+     - 0.05113
+     - 121.2
+     - 41.28
+     - 65.16 (50)
+     - 7.558 (100)
+     - 64.35 (iload_ua=50 vout=0.15)
+     - 6.921 (iload_ua=100 vout=0.15)
+     - 67.51 (-100)
+     - 10.8
+     - 53.72
+     - 10.98
+     - 1374
+     - 2788
+     - not run
+     - not run
+     - not run
+     - 0.7053
+     - 0.1333
+     - 63.9 (ramp_us=100)
+     - 0
+     - 33.15
+     - 87.83
+     - 74.09
+     - 1.77
+   * - tt_1v08
+     - tt, 27 C, 1.08 V, MIM typ
+     - 71.06
+     - 15.32
+     - 66.63
+     - 64.12
+     - 0.07033
+     - 0.05614
+     - 107.3
+     - 38.78
+     - 70.1 (50)
+     - 7.905 (100)
+     - 69.31 (iload_ua=50 vout=0.15)
+     - 7.253 (iload_ua=100 vout=0.15)
+     - 56.8 (-100)
+     - 9.587
+     - 63.47
+     - 18.35
+     - 844.3
+     - 1737
+     - not run
+     - not run
+     - not run
+     - 0.9017
+     - 0.1503
+     - 79.96 (ramp_us=100)
+     - 0
+     - 58.84
+     - 108.2
+     - 98.05
+     - 4.66
+   * - tt_1v32
+     - tt, 27 C, 1.32 V, MIM typ
+     - 72.11
+     - 15.84
+     - 69.04
+     - 73.34
+     - 0.07104
+     - 0.05927
+     - 120.7
+     - 38.88
+     - 70.06 (50)
+     - 8.187 (100)
+     - 69.26 (iload_ua=50 vout=0.15)
+     - 7.478 (iload_ua=100 vout=0.15)
+     - 65.23 (-100)
+     - 9.906
+     - 60.46
+     - 14.74
+     - 1139
+     - 2241
+     - not run
+     - not run
+     - not run
+     - 0.7434
+     - 0.1487
+     - 65.43 (ramp_us=100)
+     - 0
+     - 41.86
+     - 112.3
+     - 105.4
+     - 2.836

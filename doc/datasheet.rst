@@ -229,10 +229,9 @@ libraries in the kit are characterised at 1.08, 1.2 and 1.32 V, and ``doc/crossi
 gives the figures from 1.08 to 1.32 V at 21 crossings of process, MIM corner and temperature,
 on the schematic, with the routing estimate and on the extracted layout. There the swing and
 drive rows are read from each rail. After extraction every row holds at every crossing except
-these: the slew rate at ss, -40 C, cap wcs and 1.08 V (7.66 V/us), the supply rejection at
-1.08 V while OUT sinks 50 or 100 uA at ss, -40 C and at fs, 125 C (43.9 dB at worst), and the
-quiescent current at ff, 125 C and 1.32 V, where 11 of 30 mismatch samples draw more than
-150 uA (148.5 uA nominal). No phase reversal was seen in the overload runs, and the follower
-starts within 0.95 us of a 1 us supply ramp at every crossing (``make crossings``,
-2026-12-26). ``doc/sizing.rst`` gives every figure at each of the nine points, and
-``signoff/pending`` lists what is still open.
+the supply rejection at 1.08 V while OUT sinks 50 or 100 uA at ss, -40 C (45.2 dB at worst),
+which is out of reach of this topology (``doc/decisions.rst``). The quiescent current at ff,
+125 C and 1.32 V is 139.9 uA nominal, and 30 mismatch samples there draw 145.4 uA at most. No
+phase reversal was seen in the overload runs, and the follower starts within 0.95 us of a 1 us
+supply ramp at every crossing (``make crossings``, 2026-12-26). ``doc/sizing.rst`` gives every
+figure at each of the nine points, and ``signoff/pending`` lists what is still open.

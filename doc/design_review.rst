@@ -405,7 +405,9 @@ work, and medium where a margin or a test was wrong.
        longer run 8 to 50 % over their unit and no longer follow VDD. The output stage's rise
        from 1.2 to 1.32 V at ff, 125 C falls from 7.4 to 4.8 uA (``rapt opcheck``). The study
        keeps the crossing ff, cap bcs, 125 C, 1.32 V and the row ``iq_mismatch``.
-     - ``make crossings`` (2026-12-26): XTALK_IQ. Iq at 1.2 V is 134.7 uA at worst after
+     - ``make crossings`` (2026-12-26): every one of the 30 samples holds, 145.4 uA at most on
+       the extracted layout and 145.5 uA on the schematic, with 139.9 uA nominal (before the
+       repair 11 of 30 extracted samples missed, 158.1 uA at most). Iq at 1.2 V is 134.7 uA at worst after
        extraction (ff, 125 C), against the 142 uA target.
    * - R25
      - high
@@ -420,9 +422,11 @@ work, and medium where a margin or a test was wrong.
        the floating PMOS there and high enough for the fold at ff, 125 C; three attempts are
        recorded in ``doc/decisions.rst`` and in the row's ``out_of_reach``.
      - ``tests/test_psrr.py`` runs the bench with 100 uA sunk at the failing point and holds the
-       square-wave figure to the AC figure within 0.5 dB. ``signoff run`` (2026-12-26):
+       square-wave figure to the AC figure within 0.5 dB (45.21 against 45.36 dB). ``signoff
+       run`` (2026-12-26):
        ``psrr_10k_1v08_loaded`` misses at 3 of its points, 45.21 dB at worst, and
-       ``psrr_10k_loaded`` holds (59.0 dB). ``make crossings`` (2026-12-26): XTALK_PSRR.
+       ``psrr_10k_loaded`` holds (59.0 dB). ``make crossings`` (2026-12-26): the same miss at
+       ss, -40 C, 1.08 V with either MIM corner (45.20 dB), and fs, 125 C, 1.08 V now holds.
        Listed in ``signoff/pending``.
    * - R26
      - medium
@@ -435,6 +439,6 @@ work, and medium where a margin or a test was wrong.
      - ``tests/test_loop_bench.py`` holds the bench at OUT 0.15 V to the follower with its
        input at 0.15 V within 0.5 dB of gain margin. After the bias repair the least gain
        margin across the output range is 6.77 dB on the extracted block at the nine points
-       (tt, -40 C, OUT at 0.15 V, 100 uA sourced; ``signoff run``, 2026-12-26) and XTALK_SWING
-       at the crossings (``make crossings``), so the rows hold with the loaded rows at OUT
-       0.5 V (7.39 dB).
+       (tt, -40 C, OUT at 0.15 V, 100 uA sourced; ``signoff run``, 2026-12-26) and 6.16 dB
+       at the crossings (ss, -40 C, cap bcs, 1.2 V, 100 uA sourced; ``make crossings``), so the
+       rows hold with the loaded rows at OUT 0.5 V (7.39 dB).
