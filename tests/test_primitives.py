@@ -156,7 +156,7 @@ def test_push_pull_has_one_ring_of_each_kind(primitive, layout):
 
 def test_fingers_of_one_device_share_their_diffusion(layout):
     print("the output PMOS of opamp_ab: 22 fingers in one diffusion")
-    pair = PushPullPair(Device(5.58, 0.18, 2), Device(88.0, 0.4, 22))
+    pair = PushPullPair(Device(5.86, 0.18, 2), Device(88.0, 0.4, 22))
     cell = pair.draw(layout)
     pieces = [p for p in shapes_of(layout, cell, 1, 0).each() if p.holes() == 0]
     assert len(pieces) == 2
