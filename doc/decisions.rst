@@ -49,7 +49,7 @@ The NMOS bias branches carry one 5 uA unit each. The PMOS bias diode takes its 5
 cascode described below and has four units, so each unit of the PMOS bias mirror is meant to
 carry 1.25 uA, the tail 21 units (26.3 uA) and the NMOS class-AB stack and the cascode bias five
 units each. The plan's budget had 10 uA in the bias branches. At tt, 27 C the op-amp draws
-114.0 uA (IBIAS included) against the plan's 125 uA (``doc/sizing.rst``).
+114.2 uA (IBIAS included) against the plan's 125 uA (``doc/sizing.rst``).
 
 Cascoded feed of the PMOS bias diode
 ------------------------------------
@@ -62,7 +62,8 @@ network, which has a plain NMOS mirror under the PMOS bias diode.
 
 Before the change that NMOS output had its drain on pb, VDD less a PMOS VSG, so its drain sat
 0.5 to 0.6 V above the NMOS diode's and rose with VDD. The NMOS Early voltage of this kit is
-small, so every PMOS bias current ran 8 to 50 % over its unit and grew with VDD, and the tail's
+small, so every PMOS bias current ran 21 to 49 % over its 1 uA unit at the points of the table
+below and grew with VDD, and the tail's
 growth lowers the floating current, which raises the output stage's standing current (finding
 R28 of the next-release plan). Together they put the quiescent current at ff, cap bcs, 125 C
 and 1.32 V at 148.5 uA nominal, and mismatch took it past 150 uA (finding R24). The cascode
@@ -105,7 +106,8 @@ rise over the same step falls from 7.4 to 4.8 uA. The cost is the IBIAS pin, whi
 0.73 V above VSS (ss, -40 C), so the source that feeds IBIAS from VDD must work with 0.35 V
 across it at 1.08 V. The two cascodes add 101 um2 of cells to the bias column.
 
-The first sizing with the cascodes kept 22 tail units. It held every row on the schematic, but
+The first sizing with the cascodes kept 22 tail units. It held every row on the schematic but
+``psrr_10k_1v08_loaded``, but
 ``rapt opcheck --load-ua 50`` (2026-12-26) put the floating class-AB PMOS at 42.9 mV of headroom at
 ss, -40 C while sinking, under the 50 mV design target, because the larger tail at the slow
 corners leaves less floating current and more standing current in the output stage. With 21 tail

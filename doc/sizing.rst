@@ -866,7 +866,7 @@ gives the 10 kHz figure with 100 and 50 uA sunk, at 1.2 V and at 1.08 V.
      - 61.5, 60.9, 57.5
 
 Each cell gives -40, 27 and 125 C. The three figures in bold miss ``psrr_10k_1v08_loaded``. At
-ss, -40 C and 1.08 V the floating class-AB PMOS is in triode while OUT sinks 100 uA (-75 mV of
+ss, -40 C and 1.08 V the floating class-AB PMOS is in triode while OUT sinks 100 uA (-77.5 mV of
 headroom, below), so node a follows node b rather than VDD, and the top mirror's output sees the
 ripple across its drain. ``doc/decisions.rst`` gives the mechanism, the attempts and why the row
 is out of reach of this topology. Sourced loads leave 65.2 dB or more.
