@@ -49,7 +49,7 @@ The op-amp's sizes are the fields of `OpampAB` in `rapt/blocks/opamp_ab.py`. The
 | `python3 -m rapt.cli net-caps --estimate-table build/extracted/opamp_ab.spice --out doc/routing_table.rst` | Rewrites the table of the routing estimate beside the extraction, after `signoff extract signoff/opamp_ab.toml opamp_ab` (`doc/sizing.rst`) |
 | `python3 -m rapt.study.draw NETLIST CHANGE --out FILE` | Applies one single-device change of the random draws to an extracted netlist (`doc/sizing.rst`) |
 
-`doc/datasheet.rst` gives the rows and the worst figures, `doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures at every point, `doc/layout.rst` the floorplan, the wiring and the extracted node capacitances, `doc/crossings.rst` the study beyond the nine points, `doc/decisions.rst` the places where the design leaves the plan, and `doc/design_review.rst` what covers each finding of the design review.
+`doc/datasheet.rst` gives the rows and the worst figures, `doc/benches.rst` describes the benches, `doc/sizing.rst` records the sizes and the figures at every point, `doc/layout.rst` the floorplan, the wiring and the extracted node capacitances, `doc/crossings.rst` the study beyond the nine points, `doc/decisions.rst` the places where the design leaves the plan, `doc/attempts/` the recorded attempts on a row that is out of reach, and `doc/design_review.rst` what covers each finding of the design review.
 
 | Path | Contents |
 |---|---|
