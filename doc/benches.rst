@@ -36,7 +36,7 @@ layout as sign-off does, or with ``--schematic`` added on the schematic.
        below VDD
    * - ``load_step``
      - Follower at 0.5 V with 5 pF, 50 uA drawn from OUT and released, then 50 uA pushed in and
-       released, then input steps between 0.1 and 0.65 V
+       released, each edge in 10 ns, then input steps between 0.1 and 0.65 V
      - ``droop_mv`` and ``settle_ns`` (to 1 % of each edge's droop), the worst of the four load
        edges, and ``slew_v_per_us`` between 20 and 80 % of the slower input step
    * - ``drive``

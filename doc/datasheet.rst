@@ -26,7 +26,12 @@ Ports
      - Ground and substrate
    * - INP, INN
      - input
-     - Non-inverting and inverting inputs, biased at 0.5 V in every bench
+     - Non-inverting and inverting inputs. Every row holds with both inputs at 0.5 V, except
+       the slew rows, whose input steps between 0.1 and 0.65 V, and the two peak-current rows,
+       whose inputs sit at 0.4 and 0.6 V. The input common-mode range is not characterised.
+       Near VDD the PMOS input pair runs out of headroom, so a unity-gain follower fails to track
+       INP in the upper part of the output swing at ss, -40 C. The swing rows are measured in an
+       inverting stage
    * - OUT
      - output
      - Drives 5 pF, rated for a DC load of up to 100 uA sourced or sunk
@@ -53,7 +58,7 @@ from 30 mismatch samples at tt, 27 C (``doc/sizing.rst``).
      - Worst after extraction
      - Where
      - Status
-   * - DC gain
+   * - DC gain (5 pF alone, OUT at 0.5 V)
      - at least 60 dB
      - 65.9 dB
      - ff, 125 C
@@ -99,15 +104,18 @@ from 30 mismatch samples at tt, 27 C (``doc/sizing.rst``).
      - tt, 27 C
      - met after extraction
 
+Into the 10 kOhm load of the swing rows, or with OUT at 0.15 V, the DC gain falls below 60 dB at
+125 C.
+
 Datasheet limits of the project
 -------------------------------
 
 The rows below are datasheet limits of the project. They are not part of the locked
 specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges them like the
 locked rows at the same nine points. The transient rows come from the ``load_step`` bench
-(follower at 0.5 V with 5 pF), and the two current rows from the ``drive`` bench, which holds
-OUT with a source and puts 0.2 V between the inputs. The figures are from the same run as the
-table above.
+(follower at 0.5 V with 5 pF, load edges of 10 ns). A faster edge droops more. The two current
+rows come from the ``drive`` bench, which holds OUT with a source and puts 0.2 V between the
+inputs. The figures are from the same run as the table above.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +135,7 @@ table above.
      - 72.0 ns
      - ss, 125 C
      - met after extraction
-   * - Droop for a 50 uA load step
+   * - Droop for a 50 uA load step with 10 ns edges
      - at most 30 mV
      - 20.9 mV
      - ss, 125 C
@@ -161,7 +169,8 @@ table above.
      - at least 50 dB
      - 54.5 dB
      - ss, -40 C
-     - met after extraction
+     - met after extraction. The figure is without mismatch. With device mismatch, some samples
+       at ss, -40 C fall below 50 dB at 1.08 V
    * - Slew rate with VDD at 1.08 V
      - at least 8 V/us
      - 8.33 V/us

@@ -1,12 +1,12 @@
 Design review table
 ===================
 
-This table follows the findings of the design review of the RAPT plan, R1 to R10, the
-review of the second round of work (R11 onwards, R12 and R13 with the op-amp layout, R24 to R26
-from the review of the output-stage repair), the cases of the second review of the plan
-(S1), and the findings of the schematic repair (S2 onwards). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A row that no
-test or run covers yet says so.
+This table follows the findings of the design review of the RAPT plan, R1 to R10, the review of
+the second round of work (R11 onwards, R12 and R13 with the op-amp layout, R24 to R26 from the
+review of the output-stage repair, R27 from a review of the datasheet), the cases of the second
+review of the plan (S1), and the findings of the schematic repair (S2 onwards). Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. A row that no test or run covers yet says so.
 
 Severity is high where the block would miss a row of the specification or the flow could not
 work, and medium where a margin or a test was wrong.
@@ -442,3 +442,9 @@ work, and medium where a margin or a test was wrong.
        (tt, -40 C, OUT at 0.15 V, 100 uA sourced; ``signoff run``, 2026-12-26) and 6.16 dB
        at the crossings (ss, -40 C, cap bcs, 1.2 V, 100 uA sourced; ``make crossings``), so the
        rows hold with the loaded rows at OUT 0.5 V (7.39 dB).
+   * - R27
+     - medium
+     - The datasheet omitted the input range, the DC gain's load and level, the droop's edge
+       and the 1.08 V supply rejection under mismatch.
+     - Each is now stated in the datasheet.
+     - No test or run covers it.
