@@ -426,12 +426,14 @@ The first law took VA in proportion to L from the 10 / 1 um devices. It read 41 
 four of the five pairs of the sweep (73.5 % on the op-amp's output stage), because the NMOS
 Early voltage of this kit hardly grows with L (4.04 V/um at 0.25 um, 1.66 at 1 um and 0.77 at
 4 um), and the PMOS Early voltage at 1 um falls from 50 V to 13 V across the inversion
-coefficients. Exploratory runs made while the law was chosen, on reference devices held out of
-every fit (L = 0.3, 0.6 and 1.4 um, IC = 0.5 and 2), gave an RMS error in VA of 60 % (NMOS)
-and 48 % (PMOS) for the first law, 25 % and 35 % for a table in L alone, and 1.4 % and 1.9 %
-for the table in L and IC. Those scripts are not part of the project. The committed
-``python3 -m rapt.analysis.fit_devices`` prints the table against the same held-out points on
-every run, where the worst errors are +2.8 % (NMOS) and +3.4 % (PMOS).
+coefficients. Exploratory runs made while the law was chosen, on reference devices off the
+table's rows and columns (L = 0.3, 0.6 and 1.4 um, IC = 0.5 and 2), gave an RMS error in VA of
+60 % (NMOS) and 48 % (PMOS) for the first law, 25 % and 35 % for a table in L alone, and 1.4 %
+and 1.9 % for the table in L and IC. Those scripts are not part of the project, so which points
+they fitted can't be read back. The committed ``python3 -m rapt.analysis.fit_devices`` prints
+the table against the same points on every run, where the worst errors are +2.8 % (NMOS) and
++3.4 % (PMOS) (run on 2026-12-26). There these points are in neither its n and K' fit nor its
+table.
 
 Block ring, rails and plate connections
 ---------------------------------------
