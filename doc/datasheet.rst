@@ -113,9 +113,9 @@ Datasheet limits of the project
 The rows below are datasheet limits of the project. They are not part of the locked
 specification, which they leave unchanged, and ``signoff/opamp_ab.toml`` judges them like the
 locked rows at the same nine points. The transient rows come from the ``load_step`` bench
-(follower at 0.5 V with 5 pF, load edges of 10 ns). A faster edge droops more. The two current
-rows come from the ``drive`` bench, which holds OUT with a source and puts 0.2 V between the
-inputs. The figures are from the same run as the table above.
+(follower at 0.5 V with 5 pF), and a load edge faster than the droop row's droops more. The two
+current rows come from the ``drive`` bench, which holds OUT with a source and puts 0.2 V between
+the inputs. The figures are from the same run as the table above.
 
 .. list-table::
    :header-rows: 1
