@@ -345,14 +345,20 @@ nine points, and ``--corner sf --corner fs --vdd 1.08 --load-ua 100``, 2026-12-2
      - Device and state
      - Least margin
    * - ss and tt at 1.08 V
-     - tail source (the tail devices of ``xpb``), every state; floating PMOS ``xab.xp_1`` while
-       sinking
+     - tail source (the tail devices of ``xpb``), every state; floating PMOS ``xab.xp_1`` in most
+       states, worst while sinking; at ss, -40 C also the shield ``xsh``, the floating NMOS
+       ``xab.xn`` and the feed of the NMOS class-AB stack (12.8, 3.2 and 20.2 mV)
      - -27.0 mV (ss, 27 C); -77.5 mV (ss, -40 C, 100 uA sunk)
+   * - ff, 125 C, 1.08 V (a point of the nine)
+     - output-side fold cascode ``xfc.xu2_1`` while sourcing 100 uA
+     - 31.7 mV
    * - fs at 1.08 V
-     - tail source, every state
-     - -5.6 mV (-40 C) and 6.0 mV (125 C)
+     - tail source, every state; floating PMOS at -40 C and at 27 C while sinking; output-side
+       fold cascode at 125 C while sourcing 100 uA (46.1 mV)
+     - -5.6 mV (tail, -40 C) and 0.7 mV (floating PMOS, -40 C, 100 uA sunk)
    * - sf at 1.08 V
-     - tail source at rest (39.5 mV); floating PMOS at -40 C
+     - tail source at -40 and 27 C, every state (39.3 mV); floating PMOS at -40 C and at 27 C
+       while sinking
      - -18.3 mV (floating PMOS, -40 C, 100 uA sunk)
    * - ss, -40 C and 27 C, 1.2 V (points of the nine)
      - floating PMOS ``xab.xp_1`` while sinking 100 uA

@@ -1175,10 +1175,10 @@ Survivors of the random draw
 
 The tables of this subsection are from the design before the bias repair. On the repaired design
 the loop bench, and for the three shield patches the psrr bench at rest, was rerun on each
-patched copy (2026-12-26), and every survivor below still fails no row; ``draw_miller_direct_half``,
-``draw_shield_bypassed`` and ``draw_nstack_lower_shorted`` are still caught. Each patch's header
-gives the new figures, and ``signoff/pending`` lists the survivors with them. The other benches
-and the edited extracted netlists were not rerun.
+patched copy (2026-12-26), and every survivor below still fails no row of those benches;
+``draw_miller_direct_half``, ``draw_shield_bypassed`` and ``draw_nstack_lower_shorted`` are
+still caught. Each patch's header gives the new figures, and ``signoff/pending`` lists the
+survivors with them. The other benches and the edited extracted netlists were not rerun.
 
 The design review's random draw of 30 single-device changes (seed 20261225, on the schematic
 before the output-stage repair) left changes that failed no row. Each substantive one is now a
@@ -1239,8 +1239,8 @@ finger taken out; the three changes to the NMOS stack's lower device read alike 
 two patches take that reading too, a short that joins the two nets, and the rows catch both.
 Of the figures that the survivors move, the nearest to its limit is Iq at 147.5 uA against
 150 uA, nominal at ff, 125 C; no mismatch was run on the patched copies. ``signoff/pending``
-lists the seven survivors as ``rapt:draw:NAME`` with these figures. The design is not made
-weaker to catch them.
+lists the seven survivors as ``rapt:draw:NAME`` with their figures on the design after the bias
+repair. The design is not made weaker to catch them.
 
 The design review's second draw (seed 20261226, on the repaired schematic, every bench but
 offset at the nine points) left six changes to the circuit that no row caught. Three are changes
